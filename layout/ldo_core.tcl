@@ -18,6 +18,8 @@ array set terminal {
     MB2 {vbc IBIAS VSS}
     MBP {vbp vbp VIN}
     MBC {vbc vbc VIN}
+    MBF {vbn vbp VIN}
+    MBN {vbn vbn VSS}
     M0 {tail IBIAS VSS}
     M1 {fold1 FB tail}
     M2 {fold2 VREF tail}
@@ -25,8 +27,10 @@ array set terminal {
     M4 {fold2 vbp VIN}
     M5 {mirror vbc fold1}
     M6 {vo1 vbc fold2}
-    M7 {mirror mirror VSS}
-    M8 {vo1 mirror VSS}
+    M7 {mirror_low mirror VSS}
+    M8 {vo1_low mirror VSS}
+    M7C {mirror vbn mirror_low}
+    M8C {vo1 vbn vo1_low}
     M9 {diode2 vo1 VIN}
     M10 {diode2 diode2 VSS}
     M11 {vo2 diode2 VSS}
@@ -45,13 +49,14 @@ array set plates {
 #
 # Keep M9, M10 and M11 together (diode2) and M11, M12 next to the pass
 # device (vo2): those nodes set the loop's margins.
-set nmos_row {MB0 IBIAS MB1 {} MB2 {} M0 {} M1 {} M2 {} M7 mirror M8 {} M10 diode2 M11 {}}
-set pmos_row {MBP vbp MBC vbc M3 fold1 M5 {} M4 fold2 M6 vo1 M9 {} M12 vo2}
+set nmos_row {MB0 IBIAS MB1 {} MB2 {} MBN vbn M0 {} M1 {} M2 {} M7C {} M7 mirror M8 {} M8C {} M10 diode2 M11 {}}
+set pmos_row {MBP vbp MBC vbc MBF {} M3 fold1 M5 {} M4 fold2 M6 vo1 M9 {} M12 vo2}
 
 # Name the channels each trunk joins, lowest first
 array set trunk_route {
     IBIAS {bottom middle}
     mirror {bottom middle}
+    vbn {bottom middle}
     diode2 {bottom middle}
     vbp {middle top}
     vbc {middle top}
@@ -349,7 +354,7 @@ foreach net {VIN VSS VREF FB VOUT IBIAS} {
     }
     incr index
 }
-foreach net {vo1 vo2 diode2 fold1 fold2 mirror} {
+foreach net {vo1 vo2 diode2 fold1 fold2 mirror mirror_low vo1_low vbn} {
     lassign [channel_span middle $net] low
     set y [channel_y middle $net]
     net_label $net metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$low + 0.2}] [expr {$y + 0.2}]

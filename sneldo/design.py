@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 # Roles of the ldo_core topology, by device kind
-NMOS_ROLES = ("MB0", "MB1", "MB2", "M0", "M1", "M2", "M7", "M8", "M10", "M11")
-PMOS_ROLES = ("MBP", "MBC", "M3", "M4", "M5", "M6", "M9", "M12", "MP")
+NMOS_ROLES = ("MB0", "MB1", "MB2", "MBN", "M0", "M1", "M2", "M7", "M8", "M7C", "M8C", "M10", "M11")
+PMOS_ROLES = ("MBP", "MBC", "MBF", "M3", "M4", "M5", "M6", "M9", "M12", "MP")
 CAPACITOR_ROLES = ("CC1", "CC2", "CM", "CO1")
 OPTIONAL_CAPACITORS = ("CM",)
 RESISTOR_ROLES = ("RB",)

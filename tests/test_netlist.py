@@ -73,8 +73,15 @@ def test_no_multiplier_on_own_subcircuits():
 def test_loop_polarity_nets():
     found = instances(NETLIST.read_text())
     print("FB drives M1 on the mirror's diode side; Cc1 returns to M5's source, Cc2 to M6's")
-    assert found["M1"][0][:2] == ["fold1", "FB"] and found["M5"][0][0] == "mirror" and found["M7"][0][:2] == ["mirror", "mirror"]
+    assert found["M1"][0][:2] == ["fold1", "FB"] and found["M5"][0][0] == "mirror" and found["M7"][0][:2] == ["mirror_low", "mirror"]
     assert found["CC1_0"][0] == ["fold1", "vo2"] and found["CC2_0"][0] == ["fold2", "VOUT"] and found["CM_0"][0] == ["vo1", "VOUT"]
+
+
+def test_mirror_cascodes():
+    found = instances(NETLIST.read_text())
+    print("M7C and M8C hold the mirror's drains at vbn less their VGS; the mirror's gate is the cascode's drain")
+    assert found["M7C"][0][:3] == ["mirror", "vbn", "mirror_low"] and found["M8C"][0][:3] == ["vo1", "vbn", "vo1_low"]
+    assert found["M8"][0][:3] == ["vo1_low", "mirror", "VSS"] and found["MBN"][0][:3] == ["vbn", "vbn", "VSS"]
 
 
 def test_committed_netlist_is_regenerated(tmp_path):
