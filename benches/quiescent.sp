@@ -12,9 +12,19 @@ Xdut VIN 0 VREF VOUT VOUT IBIAS ldo_core
 set noaskquit
 op
 
-* Print the current drawn from VIN, negative where current is fed back
+* Take the current drawn from VIN, negative where current is fed back
 let iq_ua = -i(vin) * 1e6
 let vout_v = v(vout)
-print vout_v
+let error_mv = (v(vout) - v(vref)) * 1000
+print vout_v error_mv
+
+* Claim the current only where VOUT regulates, 20 mV from VREF at most
+let iq_refused = 0
+if abs(error_mv) > 20
+  echo "quiescent: no current claimed, VOUT is off VREF by more than 20 mV at no load"
+  let iq_refused = 1
+  let iq_ua = 1000
+end
+print iq_refused
 print iq_ua
 .endc

@@ -18,10 +18,17 @@ Cload VOUT 0 {cload}
 Vprobe FB VOUT dc 0 ac 0
 Iprobe 0 FB dc 0 ac 0
 
-* Replica of M11 at its gate and drain voltages, for VDSAT
+* Replicas of M11, M8 and M8C at their terminal voltages, for VDSAT
 Egate replica_gate 0 xdut.diode2 0 1
 Edrain replica_drain 0 xdut.vo2 0 1
 Xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8 w={m11_w} l={m11_l}
+Egate8 replica8_gate 0 xdut.mirror 0 1
+Edrain8 replica8_drain 0 xdut.vo1_low 0 1
+Xreplica8 replica8_drain replica8_gate 0 0 sky130_fd_pr__nfet_01v8 w={m8_w} l={m8_l}
+Egate8c replica8c_gate 0 xdut.vbn 0 1
+Edrain8c replica8c_drain 0 xdut.vo1 0 1
+Esource8c replica8c_source 0 xdut.vo1_low 0 1
+Xreplica8c replica8c_drain replica8c_gate replica8c_source 0 sky130_fd_pr__nfet_01v8 w={m8c_w} l={m8c_l}
 
 .control
 set noaskquit
@@ -39,6 +46,21 @@ if op_error_mv > 20
 end
 if vo2_v < vdsat_m11_v
   echo "stability: no margin claimed, M11 is below its VDSAT"
+  set claim = 0
+end
+
+* Check the mirror M8 and its cascode M8C
+let vds_m8_v = v(xdut.vo1_low)
+let vdsat_m8_v = @m.xreplica8.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_m8c_v = v(xdut.vo1) - v(xdut.vo1_low)
+let vdsat_m8c_v = @m.xreplica8c.msky130_fd_pr__nfet_01v8[vdsat]
+print vds_m8_v vdsat_m8_v vds_m8c_v vdsat_m8c_v
+if vds_m8_v < vdsat_m8_v
+  echo "stability: no margin claimed, M8 is below its VDSAT"
+  set claim = 0
+end
+if vds_m8c_v < vdsat_m8c_v
+  echo "stability: no margin claimed, the cascode M8C is below its VDSAT"
   set claim = 0
 end
 

@@ -65,6 +65,18 @@ def test_m11_saturation_bound(bench, factor, claimed):
     assert (found["pm_deg"][0] > 0) == claimed
 
 
+# M8 and its cascode M8C just above and just below VDSAT
+@pytest.mark.parametrize("device, factor, claimed", [("m8", 1.1, True), ("m8", 0.9, False), ("m8c", 1.1, True), ("m8c", 0.9, False)])
+def test_mirror_saturation_bound(bench, device, factor, claimed):
+    nominal = bench("stability.sp", [TWO_POLE], [("iload", "0"), ("cload", "10p")], folder="nominal")
+    vdsat = nominal[f"vdsat_{device}_v"][0]
+    level = ("low_level", vdsat * factor) if device == "m8" else ("vo1_level", 0.2 + vdsat * factor)
+    found = bench("stability.sp", [TWO_POLE], [("iload", "0"), ("cload", "10p"), level])
+    print(f"{device}: VDS {found[f'vds_{device}_v'][0]:.4f} V against VDSAT {found[f'vdsat_{device}_v'][0]:.4f} V, pm {found['pm_deg'][0]:.1f}")
+    assert (found[f"vds_{device}_v"][0] >= found[f"vdsat_{device}_v"][0]) == claimed
+    assert (found["pm_deg"][0] > 0) == claimed
+
+
 def test_loop_that_never_crosses_fails(bench):
     found = bench("stability.sp", [TWO_POLE], [("iload", "0"), ("cload", "10p"), ("gm1", "1n")])
     print(f"loop gain {found['loop_gain_db'][0]:.1f} dB, pm {found['pm_deg'][0]}, fc {found['fc_hz'][0]}")

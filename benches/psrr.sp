@@ -1,0 +1,107 @@
+* ldo_core supply rejection bench
+
+.param iload=0 cload=10p
+
+* Supplies, reference and bias; VIN carries the AC stimulus
+Vin VIN 0 dc {vdd} ac 1
+Vref VREF 0 1.4
+Ibias VIN IBIAS {ibias}
+
+* Regulator under test, FB at VOUT, with its load
+Xdut VIN 0 VREF VOUT VOUT IBIAS ldo_core
+Iload VOUT 0 dc {iload}
+Cload VOUT 0 {cload}
+
+* Replicas of M11, M8 and M8C at their terminal voltages, for VDSAT
+Egate replica_gate 0 xdut.diode2 0 1
+Edrain replica_drain 0 xdut.vo2 0 1
+Xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8 w={m11_w} l={m11_l}
+Egate8 replica8_gate 0 xdut.mirror 0 1
+Edrain8 replica8_drain 0 xdut.vo1_low 0 1
+Xreplica8 replica8_drain replica8_gate 0 0 sky130_fd_pr__nfet_01v8 w={m8_w} l={m8_l}
+Egate8c replica8c_gate 0 xdut.vbn 0 1
+Edrain8c replica8c_drain 0 xdut.vo1 0 1
+Esource8c replica8c_source 0 xdut.vo1_low 0 1
+Xreplica8c replica8c_drain replica8c_gate replica8c_source 0 sky130_fd_pr__nfet_01v8 w={m8c_w} l={m8c_l}
+
+.control
+set noaskquit
+set regulates = 1
+
+* Check the operating point as the stability bench does
+op
+let error_mv = (v(vout) - v(vref)) * 1000
+let vo2_v = v(xdut.vo2)
+let vdsat_m11_v = @m.xreplica.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_m8_v = v(xdut.vo1_low)
+let vdsat_m8_v = @m.xreplica8.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_m8c_v = v(xdut.vo1) - v(xdut.vo1_low)
+let vdsat_m8c_v = @m.xreplica8c.msky130_fd_pr__nfet_01v8[vdsat]
+print error_mv vo2_v vdsat_m11_v vds_m8_v vdsat_m8_v vds_m8c_v vdsat_m8c_v
+if abs(error_mv) > 20
+  echo "psrr: no rejection claimed, VOUT is off VREF by more than 20 mV"
+  set regulates = 0
+end
+if vo2_v < vdsat_m11_v
+  echo "psrr: no rejection claimed, M11 is below its VDSAT"
+  set regulates = 0
+end
+if vds_m8_v < vdsat_m8_v
+  echo "psrr: no rejection claimed, M8 is below its VDSAT"
+  set regulates = 0
+end
+if vds_m8c_v < vdsat_m8c_v
+  echo "psrr: no rejection claimed, the cascode M8C is below its VDSAT"
+  set regulates = 0
+end
+
+* Sweep at the bench's capacitor, then at 470 pF
+foreach cap 10p 470p
+  alter cload $cap
+  ac dec 40 10 10meg
+
+  * Attenuate from VIN to VOUT as a positive dB figure
+  let attenuation = -db(v(vout) / v(vin))
+  let hertz = real(frequency)
+  meas ac psrr_1k find attenuation at=1e3
+  meas ac psrr_10k find attenuation at=1e4
+  meas ac psrr_100k find attenuation at=1e5
+
+  * Find the least attenuation and its frequency
+  let least = attenuation[0]
+  let least_hz = hertz[0]
+  let index = 1
+  while index < length(attenuation)
+    if attenuation[index] < least
+      let least = attenuation[index]
+      let least_hz = hertz[index]
+    end
+    let index = index + 1
+  end
+  echo "psrr: at $cap, least attenuation $&least dB at $&least_hz Hz"
+  set found_$cap = ( $&psrr_1k $&psrr_10k $&psrr_100k $&least $&least_hz )
+end
+
+* Name the figures of each capacitor
+let psrr_1k_db = $found_10p[1]
+let psrr_10k_db = $found_10p[2]
+let psrr_100k_db = $found_10p[3]
+let psrr_least_db = $found_10p[4]
+let psrr_least_hz = $found_10p[5]
+let psrr_1k_470p_db = $found_470p[1]
+let psrr_10k_470p_db = $found_470p[2]
+let psrr_100k_470p_db = $found_470p[3]
+let psrr_least_470p_db = $found_470p[4]
+let psrr_least_470p_hz = $found_470p[5]
+
+* Print a failing figure where the point does not regulate
+let psrr_refused = 0
+if $regulates = 0
+  let psrr_refused = 1
+  let psrr_10k_db = -1000
+  let psrr_10k_470p_db = -1000
+end
+print psrr_refused
+print psrr_1k_db psrr_10k_db psrr_100k_db psrr_least_db psrr_least_hz
+print psrr_1k_470p_db psrr_10k_470p_db psrr_100k_470p_db psrr_least_470p_db psrr_least_470p_hz
+.endc
