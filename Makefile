@@ -5,7 +5,7 @@ HDL21_PYTHON ?= .venv-hdl21/bin/python
 DESIGN ?= designs/ldo.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout extract report report-schematic test clean
+.PHONY: all netlist layout extract report report-schematic study-r11 test clean
 
 all: netlist layout report
 
@@ -37,6 +37,20 @@ report: extract
 
 report-schematic: netlist
 	$(PYTHON) -m sneldo.cli stability --cells cells/ldo_core.spice --folder build/stability/schematic
+
+# Study finding R11: regulation at ss_cold on the schematic with the first stage's currents tripled
+STUDY_FILES = benches cells designs generators sneldo signoff Makefile
+
+study-r11:
+	for variant in tail_threefold first_stage_threefold; do \
+	  folder=build/study/$$variant; \
+	  echo "study-r11: $$variant in $$folder"; \
+	  rm -rf $$folder && mkdir -p $$folder && cp -r $(STUDY_FILES) $$folder/ && \
+	  patch -d $$folder -p1 -s < tests/cases/$$variant.patch && \
+	  $(HDL21_PYTHON) $$folder/generators/ldo_core.py $$folder/designs/ldo.toml $$folder/cells/ldo_core.spice || exit 1; \
+	  (cd $$folder && signoff sim signoff/ldo.toml regulation --schematic --corner ss_cold --samples 0) || \
+	    echo "study-r11: $$variant misses a row; the figures above say which"; \
+	done
 
 # Run the tests, then the whole sign-off
 test: netlist layout

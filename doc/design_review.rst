@@ -4,8 +4,9 @@ Design review table
 This table follows the review of the plan. Each finding has its failing case,
 its severity, the fix that the plan took, and the test or run that covers it
 now, or the issue that will. The second part holds the cases of the second
-review of the plan, and the third the findings made while the first block was
-simulated.
+review of the plan, the third the findings of the review of the next work,
+the fourth the cases of the review runs on the extracted core, and the last
+the findings made while the first block was simulated.
 
 Findings of the first review
 ----------------------------
@@ -89,7 +90,8 @@ Findings of the first review
      - low
      - Every figure is printed as a magnitude.
      - ``test_quiescent_sign``, with a macro model that draws current and one
-       that feeds it back. The regulation bench is not built yet.
+       that feeds it back; ``test_regulation_magnitudes``, with a line and a
+       load sensitivity of each sign, which must print the same magnitude.
    * - R10
      - Tian's probe at FB reads 105 degrees at 1 mA, 10 pF while the
        regulator oscillates at 1 V peak to peak through its compensation
@@ -131,6 +133,84 @@ Cases of the second review
        with the sizing tool.
      - ``test_oscillation_between_grid_points_fails_nearest``, with a macro
        model that oscillates only between 20 uA and 50 uA.
+
+Findings of the review of the next work
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - A stacked cascode on M7 and M8 needs Vo1 above VGS7 + VDSAT, which
+       leaves 10 mV at tt and 1.65 V and none at ss_cold.
+     - high
+     - A wide-swing cascode (M7C, M8C) holds both mirror drains at vbn less
+       their VGS, 0.15 V to 0.24 V over the corners, so Vo1 needs only about
+       0.25 V. Its gate bias (MBF into the long diode MBN) draws 0.25 uA,
+       counted in Iq.
+     - The regulation bench at ss_cold and 1.65 V, whose operating-point
+       check covers M8 and M8C (``test_regulation_saturation_bounds`` and
+       ``test_mirror_saturation_bound`` put each just inside and just past
+       its VDSAT). ``make study-r11`` runs the bench on the schematic at
+       ss_cold with the first stage's currents tripled, printed and not a
+       row (see the case L1 below for what it showed).
+   * - R12
+     - The sizer sees the ideal bias, which does not move with corner.
+     - high
+     - The sizer scales every mirrored current by the reference's spread.
+     - Not covered yet; it comes with the sizing tool.
+   * - R13
+     - Holding the 1 nF points caps the no-load crossover.
+     - medium
+     - The sizer constrains the binding grid and 100 pF only.
+     - Not covered yet; it comes with the sizing tool.
+   * - R14
+     - A booster fault that leaves the post-release clamp escapes.
+     - medium
+     - no_booster removes the whole booster.
+     - Not covered yet; it comes with the booster.
+   * - R15
+     - A refused stability point printed as a margin drops out of the miss
+       count.
+     - low
+     - The bench prints a refusal flag, and the report counts refusals.
+     - The new benches print a refusal flag (``load_reg_refused``,
+       ``line_reg_refused``, ``psrr_refused``, ``iq_refused``). The stability
+       bench's flag and the report come with the model and probe report.
+
+Cases of the review runs on the extracted core
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - #
+     - Case
+     - Cause and fix
+     - Covered by
+   * - L1
+     - The landed core moved VOUT by 5.3 mV/V to 5.4 mV/V over VIN from
+       1.65 V to 1.95 V at 10 mA, at every corner, against a limit of
+       5 mV/V. No bench measured it.
+     - Vo1 follows VIN less M9's source-gate voltage while M7's drain stays
+       at its gate voltage, so M8's output conductance turns 0.31 V of Vo1
+       into about 8.7 nA, 1.5 mV of input offset. The wide-swing cascode of
+       R11 gives M7 and M8 equal drain voltages whatever Vo1 does. On the
+       schematic at ss_cold, tripling the tail current alone (M3 and M4
+       kept) left the fold nodes near 0.31 V and every point refused, so
+       the folding sources must grow with the tail; tripling the tail, M3
+       and M4 together held M8 at 0.150 V against a VDSAT of 0.123 V and
+       gave 0.46 mV/V (``make study-r11``).
+     - The line_regulation row at every corner after extraction, from
+       ``benches/regulation.sp``; ``test_regulation_known_values`` checks
+       the bench on a macro model of known sensitivity.
 
 Findings while simulating the first block
 -----------------------------------------

@@ -2,7 +2,9 @@
 
 Sneldo sizes output-capacitorless LDO regulators that use indirect-direct nested Miller compensation (Limpisawas and Wattanapanitch, "A Low-Power Wide-Load-Range Output-Capacitorless Low-Dropout Voltage Regulator With Indirect-Direct Nested Miller Compensation", Sections III to V), and proves the method on a SKY130 regulator that is laid out in Magic and signed off.
 
-The first block is `ldo_core`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds the error amplifier (a folded cascode with an NMOS input pair and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, and a poly bleeder. Until the current reference exists, it takes its bias current from the port IBIAS.
+The first block is `ldo_core`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, and a poly bleeder. Until the current reference exists, it takes its bias current from the port IBIAS.
+
+The mirror's cascodes M7C and M8C hold the drains of M7 and M8 at the same voltage, 0.15 V to 0.24 V over the corners, however far Vo1 swings with VIN. Without them, Vo1's swing through M8's output conductance became an input offset of 5.3 mV/V. Their gate bias vbn comes from a long diode MBN fed with 0.25 uA by MBF.
 
 ## Commands
 
@@ -49,11 +51,19 @@ FB is a port of its own so that the stability bench can break the loop for Tian'
 | Bench | Prints | Rows |
 |---|---|---|
 | `benches/stability.sp` | pm_deg, gm_db, fc_hz, loop_gain_db | phase_margin, gain_margin, and the 1 nF stretch rows |
+| `benches/regulation.sp` | load_reg_mv_per_ma, line_reg_mv_per_v, vout_error_mv | load_regulation, line_regulation, output_error, output_error_mismatch |
+| `benches/psrr.sp` | psrr_10k_db at 10 pF, and without a row the same at 470 pF, the attenuation at 1 kHz and 100 kHz, and the least attenuation from 10 Hz to 10 MHz with its frequency | psrr_10k (stretch) |
 | `benches/quiescent.sp` | iq_ua, the current drawn from VIN at no load with the bias source fed from VIN | quiescent_current |
 
-The stability bench claims a margin only where three checks hold. VOUT lies within 20 mV of VREF, M11 is above its VDSAT (read from a replica of M11 at the same gate and drain voltages), and a 10 uA load kick settles, its ringing over the last two of 20 crossover cycles below a tenth of its first swing. The kick also runs at the loads between grid points nearest the point (10 uA, 30 uA, 300 uA, 3 mA) and at 100 pF beside 470 pF, so a band of oscillation between grid points fails the nearest grid point. Where a check fails the bench prints 0 for pm_deg and gm_db and echoes the reason. Where the phase never reaches -180 degrees, the gain margin is the attenuation at the top of the sweep, and the bench says so.
+Each bench claims a figure only where the regulator regulates. At every point it reads, VOUT lies within 20 mV of VREF, and M11, M8 and M8C are above their VDSAT, read from replicas of each device at its terminal voltages. The quiescent bench checks VOUT alone. Where a check fails, the bench echoes the reason, prints a refusal flag (`load_reg_refused`, `line_reg_refused`, `psrr_refused`, `iq_refused`) and a figure that fails its row: 0 for a margin, 1000 for a figure with a maximum, and -1000 dB for the supply rejection.
+
+The stability bench also kicks the load by 10 uA and checks that VOUT settles, its ringing over the last two of 20 crossover cycles below a tenth of its first swing. The kick also runs at the loads between grid points nearest the point (10 uA, 30 uA, 300 uA, 3 mA) and at 100 pF beside 470 pF, so a band of oscillation between grid points fails the nearest grid point. Where the phase never reaches -180 degrees, the gain margin is the attenuation at the top of the sweep, and the bench says so.
+
+The regulation bench solves four operating points. Load regulation and output error come from 0 mA and 10 mA at the corner's supply. Line regulation comes from 10 mA at 1.65 V and 1.95 V, whatever the corner's supply. Every figure is a magnitude.
 
 `sneldo stability` runs the stability bench on any netlist over the grid and corners, one ngspice thread a run, each run in its own folder under `build/stability`.
+
+`make study-r11` runs the regulation bench on the schematic at ss_cold with the first stage's currents tripled (finding R11 of the design review), once with the tail alone and once with the tail, M3 and M4. It prints the figures and is not a row.
 
 ## Faults
 
@@ -67,17 +77,27 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 
 ## Results
 
-The sign-off run of `bash .ci/run` on a clean clone measured these figures on the extracted netlist (capacitance only), over the binding grid of 0, 0.1, 1 and 10 mA at 10 pF and 470 pF. The ideal 0.5 uA IBIAS source of the bench is counted in Iq, and the current reference that will replace it is not.
+The sign-off run of `bash .ci/run` on a clean clone measured these figures on the extracted netlist (capacitance only). Margins are the least over the binding grid of 0, 0.1, 1 and 10 mA at 10 pF and 470 pF. The ideal 0.5 uA IBIAS source of the bench is counted in Iq, and the current reference that will replace it is not.
 
-| Corner | Least phase margin | Least gain margin | Iq |
-|---|---|---|---|
-| tt | 74.7 deg | 15.9 dB | 11.6 uA |
-| ss_hot | 75.6 deg | 16.2 dB | 11.0 uA |
-| ss_cold | 77.2 deg | 16.1 dB | 11.0 uA |
-| ff_cold | 76.5 deg | 16.0 dB | 12.3 uA |
-| ff_hot | 72.4 deg | 14.8 dB | 12.1 uA |
+| Corner | Least phase margin | Least gain margin | Iq | Line regulation | Load regulation | Output error | PSRR at 10 kHz, least |
+|---|---|---|---|---|---|---|---|
+| tt | 74.8 deg | 15.9 dB | 11.9 uA | 0.21 mV/V | 0.0003 mV/mA | 0.06 mV | 15.9 dB |
+| ss_hot | 75.6 deg | 16.2 dB | 11.3 uA | 0.20 mV/V | 0.0004 mV/mA | 0.05 mV | 13.0 dB |
+| ss_cold | 77.1 deg | 16.2 dB | 11.3 uA | 0.19 mV/V | 0.0002 mV/mA | 0.02 mV | 15.9 dB |
+| ff_cold | 76.5 deg | 15.7 dB | 12.6 uA | 0.25 mV/V | 0.0002 mV/mA | 0.07 mV | 18.3 dB |
+| ff_hot | 72.5 deg | 14.8 dB | 12.4 uA | 0.26 mV/V | 0.0004 mV/mA | 0.17 mV | 15.8 dB |
 
-Both least margins lie at no load with 470 pF at every corner. At 1 nF, a stretch row, the least are 56.1 deg and 15.3 dB at ff_hot and no load. The cell measures 182.9 um by 105.4 um, 19,268 um2. Each of the three faults was caught.
+The least margins lie at no load with 470 pF, except the gain margin at ff_cold (1 mA, 470 pF). Over 20 mismatch samples at tt, the output error reaches 5.5 mV. At 1 nF, a stretch row, the least are 56.2 deg and 15.2 dB at ff_hot and no load. The cell measures 182.9 um by 106.2 um, 19,414 um2. Each of the three faults was caught.
+
+### Supply rejection
+
+The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 48 kHz to 88 kHz. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified.
+
+| Load at 10 pF | 1 kHz | 10 kHz | 100 kHz | Least, 10 Hz to 10 MHz |
+|---|---|---|---|---|
+| every load and corner | 32.8 dB to 38.3 dB | 13.0 dB to 18.4 dB | 0.7 dB to 2.3 dB | -8.7 dB (ss_hot, 0.1 mA, 10 MHz) |
+
+With 470 pF the figures at 1 kHz and 10 kHz hardly change. The least attenuation is then -9.2 dB (ff_hot, 10 mA, 8.9 MHz), and at no load it falls to -2.7 dB to -2.8 dB near 130 kHz to 240 kHz, where the output pole sits. Feed the regulator from a switching converter only with filtering that removes its ripple above a few kHz.
 
 ## Open items
 
