@@ -5,8 +5,9 @@ This table follows the review of the plan. Each finding has its failing case,
 its severity, the fix that the plan took, and the test or run that covers it
 now, or the issue that will. The second part holds the cases of the second
 review of the plan, the third the findings of the review of the next work,
-the fourth the cases of the review runs on the extracted core, and the last
-the findings made while the first block was simulated.
+the fourth the cases of the review runs on the extracted core, the fifth the
+attempts made while designing the booster, and the last the findings made
+while the first block was simulated.
 
 Findings of the first review
 ----------------------------
@@ -60,9 +61,12 @@ Findings of the first review
      - A 0 to 10 mA step in 1 us at 100 pF needs about 3 V/us at the pass
        gate, more than the cascodes can slew Cc1 and Cc2.
      - high
-     - The booster senses VOUT or Vo1, and the sizer carries a charge model.
-     - Not covered yet. The load_step bench and the booster are not built;
-       signoff/pending holds the undershoot and settling rows.
+     - The booster senses Vo1, and the sizer carries a charge model.
+     - The undershoot row at 100 pF after extraction, from
+       ``benches/load_step.sp``: the step from rest dips 90 mV to 135 mV
+       with no boost of the first stage, because Cm carries the dip of VOUT
+       straight to Vo1 and M9. Every first-stage boost tried made that dip
+       deeper (see case B1). The charge model comes with the sizing tool.
    * - R6
      - With the pass device halved, VOUT stays regulated at ss_hot with Vo2
        crushed to 41 mV, and the probe still reads 87 degrees.
@@ -83,7 +87,11 @@ Findings of the first review
      - medium
      - The sizer holds the margin with the first stage fully boosted, and the
        booster's high-pass corner lies outside the crossover band.
-     - Not covered yet. The booster is not built.
+     - The booster as built boosts no first-stage current and has no
+       high-pass: its release clamp is off in the operating point of every
+       grid point, so the stability rows measure the loop with it in place.
+       While the clamp acts it only loads VOUT. The settling rows at 100 pF
+       and 470 pF, and the 1 nF stretch row, cover the large-signal case.
    * - R9
      - A bench that prints i(VIN) or V(10 mA) - V(0) literally prints a
        negative figure, which fails a lone maximum.
@@ -119,10 +127,13 @@ Cases of the second review
      - A load that returns soon after a release finds the pass gate near VIN,
        and the loop needs far longer than 58 ns to turn the pass device back
        on. The load_step bench steps only from rest, so it would not see it.
-     - Not built yet. The load_step bench must repeat the 0 to 10 mA edge at
-       several delays after the release and print the largest dip below the
-       settled VOUT.
-     - The rule stands in the undershoot row of signoff/pending.
+     - Fixed. The load_step bench repeats the 0 to 10 mA edge 0.5 us, 1 us,
+       2 us and 5 us after a release and prints the largest dip below the
+       settled VOUT. The release clamp pulls VOUT down while M9 is nearly
+       off, so the first stage does not wind up over the overshoot.
+     - The undershoot row at every corner after extraction;
+       ``test_restep_dip_reported`` and ``test_largest_dip_taken`` check the
+       bench on a macro model whose dip comes only on the re-step.
    * - 2
      - The stability bench ran only at the grid points, so a band of
        oscillation between them (the first cut oscillated from 0.1 mA to
@@ -174,7 +185,8 @@ Findings of the review of the next work
      - A booster fault that leaves the post-release clamp escapes.
      - medium
      - no_booster removes the whole booster.
-     - Not covered yet; it comes with the booster.
+     - The no_booster fault removes MR1 to MR6 from the design file and
+       must fail spec:undershoot, through the steps that follow a release.
    * - R15
      - A refused stability point printed as a margin drops out of the miss
        count.
@@ -211,6 +223,54 @@ Cases of the review runs on the extracted core
      - The line_regulation row at every corner after extraction, from
        ``benches/regulation.sp``; ``test_regulation_known_values`` checks
        the bench on a macro model of known sensitivity.
+
+Cases met while designing the booster
+-------------------------------------
+
+Each attempt was simulated on the schematic at the five corners with the
+re-step 1 us after a release, and the kept circuit on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 48
+
+   * - #
+     - Case
+     - Outcome
+   * - B1
+     - Boost of the first stage: extra current into the fold nodes from a
+       comparator on a copy of M9, from a detector of the mirror's current,
+       or from a capacitor on the pass gate, into both fold nodes or into
+       fold1 alone.
+     - None made the step from rest dip less, and most made it deeper (up
+       to 198 mV at ff_hot against 137 mV without a boost).
+       Boosting both fold nodes pushes Vo1 the wrong way while the slow
+       M7 and M8 mirror catches up; boosting fold1 alone left a 7 mV offset
+       at rest. Dropped.
+   * - B2
+     - A direct pull-down of the pass gate from a comparator on a copy of M9.
+     - The Miller loop through Cc1 fights it and the step rang harder; the
+       dip from rest grew at tt and ff_hot. Dropped.
+   * - B3
+     - A comparator of FB against VREF with an NMOS pair and PMOS loads,
+       driving a pull-down of VOUT.
+     - At 1.65 V the PMOS loads leave the input pair no headroom (its drains
+       sit at the tail's voltage at ss), so the comparator never trips there.
+       Dropped.
+   * - B4
+     - The release clamp triggered from a copy of the pass device instead
+       of M9.
+     - The operating point latched with the clamp on (4.6 mA from VIN at
+       tt). Dropped.
+   * - B5
+     - The release clamp from a copy of M9, a pull-down MR5 of VOUT, and
+       MR6 on the pass gate. After extraction, without MR6 and with MR5
+       6 um wide, the worst re-step dipped 219 mV (ss_cold); with MR6 it
+       dipped 143 mV, and 142 mV with MR5 10 um wide.
+     - Kept, with MR5 10 um wide. The dips after a release vary with the
+       delay by tens of millivolts, because the clamp acts in short bursts
+       while M9 is off; the margin to the row is small (see the README's
+       results).
 
 Findings while simulating the first block
 -----------------------------------------

@@ -37,6 +37,12 @@ TRANSISTORS = {
     "M11": ("vo2", "diode2", "VSS", "VSS"),
     "M12": ("vo2", "vbp", "VIN", "VIN"),
     "MP": ("VOUT", "vo2", "VIN", "VIN"),
+    "MR1": ("release_sense", "vo1", "VIN", "VIN"),
+    "MR2": ("release_sense", "IBIAS", "VSS", "VSS"),
+    "MR3": ("release_gate", "release_sense", "VIN", "VIN"),
+    "MR4": ("release_gate", "IBIAS", "VSS", "VSS"),
+    "MR5": ("VOUT", "release_gate", "VSS", "VSS"),
+    "MR6": ("vo2", "release_sense", "VIN", "VIN"),
 }
 
 # Plates of each capacitor role: top, bottom
@@ -68,7 +74,9 @@ def build(design):
 
     # Place transistors, fingers as the kit device's multiplier
     for role, (drain, gate, source, bulk) in TRANSISTORS.items():
-        device = design.transistors[role]
+        device = design.transistors.get(role)
+        if device is None:
+            continue
         params = kit.Sky130MosParams(w=device.w, l=device.l, nf=1, m=device.fingers)
         instance = KIT_MOS[device.model](params)(d=net(drain), g=net(gate), s=net(source), b=net(bulk))
         module.add(instance, name=role)

@@ -6,8 +6,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 # Roles of the ldo_core topology, by device kind
-NMOS_ROLES = ("MB0", "MB1", "MB2", "MBN", "M0", "M1", "M2", "M7", "M8", "M7C", "M8C", "M10", "M11")
-PMOS_ROLES = ("MBP", "MBC", "MBF", "M3", "M4", "M5", "M6", "M9", "M12", "MP")
+NMOS_ROLES = ("MB0", "MB1", "MB2", "MBN", "M0", "M1", "M2", "M7", "M8", "M7C", "M8C", "M10", "M11", "MR2", "MR4", "MR5")
+PMOS_ROLES = ("MBP", "MBC", "MBF", "M3", "M4", "M5", "M6", "M9", "M12", "MP", "MR1", "MR3", "MR6")
+
+# The release clamp, present whole or not at all
+BOOSTER_ROLES = ("MR1", "MR2", "MR3", "MR4", "MR5", "MR6")
 CAPACITOR_ROLES = ("CC1", "CC2", "CM", "CO1")
 OPTIONAL_CAPACITORS = ("CM",)
 RESISTOR_ROLES = ("RB",)
@@ -139,12 +142,18 @@ def load(path):
         raise DesignError(f"{path} [design]: pmos = {pmos!r} is not one of {', '.join(PMOS_FLAVOURS)}")
     ibias = _number(head, "ibias_ua", f"{path} [design]", IBIAS_UA)
 
-    # Read the transistors
+    # Read the transistors, the booster whole or not at all
     transistors = {}
     _unknown(data["transistor"], NMOS_ROLES + PMOS_ROLES, f"{path} [transistor]")
+    booster = [role for role in BOOSTER_ROLES if role in data["transistor"]]
+    if booster and len(booster) != len(BOOSTER_ROLES):
+        missing = ", ".join(role for role in BOOSTER_ROLES if role not in booster)
+        raise DesignError(f"{path} [transistor]: the booster is incomplete, {missing} missing")
     for role in NMOS_ROLES + PMOS_ROLES:
         where = f"{path} [transistor.{role}]"
         table = data["transistor"].get(role)
+        if table is None and role in BOOSTER_ROLES and not booster:
+            continue
         if not isinstance(table, dict):
             raise DesignError(f"{where}: missing")
         _unknown(table, ("w", "l", "fingers"), where)

@@ -15,7 +15,9 @@ def tcl(design, source):
 
     # Write one list per device, in micrometres
     for role in NMOS_ROLES + PMOS_ROLES:
-        device = design.transistors[role]
+        device = design.transistors.get(role)
+        if device is None:
+            continue
         lines.append(f"set transistor({role}) {{model sky130_fd_pr__{device.model} w {device.w} l {device.l} fingers {device.fingers}}}")
     for role in CAPACITOR_ROLES:
         device = design.capacitors.get(role)

@@ -77,6 +77,18 @@ def test_missing_and_unknown_entries(tmp_path):
         load(edited(tmp_path, "[capacitor.CC1]\nw = 27.25\nl = 27.25\nunits = 1\n", ""))
 
 
+# The booster is present whole or not at all
+def test_booster_whole_or_absent(tmp_path):
+    text = re.sub(r"\[transistor\.MR\d\]\n(?:\w+ = .*\n)+", "", DESIGN.read_text())
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    design = load(path)
+    print(f"transistors without the booster: {len(design.transistors)}")
+    assert not any(role.startswith("MR") for role in design.transistors)
+    with pytest.raises(DesignError, match="booster is incomplete, MR5 missing"):
+        load(edited(tmp_path, "[transistor.MR5]\nw = 10.0\nl = 0.15\n", ""))
+
+
 def test_cm_may_be_absent(tmp_path):
     text = re.sub(r"\[capacitor\.CM\]\n(?:\w+ = .*\n)+", "", DESIGN.read_text())
     path = tmp_path / "design.toml"

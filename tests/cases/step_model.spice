@@ -1,0 +1,29 @@
+* First-order step macro model with the ports of ldo_core
+
+.param vos=0 ro=10 tau=1u rx=0 hold=20u osc=0
+
+.subckt ldo_core VIN VSS VREF FB VOUT IBIAS
+Rbias IBIAS VSS 1meg
+Rsense FB VSS 1meg
+
+* Sense the output current, 1 V at 10 mA
+Vsense drive VOUT 0
+Hsense sensed VSS Vsense 100
+
+* Low-pass it with the time constant tau
+Rlow sensed low 1k
+Clow low VSS {tau / 1k}
+
+* Hold the recent peak of the current, decaying in 20 us
+Bpeak VSS peak I = 1m * max(V(sensed) - V(peak), 0)
+Cpeak peak VSS 1p
+Rpeak peak VSS 20meg
+
+* Remember a release, the current below half its recent peak, for hold
+Bmemory VSS memory I = 100u * u(V(peak) - V(sensed) - 0.5) * (1 - V(memory))
+Cmemory memory VSS 1p
+Rmemory memory VSS {hold / 1p}
+
+* Drive VOUT: VREF less the filtered drop, deeper by rx after a release, with an optional ringing from 5 us
+Bdrive drive VSS V = V(VREF) + {vos} - ({ro} + {rx} * V(memory)) * V(low) / 100 + {osc} * sin(6.283185e6 * time) * u(time - 5u)
+.ends

@@ -1,0 +1,64 @@
+"""Load step bench on macro models"""
+
+import math
+
+import pytest
+
+from conftest import CASES
+
+MODEL = CASES / "step_model.spice"
+REFUSED = 1000.0
+
+
+def step(bench, folder="run", **params):
+    found = bench("load_step.sp", [MODEL], [("cload", "100p")] + list(params.items()), folder=folder)
+    print(f"{params}: undershoot {found['undershoot_mv']} (rest {found['undershoot_rest_mv']}, "
+          f"re-step {found['undershoot_restep_mv']}), overshoot {found['overshoot_mv'][-1:]}, settle {found['settle_us']}")
+    return found
+
+
+def first_order_settle_us(drop=0.1, tau=1.0, edge=1.0, band=0.014):
+    """Settling of a first-order drop behind a 1 us ramp, by hand: the ramp, then the decay into the band."""
+    left_at_edge_end = drop * (tau / edge) * (1 - math.exp(-edge / tau))
+    return edge + tau * math.log(left_at_edge_end / band)
+
+
+# Undershoot and settling of a first-order regulator against the hand calculation
+def test_first_order_known_values(bench):
+    found = step(bench)
+    assert found["undershoot_mv"] == [pytest.approx(100.0, rel=0.1)]
+    assert found["settle_us"] == [pytest.approx(first_order_settle_us(), rel=0.1)]
+    assert found["overshoot_mv"][-1] == pytest.approx(100.0, rel=0.1)
+    assert found["load_step_refused"] == [0]
+
+
+# A dip that comes only on the re-step is the one reported
+def test_restep_dip_reported(bench):
+    found = step(bench, rx="10")
+    assert found["undershoot_restep_mv"][0] > 1.3 * found["undershoot_rest_mv"][0]
+    assert found["undershoot_mv"] == found["undershoot_restep_mv"]
+
+
+# Equal dips, and unequal ones in both orders: the largest is taken
+@pytest.mark.parametrize("rx", ["0", "10", "-5"])
+def test_largest_dip_taken(bench, rx):
+    found = step(bench, rx=rx)
+    largest = max(found["undershoot_rest_mv"][0], found["undershoot_restep_mv"][0])
+    assert found["undershoot_mv"] == [pytest.approx(largest, rel=1e-4)]
+    if rx == "0":
+        assert found["undershoot_restep_mv"][0] == pytest.approx(found["undershoot_rest_mv"][0], rel=0.02)
+    elif rx == "-5":
+        assert found["undershoot_rest_mv"][0] > found["undershoot_restep_mv"][0]
+
+
+def test_never_settles_fails(bench):
+    found = step(bench, osc="30m")
+    assert found["settle_us"] == [REFUSED]
+
+
+# Figures refused just past the 20 mV bound at rest
+@pytest.mark.parametrize("vos, claimed", [("19.5m", True), ("20.5m", False)])
+def test_step_output_bound(bench, vos, claimed):
+    found = step(bench, vos=vos)
+    assert (found["undershoot_mv"][0] < REFUSED) == claimed
+    assert (found["settle_us"][0] < REFUSED) == claimed

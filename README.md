@@ -2,9 +2,11 @@
 
 Sneldo sizes output-capacitorless LDO regulators that use indirect-direct nested Miller compensation (Limpisawas and Wattanapanitch, "A Low-Power Wide-Load-Range Output-Capacitorless Low-Dropout Voltage Regulator With Indirect-Direct Nested Miller Compensation", Sections III to V), and proves the method on a SKY130 regulator that is laid out in Magic and signed off.
 
-The first block is `ldo_core`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, and a poly bleeder. Until the current reference exists, it takes its bias current from the port IBIAS.
+The first block is `ldo_core`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, a poly bleeder and a release clamp. Until the current reference exists, it takes its bias current from the port IBIAS.
 
 The mirror's cascodes M7C and M8C hold the drains of M7 and M8 at the same voltage, 0.15 V to 0.24 V over the corners, however far Vo1 swings with VIN. Without them, Vo1's swing through M8's output conductance became an input offset of 5.3 mV/V. Their gate bias vbn comes from a long diode MBN fed with 0.25 uA by MBF.
+
+The release clamp (MR1 to MR6) keeps a load that returns soon after a release from finding the loop wound up. After a release VOUT overshoots and the first stage turns M9 off. MR1, a copy of M9 on Vo1, then carries less than the sink MR2, and MR3 turns on MR5, which pulls VOUT down, while MR6 pulls the pass gate up so that the pass device stops feeding the overshoot. Once M9 conducts again, MR4 turns MR5 off. At rest and in every small-signal point the clamp is off, so it draws only MR2's 0.1 uA and leaves the margins alone. No first-stage boost is fitted: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (doc/design_review.rst, cases B1 to B5).
 
 ## Commands
 
@@ -53,11 +55,14 @@ FB is a port of its own so that the stability bench can break the loop for Tian'
 | `benches/stability.sp` | pm_deg, gm_db, fc_hz, loop_gain_db | phase_margin, gain_margin, and the 1 nF stretch rows |
 | `benches/regulation.sp` | load_reg_mv_per_ma, line_reg_mv_per_v, vout_error_mv | load_regulation, line_regulation, output_error, output_error_mismatch |
 | `benches/psrr.sp` | psrr_10k_db at 10 pF, and without a row the same at 470 pF, the attenuation at 1 kHz and 100 kHz, and the least attenuation from 10 Hz to 10 MHz with its frequency | psrr_10k (stretch) |
+| `benches/load_step.sp` | undershoot_mv, overshoot_mv, settle_us at cload, and without a row undershoot_rest_mv, undershoot_restep_mv and each re-step's dip | undershoot, settling, settling_1n (stretch) |
 | `benches/quiescent.sp` | iq_ua, the current drawn from VIN at no load with the bias source fed from VIN | quiescent_current |
 
 Each bench claims a figure only where the regulator regulates. At every point it reads, VOUT lies within 20 mV of VREF, and M11, M8 and M8C are above their VDSAT, read from replicas of each device at its terminal voltages. The quiescent bench checks VOUT alone. Where a check fails, the bench echoes the reason, prints a refusal flag (`load_reg_refused`, `line_reg_refused`, `psrr_refused`, `iq_refused`) and a figure that fails its row: 0 for a margin, 1000 for a figure with a maximum, and -1000 dB for the supply rejection.
 
 The stability bench also kicks the load by 10 uA and checks that VOUT settles, its ringing over the last two of 20 crossover cycles below a tenth of its first swing. The kick also runs at the loads between grid points nearest the point (10 uA, 30 uA, 300 uA, 3 mA) and at 100 pF beside 470 pF, so a band of oscillation between grid points fails the nearest grid point. Where the phase never reaches -180 degrees, the gain margin is the attenuation at the top of the sweep, and the bench says so.
+
+The load step bench steps the load from 0 to 10 mA in 1 us at 5 us and back at 45 us. It then starts four more runs at 10 mA, releases the load at 5 us, and steps it up again 0.5 us, 1 us, 2 us and 5 us after the release ends. The undershoot is the largest dip below the settled VOUT at rest over all five steps. The settling time runs from the start of each edge of the first run until VOUT stays within 14 mV of the mean of its last 5 us, and is the slower edge's. Where VOUT leaves that band in the last 5 us of either edge, the bench prints 1000. The overshoot is the rise above the settled VOUT at 10 mA after the release.
 
 The regulation bench solves four operating points. Load regulation and output error come from 0 mA and 10 mA at the corner's supply. Line regulation comes from 10 mA at 1.65 V and 1.95 V, whatever the corner's supply. Every figure is a magnitude.
 
@@ -73,6 +78,7 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 |---|---|---|
 | no_cm | Cm removed from the design file | spec:gain_margin |
 | half_pass_w | the pass device halved to 36 fingers | spec:phase_margin |
+| no_booster | the release clamp MR1 to MR6 removed from the design file | spec:undershoot |
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
 
 ## Results
@@ -81,13 +87,25 @@ The sign-off run of `bash .ci/run` on a clean clone measured these figures on th
 
 | Corner | Least phase margin | Least gain margin | Iq | Line regulation | Load regulation | Output error | PSRR at 10 kHz, least |
 |---|---|---|---|---|---|---|---|
-| tt | 74.8 deg | 15.9 dB | 11.9 uA | 0.21 mV/V | 0.0003 mV/mA | 0.06 mV | 15.9 dB |
-| ss_hot | 75.6 deg | 16.2 dB | 11.3 uA | 0.20 mV/V | 0.0004 mV/mA | 0.05 mV | 13.0 dB |
-| ss_cold | 77.1 deg | 16.2 dB | 11.3 uA | 0.19 mV/V | 0.0002 mV/mA | 0.02 mV | 15.9 dB |
-| ff_cold | 76.5 deg | 15.7 dB | 12.6 uA | 0.25 mV/V | 0.0002 mV/mA | 0.07 mV | 18.3 dB |
-| ff_hot | 72.5 deg | 14.8 dB | 12.4 uA | 0.26 mV/V | 0.0004 mV/mA | 0.17 mV | 15.8 dB |
+| tt | 74.8 deg | 15.9 dB | 12.0 uA | 0.21 mV/V | 0.0003 mV/mA | 0.06 mV | 15.9 dB |
+| ss_hot | 75.6 deg | 16.2 dB | 11.4 uA | 0.20 mV/V | 0.0004 mV/mA | 0.05 mV | 13.0 dB |
+| ss_cold | 77.1 deg | 16.2 dB | 11.4 uA | 0.19 mV/V | 0.0002 mV/mA | 0.02 mV | 15.9 dB |
+| ff_cold | 76.5 deg | 15.6 dB | 12.7 uA | 0.25 mV/V | 0.0002 mV/mA | 0.07 mV | 18.3 dB |
+| ff_hot | 72.5 deg | 14.8 dB | 12.6 uA | 0.26 mV/V | 0.0004 mV/mA | 0.17 mV | 15.8 dB |
 
-The least margins lie at no load with 470 pF, except the gain margin at ff_cold (1 mA, 470 pF). Over 20 mismatch samples at tt, the output error reaches 5.5 mV. At 1 nF, a stretch row, the least are 56.2 deg and 15.2 dB at ff_hot and no load. The cell measures 182.9 um by 106.2 um, 19,414 um2. Each of the three faults was caught.
+The least margins lie at no load with 470 pF, except the gain margin at ff_cold (no load, 10 pF). Over 20 mismatch samples at tt, the output error reaches 4.7 mV. At 1 nF, a stretch row, the least are 56.2 deg and 15.2 dB at ff_hot and no load. The cell measures 182.9 um by 110.2 um, 20,146 um2. Each of the four faults was caught; no_booster by 280 mV, its least re-step dip being 430 mV at ss_hot.
+
+### Load steps
+
+| Corner | Undershoot at 100 pF, from rest | After a release, worst of four delays | Overshoot on the release | Settling, slower edge, 100 pF and 470 pF | Settling at 1 nF |
+|---|---|---|---|---|---|
+| tt | 120 mV | 112 mV | 256 mV | 8.2 us | 11.7 us |
+| ss_hot | 130 mV | 109 mV | 244 mV | 8.9 us | 16.7 us |
+| ss_cold | 92 mV | 82 mV | 231 mV | 7.5 us | 11.4 us |
+| ff_cold | 90 mV | 86 mV | 174 mV | 11.8 us | 15.4 us |
+| ff_hot | 135 mV | 142 mV | 204 mV | 7.0 us | 14.2 us |
+
+The undershoot row applies at 100 pF only, and holds there with 8 mV to spare at ff_hot. At 470 pF and 1 nF, where no row applies, a step after a release dips up to 368 mV (ff_cold, 470 pF, 0.5 us after the release) and a step from rest up to 153 mV (ff_hot, 1 nF). Why the larger capacitors do worse after a release was not studied.
 
 ### Supply rejection
 
