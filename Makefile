@@ -5,7 +5,7 @@ HDL21_PYTHON ?= .venv-hdl21/bin/python
 DESIGN ?= designs/ldo.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout extract report report-schematic study-r11 test clean
+.PHONY: all netlist layout tables extract report report-schematic study-r11 test clean
 
 all: netlist layout report
 
@@ -17,6 +17,10 @@ cells/ldo_core.spice: $(DESIGN) generators/ldo_core.py sneldo/design.py
 
 cells/ldo_core.sizes.spice: $(DESIGN) sneldo/views.py sneldo/design.py
 	$(PYTHON) -m sneldo.cli bench-params $(DESIGN) $@
+
+# Sweep the kit's transistors into the committed gm/ID tables
+tables:
+	$(PYTHON) -m sneldo.cli tables
 
 # Draw the layout in Magic
 layout: build/gds/ldo_core.gds

@@ -45,8 +45,10 @@ Findings of the first review
        909 kHz to 639 kHz.
      - medium
      - The tables carry gmb and a VSB axis, and gf = gm + gmb + gds.
-     - Not covered yet. The gm/ID tables issue adds the comparison with an
-       ngspice operating point of M6.
+     - ``test_cascode_source_conductance`` in tests/test_gmid.py: gf of a
+       pfet_01v8 4/0.5 um at VSB = 0.3 V and 0.4 uA from the tables matches
+       an ngspice operating point within 5 % (gf/gm = 1.235 there). The
+       model's use of gf comes with the model issue.
    * - R4
      - A constant-gm reference scales every mirrored current by about 1.41 at
        ff_hot, which takes a 16.5 uA budget to 23.2 uA.

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import spice, stability, views
+from . import gmid, spice, stability, views
 from .design import DesignError, load
 
 
@@ -52,6 +52,16 @@ def stability_report(arguments):
     return 0
 
 
+def tables(arguments):
+    corners = spice.corners()
+    if arguments.corners:
+        unknown = sorted(set(arguments.corners) - {corner.name for corner in corners})
+        if unknown:
+            raise gmid.GmidError(f"no corner {', '.join(unknown)} in {spice.LIMITS}")
+        corners = [corner for corner in corners if corner.name in arguments.corners]
+    gmid.build(arguments.devices, corners, arguments.folder, arguments.work, arguments.workers)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sneldo", description="Sizing tool for output-capacitorless LDOs")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -76,11 +86,19 @@ def main(argv=None):
     command.add_argument("--workers", type=int, default=None)
     command.set_defaults(run=stability_report)
 
+    command = commands.add_parser("tables", help="sweep the kit's transistors at every corner into gm/ID tables")
+    command.add_argument("--devices", nargs="+", default=list(gmid.DEVICES))
+    command.add_argument("--corners", nargs="*", default=None)
+    command.add_argument("--folder", default=str(gmid.FOLDER))
+    command.add_argument("--work", default="build/gmid")
+    command.add_argument("--workers", type=int, default=None)
+    command.set_defaults(run=tables)
+
     # Run one, reporting a bad design or a failed run as a plain error
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (DesignError, spice.SpiceError) as error:
+    except (DesignError, spice.SpiceError, gmid.GmidError) as error:
         print(f"sneldo: {error}", file=sys.stderr)
         return 2
 

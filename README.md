@@ -14,6 +14,7 @@ The release clamp (MR1 to MR6) keeps a load that returns soon after a release fr
 |---|---|
 | `make` | generates the schematic from the design file, draws the layout in Magic, extracts it and prints a stability report over the load grid and every corner |
 | `make test` | runs pytest, then the whole sign-off, `signoff run signoff/ldo.toml` |
+| `sneldo tables` | sweeps nfet_01v8 and pfet_01v8 at every corner of the limits file into the gm/ID tables in `data/gmid/` |
 
 `bash .ci/run` installs what both need into `.venv` and `.venv-hdl21`, runs `make test` and prints the open items.
 
@@ -25,7 +26,7 @@ The release clamp (MR1 to MR6) keeps a load that returns soon after a release fr
 | ngspice | benches and the stability report |
 | Magic and Netgen | layout, DRC, extraction and LVS, driven by `signoff` |
 | sky130A under `$PDK_ROOT` | device models and Magic's device generators |
-| Python 3.11 | the `sneldo` package (numpy and pytest so far; scipy and sympy come with the model, which imports them) |
+| Python 3.11 | the `sneldo` package, with numpy, scipy and pytest (sympy comes with the model, which imports it) |
 | Hdl21 with sky130-hdl21 | the schematic generator, in its own environment `.venv-hdl21` |
 
 ## Ports of ldo_core
@@ -47,6 +48,23 @@ FB is a port of its own so that the stability bench can break the loop for Tian'
 2. `generators/ldo_core.py` (Hdl21 with sky130-hdl21) writes `cells/ldo_core.spice`. `sneldo bench-params` writes `cells/ldo_core.sizes.spice`, which the benches read. Both are generated files and are committed.
 3. `layout/ldo_core.tcl` draws the cell in Magic from the same sizes, through `sneldo layout-params`, and writes `build/gds/ldo_core.gds`.
 4. `signoff run signoff/ldo.toml` checks DRC, LVS and extraction, and simulates the benches on the extracted netlist at the five corners of `signoff/ldo.limits.toml`.
+
+## gm/ID tables
+
+`data/gmid/` holds one table for each device and corner, written by `sneldo tables` (sneldo/gmid.py) and committed with `manifest.toml`, which names the generator, ngspice's version, the kit and each file's checksum. Each of the 100 ngspice runs (two devices, five corners, ten lengths) has its own folder under `build/gmid` and one thread. The tables take 4.0 MB and were built in 20 s with two runs at a time on this machine.
+
+| Axis | Values |
+|---|---|
+| L | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 2, 4, 8 um |
+| VGS | 0 V to 1.8 V in 25 mV steps |
+| VDS | 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8 V |
+| VSB | 0, 0.3, 0.6, 0.9 V |
+
+Each table holds id, gm, gmb, gds, cgg, cgs, cgd, cdd, vth and vdsat as magnitudes, for a device 4 um wide, per um of width. For the pfet every voltage is taken from the source, so all axes are positive.
+
+`sneldo.gmid.Table(device, corner).lookup(quantity, L, VGS, VDS, VSB)` interpolates in VGS, VDS and VSB (scipy's pchip, in the logarithm for currents, conductances and capacitances). `vgs_for` and `at_gm_id` answer the inverse questions: the VGS for a gm/ID or a current density, and the current density, gm/gds and fT there. A query outside the table, a length that is not one of the table's ten, an unreachable gm/ID, and a table that is missing or differs from its manifest each raise an error. Lengths between the table's are refused because the model's bins make L too coarse to interpolate: in a development run, an earlier lookup that interpolated with pchip over log L across the ten lengths missed an ngspice operating point of pfet_01v8 at 1.5 um by 3.9 % in id and 8.2 % in gds.
+
+At L = 1 um, VDS = 0.6 V and gm/ID = 15, nfet_01v8 needs 1.52 uA/um with an fT of 704 MHz at tt, and 1.00 uA/um with 487 MHz at ss_hot.
 
 ## Benches
 
@@ -128,6 +146,7 @@ With 470 pF the figures at 1 kHz and 10 kHz hardly change. The least attenuation
 | sneldo/ | the Python package and its command line |
 | generators/ | the Hdl21 generator, run in `.venv-hdl21` |
 | designs/ | design files |
+| data/gmid/ | generated gm/ID tables and their manifest |
 | cells/ | generated schematic netlists |
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice benches for the sign-off |
