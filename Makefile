@@ -32,15 +32,27 @@ build/gds/ldo_core.gds: build/layout/ldo_core.tcl $(wildcard layout/*.tcl)
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl < /dev/null
 
-# Extract the layout and report its stability over the grid and corners
+# Extract the layout, let signoff run the stability bench, and report the model beside it
 extract: layout cells/ldo_core.sizes.spice
 	signoff extract signoff/ldo.toml ldo_core
 
+REPORT_TEXT ?= doc/probe_report.txt
+
 report: extract
-	$(PYTHON) -m sneldo.cli stability --cells build/extracted/ldo_core.spice --folder build/stability/extracted
+	mkdir -p build/report
+	date +%s.%N > build/report/probe_seconds
+	signoff sim signoff/ldo.toml stability > build/report/probe.log 2>&1 || echo "report: signoff sim reports missed rows; see build/report/probe.log"
+	date +%s.%N >> build/report/probe_seconds
+	$(PYTHON) -m sneldo.cli report --probe-time build/report/probe_seconds --text $(REPORT_TEXT) \
+	  --source "make report: signoff sim signoff/ldo.toml stability on the extracted ldo_core, with the model from schematic operating points"
 
 report-schematic: netlist
-	$(PYTHON) -m sneldo.cli stability --cells cells/ldo_core.spice --folder build/stability/schematic
+	mkdir -p build/report-schematic
+	date +%s.%N > build/report-schematic/probe_seconds
+	signoff sim signoff/ldo.toml stability --schematic > build/report-schematic/probe.log 2>&1 || echo "report: signoff sim reports missed rows; see build/report-schematic/probe.log"
+	date +%s.%N >> build/report-schematic/probe_seconds
+	$(PYTHON) -m sneldo.cli report --out build/report-schematic --probe-time build/report-schematic/probe_seconds \
+	  --source "make report-schematic: signoff sim signoff/ldo.toml stability --schematic, with the model from schematic operating points"
 
 # Study finding R11: regulation at ss_cold on the schematic with the first stage's currents tripled
 STUDY_FILES = benches cells designs generators sneldo signoff Makefile

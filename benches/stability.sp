@@ -80,6 +80,10 @@ let loop = (tv * ti - 1) / (tv + ti + 2)
 let mag = db(loop)
 let ph = 180 / pi * cph(loop)
 let top = length(mag) - 1
+
+* Write the loop-gain curve into the run folder: frequency, dB, degrees
+let curve_hz = real(frequency)
+wrdata loop_gain.txt mag ph
 let loop_gain_db = mag[0]
 print loop_gain_db
 if abs(ph[0]) > 90
@@ -192,13 +196,16 @@ if $crossed = 1
   print ring_ratio_worst
 end
 
-* Print the figures once
+* Print the figures once, with a refusal flag beside them
 let pm_deg = 0
 let gm_db = 0
+let pm_refused = 1
 if $claim = 1
   let pm_deg = ac2.pm_measured
   let gm_db = ac2.gm_measured
+  let pm_refused = 0
 end
 let fc_hz = ac2.fc_hz
+print pm_refused
 print pm_deg gm_db fc_hz
 .endc

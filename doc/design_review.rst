@@ -28,9 +28,13 @@ Findings of the first review
      - high
      - The model solves equations (3) to (5) exactly and prints (15) beside
        it as the paper's view.
-     - Not covered yet. The model issue (gm/ID tables, then the model and
-       probe report) will add the hand-solved point and the probe comparison
-       at 1 mA and 10 mA with 470 pF.
+     - tests/test_model.py: ``test_equal_zeros_agree`` (equal zeros, both
+       forms within 5 degrees), ``test_zeros_apart_differ_as_r1_found``
+       (zeros 10 times apart: (15) overstates the gain margin by 25 dB,
+       though there its phase margin is 14 degrees lower than the exact
+       one), and ``test_exact_model_against_probe`` at 1 mA and 10 mA with
+       470 pF on ldo_core at tt, within 1.5 times in crossover and phase
+       margin. ``make report`` compares every point and corner.
    * - R2
      - omega_p below omega_o2,2 at every point still leaves 3.4 dB of gain
        margin at 1 mA, 470 pF.
@@ -111,8 +115,12 @@ Findings of the first review
        the same point settles; the model computes the poles of L(s).
      - The bench's kick check, ``test_inner_loop_oscillation_fails`` (a macro
        model that reads healthy margins at FB and oscillates through an
-       inner loop), and the stability rows after extraction. The model's
-       poles are not covered yet; they come with the model issue.
+       inner loop), and the stability rows after extraction.
+       ``test_poles_against_transient`` in tests/test_model.py: at 1 mA,
+       10 pF and tt the model puts a pole pair in the right half-plane at
+       36.7 MHz for the first-cut design of tests/cases/first_cut.toml,
+       whose kick rings on at 1.89 of its first swing while the probe reads
+       94.9 degrees, and none for ldo_core, whose kick settles.
 
 Cases of the second review
 --------------------------
@@ -194,9 +202,11 @@ Findings of the review of the next work
        count.
      - low
      - The bench prints a refusal flag, and the report counts refusals.
-     - The new benches print a refusal flag (``load_reg_refused``,
-       ``line_reg_refused``, ``psrr_refused``, ``iq_refused``). The stability
-       bench's flag and the report come with the model and probe report.
+     - Every bench prints a refusal flag (``pm_refused``,
+       ``load_reg_refused``, ``line_reg_refused``, ``psrr_refused``,
+       ``load_step_refused``, ``iq_refused``). ``test_refusals_counted`` in
+       tests/test_report.py counts points printed as 44, 0 and -1 degrees
+       against a prediction of 60 degrees as refusals.
 
 Cases of the review runs on the extracted core
 ----------------------------------------------

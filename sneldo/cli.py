@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import gmid, spice, stability, views
+from . import gmid, model, operating, report, spice, views
 from .design import DesignError, load
 
 
@@ -36,20 +36,10 @@ def bench_params(arguments):
     write(arguments.output, views.sizes(design, arguments.design))
 
 
-def stability_report(arguments):
-    rows = stability.report(arguments.cells, arguments.include, arguments.folder, arguments.workers)
-    binding = set(stability.grid(binding=True))
-    print("\nworst over the binding grid")
-    for corner, entry in stability.worst(rows, binding).items():
-        if "error" in entry:
-            print(f"  {corner:8s} error: {entry['error']}")
-        else:
-            print(f"  {corner:8s} pm {entry['pm'][0]:6.1f} deg at {entry['pm'][1]:14s} gm {entry['gm'][0]:5.1f} dB at {entry['gm'][1]}")
-    errors = [row for row in rows if "error" in row]
-    if errors:
-        print(f"sneldo: {len(errors)} of {len(rows)} runs failed", file=sys.stderr)
-        return 1
-    return 0
+def probe_report(arguments):
+    design = load(arguments.design)
+    report.report(arguments.runs, design, arguments.cells, arguments.include, arguments.out, arguments.text,
+                  arguments.probe_time, arguments.source, arguments.workers)
 
 
 def tables(arguments):
@@ -79,12 +69,17 @@ def main(argv=None):
     command.add_argument("output")
     command.set_defaults(run=bench_params)
 
-    command = commands.add_parser("stability", help="run the stability bench over the load grid at every corner")
+    command = commands.add_parser("report", help="print the loop model beside signoff's stability runs")
+    command.add_argument("--design", default="designs/ldo.toml")
+    command.add_argument("--runs", default=str(report.RUNS))
     command.add_argument("--cells", nargs="+", default=["cells/ldo_core.spice"])
     command.add_argument("--include", nargs="*", default=["cells/ldo_core.sizes.spice"])
-    command.add_argument("--folder", default="build/stability")
+    command.add_argument("--out", default="build/report")
+    command.add_argument("--text", default=None)
+    command.add_argument("--probe-time", default=None)
+    command.add_argument("--source", default=None)
     command.add_argument("--workers", type=int, default=None)
-    command.set_defaults(run=stability_report)
+    command.set_defaults(run=probe_report)
 
     command = commands.add_parser("tables", help="sweep the kit's transistors at every corner into gm/ID tables")
     command.add_argument("--devices", nargs="+", default=list(gmid.DEVICES))
@@ -98,7 +93,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (DesignError, spice.SpiceError, gmid.GmidError) as error:
+    except (DesignError, spice.SpiceError, gmid.GmidError, model.ModelError, report.ReportError) as error:
         print(f"sneldo: {error}", file=sys.stderr)
         return 2
 

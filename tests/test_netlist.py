@@ -87,9 +87,12 @@ def test_mirror_cascodes():
 def test_committed_netlist_is_regenerated(tmp_path):
     if not HDL21_PYTHON.exists():
         pytest.fail(f"{HDL21_PYTHON} is missing: run .ci/run or make the Hdl21 environment")
-    output = tmp_path / "ldo_core.spice"
-    subprocess.run([str(HDL21_PYTHON), str(GENERATOR), "designs/ldo.toml", str(output)], cwd=ROOT, check=True)
-    assert output.read_text() == NETLIST.read_text(), "cells/ldo_core.spice differs from a fresh generation"
+    # Regenerate the core and the first-cut test case; the second header line names the output, so skip it
+    for design, committed in (("designs/ldo.toml", NETLIST), ("tests/cases/first_cut.toml", ROOT / "tests/cases/first_cut.spice")):
+        output = tmp_path / committed.name
+        subprocess.run([str(HDL21_PYTHON), str(GENERATOR), design, str(output)], cwd=ROOT, check=True)
+        fresh, kept = output.read_text().splitlines(), committed.read_text().splitlines()
+        assert fresh[:1] + fresh[2:] == kept[:1] + kept[2:], f"{committed} differs from a fresh generation"
 
 
 def test_generator_refuses_bad_design(tmp_path):
