@@ -4,12 +4,12 @@ import math
 from pathlib import Path
 
 from . import gmid, spice
-from .model import ModelError, Parameters
+from .model import Circuit, ModelError, Parameters
 
 # Devices the model reads, with their kind
 DEVICES = {"M1": "n", "M2": "n", "M3": "p", "M4": "p", "M5": "p", "M6": "p", "M7": "n", "M8": "n",
            "M7C": "n", "M8C": "n", "M9": "p", "M10": "n", "M11": "n", "M12": "p", "MP": "p"}
-QUANTITIES = ("id", "gm", "gmbs", "gds", "cgg", "cgd", "cdd", "capbd")
+QUANTITIES = ("id", "gm", "gmbs", "gds", "cgg", "cgd", "cgs", "cdd", "capbd", "capbs")
 VREF = 1.4
 
 # Sheet resistance of the bleeder's poly with its contacts, for the tables' estimate only
@@ -90,6 +90,29 @@ def parameters(devices, vout, design, iload, cload):
         mirror_hz=d["M10"]["gm"] / (2 * math.pi * mirror_c), cgdp=d["MP"]["cgd"]).check()
 
 
+def circuit(devices, vout, design, iload, cload):
+    """The circuit form's elements, node by node, from each device's small-signal quantities at one load."""
+    d = devices
+    drain = lambda role: max(d[role]["cdd"] - d[role]["cgd"], 0.0) + d[role]["capbd"]
+    source_cap = lambda role: d[role]["cgs"] + d[role]["capbs"]
+    capacitor = lambda role: design.capacitors[role].farads if role in design.capacitors else 0.0
+    down = 1 / d["M8C"]["gds"] + 1 / d["M8"]["gds"] + (d["M8C"]["gm"] + d["M8C"]["gmbs"]) / (d["M8C"]["gds"] * d["M8"]["gds"])
+    bleeder = max(d["MP"]["id"] - iload, 0.0) / vout
+    return Circuit(
+        gm1=(d["M1"]["gm"] + d["M2"]["gm"]) / 2,
+        g_fold1=d["M3"]["gds"] + d["M1"]["gds"], g_fold2=d["M4"]["gds"] + d["M2"]["gds"],
+        c_fold1=drain("M3") + drain("M1") + source_cap("M5"), c_fold2=drain("M4") + drain("M2") + source_cap("M6"),
+        gs5=d["M5"]["gm"] + d["M5"]["gmbs"], gds5=d["M5"]["gds"], gs6=d["M6"]["gm"] + d["M6"]["gmbs"], gds6=d["M6"]["gds"],
+        g_mirror=d["M7"]["gm"], c_mirror=d["M7"]["cgg"] + d["M8"]["cgg"] + drain("M5") + drain("M7C"),
+        gm8=d["M8"]["gm"], g_vo1=1 / down, c_vo1=capacitor("CO1") + d["M9"]["cgg"] + drain("M6") + drain("M8C"),
+        gm9=d["M9"]["gm"], gds9=d["M9"]["gds"], g_diode2=d["M10"]["gm"] + d["M10"]["gds"],
+        c_diode2=d["M10"]["cgg"] + d["M11"]["cgg"] + drain("M9") + drain("M10"),
+        gm11=d["M11"]["gm"], g_vo2=d["M11"]["gds"] + d["M12"]["gds"],
+        c_vo2=d["MP"]["cgg"] - d["MP"]["cgd"] + drain("M11") + drain("M12"),
+        gmp=d["MP"]["gm"], g_vout=d["MP"]["gds"] + bleeder, c_vout=drain("MP") + number(cload),
+        cc1=capacitor("CC1"), cc2=capacitor("CC2"), cm=capacitor("CM"), cgdp=d["MP"]["cgd"]).check()
+
+
 def _ratio(design, role, reference):
     device, base = design.transistors[role], design.transistors[reference]
     return (device.total_w / device.l) / (base.total_w / base.l)
@@ -99,15 +122,15 @@ def _bias(table, device, current, vds, vsb):
     """A device's quantities from a table at a current, found by its VGS."""
     width = device.total_w
     vgs = table.vgs_for(device.l, vds, vsb, current_per_um=current / width)
-    values = {name: table.lookup(name, device.l, vgs, vds, vsb) for name in ("id", "gm", "gmb", "gds", "cgg", "cgd", "cdd")}
+    values = {name: table.lookup(name, device.l, vgs, vds, vsb) for name in ("id", "gm", "gmb", "gds", "cgg", "cgd", "cgs", "cdd")}
     found = {"id": values["id"] * width, "gm": values["gm"] * width, "gmbs": values["gmb"] * width,
              "gds": values["gds"] * width, "cgg": values["cgg"] * width, "cgd": values["cgd"] * width,
-             "cdd": values["cdd"] * width, "capbd": 0.0}
+             "cgs": values["cgs"] * width, "cdd": values["cdd"] * width, "capbd": 0.0, "capbs": 0.0}
     return found, vgs
 
 
 def from_tables(design, corner_name, vdd, iload, cload, folder=gmid.FOLDER):
-    """The model's parameters from the gm/ID tables, with currents from the design's mirror ratios.
+    """(parameters, circuit) of the model from the gm/ID tables, with currents from the design's mirror ratios.
 
     The tables hold no junction capacitance, so the drains carry only their intrinsic one. Node voltages are estimates: the fold nodes 0.3 V below VIN, the mirror drains at 0.18 V, Vo1 a VSG
     of M9 below VIN and Vo2 from the pass device's VSG at its current.
@@ -153,4 +176,4 @@ def from_tables(design, corner_name, vdd, iload, cload, folder=gmid.FOLDER):
     d["M11"], _ = _bias(nfet, t["M11"], second, min(max(vo2, 0.05), 1.8), 0.0)
     d["M12"], _ = _bias(pfet, t["M12"], second, min(max(vdd - vo2, 0.05), 1.8), 0.0)
     d["M9"], _ = _bias(pfet, t["M9"], diode, min(max(vdd - vgs10, 0.05), 1.8), 0.0)
-    return parameters(d, VREF, design, current, cload)
+    return parameters(d, VREF, design, current, cload), circuit(d, VREF, design, current, cload)

@@ -90,8 +90,9 @@ def probe_and_model(tmp_path, corner, design_path, cells, iload, cload):
                       [ROOT / "cells" / "ldo_core.sizes.spice"])
     probe = spice.run(text, tmp_path / f"probe_{iload}_{cload}")
     devices, vout = operating.run_op(corner, iload, tmp_path / f"op_{iload}", [cells])
-    parameters = operating.parameters(devices, vout, load(design_path), operating.number(iload), cload)
-    return probe, model.evaluate(parameters)
+    design = load(design_path)
+    parameters = operating.parameters(devices, vout, design, operating.number(iload), cload)
+    return probe, model.evaluate_circuit(parameters, operating.circuit(devices, vout, design, operating.number(iload), cload))
 
 
 # Finding R1: the exact model against the probe on ldo_core at 1 mA and 10 mA with 470 pF, within 1.5x
@@ -123,12 +124,14 @@ def test_tables_against_operating_point(tmp_path, typical):
     design = load(ROOT / "designs" / "ldo.toml")
     devices, vout = operating.run_op(typical, "1m", tmp_path / "op")
     from_op = operating.parameters(devices, vout, design, 1e-3, "470p")
-    from_tables = operating.from_tables(design, "tt", typical.vdd, 1e-3, "470p")
+    from_tables, circuit_tables = operating.from_tables(design, "tt", typical.vdd, 1e-3, "470p")
     for name in ("gm1", "ro1", "co1", "gm2", "ro2", "co2", "gmp", "rol", "gf1", "gf2", "b1", "b2", "mirror_hz"):
         ratio = getattr(from_tables, name) / getattr(from_op, name)
         print(f"{name}: tables over operating point {ratio:.3f}")
         assert 0.5 < ratio < 2.0, name
-    exact_op, exact_tables = model.evaluate(from_op)["exact"], model.evaluate(from_tables)["exact"]
+    circuit_op = operating.circuit(devices, vout, design, 1e-3, "470p")
+    exact_op = model.evaluate_circuit(from_op, circuit_op)["exact"]
+    exact_tables = model.evaluate_circuit(from_tables, circuit_tables)["exact"]
     assert exact_tables["fc_hz"] == pytest.approx(exact_op["fc_hz"], rel=0.1)
     assert exact_tables["pm_deg"] == pytest.approx(exact_op["pm_deg"], abs=5)
 
