@@ -26,6 +26,12 @@ proc capacitor_grid {units left} {
     global unit_gap unit_extra_width
     set count [llength $units]
     set columns [expr {max(1, ($count + 1) / 2)}]
+
+    # Widen the lower row until the last role has a unit there to tap
+    set last [dict get [lindex $units end] role]
+    set before 0
+    foreach unit $units {if {[dict get $unit role] ne $last} {incr before}}
+    set columns [expr {max($columns, $before + 1)}]
     set pitch_x 0
     set pitch_y 0
     foreach unit $units {

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import gmid, model, operating, report, spice, views
+from . import gmid, model, operating, report, sizer, spice, views
 from .design import DesignError, load
 
 
@@ -39,7 +39,11 @@ def bench_params(arguments):
 def probe_report(arguments):
     design = load(arguments.design)
     report.report(arguments.runs, design, arguments.cells, arguments.include, arguments.out, arguments.text,
-                  arguments.probe_time, arguments.source, arguments.workers)
+                  arguments.probe_time, arguments.source, arguments.workers, arguments.top)
+
+
+def size(arguments):
+    sizer.size(arguments.design, arguments.out, arguments.report, arguments.work, arguments.tables)
 
 
 def tables(arguments):
@@ -72,14 +76,23 @@ def main(argv=None):
     command = commands.add_parser("report", help="print the loop model beside signoff's stability runs")
     command.add_argument("--design", default="designs/ldo.toml")
     command.add_argument("--runs", default=str(report.RUNS))
-    command.add_argument("--cells", nargs="+", default=["cells/ldo_core.spice"])
+    command.add_argument("--cells", nargs="+", default=["cells/ldo.spice"])
     command.add_argument("--include", nargs="*", default=["cells/ldo_core.sizes.spice"])
     command.add_argument("--out", default="build/report")
     command.add_argument("--text", default=None)
     command.add_argument("--probe-time", default=None)
     command.add_argument("--source", default=None)
     command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--top", default="ldo", help="the cell the runs measured: ldo, or ldo_core with an ideal bias")
     command.set_defaults(run=probe_report)
+
+    command = commands.add_parser("size", help="choose Cc1, Cc2, Cm and Co1 from the loop model over the grid and corners")
+    command.add_argument("design")
+    command.add_argument("--out", required=True)
+    command.add_argument("--report", default="build/size/sizing_report.txt")
+    command.add_argument("--work", default="build/size")
+    command.add_argument("--tables", default=str(gmid.FOLDER))
+    command.set_defaults(run=size)
 
     command = commands.add_parser("tables", help="sweep the kit's transistors at every corner into gm/ID tables")
     command.add_argument("--devices", nargs="+", default=list(gmid.DEVICES))
@@ -93,7 +106,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (DesignError, spice.SpiceError, gmid.GmidError, model.ModelError, report.ReportError) as error:
+    except (DesignError, spice.SpiceError, gmid.GmidError, model.ModelError, report.ReportError, sizer.SizingError) as error:
         print(f"sneldo: {error}", file=sys.stderr)
         return 2
 
