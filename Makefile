@@ -5,15 +5,17 @@ HDL21_PYTHON ?= .venv-hdl21/bin/python
 DESIGN ?= designs/ldo.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout tables extract report report-schematic study-r11 test clean
+.PHONY: all netlist layout tables size extract report report-schematic study-r11 test clean
 
-all: netlist layout report
+all: netlist layout size report
 
-# Generate the schematic and the bench parameters
-netlist: cells/ldo_core.spice cells/ldo_core.sizes.spice
+# Generate the schematics and the bench parameters
+CELLS = ldo_core ldo_bias ldo
 
-cells/ldo_core.spice: $(DESIGN) generators/ldo_core.py sneldo/design.py
-	$(HDL21_PYTHON) generators/ldo_core.py $(DESIGN) $@
+netlist: $(CELLS:%=cells/%.spice) cells/ldo_core.sizes.spice
+
+cells/%.spice: $(DESIGN) generators/ldo_core.py sneldo/design.py
+	$(HDL21_PYTHON) generators/ldo_core.py --cell $* $(DESIGN) $@
 
 cells/ldo_core.sizes.spice: $(DESIGN) sneldo/views.py sneldo/design.py
 	$(PYTHON) -m sneldo.cli bench-params $(DESIGN) $@
@@ -22,15 +24,24 @@ cells/ldo_core.sizes.spice: $(DESIGN) sneldo/views.py sneldo/design.py
 tables:
 	$(PYTHON) -m sneldo.cli tables
 
-# Draw the layout in Magic
-layout: build/gds/ldo_core.gds
+# Choose the compensation capacitors from the loop model; the sized design is kept beside the default
+size: designs/ldo_sized.toml
+
+designs/ldo_sized.toml: designs/ldo.toml sneldo/sizer.py sneldo/model.py sneldo/operating.py sneldo/gmid.py $(wildcard data/gmid/*.npz)
+	$(PYTHON) -m sneldo.cli size designs/ldo.toml --out $@ --report doc/sizing_report.txt
+
+# Draw the layouts in Magic, the top cell from the other two
+layout: $(CELLS:%=build/gds/%.gds)
 
 build/layout/ldo_core.tcl: $(DESIGN) sneldo/views.py sneldo/design.py
 	$(PYTHON) -m sneldo.cli layout-params $(DESIGN) $@
 
-build/gds/ldo_core.gds: build/layout/ldo_core.tcl $(wildcard layout/*.tcl)
+build/gds/ldo_core.gds build/gds/ldo_bias.gds: build/gds/%.gds: build/layout/ldo_core.tcl $(wildcard layout/*.tcl)
 	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+
+build/gds/ldo.gds: build/gds/ldo_core.gds build/gds/ldo_bias.gds layout/ldo.tcl layout/primitives.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo.tcl < /dev/null
 
 # Extract the layout, let signoff run the stability bench, and report the model beside it
 extract: layout cells/ldo_core.sizes.spice
@@ -44,7 +55,7 @@ report: extract
 	signoff sim signoff/ldo.toml stability > build/report/probe.log 2>&1 || echo "report: signoff sim reports missed rows; see build/report/probe.log"
 	date +%s.%N >> build/report/probe_seconds
 	$(PYTHON) -m sneldo.cli report --probe-time build/report/probe_seconds --text $(REPORT_TEXT) \
-	  --source "make report: signoff sim signoff/ldo.toml stability on the extracted ldo_core, with the model from schematic operating points"
+	  --source "make report: signoff sim signoff/ldo.toml stability on the extracted top cell ldo, with the model from schematic operating points"
 
 report-schematic: netlist
 	mkdir -p build/report-schematic
@@ -69,7 +80,7 @@ study-r11:
 	done
 
 # Run the tests, then the whole sign-off
-test: netlist layout
+test: netlist layout size
 	$(PYTHON) -m pytest
 	signoff run signoff/ldo.toml
 

@@ -1,14 +1,13 @@
-* ldo_core load step bench
+* ldo load step bench
 
 .param cload=100p
 
-* Supplies, reference and bias
+* Supplies and reference
 Vin VIN 0 {vdd}
 Vref VREF 0 1.4
-Ibias VIN IBIAS {ibias}
 
 * Regulator under test, FB at VOUT; 0 to 10 mA in 1 us at 5 us, back at 45 us
-Xdut VIN 0 VREF VOUT VOUT IBIAS ldo_core
+Xdut VIN 0 VREF VOUT VOUT ldo
 Iload VOUT 0 pwl(0 0 5u 0 6u 10m 45u 10m 46u 0 86u 0)
 Cload VOUT 0 {cload}
 

@@ -1,14 +1,13 @@
-* ldo_core supply rejection bench
+* ldo supply rejection bench
 
 .param iload=0 cload=10p
 
-* Supplies, reference and bias; VIN carries the AC stimulus
+* Supplies and reference; VIN carries the AC stimulus
 Vin VIN 0 dc {vdd} ac 1
 Vref VREF 0 1.4
-Ibias VIN IBIAS {ibias}
 
 * Regulator under test, FB at VOUT, with its load
-Xdut VIN 0 VREF VOUT VOUT IBIAS ldo_core
+Xdut VIN 0 VREF VOUT VOUT ldo
 Iload VOUT 0 dc {iload}
 Cload VOUT 0 {cload}
 

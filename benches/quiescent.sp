@@ -1,12 +1,11 @@
-* ldo_core quiescent current bench
+* ldo quiescent current bench
 
-* Supplies, reference and bias from VIN
+* Supplies and reference
 Vin VIN 0 {vdd}
 Vref VREF 0 1.4
-Ibias VIN IBIAS {ibias}
 
 * Regulator under test at no load, FB at VOUT
-Xdut VIN 0 VREF VOUT VOUT IBIAS ldo_core
+Xdut VIN 0 VREF VOUT VOUT ldo
 
 .control
 set noaskquit

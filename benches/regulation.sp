@@ -1,14 +1,13 @@
-* ldo_core regulation bench
+* ldo regulation bench
 
 .csparam supply_nominal={vdd}
 
-* Supplies, reference and bias
+* Supplies and reference
 Vin VIN 0 {vdd}
 Vref VREF 0 1.4
-Ibias VIN IBIAS {ibias}
 
 * Regulator under test, FB at VOUT, with a DC load
-Xdut VIN 0 VREF VOUT VOUT IBIAS ldo_core
+Xdut VIN 0 VREF VOUT VOUT ldo
 Iload VOUT 0 dc 0
 
 * Replicas of M11, M8 and M8C at their terminal voltages, for VDSAT

@@ -1,16 +1,15 @@
-* ldo_core stability bench
+* ldo stability bench
 
 .param iload=0 cload=10p
 .csparam load_now={iload}
 .csparam cap_now={cload}
 
-* Supplies, reference and bias
+* Supplies and reference
 Vin VIN 0 {vdd}
 Vref VREF 0 1.4
-Ibias VIN IBIAS {ibias}
 
 * Regulator under test, its load and a 10 uA kick at 1 us
-Xdut VIN 0 VREF FB VOUT IBIAS ldo_core
+Xdut VIN 0 VREF FB VOUT ldo
 Iload VOUT 0 dc {iload} pulse({iload} {iload+10u} 1u 10n 10n 1)
 Cload VOUT 0 {cload}
 

@@ -6,8 +6,9 @@ its severity, the fix that the plan took, and the test or run that covers it
 now, or the issue that will. The second part holds the cases of the second
 review of the plan, the third the findings of the review of the next work,
 the fourth the cases of the review runs on the extracted core, the fifth the
-attempts made while designing the booster, and the last the findings made
-while the first block was simulated.
+attempts made while designing the booster, the sixth the findings made
+while the first block was simulated, the seventh the cases of the sizing
+tool, and the last the attempts on the top cell's load step.
 
 Findings of the first review
 ----------------------------
@@ -42,8 +43,11 @@ Findings of the first review
      - The sizer holds the exact model's margins with a guard band at every
        grid point and at 100 pF.
      - The stability rows measure both margins at the eight grid points and
-       the 1 nF points after extraction (``signoff run``). The sizer's tests
-       are not covered yet; they come with the sizing tool.
+       the 1 nF points after extraction (``signoff run``).
+       ``test_guard_bands`` in tests/test_sizer.py puts each margin 0.01
+       inside and 0.01 past its guard band (5 degrees, 5 dB), and
+       ``test_omega_p_boundary_on_model`` moves omega_p across omega_o2,2 on
+       the paper's forms, accepted at 0.98 and refused at 1.02.
    * - R3
      - A table without gmb and VSB moves the crossover at 10 mA, 470 pF from
        909 kHz to 639 kHz.
@@ -59,10 +63,13 @@ Findings of the first review
      - high
      - Iq is budgeted per corner, the sizer holds it at every corner, and the
        bleeder is a poly resistor.
-     - The quiescent row at all five corners, with the bleeder as a
-       res_high_po chain. The reference is still an ideal 0.5 uA source in
-       the bench, so the spread it adds is not measured until ldo_bias
-       exists. The sizer test is not covered yet.
+     - The quiescent row at all five corners on the top cell ldo, fed by its
+       own reference ldo_bias (0.36 uA at ss_cold, 0.50 uA at tt, 0.67 uA at
+       ff_hot on the schematic). ``test_quiescent_just_past_limit`` and
+       ``test_spread_follows_temperature_over_resistance`` in
+       tests/test_sizer.py; ``test_reference_current_by_hand`` and
+       ``test_reference_spread_follows_temperature_over_resistance`` in
+       tests/test_reference.py.
    * - R5
      - A 0 to 10 mA step in 1 us at 100 pF needs about 3 V/us at the pass
        gate, more than the cascodes can slew Cc1 and Cc2.
@@ -95,7 +102,9 @@ Findings of the first review
        booster's high-pass corner lies outside the crossover band.
      - The booster as built boosts no first-stage current and has no
        high-pass: its release clamp is off in the operating point of every
-       grid point, so the stability rows measure the loop with it in place.
+       grid point, so the stability rows measure the loop with it in place,
+       and the sizer's model, which has no booster, holds the margins with
+       the boost at its largest, none.
        While the clamp acts it only loads VOUT. The settling rows at 100 pF
        and 470 pF, and the 1 nF stretch row, cover the large-signal case.
    * - R9
@@ -185,18 +194,28 @@ Findings of the review of the next work
      - The sizer sees the ideal bias, which does not move with corner.
      - high
      - The sizer scales every mirrored current by the reference's spread.
-     - Not covered yet; it comes with the sizing tool.
+     - ``test_r12_rejects_mirrored_growth`` in tests/test_sizer.py: 19.5 uA
+       under the ideal bias with 8 uA mirrored passes under the ideal bias
+       and is refused at ff_hot with the spread of 1.41.
+       ``test_quiescent_estimate_against_bench`` compares the sizer's Iq at
+       tt with the quiescent bench on the top cell (13.8 uA against
+       12.6 uA). The quiescent row at ff_hot on the top cell.
    * - R13
      - Holding the 1 nF points caps the no-load crossover.
      - medium
      - The sizer constrains the binding grid and 100 pF only.
-     - Not covered yet; it comes with the sizing tool.
+     - ``test_r13_unmet_stretch_still_writes`` in tests/test_sizer.py: a
+       synthetic sizing whose 1 nF point no set meets writes its design and
+       prints the point as unmet.
    * - R14
      - A booster fault that leaves the post-release clamp escapes.
      - medium
      - no_booster removes the whole booster.
      - The no_booster fault removes MR1 to MR6 from the design file and
        must fail spec:undershoot, through the steps that follow a release.
+       On the top cell the undershoot row fails without the fault (cases C1
+       to C4), so the fault can catch nothing there and stands on the
+       pending list.
    * - R15
      - A refused stability point printed as a margin drops out of the miss
        count.
@@ -323,3 +342,74 @@ Findings while simulating the first block
        operating point with VOUT at 4.6 V.
      - The bleeder is a res_high_po_0p35 chain, whose model is a plain
        resistor.
+
+Cases of the sizing tool
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 48
+
+   * - #
+     - Case
+     - Outcome
+   * - Z1
+     - The first sizing, with Cm free, chose Cc1 1, Cc2 5, Cm 1 and Co1 1
+       unit. Built and signed off with the ideal bias, it met every
+       stability row with a faster loop, but the step from rest dipped
+       155 mV at tt and the worst step after a release 261 mV at tt.
+     - The model has no large-signal step. Extracted load steps with Cm at
+       one unit dipped 156 mV at tt and 213 mV at ff_hot from rest, and with
+       Cm at two units and Cc2 at five the steps from rest held (at most
+       135 mV), so the sizer keeps Cm at two units or more.
+   * - Z2
+     - With Cm held at two units, the sizer chose Cc2 4 units; built and
+       signed off with the ideal bias, a step after a release dipped 197 mV
+       at ff_hot. Cc2 5 units, chosen once the model took the reference's
+       spread, dipped 164 mV at ff_hot in a variant run.
+     - designs/ldo.toml stays the default with Cc2 at 7 units;
+       designs/ldo_sized.toml is kept beside it (README, Sizing).
+
+Cases of the top cell's load step
+---------------------------------
+
+Each attempt edited device sizes in the extracted netlist of ldo and ran the
+load step bench at 100 pF at the five corners. The step 0.5 us after a
+release at ss_cold dips 261 mV to 272 mV in the built design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 48
+
+   * - #
+     - Case
+     - Outcome
+   * - C1
+     - The pull-down MR5 at 2/0.15, 4/0.15, 10/0.5 and 5/0.3 um.
+     - The worst step after a release dipped 212 mV to 380 mV. A weaker
+       MR5 leaves the overshoot to the bleeder, a strong one pulls VOUT
+       300 mV below VREF in one burst.
+   * - C2
+     - MR6 at 0.42 um, or removed; a diode on the clamp's gate of 1, 4 or
+       10 um; 100 fF on the clamp's gate; MR2 doubled; MR4 at 1.4 times;
+       MR2 and MR4 at 1.4 times. On the schematic, MR1 sensing the pass
+       gate instead of Vo1 (as B4, from a copy of the pass device).
+     - Worst dips 157 mV to 658 mV. Every change moved the worst dip to
+       another corner or delay; the dips change by tens of millivolts with
+       any size, as B5 found. MR1 on the pass gate latched the clamp on.
+   * - C3
+     - More current in the core at the same reference: the tail M0 and the
+       folding sources M3 and M4 at 1.4 and 2 times; IBIAS at 1.41 times
+       with the bleeder's resistance doubled to hold Iq.
+     - 299 mV, 300 mV and 184 mV at ss_cold (Iq 18.1 uA at ff_hot for the
+       last).
+   * - C4
+     - The extracted core alone at ss_cold with an ideal bias of 0.355 uA,
+       0.42 uA and 0.5 uA.
+     - 265 mV, 186 mV and 58 mV. The reference's spread (0.71 times at
+       ss_cold, the T/R of finding R4) takes the core below the bias that
+       the release clamp needs. A reference that holds 0.5 uA at ss_cold
+       within the Iq limit at ff_hot needs a flatter temperature law (a
+       CTAT part, or a resistor with a positive coefficient), which is not
+       built. The row stays on the pending list with 272 mV.
+

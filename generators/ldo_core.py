@@ -1,4 +1,4 @@
-"""ldo_core schematic generator"""
+"""ldo_core, ldo_bias and ldo schematic generator"""
 
 import argparse
 import io
@@ -45,6 +45,19 @@ TRANSISTORS = {
     "MR6": ("vo2", "release_sense", "VIN", "VIN"),
 }
 
+# Connections of the current reference and its start-up: drain, gate, source, bulk
+REFERENCE = {
+    "MQ1": ("reference_n", "reference_n", "VSS", "VSS"),
+    "MQ2": ("reference_p", "reference_n", "reference_source", "VSS"),
+    "MQ3": ("reference_n", "reference_p", "VIN", "VIN"),
+    "MQ4": ("reference_p", "reference_p", "VIN", "VIN"),
+    "MQ5": ("IBIAS", "reference_p", "VIN", "VIN"),
+    "MS1": ("reference_p", "start", "VSS", "VSS"),
+    "MS2": ("start", "reference_n", "VSS", "VSS"),
+    "MS3": ("start", "reference_n", "start_stack", "VIN"),
+    "MS4": ("start_stack", "reference_n", "VIN", "VIN"),
+}
+
 # Plates of each capacitor role: top, bottom
 CAPACITORS = {
     "CC1": ("fold1", "vo2"),
@@ -53,19 +66,22 @@ CAPACITORS = {
     "CO1": ("vo1", "VSS"),
 }
 
-PORTS = ("VIN", "VSS", "VREF", "FB", "VOUT", "IBIAS")
+PORTS = {"ldo_core": ("VIN", "VSS", "VREF", "FB", "VOUT", "IBIAS"), "ldo_bias": ("VIN", "VSS", "IBIAS"),
+         "ldo": ("VIN", "VSS", "VREF", "FB", "VOUT")}
+CELLS = tuple(PORTS)
 KIT_MOS = {"nfet_01v8": kit.NMOS_1p8V_STD, "pfet_01v8": kit.PMOS_1p8V_STD}
 KIT_RESISTOR = {"res_high_po_0p35": kit.PP_PREC_0p35}
 
 
-def build(design):
-    """The ldo_core module of a design."""
-    module = h.Module(name=design.cell)
+def build(design, cell="ldo_core"):
+    """One cell of a design: the core, the reference, or the top cell with both flat under the core's net names."""
+    name = design.cell if cell == "ldo_core" else cell
+    module = h.Module(name=name)
     nets = {}
 
     # Declare ports and inner nets
-    for name in PORTS:
-        nets[name] = module.add(h.Port(name=name))
+    for port in PORTS[cell]:
+        nets[port] = module.add(h.Port(name=port))
 
     def net(name):
         if name not in nets:
@@ -73,7 +89,8 @@ def build(design):
         return nets[name]
 
     # Place transistors, fingers as the kit device's multiplier
-    for role, (drain, gate, source, bulk) in TRANSISTORS.items():
+    connections = {"ldo_core": TRANSISTORS, "ldo_bias": REFERENCE, "ldo": TRANSISTORS | REFERENCE}[cell]
+    for role, (drain, gate, source, bulk) in connections.items():
         device = design.transistors.get(role)
         if device is None:
             continue
@@ -82,33 +99,39 @@ def build(design):
         module.add(instance, name=role)
 
     # Place capacitor units, repeated
-    for role, (top, bottom) in CAPACITORS.items():
-        device = design.capacitors.get(role)
-        if device is None:
-            continue
-        for unit in range(device.units):
-            instance = kit.MIM_M3(kit.Sky130MimParams(w=device.w, l=device.l))(p=net(top), n=net(bottom))
-            module.add(instance, name=f"{role}_{unit}")
+    if cell != "ldo_bias":
+        for role, (top, bottom) in CAPACITORS.items():
+            device = design.capacitors.get(role)
+            if device is None:
+                continue
+            for unit in range(device.units):
+                instance = kit.MIM_M3(kit.Sky130MimParams(w=device.w, l=device.l))(p=net(top), n=net(bottom))
+                module.add(instance, name=f"{role}_{unit}")
 
-    # Chain the bleeder segments from VOUT to VSS
-    bleeder = design.resistors["RB"]
-    ends = ["VOUT"] + [f"bleed{index}" for index in range(1, bleeder.segments)] + ["VSS"]
-    for index in range(bleeder.segments):
-        instance = KIT_RESISTOR[bleeder.type](kit.Sky130PrecResParams(l=bleeder.l))(p=net(ends[index]), n=net(ends[index + 1]), b=net("VSS"))
-        module.add(instance, name=f"RB_{index}")
+    # Chain the bleeder from VOUT and the reference's resistor from MQ2's source, each to VSS
+    chains = {"ldo_core": {"RB": "VOUT"}, "ldo_bias": {"RQ": "reference_source"}, "ldo": {"RB": "VOUT", "RQ": "reference_source"}}[cell]
+    for role, start in chains.items():
+        resistor = design.resistors[role]
+        prefix = {"RB": "bleed", "RQ": "reference_chain"}[role]
+        ends = [start] + [f"{prefix}{index}" for index in range(1, resistor.segments)] + ["VSS"]
+        for index in range(resistor.segments):
+            instance = KIT_RESISTOR[resistor.type](kit.Sky130PrecResParams(l=resistor.l))(p=net(ends[index]), n=net(ends[index + 1]), b=net("VSS"))
+            module.add(instance, name=f"{role}_{index}")
     return module
 
 
-def netlist(design, source, output="cells/ldo_core.spice"):
-    """The SPICE text of a design, with its generated-file header."""
-    module = build(design)
+def netlist(design, source, output="cells/ldo_core.spice", cell="ldo_core"):
+    """The SPICE text of one cell of a design, with its generated-file header."""
+    if cell != "ldo_core" and "MQ1" not in design.transistors:
+        raise DesignError(f"{source}: {cell} needs the current reference MQ1 to MQ5 and RQ")
+    module = build(design, cell)
     h.pdk.compile(module)
     buffer = io.StringIO()
     h.netlist(module, buffer, fmt="spice")
     body = [line for line in buffer.getvalue().splitlines() if not line.startswith("* ")]
     header = [
-        f"* {design.cell}: generated by generators/ldo_core.py (Hdl21 with sky130-hdl21) from {source}",
-        f"* Do not edit; regenerate with generators/ldo_core.py {source} {output}",
+        f"* {module.name}: generated by generators/ldo_core.py (Hdl21 with sky130-hdl21) from {source}",
+        f"* Do not edit; regenerate with generators/ldo_core.py{'' if cell == 'ldo_core' else ' --cell ' + cell} {source} {output}",
     ]
     return "\n".join(header + body).rstrip() + "\n"
 
@@ -117,19 +140,20 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("design", help="design file, such as designs/ldo.toml")
     parser.add_argument("output", help="netlist to write, such as cells/ldo_core.spice")
+    parser.add_argument("--cell", choices=CELLS, default="ldo_core", help="the cell to write")
     arguments = parser.parse_args()
 
     # Load first, so that a bad design writes nothing
     try:
         design = load(arguments.design)
+        text = netlist(design, arguments.design, arguments.output, arguments.cell)
     except DesignError as error:
         sys.exit(f"ldo_core generator: {error}")
-    text = netlist(design, arguments.design, arguments.output)
 
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
-    print(f"ldo_core generator: wrote {output} ({sum(1 for line in text.splitlines() if line.lower().startswith('x'))} instances)")
+    print(f"ldo_core generator: wrote {arguments.cell} to {output} ({sum(1 for line in text.splitlines() if line.lower().startswith('x'))} instances)")
 
 
 if __name__ == "__main__":

@@ -54,6 +54,15 @@ proc channel_plan {name} {
     return [expr {2 * $channel_margin + max(0, [llength $ends] - 1) * $track_pitch}]
 }
 
+# Plan several channels, reporting each
+proc channels_plan {cell names} {
+    global channel
+    foreach name $names {
+        channel_plan $name
+        puts "$cell layout: channel $name has $channel($name,count) tracks for [dict size $channel($name,spans)] nets"
+    }
+}
+
 # Set a channel's lower edge
 proc channel_place {name y0} {
     global channel
@@ -107,6 +116,17 @@ proc channel_from_above {name net x y} {
     set track [channel_y $name $net]
     vertical_wire 4 $x $track $y 0.4
     via_stack $x $track 3 4 0
+}
+
+# Join a wire to a net's track: from below on metal2, from above on metal4
+proc channel_join {name net x y level} {
+    if {$level == 2} {
+        channel_from_below $name $net $x $y
+    } elseif {$level == 4} {
+        channel_from_above $name $net $x $y
+    } else {
+        error "channel_join: a wire reaches channel $name on metal2 or metal4, not metal$level"
+    }
 }
 
 # Draw a trunk of one net through a list of channels, lowest first

@@ -130,14 +130,16 @@ proc shift_selection {dx dy} {
     }
 }
 
-# Draw the bleeder, its segments lying along x, by its upper left corner
+# Draw a resistor chain to VSS, its segments lying along x, by its upper left corner
 #
 # The kit draws the segments side by side at a pitch of 0.83 um, each with a
 # contact 2.16 um long at both ends, in a P+ ring 0.17 um wide; turned a
 # quarter, they become rows. Rows are chained at alternate ends on metal1.
 # The ring gets mcon and metal1 so that it carries VSS on metal.
-# Returns the top side of the ring's metal1 and the free end that takes VOUT.
-proc bleeder_draw {params left top} {
+# role names the resistor in messages, instance names its cell's instance.
+# Returns the top side of the ring's metal1 and the free end of the first
+# row, which takes the chain's start (VOUT for the bleeder RB).
+proc bleeder_draw {role instance params left top} {
     set l [dict get $params l]
     set segments [dict get $params segments]
     set reach [expr {($l - 0.16) / 2.0}]
@@ -148,16 +150,16 @@ proc bleeder_draw {params left top} {
 
     # Draw the segments, turn them a quarter and move them into place
     box values 0 0 0 0
-    magic::gencell sky130::[dict get $params model] RB w [dict get $params w] l $l \
+    magic::gencell sky130::[dict get $params model] $instance w [dict get $params w] l $l \
         nx $segments m 1
-    select cell RB
+    select cell $instance
     clockwise 90
     lassign [box values] x0 y0 x1 y1
     shift_selection [expr {$left - $x0 * 0.005}] [expr {$top - $y1 * 0.005}]
     lassign [box values] x0 y0 x1 y1
     select clear
     if {abs(($x1 - $x0) * 0.005 - 2 * $half_x) > 0.006 || abs(($y1 - $y0) * 0.005 - 2 * $half_y) > 0.006} {
-        error "bleeder_draw: RB is drawn [expr {($x1 - $x0) * 0.005}] x [expr {($y1 - $y0) * 0.005}] um, not [expr {2 * $half_x}] x [expr {2 * $half_y}]"
+        error "bleeder_draw: $role is drawn [expr {($x1 - $x0) * 0.005}] x [expr {($y1 - $y0) * 0.005}] um, not [expr {2 * $half_x}] x [expr {2 * $half_y}]"
     }
 
     # Find the rows and their end contacts
@@ -202,5 +204,5 @@ proc bleeder_draw {params left top} {
     rect metal1 [expr {$x - 0.125}] $bottom_line [expr {$x + 0.125}] [lindex $rows $last]
 
     return [dict create ring_top [list $left_line $right_line $top_line] \
-        vout [list [expr {$center_x - $contact_middle}] [lindex $rows 0]]]
+        start [list [expr {$center_x - $contact_middle}] [lindex $rows 0]]]
 }

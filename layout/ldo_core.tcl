@@ -2,7 +2,7 @@
 
 # Load the procedures beside this script
 set layout_dir [file dirname [file normalize [info script]]]
-foreach part {primitives devices channels pass_device capacitors} {
+foreach part {primitives devices channels rows pass_device capacitors} {
     source [file join $layout_dir $part.tcl]
 }
 
@@ -62,14 +62,6 @@ set nmos_row {MB0 IBIAS MB1 {} MB2 {} MBN vbn M0 {} M1 {} M2 {} M7C {} M7 mirror
 set pmos_row {MBP vbp MBC vbc MBF {} M3 fold1 M5 {} M4 fold2 M6 vo1 M9 {} M12 vo2 MR1 release_sense MR3 VOUT MR6 {}}
 
 # Drop the devices that the design file leaves out, with their trunks
-proc present {row} {
-    global transistor
-    set kept {}
-    foreach {name nets} $row {
-        if {[info exists transistor($name)]} {lappend kept $name $nets}
-    }
-    return $kept
-}
 set nmos_row [present $nmos_row]
 set pmos_row [present $pmos_row]
 
@@ -93,36 +85,11 @@ array set trunk_route {
 # Order the capacitor units along the array
 set capacitor_order {CO1 CC1 CM CC2}
 
-# Set the spacings: device boxes apart, trunks apart, rows to their rings
-set device_gap 0.9
-set trunk_step 0.9
-set row_inset 0.9
+# Set the pass device's distance from the rows
 set pass_offset 3.0
 
-# Place a row's devices along x and its trunks in the gaps
-proc row_x {row start} {
-    global transistor device_gap trunk_step
-    set x $start
-    set centres [dict create]
-    set trunks [dict create]
-    foreach {name nets} $row {
-        set width [mos_width $transistor($name)]
-        dict set centres $name [snap_grid [expr {$x + $width / 2.0}]]
-        set x [expr {$x + $width}]
-        foreach net $nets {
-            set x [expr {$x + $trunk_step}]
-            dict set trunks $net [snap_grid $x]
-        }
-        set x [expr {$x + $device_gap}]
-    }
-    return [list $centres $trunks $x]
-}
-
 # Lay out x: rows, pass device, risers beside it, capacitors
-set start [expr {$ring_width + $row_inset}]
-lassign [row_x $nmos_row $start] nmos_x nmos_trunks nmos_end
-lassign [row_x $pmos_row $start] pmos_x pmos_trunks pmos_end
-set main_right [snap_grid [expr {max($nmos_end, $pmos_end) + $ring_width}]]
+lassign [rows_x $nmos_row $pmos_row] nmos_x nmos_trunks pmos_x pmos_trunks main_right
 set pass_left [expr {$main_right + $pass_offset}]
 set pass_x [pass_frame $transistor(MP) $pass_left 0]
 lassign [dict get $pass_x p_ring] - - pass_right
@@ -130,27 +97,12 @@ set vss_riser [expr {$pass_right + 1.0}]
 set vout_riser [expr {$pass_right + 2.2}]
 set units [capacitor_units $capacitor_order]
 lassign [capacitor_grid $units 0] units
-puts [format "ldo_core layout: rows end at %.2f um (NMOS) and %.2f um (PMOS); %d capacitor units" $nmos_end $pmos_end [llength $units]]
-
-# Collect a row's pins: drains and sources to the middle channel, gates to the outer one
-proc collect_pins {row places rail gate_channel} {
-    global terminal transistor
-    foreach {name nets} $row {
-        lassign $terminal($name) drain gate source
-        set pins [mos_pins $name $transistor($name) [dict get $places $name] 0 $gate_channel 0]
-        foreach x [dict get $pins drains] {channel_reach middle $drain $x}
-        if {$source ne $rail} {
-            foreach x [dict get $pins sources] {channel_reach middle $source $x}
-        }
-        channel_reach $gate_channel $gate [dict get $pins gate_x]
-    }
-}
+puts [format "ldo_core layout: rows end at %.2f um; %d capacitor units" $main_right [llength $units]]
 
 # Collect the NMOS pins below and the PMOS pins above
 foreach name {bottom middle top capacitor} {channel_new $name}
 set trunk_x [dict merge $nmos_trunks $pmos_trunks]
-collect_pins $nmos_row $nmos_x VSS bottom
-collect_pins $pmos_row $pmos_x VIN top
+rows_collect $nmos_row $nmos_x $pmos_row $pmos_x
 
 # Collect the trunks, the pass gate and the ports on the bottom channel
 dict for {net x} $trunk_x {
@@ -190,100 +142,21 @@ channel_reach capacitor VOUT $vout_riser
 channel_reach capacitor VSS $vss_riser
 
 # Plan the channels
-foreach name {bottom middle top capacitor} {
-    channel_plan $name
-    puts "ldo_core layout: channel $name has $channel($name,count) tracks for [dict size $channel($name,spans)] nets"
-}
+channels_plan ldo_core {bottom middle top capacitor}
 
 # Lay out y, bottom to top
-set nmos_widest 0
-foreach {name nets} $nmos_row {set nmos_widest [expr {max($nmos_widest, [dict get $transistor($name) w])}]}
-set pmos_widest 0
-foreach {name nets} $pmos_row {set pmos_widest [expr {max($pmos_widest, [dict get $transistor($name) w])}]}
-channel_place bottom 0
-set nmos_ring_bottom [expr {[channel_top bottom] + 0.5}]
-set nmos_top [expr {$nmos_ring_bottom + $ring_width + $nmos_widest + 1.2}]
-set nmos_ring_top [expr {$nmos_top + 0.6 + $ring_width}]
-channel_place middle [expr {$nmos_ring_top + 0.9}]
-set pmos_ring_bottom [expr {[channel_top middle] + 0.8}]
-set pmos_bottom [expr {$pmos_ring_bottom + $ring_width + 0.6}]
-set pmos_ring_top [expr {$pmos_bottom + $pmos_widest + 1.25 + $ring_width}]
-channel_place top [expr {$pmos_ring_top + 0.18 + 0.9}]
+lassign [rows_place $nmos_row $pmos_row 0] nmos_ring_bottom nmos_top nmos_ring_top pmos_ring_bottom pmos_bottom pmos_ring_top
 channel_place capacitor [expr {[channel_top top] + 0.9}]
 set array_bottom [expr {[channel_top capacitor] + 1.4}]
 
 # Open the cell, refusing a stale copy on disk
-if {[file exists $cell.mag]} {
-    error "ldo_core layout: $cell.mag in [pwd] would be loaded instead of drawn; remove it"
-}
-load $cell -silent
+cell_open $cell
 puts "ldo_core layout: rows and channels placed"
 
-# Draw the NMOS row in its P+ ring
-set nmos_ring_line [expr {$nmos_ring_top - $ring_width / 2.0}]
-foreach {name nets} $nmos_row {
-    lassign $terminal($name) drain gate source
-    set params $transistor($name)
-    set gate_y [expr {$nmos_top - [dict get $params w] / 2.0}]
-    set pins [mos_pins $name $params [dict get $nmos_x $name] $gate_y bottom 0]
-    mos_place $pins
-
-    # Take drains and sources up: VSS straight to the ring on metal1
-    foreach {columns net} [list [dict get $pins drains] $drain [dict get $pins sources] $source] {
-        foreach x $columns {
-            if {$net eq "VSS"} {
-                rect metal1 [expr {$x - 0.115}] [expr {$nmos_top - 0.1}] [expr {$x + 0.115}] $nmos_ring_line
-            } else {
-                set y [expr {$nmos_top - 0.16}]
-                via_stack $x $y 1 2
-                channel_from_below middle $net $x $y
-            }
-        }
-    }
-
-    # Take the gate down into the bottom channel
-    set x [dict get $pins gate_x]
-    set contact_y [dict get $pins contact_y]
-    set y [expr {$contact_y - 0.45}]
-    rect metal1 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $contact_y
-    via_stack $x $y 1 4
-    channel_from_above bottom $gate $x $y
-}
-tap_ring p 0 $nmos_ring_bottom $main_right $nmos_ring_top
+# Draw the NMOS row in its P+ ring, the PMOS row in its N-well and N+ ring
+row_draw n $nmos_row $nmos_x $main_right $nmos_ring_bottom $nmos_top $nmos_ring_top
 puts "ldo_core layout: NMOS row drawn"
-
-# Draw the PMOS row in its N-well and N+ ring
-set pmos_ring_line [expr {$pmos_ring_bottom + $ring_width / 2.0}]
-foreach {name nets} $pmos_row {
-    lassign $terminal($name) drain gate source
-    set params $transistor($name)
-    set gate_y [expr {$pmos_bottom + [dict get $params w] / 2.0}]
-    set pins [mos_pins $name $params [dict get $pmos_x $name] $gate_y top 0]
-    mos_place $pins
-
-    # Take drains and sources down: VIN straight to the ring on metal1
-    foreach {columns net} [list [dict get $pins drains] $drain [dict get $pins sources] $source] {
-        foreach x $columns {
-            if {$net eq "VIN"} {
-                rect metal1 [expr {$x - 0.115}] $pmos_ring_line [expr {$x + 0.115}] [expr {$pmos_bottom + 0.1}]
-            } else {
-                set y [expr {$pmos_bottom + 0.19}]
-                via_stack $x $y 1 4
-                channel_from_above middle $net $x $y
-            }
-        }
-    }
-
-    # Take the gate up into the top channel
-    set x [dict get $pins gate_x]
-    set contact_y [dict get $pins contact_y]
-    set y [expr {$contact_y + 0.45}]
-    rect metal1 [expr {$x - 0.16}] $contact_y [expr {$x + 0.16}] $y
-    via_stack $x $y 1 2
-    channel_from_below top $gate $x $y
-}
-tap_ring n 0 $pmos_ring_bottom $main_right $pmos_ring_top
-rect nwell -0.18 [expr {$pmos_ring_bottom - 0.18}] [expr {$main_right + 0.18}] [expr {$pmos_ring_top + 0.18}]
+row_draw p $pmos_row $pmos_x $main_right $pmos_ring_bottom $pmos_bottom $pmos_ring_top
 puts "ldo_core layout: PMOS row drawn"
 
 # Draw the channels and the trunks between them
@@ -336,14 +209,14 @@ channel_from_below capacitor VOUT $vout_riser $vout_top
 
 # Draw the bleeder under the pass device
 set bleeder_top [expr {$p_ring_bottom - 1.0}]
-set bleeder [bleeder_draw $resistor(RB) $p_ring_left $bleeder_top]
+set bleeder [bleeder_draw RB RB $resistor(RB) $p_ring_left $bleeder_top]
 lassign [dict get $bleeder ring_top] ring_x0 ring_x1 ring_y
 foreach x [list [expr {$p_ring_left + 1.0}] [expr {$p_ring_right - 1.0}]] {
     if {$x > $ring_x0 + 0.5 && $x < $ring_x1 - 0.5} {
         rect metal1 [expr {$x - 0.3}] $ring_y [expr {$x + 0.3}] [expr {$p_ring_bottom + 0.2}]
     }
 }
-lassign [dict get $bleeder vout] x y
+lassign [dict get $bleeder start] x y
 via_stack $x $y 1 2
 rect metal2 [expr {$x - 0.185}] $y [expr {$x + 0.185}] [expr {$vout_bottom + 0.5}]
 puts "ldo_core layout: bleeder drawn"
@@ -385,13 +258,10 @@ foreach net {vo1 vo2 diode2 fold1 fold2 mirror mirror_low vo1_low vbn release_se
     net_label $net metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$low + 0.2}] [expr {$y + 0.2}]
 }
 
-# Report the size and write the GDS
-select top cell
-lassign [box values] x0 y0 x1 y1
-set width [expr {($x1 - $x0) * 0.005}]
-set height [expr {($y1 - $y0) * 0.005}]
-puts [format "ldo_core layout: %s is %.2f x %.2f um = %.0f um2" $cell $width $height [expr {$width * $height}]]
-file mkdir build/gds
-gds write build/gds/$cell.gds
-puts "ldo_core layout: wrote build/gds/$cell.gds"
+# Note the rings that the top cell joins
+place_note nmos_ring 0 $nmos_ring_bottom $main_right $nmos_ring_top
+place_note pmos_ring 0 $pmos_ring_bottom $main_right $pmos_ring_top
+
+# Report the size, write the places and the GDS
+cell_write $cell layout/ldo_core.tcl
 quit -noprompt

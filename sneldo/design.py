@@ -5,15 +5,19 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-# Roles of the ldo_core topology, by device kind
-NMOS_ROLES = ("MB0", "MB1", "MB2", "MBN", "M0", "M1", "M2", "M7", "M8", "M7C", "M8C", "M10", "M11", "MR2", "MR4", "MR5")
-PMOS_ROLES = ("MBP", "MBC", "MBF", "M3", "M4", "M5", "M6", "M9", "M12", "MP", "MR1", "MR3", "MR6")
+# Roles of the ldo_core and ldo_bias topologies, by device kind
+NMOS_ROLES = ("MB0", "MB1", "MB2", "MBN", "M0", "M1", "M2", "M7", "M8", "M7C", "M8C", "M10", "M11", "MR2", "MR4", "MR5",
+              "MQ1", "MQ2", "MS1", "MS2")
+PMOS_ROLES = ("MBP", "MBC", "MBF", "M3", "M4", "M5", "M6", "M9", "M12", "MP", "MR1", "MR3", "MR6",
+              "MQ3", "MQ4", "MQ5", "MS3", "MS4")
 
-# The release clamp, present whole or not at all
+# Groups present whole or not at all: the release clamp, the current reference, and its start-up
 BOOSTER_ROLES = ("MR1", "MR2", "MR3", "MR4", "MR5", "MR6")
+REFERENCE_ROLES = ("MQ1", "MQ2", "MQ3", "MQ4", "MQ5", "RQ")
+STARTUP_ROLES = ("MS1", "MS2", "MS3", "MS4")
 CAPACITOR_ROLES = ("CC1", "CC2", "CM", "CO1")
 OPTIONAL_CAPACITORS = ("CM",)
-RESISTOR_ROLES = ("RB",)
+RESISTOR_ROLES = ("RB", "RQ")
 
 # Flavours the generator and layout know
 NMOS_FLAVOURS = ("nfet_01v8",)
@@ -142,17 +146,24 @@ def load(path):
         raise DesignError(f"{path} [design]: pmos = {pmos!r} is not one of {', '.join(PMOS_FLAVOURS)}")
     ibias = _number(head, "ibias_ua", f"{path} [design]", IBIAS_UA)
 
-    # Read the transistors, the booster whole or not at all
+    # Read the transistors, each optional group whole or not at all
     transistors = {}
     _unknown(data["transistor"], NMOS_ROLES + PMOS_ROLES, f"{path} [transistor]")
-    booster = [role for role in BOOSTER_ROLES if role in data["transistor"]]
-    if booster and len(booster) != len(BOOSTER_ROLES):
-        missing = ", ".join(role for role in BOOSTER_ROLES if role not in booster)
-        raise DesignError(f"{path} [transistor]: the booster is incomplete, {missing} missing")
+    given = set(data["transistor"]) | set(data["resistor"])
+    absent = set()
+    for name, group in (("booster", BOOSTER_ROLES), ("current reference", REFERENCE_ROLES), ("start-up", STARTUP_ROLES)):
+        found = [role for role in group if role in given]
+        if found and len(found) != len(group):
+            missing = ", ".join(role for role in group if role not in found)
+            raise DesignError(f"{path}: the {name} is incomplete, {missing} missing")
+        if not found:
+            absent |= set(group)
+    if "MQ1" in absent and "MS1" not in absent:
+        raise DesignError(f"{path}: the start-up MS1 to MS4 needs the current reference MQ1 to MQ5 and RQ")
     for role in NMOS_ROLES + PMOS_ROLES:
         where = f"{path} [transistor.{role}]"
         table = data["transistor"].get(role)
-        if table is None and role in BOOSTER_ROLES and not booster:
+        if table is None and role in absent:
             continue
         if not isinstance(table, dict):
             raise DesignError(f"{where}: missing")
@@ -175,12 +186,14 @@ def load(path):
         capacitors[role] = Capacitor(role, _number(table, "w", where, MIM_SIDE), _number(table, "l", where, MIM_SIDE),
                                      _number(table, "units", where, MIM_UNITS, integer=True))
 
-    # Read the bleeder
+    # Read the bleeder and the reference's resistor
     resistors = {}
     _unknown(data["resistor"], RESISTOR_ROLES, f"{path} [resistor]")
     for role in RESISTOR_ROLES:
         where = f"{path} [resistor.{role}]"
         table = data["resistor"].get(role)
+        if table is None and role in absent:
+            continue
         if not isinstance(table, dict):
             raise DesignError(f"{where}: missing")
         _unknown(table, ("type", "l", "segments"), where)

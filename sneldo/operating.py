@@ -20,14 +20,20 @@ def _model_name(role):
     return f"msky130_fd_pr__{'pfet' if DEVICES[role] == 'p' else 'nfet'}_01v8"
 
 
-def op_deck(corner, iload, cells, includes=()):
-    """A deck that solves the regulator's operating point at a load and prints each device's quantities."""
-    lines = [f"* ldo_core operating point at {corner.name}, {iload}", spice.header(corner)]
+def op_deck(corner, iload, cells, includes=(), top="ldo"):
+    """A deck that solves the regulator's operating point at a load and prints each device's quantities.
+
+    The top cell ldo biases itself; the core alone takes the ideal bias of the design file.
+    """
+    lines = [f"* {top} operating point at {corner.name}, {iload}", spice.header(corner)]
     lines += [f".include {Path(path).resolve()}" for path in includes]
     lines += [f".include {Path(path).resolve()}" for path in cells]
-    lines += ["Vin VIN 0 {vdd}", "Vref VREF 0 1.4", "Ibias VIN IBIAS {ibias}",
-              "Xdut VIN 0 VREF VOUT VOUT IBIAS ldo_core", f"Iload VOUT 0 dc {iload}",
-              ".control", "set noaskquit", "op", "let op_vout = v(vout)", "print op_vout"]
+    lines += ["Vin VIN 0 {vdd}", "Vref VREF 0 1.4"]
+    if top == "ldo":
+        lines += ["Xdut VIN 0 VREF VOUT VOUT ldo"]
+    else:
+        lines += ["Ibias VIN IBIAS {ibias}", f"Xdut VIN 0 VREF VOUT VOUT IBIAS {top}"]
+    lines += [f"Iload VOUT 0 dc {iload}", ".control", "set noaskquit", "op", "let op_vout = v(vout)", "print op_vout"]
     for role in DEVICES:
         for quantity in QUANTITIES:
             lines.append(f"let op_{role.lower()}_{quantity} = abs(@m.xdut.x{role.lower()}.{_model_name(role)}[{quantity}])")
@@ -44,9 +50,9 @@ def read_op(found):
     return devices, spice.value(found, "op_vout")
 
 
-def run_op(corner, iload, folder, cells=("cells/ldo_core.spice",), includes=("cells/ldo_core.sizes.spice",)):
+def run_op(corner, iload, folder, cells=("cells/ldo.spice",), includes=("cells/ldo_core.sizes.spice",), top="ldo"):
     """Solve the schematic's operating point at one load, one thread in its own folder."""
-    found = spice.run(op_deck(corner, iload, cells, includes), folder)
+    found = spice.run(op_deck(corner, iload, cells, includes, top), folder)
     return read_op(found)
 
 

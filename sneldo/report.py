@@ -150,7 +150,7 @@ def format_rows(rows, totals, timing, source):
     return "\n".join(lines) + "\n"
 
 
-def report(runs_folder, design, cells, includes, out, text=None, probe_seconds=None, source=None, workers=None):
+def report(runs_folder, design, cells, includes, out, text=None, probe_seconds=None, source=None, workers=None, top="ldo"):
     """Read every probe run, evaluate the model at the same point, and print and write the comparison."""
     runs_folder = Path(runs_folder)
     if not runs_folder.is_dir():
@@ -171,7 +171,7 @@ def report(runs_folder, design, cells, includes, out, text=None, probe_seconds=N
 
     def solve(point):
         corner, iload = point
-        devices, vout = operating.run_op(corners[corner], iload, Path(out) / "op" / f"{corner}_{iload}", cells, includes)
+        devices, vout = operating.run_op(corners[corner], iload, Path(out) / "op" / f"{corner}_{iload}", cells, includes, top)
         print(f"  operating point {corner} {iload}: VOUT {vout:.4f} V", flush=True)
         return point, (devices, vout)
 

@@ -24,8 +24,8 @@ def tcl(design, source):
         units = device.units if device else 0
         w, l = (device.w, device.l) if device else (0, 0)
         lines.append(f"set capacitor({role}) {{model sky130_fd_pr__cap_mim_m3_1 w {w} l {l} units {units}}}")
-    bleeder = design.resistors["RB"]
-    lines.append(f"set resistor(RB) {{model sky130_fd_pr__{bleeder.type} w {bleeder.width} l {bleeder.l} segments {bleeder.segments}}}")
+    for role, resistor in design.resistors.items():
+        lines.append(f"set resistor({role}) {{model sky130_fd_pr__{resistor.type} w {resistor.width} l {resistor.l} segments {resistor.segments}}}")
     return "\n".join(lines) + "\n"
 
 

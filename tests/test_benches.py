@@ -91,7 +91,7 @@ def test_positive_feedback_fails(bench):
 
 
 # Quiescent current printed as drawn, in either sense
-@pytest.mark.parametrize("draw, expected", [("18u", 18.5), ("-5u", -4.5)])
+@pytest.mark.parametrize("draw, expected", [("18u", 18.0), ("-5u", -5.0)])
 def test_quiescent_sign(bench, draw, expected):
     found = bench("quiescent.sp", [CASES / "supply_draw.spice"], [("idraw", draw)])
     print(f"draw {draw}: iq_ua {found['iq_ua']}")

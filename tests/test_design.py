@@ -77,16 +77,44 @@ def test_missing_and_unknown_entries(tmp_path):
         load(edited(tmp_path, "[capacitor.CC1]\nw = 27.25\nl = 27.25\nunits = 1\n", ""))
 
 
-# The booster is present whole or not at all
-def test_booster_whole_or_absent(tmp_path):
-    text = re.sub(r"\[transistor\.MR\d\]\n(?:\w+ = .*\n)+", "", DESIGN.read_text())
+def without(tmp_path, sections, text=None):
+    """A copy of the design file without the sections that a pattern names; return its path and text."""
+    text = re.sub(rf"\[(?:{sections})\]\n(?:\w+ = .*\n)+", "", DESIGN.read_text() if text is None else text)
     path = tmp_path / "design.toml"
     path.write_text(text)
+    return path, text
+
+
+# The booster is present whole or not at all
+def test_booster_whole_or_absent(tmp_path):
+    path, _ = without(tmp_path, r"transistor\.MR\d")
     design = load(path)
     print(f"transistors without the booster: {len(design.transistors)}")
     assert not any(role.startswith("MR") for role in design.transistors)
     with pytest.raises(DesignError, match="booster is incomplete, MR5 missing"):
         load(edited(tmp_path, "[transistor.MR5]\nw = 10.0\nl = 0.15\n", ""))
+
+
+# The current reference and its start-up are present whole or not at all, the start-up only with the reference
+def test_reference_and_startup_groups(tmp_path):
+    path, without_startup = without(tmp_path, r"transistor\.MS\d")
+    design = load(path)
+    print(f"transistors without the start-up: {len(design.transistors)}")
+    assert "MQ1" in design.transistors and not any(role.startswith("MS") for role in design.transistors)
+
+    # Drop the reference too
+    path, _ = without(tmp_path, r"transistor\.MQ\d|resistor\.RQ", without_startup)
+    design = load(path)
+    assert "RQ" not in design.resistors and not any(role.startswith("MQ") for role in design.transistors)
+
+    # Refuse a part of a group, and the start-up alone
+    with pytest.raises(DesignError, match="start-up is incomplete, MS3 missing"):
+        load(edited(tmp_path, "[transistor.MS3]\nw = 0.42\nl = 8.0\n", ""))
+    with pytest.raises(DesignError, match="current reference is incomplete, RQ missing"):
+        load(edited(tmp_path, "[resistor.RQ]\ntype = \"res_high_po_0p35\"\nl = 46.5\nsegments = 4\n", ""))
+    path, _ = without(tmp_path, r"transistor\.MQ\d|resistor\.RQ")
+    with pytest.raises(DesignError, match="start-up MS1 to MS4 needs the current reference"):
+        load(path)
 
 
 def test_cm_may_be_absent(tmp_path):

@@ -95,10 +95,10 @@ def probe_and_model(tmp_path, corner, design_path, cells, iload, cload):
     return probe, model.evaluate_circuit(parameters, operating.circuit(devices, vout, design, operating.number(iload), cload))
 
 
-# Finding R1: the exact model against the probe on ldo_core at 1 mA and 10 mA with 470 pF, within 1.5x
+# Finding R1: the exact model against the probe on ldo at 1 mA and 10 mA with 470 pF, within 1.5x
 @pytest.mark.parametrize("iload", ["1m", "10m"])
 def test_exact_model_against_probe(tmp_path, typical, iload):
-    probe, found = probe_and_model(tmp_path, typical, ROOT / "designs" / "ldo.toml", ROOT / "cells" / "ldo_core.spice", iload, "470p")
+    probe, found = probe_and_model(tmp_path, typical, ROOT / "designs" / "ldo.toml", ROOT / "cells" / "ldo.spice", iload, "470p")
     print(f"{iload}, 470p: probe {probe['fc_hz'][0] / 1e3:.1f} kHz {probe['pm_deg'][0]:.1f} deg; "
           f"exact {found['exact']['fc_hz'] / 1e3:.1f} kHz {found['exact']['pm_deg']:.1f} deg")
     assert 1 / 1.5 < found["exact"]["fc_hz"] / probe["fc_hz"][0] < 1.5
@@ -107,7 +107,7 @@ def test_exact_model_against_probe(tmp_path, typical, iload):
 
 # Finding R10: the model's poles against the bench's closed-loop kick, on a loop that settles and one that oscillates
 @pytest.mark.parametrize("design, cells, settles", [
-    ("designs/ldo.toml", "cells/ldo_core.spice", True),
+    ("designs/ldo.toml", "cells/ldo.spice", True),
     ("tests/cases/first_cut.toml", "tests/cases/first_cut.spice", False)])
 def test_poles_against_transient(tmp_path, typical, design, cells, settles):
     probe, found = probe_and_model(tmp_path, typical, ROOT / design, ROOT / cells, "1m", "10p")

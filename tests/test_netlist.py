@@ -40,9 +40,10 @@ def test_ports_in_order():
     assert ports == ["VIN", "VSS", "VREF", "FB", "VOUT", "IBIAS"]
 
 
+# Compare the top cell, which holds every device of the core and the reference flat
 def test_sizes_match_design():
     design = load(ROOT / "designs" / "ldo.toml")
-    found = instances(NETLIST.read_text())
+    found = instances((ROOT / "cells" / "ldo.spice").read_text())
 
     # Compare each transistor
     for role, device in design.transistors.items():
@@ -59,15 +60,19 @@ def test_sizes_match_design():
         assert len(units) == device.units, role
         for name in units:
             assert float(found[name][2]["w"]) == pytest.approx(device.w)
-    segments = [name for name in found if name.startswith("RB_")]
-    assert len(segments) == design.resistors["RB"].segments
+    for role, resistor in design.resistors.items():
+        segments = [name for name in found if name.startswith(f"{role}_")]
+        assert len(segments) == resistor.segments, role
     print(f"{len(found)} instances match the design file")
 
 
 def test_no_multiplier_on_own_subcircuits():
-    own = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", NETLIST.read_text())}
-    for name, (nets, model, parameters) in instances(NETLIST.read_text()).items():
-        assert model.lower() not in own, f"{name} instantiates the project's own {model}"
+    netlists = [ROOT / "cells" / f"{cell}.spice" for cell in ("ldo_core", "ldo_bias", "ldo")]
+    own = {name.lower() for path in netlists for name in re.findall(r"(?im)^\.subckt\s+(\S+)", path.read_text())}
+    for path in netlists:
+        print(f"{path.name}: no instance of {', '.join(sorted(own))}")
+        for name, (nets, model, parameters) in instances(path.read_text()).items():
+            assert model.lower() not in own, f"{name} in {path.name} instantiates the project's own {model}"
 
 
 def test_loop_polarity_nets():
@@ -87,10 +92,13 @@ def test_mirror_cascodes():
 def test_committed_netlist_is_regenerated(tmp_path):
     if not HDL21_PYTHON.exists():
         pytest.fail(f"{HDL21_PYTHON} is missing: run .ci/run or make the Hdl21 environment")
-    # Regenerate the core and the first-cut test case; the second header line names the output, so skip it
-    for design, committed in (("designs/ldo.toml", NETLIST), ("tests/cases/first_cut.toml", ROOT / "tests/cases/first_cut.spice")):
+    # Regenerate each cell and the first-cut test case; the second header line names the output, so skip it
+    for design, committed, cell in (("designs/ldo.toml", NETLIST, "ldo_core"), ("designs/ldo.toml", ROOT / "cells/ldo_bias.spice", "ldo_bias"),
+                                    ("designs/ldo.toml", ROOT / "cells/ldo.spice", "ldo"),
+                                    ("tests/cases/first_cut.toml", ROOT / "tests/cases/first_cut.spice", "ldo")):
         output = tmp_path / committed.name
-        subprocess.run([str(HDL21_PYTHON), str(GENERATOR), design, str(output)], cwd=ROOT, check=True)
+        print(f"regenerating {cell} from {design}")
+        subprocess.run([str(HDL21_PYTHON), str(GENERATOR), "--cell", cell, design, str(output)], cwd=ROOT, check=True)
         fresh, kept = output.read_text().splitlines(), committed.read_text().splitlines()
         assert fresh[:1] + fresh[2:] == kept[:1] + kept[2:], f"{committed} differs from a fresh generation"
 

@@ -112,5 +112,5 @@ def test_psrr_output_bound(bench, vos, claimed):
 def test_quiescent_output_bound(bench, vos, claimed):
     found = bench("quiescent.sp", [CASES / "supply_draw.spice"], [("vos", vos)])
     print(f"offset {vos}: iq_ua {found['iq_ua']}")
-    assert (found["iq_ua"] == [pytest.approx(18.5, abs=0.01)]) == claimed
+    assert (found["iq_ua"] == [pytest.approx(18.0, abs=0.01)]) == claimed
     assert (found["iq_ua"] == [REFUSED]) != claimed

@@ -1,4 +1,5 @@
-# First-cut capacitors and second stage, a design that oscillates (test case for finding R10)
+# First-cut capacitors and second stage, a design that oscillates (test case for finding R10),
+# with the current reference of designs/ldo.toml
 #
 # Sizes are in micrometres. A transistor's w and l are those of one finger,
 # and fingers are repeated instances in parallel. A capacitor is a number of
@@ -165,3 +166,53 @@ units = 1
 type = "res_high_po_0p35"
 l = 51.0
 segments = 5
+
+# Current reference, a beta multiplier: MQ2 is four MQ1 in parallel over RQ,
+# so the current is n UT ln 4 / RQ, about 0.25 uA in each branch at tt
+[transistor.MQ1]
+w = 5.0
+l = 2.0
+
+[transistor.MQ2]
+w = 5.0
+l = 2.0
+fingers = 4
+
+[transistor.MQ3]
+w = 2.0
+l = 8.0
+
+[transistor.MQ4]
+w = 2.0
+l = 8.0
+
+# Output into the core's IBIAS, twice a branch
+[transistor.MQ5]
+w = 2.0
+l = 8.0
+fingers = 2
+
+# About 190 kOhm
+[resistor.RQ]
+type = "res_high_po_0p35"
+l = 46.5
+segments = 4
+
+# Start-up: MS3 and MS4 pull the start node up weakly, MS1 then pulls the
+# PMOS gates down, and MS2 holds the start node low once the reference runs
+[transistor.MS1]
+w = 1.0
+l = 1.0
+
+[transistor.MS2]
+w = 10.0
+l = 2.0
+fingers = 2
+
+[transistor.MS3]
+w = 0.42
+l = 8.0
+
+[transistor.MS4]
+w = 0.42
+l = 8.0

@@ -4,7 +4,7 @@
 .param mirror_level=0.63 low_level=0.2 vbn_level=0.78 vo1_level=0.75
 .param gm1=1m r1=100k c1=1n gm2=1m r2=10k c2=10p gm3=1m ro=1k rin=1meg cin=1p
 
-.subckt ldo_core VIN VSS VREF FB VOUT IBIAS
+.subckt ldo VIN VSS VREF FB VOUT
 * Hold the replicas' bias nets
 Vvo2 vo2 VSS {vo2_level}
 Vdiode2 diode2 VSS {diode2_level}
@@ -12,7 +12,6 @@ Vmirror mirror VSS {mirror_level}
 Vlow vo1_low VSS {low_level}
 Vvbn vbn VSS {vbn_level}
 Vvo1 vo1 VSS {vo1_level}
-Rbias IBIAS VSS 1meg
 
 * Gain stages
 Vos vref_shifted VREF {vos}

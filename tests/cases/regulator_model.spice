@@ -1,9 +1,9 @@
-* Regulating macro model with the ports of ldo_core
+* Regulating macro model with the ports of ldo
 
 .param vos=0 line=0 rout=1m coupling=1 corner=1meg
 .param vo2_level=0.9 diode2_level=0.6 mirror_level=0.63 low_level=0.2 vbn_level=0.78 vo1_level=0.75
 
-.subckt ldo_core VIN VSS VREF FB VOUT IBIAS
+.subckt ldo VIN VSS VREF FB VOUT
 * Hold the replicas' bias nets
 Vvo2 vo2 VSS {vo2_level}
 Vdiode2 diode2 VSS {diode2_level}
@@ -11,7 +11,6 @@ Vmirror mirror VSS {mirror_level}
 Vlow vo1_low VSS {low_level}
 Vvbn vbn VSS {vbn_level}
 Vvo1 vo1 VSS {vo1_level}
-Rbias IBIAS VSS 1meg
 Rsense FB VSS 1meg
 
 * Follow VREF with an offset, a line sensitivity about 1.8 V and the coupled ripple

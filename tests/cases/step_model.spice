@@ -1,9 +1,8 @@
-* First-order step macro model with the ports of ldo_core
+* First-order step macro model with the ports of ldo
 
 .param vos=0 ro=10 tau=1u rx=0 hold=20u osc=0
 
-.subckt ldo_core VIN VSS VREF FB VOUT IBIAS
-Rbias IBIAS VSS 1meg
+.subckt ldo VIN VSS VREF FB VOUT
 Rsense FB VSS 1meg
 
 * Sense the output current, 1 V at 10 mA

@@ -2,18 +2,31 @@
 
 Sneldo sizes output-capacitorless LDO regulators that use indirect-direct nested Miller compensation (Limpisawas and Wattanapanitch, "A Low-Power Wide-Load-Range Output-Capacitorless Low-Dropout Voltage Regulator With Indirect-Direct Nested Miller Compensation", Sections III to V), and proves the method on a SKY130 regulator that is laid out in Magic and signed off.
 
-The first block is `ldo_core`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, a poly bleeder and a release clamp. Until the current reference exists, it takes its bias current from the port IBIAS.
+The regulator is the top cell `ldo`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds two cells. `ldo_core` holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, a poly bleeder and a release clamp. `ldo_bias`, a self-biased current reference with a start-up circuit, feeds the core's bias current into the core's port IBIAS, which is an inner net of `ldo`.
 
 The mirror's cascodes M7C and M8C hold the drains of M7 and M8 at the same voltage, 0.15 V to 0.24 V over the corners, however far Vo1 swings with VIN. Without them, Vo1's swing through M8's output conductance became an input offset of 5.3 mV/V. Their gate bias vbn comes from a long diode MBN fed with 0.25 uA by MBF.
 
 The release clamp (MR1 to MR6) keeps a load that returns soon after a release from finding the loop wound up. After a release VOUT overshoots and the first stage turns M9 off. MR1, a copy of M9 on Vo1, then carries less than the sink MR2, and MR3 turns on MR5, which pulls VOUT down, while MR6 pulls the pass gate up so that the pass device stops feeding the overshoot. Once M9 conducts again, MR4 turns MR5 off. At rest and in every small-signal point the clamp is off, so it draws only MR2's 0.1 uA and leaves the margins alone. No first-stage boost is fitted: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (doc/design_review.rst, cases B1 to B5).
 
+The reference is a beta multiplier. MQ2 is four copies of MQ1 over the res_high_po_0p35 chain RQ (four segments, 189 kOhm at tt), so each branch carries n UT ln 4 / RQ, and MQ5, twice MQ4, feeds the core twice a branch. MQ1 and MQ2 run in weak inversion, where the branch current comes 8 % to 11 % below the hand formula at tt, ss_cold and ff_hot (`tests/test_reference.py`). The current follows T / R over the corners, as finding R4 of the design review warned.
+
+| Corner | IBIAS into the core | Drawn by the reference and its start-up |
+|---|---|---|
+| tt | 0.50 uA | 0.62 uA |
+| ss_hot | 0.51 uA | 0.59 uA |
+| ss_cold | 0.36 uA | 0.37 uA |
+| ff_cold | 0.47 uA | 0.66 uA |
+| ff_hot | 0.67 uA | 1.02 uA |
+
+`pytest tests/test_reference.py -s` prints these, from operating points of the schematic of `ldo_bias` into a copy of the core's MB0 diode. The reference has a second stable state with no current. The start-up leaves it: MS3 and MS4, two long PMOS in series with their gates on MQ1's gate, pull the start node up while no current flows, MS1 then pulls the PMOS gates down, and once the reference runs MS2 holds the start node low. Since the two branches together carry IBIAS, the start-up draws the rest, 0.12 uA at tt and 0.35 uA at ff_hot. Without it the reference stays off when VIN ramps, which the no_startup fault shows (Faults).
+
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | generates the schematic from the design file, draws the layout in Magic, extracts it, lets signoff run the stability bench at every point and corner, and prints the loop model beside it (`make report`) |
-| `make test` | runs pytest, then the whole sign-off, `signoff run signoff/ldo.toml` |
+| `make` | generates the schematics from the design file, draws the layouts in Magic, sizes the compensation (`make size`), extracts the top cell, lets signoff run the stability bench at every point and corner, and prints the loop model beside it (`make report`) |
+| `make size` | runs `sneldo size designs/ldo.toml`, which writes `designs/ldo_sized.toml` and `doc/sizing_report.txt` |
+| `make test` | builds, sizes, runs pytest, then the whole sign-off, `signoff run signoff/ldo.toml` |
 | `sneldo tables` | sweeps nfet_01v8 and pfet_01v8 at every corner of the limits file into the gm/ID tables in `data/gmid/` |
 
 `bash .ci/run` installs what both need into `.venv` and `.venv-hdl21`, runs `make test` and prints the open items.
@@ -26,10 +39,10 @@ The release clamp (MR1 to MR6) keeps a load that returns soon after a release fr
 | ngspice | benches, the gm/ID tables and the model's operating points |
 | Magic and Netgen | layout, DRC, extraction and LVS, driven by `signoff` |
 | sky130A under `$PDK_ROOT` | device models and Magic's device generators |
-| Python 3.11 | the `sneldo` package, with numpy, scipy and pytest (sympy comes with the model, which imports it) |
+| Python 3.11 | the `sneldo` package, with numpy, scipy, sympy and matplotlib, and pytest for the tests |
 | Hdl21 with sky130-hdl21 | the schematic generator, in its own environment `.venv-hdl21` |
 
-## Ports of ldo_core
+## Ports of ldo
 
 | Port | Direction | Description |
 |---|---|---|
@@ -38,16 +51,15 @@ The release clamp (MR1 to MR6) keeps a load that returns soon after a release fr
 | VREF | input | 1.4 V reference, high impedance |
 | FB | input | sense input, tied to VOUT at the load |
 | VOUT | output | regulated output, 0 mA to 10 mA |
-| IBIAS | input | 0.5 uA bias current into an NMOS diode, fed from VIN |
 
-FB is a port of its own so that the stability bench can break the loop for Tian's probe.
+FB is a port of its own so that the stability bench can break the loop for Tian's probe. `ldo_core` has these ports and IBIAS, a bias current into an NMOS diode, and `ldo_bias` has VIN, VSS and IBIAS. `doc/datasheet.md` gives the ports, conditions and figures of the last sign-off run.
 
 ## How the flow runs
 
-1. `designs/ldo.toml` holds every size and capacitor. `sneldo check designs/ldo.toml` lists them. A missing or garbled design file stops every step with the reason and writes nothing.
-2. `generators/ldo_core.py` (Hdl21 with sky130-hdl21) writes `cells/ldo_core.spice`. `sneldo bench-params` writes `cells/ldo_core.sizes.spice`, which the benches read. Both are generated files and are committed.
-3. `layout/ldo_core.tcl` draws the cell in Magic from the same sizes, through `sneldo layout-params`, and writes `build/gds/ldo_core.gds`.
-4. `signoff run signoff/ldo.toml` checks DRC, LVS and extraction, and simulates the benches on the extracted netlist at the five corners of `signoff/ldo.limits.toml`.
+1. `designs/ldo.toml` holds every size and capacitor of the core and the reference. `sneldo check designs/ldo.toml` lists them. A missing or garbled design file stops every step with the reason and writes nothing. The release clamp, the reference and its start-up are each present whole or not at all.
+2. `generators/ldo_core.py --cell CELL` (Hdl21 with sky130-hdl21) writes `cells/ldo_core.spice`, `cells/ldo_bias.spice` and `cells/ldo.spice`. The top cell's schematic holds every device of both cells flat, under the core's net names, so that a bench probes the core's inner nets as `xdut.vo2` on the schematic and on the extracted netlist alike. `sneldo bench-params` writes `cells/ldo_core.sizes.spice`, which the benches read. All are generated files and are committed.
+3. `layout/ldo_core.tcl` and `layout/ldo_bias.tcl` draw the two cells in Magic from the same sizes, through `sneldo layout-params`. `layout/ldo.tcl` places both, with the reference turned a quarter to the left of the core, joins VIN, VSS and IBIAS, and labels the top cell's ports (`layout/README.md`).
+4. `signoff run signoff/ldo.toml` checks DRC, LVS and extraction of all three cells, and simulates the benches on the extracted top cell at the five corners of `signoff/ldo.limits.toml`.
 
 ## gm/ID tables
 
@@ -74,7 +86,38 @@ The parameters come from an ngspice operating point of the schematic at each loa
 
 `make report` lets signoff run the stability bench on the extracted netlist (`signoff sim signoff/ldo.toml stability`; `make report-schematic` for the schematic). The bench writes its loop-gain curve into each run folder and prints `pm_refused` beside its figures. `sneldo report` then reads each run, evaluates the model at the same point, marks every miss beyond 1.5 times in crossover or phase margin, counts refused points apart, writes a Bode plot of each point into `build/report/bode/`, and writes `doc/probe_report.txt` (generated by `make report`; it names the run that made it).
 
-In the run of `make report` that wrote `doc/probe_report.txt`, no point of the 60 (five corners, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.89 to 1.14 times the probe's, its phase margin within -2.9 to +2.7 degrees and its gain margin within -0.5 to +2.2 dB. The node equations (3) to (5) alone read about 10 degrees and 10 dB to 35 dB too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. Its poles of highest Q are a pair at 17 MHz to 56 MHz with a Q of 2.1 to 3.2 at 0.1 mA and 1 mA with 10 pF at tt, ss_hot and ss_cold, the inner loop through Cm, M9 and the M10 and M11 mirror that oscillated in the first cut; the bench's kicks settle there, and the bound of 4 is set above them. The model took 0.20 s for all 60 points, 2.5e-3 of the 81.8 s that signoff's probe runs took, and 2.0e-2 with its 20 operating points.
+In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 60 (five corners, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.89 to 1.14 times the probe's, its phase margin within -2.9 to +2.7 degrees and its gain margin within -0.5 to +2.3 dB. The node equations (3) to (5) alone read 4.9 to 11.5 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The model took 0.105 s for all 60 points and 2.0 s more for their operating points, against 219.4 s for signoff's probe runs on a loaded machine: a ratio of 4.8e-4, or 9.8e-3 with the operating points. In the same `make` run the sizer took 66.4 s for its whole search of 15,888 model evaluations, 0.30 of one pass of the probe over its 60 points.
+
+## Sizing
+
+`sneldo size designs/ldo.toml --out designs/ldo_sized.toml` (sneldo/sizer.py, run by `make size`) chooses Cc1, Cc2, Cm and Co1 as whole MIM units and keeps every device, the bias and the bleeder. It reads the corners and bounds of `signoff/ldo.limits.toml`, biases the circuit form of the loop model from the gm/ID tables at every corner, and tries every set of units: Cc1 1 to 4, Cc2 1 to 10, Cm 2 to 4 and Co1 1 to 3. The design's bias current is scaled at each corner by the reference's spread T / R, with R of a res_high_po segment from an ngspice operating point at that corner (findings R4 and R12).
+
+A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF and 470 pF:
+
+| Constraint | Bound |
+|---|---|
+| omega_p over omega_o2,2 (Section IV-B) | below 1 |
+| exact model's phase margin | the specification's 45 degrees and a guard of 5 |
+| exact model's gain margin | the specification's 10 dB and a guard of 5 |
+| every pole of L(s) | in the left half-plane with Q at most 4 |
+| Iq, every mirrored current scaled by the spread | within the specification |
+| area, from the landed core's and the change of plate area | within the specification |
+
+The guards cover what the model reads above the probe after extraction: up to 2.7 degrees and 2.3 dB from operating points (`doc/probe_report.txt`), and up to 1.0 degree and 4.2 dB from the tables, as `test_guards_cover_probe_report` checks point by point. Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (design review, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
+
+`doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 5, Cm 2 and Co1 1 unit (the default has Cc2 7), a worst crossover in the model of 66 kHz, and 6,185 um2 of plate against 7,671 um2.
+
+In a `signoff run signoff/ldo.toml` of a copy of the project built from `designs/ldo_sized.toml`, the sized top cell crossed over faster at every corner and met every stability row, but missed two rows that the default meets or misses less:
+
+| Row | Default, `designs/ldo.toml` | Sized, `designs/ldo_sized.toml` |
+|---|---|---|
+| undershoot | 272 mV, ss_cold | 176 mV at ss_cold, 158 mV at ff_hot |
+| settling | 12.8 us, ff_cold 470 pF | 20.03 us, ss_cold 470 pF (limit 20 us) |
+| least phase margin | 66.3 deg, ff_hot | 54.4 deg, ff_hot |
+| least psrr_10k (stretch) | 13.4 dB | 15.1 dB |
+| least phase margin at 1 nF (stretch) | 49.3 deg | 38.8 deg, missed |
+
+So `designs/ldo.toml` stays the default and the sized design is kept beside it. The faster loop settles later at ss_cold with 470 pF (20.03 us against 9.5 us), and the model has no large-signal step to hold the undershoot or the settling.
 
 ## Benches
 
@@ -84,13 +127,16 @@ In the run of `make report` that wrote `doc/probe_report.txt`, no point of the 6
 | `benches/regulation.sp` | load_reg_mv_per_ma, line_reg_mv_per_v, vout_error_mv | load_regulation, line_regulation, output_error, output_error_mismatch |
 | `benches/psrr.sp` | psrr_10k_db at 10 pF, and without a row the same at 470 pF, the attenuation at 1 kHz and 100 kHz, and the least attenuation from 10 Hz to 10 MHz with its frequency | psrr_10k (stretch) |
 | `benches/load_step.sp` | undershoot_mv, overshoot_mv, settle_us at cload, and without a row undershoot_rest_mv, undershoot_restep_mv and each re-step's dip | undershoot, settling, settling_1n (stretch) |
-| `benches/quiescent.sp` | iq_ua, the current drawn from VIN at no load with the bias source fed from VIN | quiescent_current |
+| `benches/quiescent.sp` | iq_ua, the current drawn from VIN at no load, the reference counted | quiescent_current |
+| `benches/startup.sp` | t_up_us, and without a row startup_overshoot_mv, t_up_1ms_us and the DC sweep's dc_vout_error_mv | startup_time |
 
 Each bench claims a figure only where the regulator regulates. At every point it reads, VOUT lies within 20 mV of VREF, and M11, M8 and M8C are above their VDSAT, read from replicas of each device at its terminal voltages. The quiescent bench checks VOUT alone. Where a check fails, the bench echoes the reason, prints a refusal flag (`load_reg_refused`, `line_reg_refused`, `psrr_refused`, `iq_refused`) and a figure that fails its row: 0 for a margin, 1000 for a figure with a maximum, and -1000 dB for the supply rejection.
 
 The stability bench also kicks the load by 10 uA and checks that VOUT settles, its ringing over the last two of 20 crossover cycles below a tenth of its first swing. The kick also runs at the loads between grid points nearest the point (10 uA, 30 uA, 300 uA, 3 mA) and at 100 pF beside 470 pF, so a band of oscillation between grid points fails the nearest grid point. Where the phase never reaches -180 degrees, the gain margin is the attenuation at the top of the sweep, and the bench says so.
 
 The load step bench steps the load from 0 to 10 mA in 1 us at 5 us and back at 45 us. It then starts four more runs at 10 mA, releases the load at 5 us, and steps it up again 0.5 us, 1 us, 2 us and 5 us after the release ends. The undershoot is the largest dip below the settled VOUT at rest over all five steps. The settling time runs from the start of each edge of the first run until VOUT stays within 14 mV of the mean of its last 5 us, and is the slower edge's. Where VOUT leaves that band in the last 5 us of either edge, the bench prints 1000. The overshoot is the rise above the settled VOUT at 10 mA after the release.
+
+The start-up bench ramps VIN from 0 to the corner's supply in 10 us with 470 pF and no load, VREF following VIN up to 1.4 V, and times from the start of the ramp until VOUT stays within 28 mV (2 % of 1.4 V) of VREF to the end of a 300 us run. It repeats this with a 1 ms ramp. First it sweeps VIN from 0 at DC: ngspice starts each point from the last, so a reference that can rest in its zero-current state stays there, and where VOUT then ends more than 28 mV from VREF the bench prints `dc_refused` and a start-up time of 1000 us. A run that never comes up prints 1000 us as well.
 
 The regulation bench solves four operating points. Load regulation and output error come from 0 mA and 10 mA at the corner's supply. Line regulation comes from 10 mA at 1.65 V and 1.95 V, whatever the corner's supply. Every figure is a magnitude.
 
@@ -105,43 +151,57 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 | no_cm | Cm removed from the design file | spec:gain_margin |
 | half_pass_w | the pass device halved to 36 fingers | spec:phase_margin |
 | no_booster | the release clamp MR1 to MR6 removed from the design file | spec:undershoot |
+| no_startup | the start-up MS1 to MS4 removed from the design file | spec:startup_time |
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
+
+Every fault runs on the top cell. In the run that made `doc/datasheet.md`, half_pass_w failed the phase margin (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at four corners and brought it up only after 286 us at ff_hot (1000 us printed, limit 100 us), though its DC sweep still found the started state at every corner, and no_guard_ring failed DRC. No_booster made the steps dip 431 mV to 628 mV, 281 mV past the limit at its least. Signoff lists it as unable to catch anything while the undershoot row fails without it, so it stands on the pending list.
 
 ## Results
 
-The sign-off run of `bash .ci/run` on a clean clone measured these figures on the extracted netlist (capacitance only). Margins are the least over the binding grid of 0, 0.1, 1 and 10 mA at 10 pF and 470 pF. The ideal 0.5 uA IBIAS source of the bench is counted in Iq, and the current reference that will replace it is not.
+`doc/datasheet.md` holds the figures of the sign-off run that it names, on the extracted top cell `ldo` (capacitance only), fed by its own reference. Margins are the least over the binding grid of 0, 0.1, 1 and 10 mA at 10 pF and 470 pF.
 
-| Corner | Least phase margin | Least gain margin | Iq | Line regulation | Load regulation | Output error | PSRR at 10 kHz, least |
-|---|---|---|---|---|---|---|---|
-| tt | 74.8 deg | 15.9 dB | 12.0 uA | 0.21 mV/V | 0.0003 mV/mA | 0.06 mV | 15.9 dB |
-| ss_hot | 75.6 deg | 16.2 dB | 11.4 uA | 0.20 mV/V | 0.0004 mV/mA | 0.05 mV | 13.0 dB |
-| ss_cold | 77.1 deg | 16.2 dB | 11.4 uA | 0.19 mV/V | 0.0002 mV/mA | 0.02 mV | 15.9 dB |
-| ff_cold | 76.5 deg | 15.6 dB | 12.7 uA | 0.25 mV/V | 0.0002 mV/mA | 0.07 mV | 18.3 dB |
-| ff_hot | 72.5 deg | 14.8 dB | 12.6 uA | 0.26 mV/V | 0.0004 mV/mA | 0.17 mV | 15.8 dB |
+| Corner | Least phase margin | Least gain margin | Iq | Line regulation | Load regulation | Output error | Start-up | PSRR at 10 kHz, least |
+|---|---|---|---|---|---|---|---|---|
+| tt | 74.7 deg | 15.9 dB | 12.6 uA | 0.21 mV/V | 0.0003 mV/mA | 0.06 mV | 16.3 us | 16.1 dB |
+| ss_hot | 75.2 deg | 16.2 dB | 12.2 uA | 0.19 mV/V | 0.0003 mV/mA | 0.05 mV | 15.5 us | 13.4 dB |
+| ss_cold | 81.3 deg | 15.9 dB | 9.8 uA | 0.20 mV/V | 0.0002 mV/mA | 0.01 mV | 16.7 us | 13.4 dB |
+| ff_cold | 77.2 deg | 15.5 dB | 13.0 uA | 0.25 mV/V | 0.0002 mV/mA | 0.07 mV | 19.2 us | 18.1 dB |
+| ff_hot | 66.3 deg | 14.9 dB | 16.0 uA | 0.23 mV/V | 0.0004 mV/mA | 0.15 mV | 18.2 us | 18.2 dB |
 
-The least margins lie at no load with 470 pF, except the gain margin at ff_cold (no load, 10 pF). Over 20 mismatch samples at tt, the output error reaches 4.7 mV. At 1 nF, a stretch row, the least are 56.2 deg and 15.2 dB at ff_hot and no load. The cell measures 182.9 um by 110.2 um, 20,146 um2. Each of the four faults was caught; no_booster by 280 mV, its least re-step dip being 430 mV at ss_hot.
+The least margins lie at no load with 470 pF. Iq is highest at ff_hot, where the reference runs 1.34 times its current at tt (finding R12). Over 20 mismatch samples at tt, the output error reaches 5.0 mV. At 1 nF, a stretch row, the least are 49.3 deg (ff_hot, no load) and 15.4 dB (ss_cold, no load). The cell `ldo` measures 217.6 um by 110.2 um, 23,970 um2, of which `ldo_core` takes 20,146 um2 and `ldo_bias` 2,008 um2.
+
+On the 10 us ramp VOUT rises above 1.4 V by up to 203 mV (ff_cold) and 185 mV (ff_hot) before it settles, 71 mV at tt, and under 10 mV at the slow corners. A load powered from VOUT sees that peak. With a 1 ms ramp VOUT is within the band after 500 us to 744 us.
 
 ### Load steps
 
 | Corner | Undershoot at 100 pF, from rest | After a release, worst of four delays | Overshoot on the release | Settling, slower edge, 100 pF and 470 pF | Settling at 1 nF |
 |---|---|---|---|---|---|
-| tt | 120 mV | 112 mV | 256 mV | 8.2 us | 11.7 us |
-| ss_hot | 130 mV | 109 mV | 244 mV | 8.9 us | 16.7 us |
-| ss_cold | 92 mV | 82 mV | 231 mV | 7.5 us | 11.4 us |
-| ff_cold | 90 mV | 86 mV | 174 mV | 11.8 us | 15.4 us |
-| ff_hot | 135 mV | 142 mV | 204 mV | 7.0 us | 14.2 us |
+| tt | 120 mV | 110 mV | 256 mV | 8.3 us | 10.6 us |
+| ss_hot | 133 mV | 107 mV | 243 mV | 9.8 us | 15.5 us |
+| ss_cold | 103 mV | 272 mV | 248 mV | 9.5 us | 19.0 us |
+| ff_cold | 91 mV | 86 mV | 182 mV | 12.8 us | 5.3 us |
+| ff_hot | 138 mV | 134 mV | 195 mV | 6.2 us | 9.6 us |
 
-The undershoot row applies at 100 pF only, and holds there with 8 mV to spare at ff_hot. At 470 pF and 1 nF, where no row applies, a step after a release dips up to 368 mV (ff_cold, 470 pF, 0.5 us after the release) and a step from rest up to 153 mV (ff_hot, 1 nF). Why the larger capacitors do worse after a release was not studied.
+The undershoot row applies at 100 pF only. Every step from rest holds it. A step 0.5 us after a release at ss_cold misses it, because the reference gives the core 0.36 uA there against the 0.5 uA it was designed with, and the release clamp leaves the pass gate high for longer (design review, cases C1 to C4). The row stays on the pending list. At 470 pF and 1 nF, where no row applies, a step after a release dips up to 393 mV (ff_cold, 470 pF).
 
 ### Supply rejection
 
-The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 48 kHz to 88 kHz. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified.
+The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 47 kHz to 82 kHz. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified.
 
 | Load at 10 pF | 1 kHz | 10 kHz | 100 kHz | Least, 10 Hz to 10 MHz |
 |---|---|---|---|---|
-| every load and corner | 32.8 dB to 38.3 dB | 13.0 dB to 18.4 dB | 0.7 dB to 2.3 dB | -8.7 dB (ss_hot, 0.1 mA, 10 MHz) |
+| every load and corner | 33.2 dB to 38.2 dB | 13.4 dB to 18.2 dB | 1.0 dB to 2.4 dB | -8.4 dB (ss_hot, 0.1 mA, 10 MHz) |
 
-With 470 pF the figures at 1 kHz and 10 kHz hardly change. The least attenuation is then -9.2 dB (ff_hot, 10 mA, 8.9 MHz), and at no load it falls to -2.7 dB to -2.8 dB near 130 kHz to 240 kHz, where the output pole sits. Feed the regulator from a switching converter only with filtering that removes its ripple above a few kHz.
+With 470 pF the least attenuation is -9.0 dB (ff_cold, 1 mA, 5.6 MHz), and at no load it falls to -2.0 dB to -3.0 dB near 130 kHz to 240 kHz, where the output pole sits. Feed the regulator from a switching converter only with filtering that removes its ripple above a few kHz.
+
+### Wire resistance
+
+CI extracts capacitance only, to stay within its hour. In a copy of the project with `parasitics = "rc"` on `ldo`, `signoff sim signoff/ldo.toml stability` and `quiescent` at ss_hot and ss_cold gave the figures below. The wires' resistance leaves the margins and Iq as they were and lowers the pass gate at 10 mA, where M11 still holds its VDSAT.
+
+| Corner | Least phase margin, c and rc | Least gain margin, c and rc | Iq, c and rc | Vo2 at 10 mA, c and rc |
+|---|---|---|---|---|
+| ss_hot | 75.2 and 75.2 deg | 16.2 and 16.2 dB | 12.2 and 12.2 uA | 0.41 and 0.36 V |
+| ss_cold | 81.3 and 81.3 deg | 15.9 and 15.9 dB | 9.8 and 9.8 uA | 0.27 and 0.23 V |
 
 ## Open items
 
@@ -153,11 +213,11 @@ With 470 pF the figures at 1 kHz and 10 kHz hardly change. The least attenuation
 |---|---|
 | sneldo/ | the Python package and its command line |
 | generators/ | the Hdl21 generator, run in `.venv-hdl21` |
-| designs/ | design files |
+| designs/ | design files: `ldo.toml`, the default, and `ldo_sized.toml`, written by `make size` |
 | data/gmid/ | generated gm/ID tables and their manifest |
 | cells/ | generated schematic netlists |
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice benches for the sign-off |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| tests/ | pytest; `tests/cases` holds macro models, `tests/faults` the fault patches |
-| doc/ | the design review table and the probe report |
+| tests/ | pytest; `tests/cases` holds macro models and other own inputs, `tests/fixtures` files from signoff's runs, `tests/faults` the fault patches |
+| doc/ | the design review table, the probe and sizing reports, and the datasheet with its generator `doc/datasheet.py` |

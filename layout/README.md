@@ -1,19 +1,32 @@
-# ldo_core layout
+# Layouts
 
-`make layout` runs Magic on `ldo_core.tcl`, which reads the sizes in
+`make layout` runs Magic on three scripts, each of which writes one GDS file
+in `build/gds/`. `ldo_core.tcl` and `ldo_bias.tcl` read the sizes in
 `build/layout/ldo_core.tcl` (written from `designs/ldo.toml` by
-`sneldo layout-params`) and writes `build/gds/ldo_core.gds`. Every device is
-drawn by the kit's generators (`magic::gencell`); the topology follows
-`generators/ldo_core.py` and is listed at the top of `ldo_core.tcl`.
+`sneldo layout-params`); `ldo.tcl` reads the two GDS files they write. Every
+device is drawn by the kit's generators (`magic::gencell`); the topology
+follows `generators/ldo_core.py` and is listed at the top of each cell's
+script.
+
+| Cell | Script | Ports, in order |
+|---|---|---|
+| `ldo_core` | `ldo_core.tcl` | VIN VSS VREF FB VOUT IBIAS |
+| `ldo_bias` | `ldo_bias.tcl` | VIN VSS IBIAS |
+| `ldo` | `ldo.tcl` | VIN VSS VREF FB VOUT |
 
 | File | Draws |
 |---|---|
-| `ldo_core.tcl` | floor plan, connections, rings, labels, GDS |
-| `primitives.tcl` | rectangles, via stacks, tap rings, port labels |
-| `devices.tcl` | MOS placement and pins, the bleeder |
+| `primitives.tcl` | rectangles, via stacks, tap rings, labels, the places file, GDS |
+| `devices.tcl` | MOS placement and pins, resistor chains (the bleeder RB, the reference's RQ) |
+| `rows.tcl` | rows of devices: placing them along x with trunks in the gaps, collecting their pins, drawing them in their rings |
 | `channels.tcl` | metal3 routing channels and the trunks between them |
 | `pass_device.tcl` | MP, its straps, buses, well and rings |
 | `capacitors.tcl` | the MIM array, its plate joins and taps |
+
+Each cell's script also writes `build/layout/CELL.places.tcl`, where
+`ldo.tcl` finds the ports, labelled nets and rings of the cells it places.
+
+## ldo_core
 
 Floor plan, bottom to top: NMOS gate channel, NMOS row in a P+ ring (VSS),
 middle channel for every drain and source, PMOS row in an N-well with an N+
@@ -30,8 +43,42 @@ The pass device's N+ tap ring is drawn by `pass_well_tap`, called alone on
 one line of `ldo_core.tcl`; deleting that call leaves MP's well untapped, and
 DRC fails (nwell.4).
 
+## ldo_bias
+
+The current reference is drawn as the core's rows are, bottom to top: the
+resistor chain RQ in its own P+ ring, NMOS gate channel, NMOS row (MQ1, MQ2,
+MS2, MS1) in a P+ ring, middle channel, PMOS row (MS4, MS3, MQ3, MQ4, MQ5) in
+an N-well with an N+ ring, PMOS gate channel. A trunk in the NMOS row joins
+the bottom and middle channels, one in the PMOS row the middle and top
+channels. RQ's start rises on metal2 into the bottom channel, and metal1
+straps tie its ring to the NMOS ring. All three ports lie at the right end,
+VIN on the PMOS ring, VSS on the NMOS ring and IBIAS at the end of its track
+in the middle channel. When the design file has no start-up group (MS1 to MS4),
+its devices and trunks are left out.
+
+## ldo
+
+The top cell holds one instance of each cell. The core sits at the origin.
+The reference is turned a quarter clockwise and placed 2 um left of the
+core, its lower end 2 um above the core's lower edge. Its top channel then
+faces the core, and its ports come to its lower end. The kit cells that both
+GDS files hold are read once (`gds noduplicates`). The kit names each
+generated cell by a hash of its parameters, so equal names are equal
+drawings.
+
+| Net | Joined in the top cell on |
+|---|---|
+| VIN | metal1, straight from the reference's PMOS ring to the left side of the core's (the script stops if the two do not overlap in height) |
+| VSS | metal1, from the reference's port down under the reference, then up into the left side of the core's NMOS ring |
+| IBIAS | metal3, from the reference's port down and along to the core's IBIAS port |
+
+The top cell's ports are labelled on metal drawn over the core's port
+metal. In `build/extracted/ldo.spice`, which `signoff extract` writes, the
+core's inner nets keep their plain names (vo1, vo2, diode2, mirror, vo1_low,
+vbn), as the benches probe them (`xdut.vo1`), with no labels in the top cell.
+
 To check: `signoff run signoff/ldo.toml --only drc,lvs,pex`, or
-`signoff extract signoff/ldo.toml ldo_core` for a quick LVS.
+`signoff extract signoff/ldo.toml CELL` for a quick LVS of one cell.
 
 ## Drawing rules of each part
 
