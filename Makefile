@@ -45,7 +45,7 @@ build/gds/ldo.gds: build/gds/ldo_core.gds build/gds/ldo_bias.gds layout/ldo.tcl 
 
 # Extract the layout, let signoff run the stability bench, and report the model beside it
 extract: layout cells/ldo_core.sizes.spice
-	signoff extract signoff/ldo.toml ldo_core
+	signoff extract signoff/ldo.toml ldo_core ldo_bias ldo
 
 REPORT_TEXT ?= doc/probe_report.txt
 

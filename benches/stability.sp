@@ -159,35 +159,41 @@ if $crossed = 1
   set worst_ring = 0
   foreach cap $caps
     foreach load $loads
-      let high = $load + 10u
-      alter @iload[pulse] = [ $load $&high 1u 10n 10n 1 ]
-      alter cload $cap
-      tran $t_step $t_stop 0 $t_max
 
-      * Compare the late ringing with the first swing
-      meas tran early_high max v(vout) from=1u to=$t_early
-      meas tran early_low min v(vout) from=1u to=$t_early
-      meas tran late_high max v(vout) from=$t_late to=$t_stop
-      meas tran late_low min v(vout) from=$t_late to=$t_stop
-      let settled_at = (late_high + late_low) / 2
-      let early_swing = abs(early_high - settled_at)
-      if abs(early_low - settled_at) > early_swing
-        let early_swing = abs(early_low - settled_at)
-      end
-      let ring_ratio = 1
-      if early_swing > 1u
-        let ring_ratio = (late_high - late_low) / early_swing
+      * Skip the remaining kicks once a margin is refused; an oscillating loop makes each kick slow
+      if $claim = 0
+        echo "stability: kick at $load and $cap skipped, no margin is claimed already"
       else
-        echo "stability: no margin claimed, a kick at $load and $cap moved VOUT by less than 1 uV"
-        set claim = 0
-      end
-      echo "stability: kick at $load and $cap rings on at $&ring_ratio of its first swing"
-      if ring_ratio > $worst_ring
-        set worst_ring = $&ring_ratio
-      end
-      if ring_ratio > 0.1
-        echo "stability: no margin claimed, the ringing at $load and $cap does not decay to a tenth in 20 cycles of fc"
-        set claim = 0
+        let high = $load + 10u
+        alter @iload[pulse] = [ $load $&high 1u 10n 10n 1 ]
+        alter cload $cap
+        tran $t_step $t_stop 0 $t_max
+
+        * Compare the late ringing with the first swing
+        meas tran early_high max v(vout) from=1u to=$t_early
+        meas tran early_low min v(vout) from=1u to=$t_early
+        meas tran late_high max v(vout) from=$t_late to=$t_stop
+        meas tran late_low min v(vout) from=$t_late to=$t_stop
+        let settled_at = (late_high + late_low) / 2
+        let early_swing = abs(early_high - settled_at)
+        if abs(early_low - settled_at) > early_swing
+          let early_swing = abs(early_low - settled_at)
+        end
+        let ring_ratio = 1
+        if early_swing > 1u
+          let ring_ratio = (late_high - late_low) / early_swing
+        else
+          echo "stability: no margin claimed, a kick at $load and $cap moved VOUT by less than 1 uV"
+          set claim = 0
+        end
+        echo "stability: kick at $load and $cap rings on at $&ring_ratio of its first swing"
+        if ring_ratio > $worst_ring
+          set worst_ring = $&ring_ratio
+        end
+        if ring_ratio > 0.1
+          echo "stability: no margin claimed, the ringing at $load and $cap does not decay to a tenth in 20 cycles of fc"
+          set claim = 0
+        end
       end
     end
   end

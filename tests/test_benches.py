@@ -46,6 +46,16 @@ def test_inner_loop_oscillation_fails(bench):
     assert found["pm_deg"] == [0.0] and found["gm_db"] == [0.0]
 
 
+# A refused kick skips the kicks after it, and the point stays refused
+def test_kicks_after_a_refusal_skipped(bench, tmp_path):
+    found = bench("stability.sp", [INNER], [("iload", "0"), ("cload", "10p")], folder="skip")
+    log = (tmp_path / "skip" / "run.log").read_text()
+    skipped = [line for line in log.splitlines() if "skipped, no margin is claimed already" in line]
+    print("\n".join(skipped))
+    assert len(skipped) == 1 and "1E-05" in skipped[0]
+    assert found["pm_refused"] == [1] and found["pm_deg"] == [0.0]
+
+
 # Operating point just inside and just past the 20 mV bound
 @pytest.mark.parametrize("offset, claimed", [("19m", True), ("21m", False), ("-19m", True), ("-21m", False)])
 def test_output_error_bound(bench, offset, claimed):

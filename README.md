@@ -6,7 +6,7 @@ The regulator is the top cell `ldo`, a 1.4 V regulator fed from 1.65 V to 1.95 V
 
 The mirror's cascodes M7C and M8C hold the drains of M7 and M8 at the same voltage, 0.15 V to 0.24 V over the corners, however far Vo1 swings with VIN. Without them, Vo1's swing through M8's output conductance became an input offset of 5.3 mV/V. Their gate bias vbn comes from a long diode MBN fed with 0.25 uA by MBF.
 
-The release clamp (MR1 to MR6) keeps a load that returns soon after a release from finding the loop wound up. After a release VOUT overshoots and the first stage turns M9 off. MR1, a copy of M9 on Vo1, then carries less than the sink MR2, and MR3 turns on MR5, which pulls VOUT down, while MR6 pulls the pass gate up so that the pass device stops feeding the overshoot. Once M9 conducts again, MR4 turns MR5 off. At rest and in every small-signal point the clamp is off, so it draws only MR2's 0.1 uA and leaves the margins alone. No first-stage boost is fitted: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (doc/design_review.rst, cases B1 to B5).
+The release clamp (MR1 to MR6) keeps a load that returns soon after a release from finding the loop wound up. After a release VOUT overshoots and the first stage turns M9 off. MR1, a copy of M9 on Vo1, then carries less than the sink MR2, and MR3 turns on MR5, which pulls VOUT down, while MR6 pulls the pass gate up so that the pass device stops feeding the overshoot. Once M9 conducts again, MR4 turns MR5 off. At rest and in every small-signal point the clamp is off, so it draws only MR2's 0.1 uA and leaves the margins alone. No first-stage boost is fitted: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (Design review table, cases B1 to B5).
 
 The reference is a beta multiplier. MQ2 is four copies of MQ1 over the res_high_po_0p35 chain RQ (four segments, 189 kOhm at tt), so each branch carries n UT ln 4 / RQ, and MQ5, twice MQ4, feeds the core twice a branch. MQ1 and MQ2 run in weak inversion, where the branch current comes 8 % to 11 % below the hand formula at tt, ss_cold and ff_hot (`tests/test_reference.py`). The current follows T / R over the corners, as finding R4 of the design review warned.
 
@@ -103,7 +103,7 @@ A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF a
 | Iq, every mirrored current scaled by the spread | within the specification |
 | area, from the landed core's and the change of plate area | within the specification |
 
-The guards cover what the model reads above the probe after extraction: up to 2.7 degrees and 2.3 dB from operating points (`doc/probe_report.txt`), and up to 1.0 degree and 4.2 dB from the tables, as `test_guards_cover_probe_report` checks point by point. Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (design review, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
+The guards cover what the model reads above the probe after extraction: up to 2.7 degrees and 2.3 dB from operating points (`doc/probe_report.txt`), and up to 1.0 degree and 4.2 dB from the tables, as `test_guards_cover_probe_report` checks point by point. Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
 
 `doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 5, Cm 2 and Co1 1 unit (the default has Cc2 7), a worst crossover in the model of 66 kHz, and 6,185 um2 of plate against 7,671 um2.
 
@@ -132,7 +132,7 @@ So `designs/ldo.toml` stays the default and the sized design is kept beside it. 
 
 Each bench claims a figure only where the regulator regulates. At every point it reads, VOUT lies within 20 mV of VREF, and M11, M8 and M8C are above their VDSAT, read from replicas of each device at its terminal voltages. The quiescent bench checks VOUT alone. Where a check fails, the bench echoes the reason, prints a refusal flag (`load_reg_refused`, `line_reg_refused`, `psrr_refused`, `iq_refused`) and a figure that fails its row: 0 for a margin, 1000 for a figure with a maximum, and -1000 dB for the supply rejection.
 
-The stability bench also kicks the load by 10 uA and checks that VOUT settles, its ringing over the last two of 20 crossover cycles below a tenth of its first swing. The kick also runs at the loads between grid points nearest the point (10 uA, 30 uA, 300 uA, 3 mA) and at 100 pF beside 470 pF, so a band of oscillation between grid points fails the nearest grid point. Where the phase never reaches -180 degrees, the gain margin is the attenuation at the top of the sweep, and the bench says so.
+The stability bench also kicks the load by 10 uA and checks that VOUT settles, its ringing over the last two of 20 crossover cycles below a tenth of its first swing. The kick also runs at the loads between grid points nearest the point (10 uA, 30 uA, 300 uA, 3 mA) and at 100 pF beside 470 pF, so a band of oscillation between grid points fails the nearest grid point. Once one kick is refused, the bench skips the point's other kicks, because an oscillating loop makes each kick slow. Where the phase never reaches -180 degrees, the gain margin is the attenuation at the top of the sweep, and the bench says so.
 
 The load step bench steps the load from 0 to 10 mA in 1 us at 5 us and back at 45 us. It then starts four more runs at 10 mA, releases the load at 5 us, and steps it up again 0.5 us, 1 us, 2 us and 5 us after the release ends. The undershoot is the largest dip below the settled VOUT at rest over all five steps. The settling time runs from the start of each edge of the first run until VOUT stays within 14 mV of the mean of its last 5 us, and is the slower edge's. Where VOUT leaves that band in the last 5 us of either edge, the bench prints 1000. The overshoot is the rise above the settled VOUT at 10 mA after the release.
 
@@ -140,7 +140,7 @@ The start-up bench ramps VIN from 0 to the corner's supply in 10 us with 470 pF 
 
 The regulation bench solves four operating points. Load regulation and output error come from 0 mA and 10 mA at the corner's supply. Line regulation comes from 10 mA at 1.65 V and 1.95 V, whatever the corner's supply. Every figure is a magnitude.
 
-`make study-r11` runs the regulation bench on the schematic at ss_cold with the first stage's currents tripled (finding R11 of the design review), once with the tail alone and once with the tail, M3 and M4. It prints the figures and is not a row.
+`make study-r11` runs the regulation bench on the schematic at ss_cold with the first stage's currents tripled (finding R11 of the Design review table), once with the tail alone and once with the tail, M3 and M4. It prints the figures and is not a row.
 
 ## Faults
 
@@ -182,7 +182,7 @@ On the 10 us ramp VOUT rises above 1.4 V by up to 203 mV (ff_cold) and 185 mV (f
 | ff_cold | 91 mV | 86 mV | 182 mV | 12.8 us | 5.3 us |
 | ff_hot | 138 mV | 134 mV | 195 mV | 6.2 us | 9.6 us |
 
-The undershoot row applies at 100 pF only. Every step from rest holds it. A step 0.5 us after a release at ss_cold misses it, because the reference gives the core 0.36 uA there against the 0.5 uA it was designed with, and the release clamp leaves the pass gate high for longer (design review, cases C1 to C4). The row stays on the pending list. At 470 pF and 1 nF, where no row applies, a step after a release dips up to 393 mV (ff_cold, 470 pF).
+The undershoot row applies at 100 pF only. Every step from rest holds it. A step 0.5 us after a release at ss_cold misses it, because the reference gives the core 0.36 uA there against the 0.5 uA it was designed with, and the release clamp leaves the pass gate high for longer (Design review table, cases C1 to C4). The row stays on the pending list. At 470 pF and 1 nF, where no row applies, a step after a release dips up to 393 mV (ff_cold, 470 pF).
 
 ### Supply rejection
 
@@ -206,6 +206,15 @@ CI extracts capacitance only, to stay within its hour. In a copy of the project 
 ## Open items
 
 `signoff/pending` lists every row of the specification and every part of the brief that is not met or not built yet, with its reason. `.ci/run` prints it.
+
+| Open item | Why |
+|---|---|
+| undershoot | a step 0.5 us after a release at ss_cold (Results, Load steps) |
+| the no_booster fault | it can catch nothing while the undershoot row fails without it |
+| the corner crossing runs | not run yet |
+| the bias tree and the 3.3 V variant | the next release |
+
+Since the pending list holds rows, the sign-off ends in SIGNOFF OPEN, which is not a sign-off, and no release is cut.
 
 ## Repository
 
