@@ -154,11 +154,11 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 | no_startup | the start-up MS1 to MS4 removed from the design file | spec:startup_time |
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
 
-Every fault runs on the top cell. In the run that made `doc/datasheet.md`, half_pass_w failed the phase margin (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at four corners and brought it up only after 286 us at ff_hot (1000 us printed, limit 100 us), though its DC sweep still found the started state at every corner, and no_guard_ring failed DRC. No_booster made the steps dip 431 mV to 628 mV, 281 mV past the limit at its least. Signoff lists it as unable to catch anything while the undershoot row fails without it, so it stands on the pending list.
+Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 40 binding points (each refused, 0 dB), half_pass_w failed the phase margin (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at four corners and brought it up only after 286 us at ff_hot (1000 us printed, limit 100 us), though its DC sweep still found the started state at every corner, and no_guard_ring failed DRC. No_booster made the steps dip 431 mV to 628 mV, 281 mV past the limit at its least. Signoff lists it as unable to catch anything while the undershoot row fails without it, so it stands on the pending list.
 
 ## Results
 
-`doc/datasheet.md` holds the figures of the sign-off run that it names, on the extracted top cell `ldo` (capacitance only), fed by its own reference. Margins are the least over the binding grid of 0, 0.1, 1 and 10 mA at 10 pF and 470 pF.
+`doc/datasheet.md` holds the figures of the sign-off run that it names, the run of `bash .ci/run` on a clean clone, on the extracted top cell `ldo` (capacitance only), fed by its own reference. The change that the datasheet notes in that clone is the time line of `doc/sizing_report.txt`, which `make size` rewrites. Margins are the least over the binding grid of 0, 0.1, 1 and 10 mA at 10 pF and 470 pF.
 
 | Corner | Least phase margin | Least gain margin | Iq | Line regulation | Load regulation | Output error | Start-up | PSRR at 10 kHz, least |
 |---|---|---|---|---|---|---|---|---|
