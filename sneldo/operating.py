@@ -119,7 +119,8 @@ def circuit(devices, vout, design, iload, cload):
         cc1=capacitor("CC1"), cc2=capacitor("CC2"), cm=capacitor("CM"), cgdp=d["MP"]["cgd"]).check()
 
 
-def _ratio(design, role, reference):
+def mirror_ratio(design, role, reference):
+    """The current ratio of two mirrored devices, from their total W over L."""
     device, base = design.transistors[role], design.transistors[reference]
     return (device.total_w / device.l) / (base.total_w / base.l)
 
@@ -147,12 +148,12 @@ def from_tables(design, corner_name, vdd, iload, cload, folder=gmid.FOLDER):
     current = iload if isinstance(iload, float) else number(iload)
 
     # Work out the currents from the mirrors
-    tail = ibias * _ratio(design, "M0", "MB0")
-    reference = ibias * _ratio(design, "MB1", "MB0")
-    fold = reference * _ratio(design, "M3", "MBP")
+    tail = ibias * mirror_ratio(design, "M0", "MB0")
+    reference = ibias * mirror_ratio(design, "MB1", "MB0")
+    fold = reference * mirror_ratio(design, "M3", "MBP")
     branch = fold - tail / 2
-    second = reference * _ratio(design, "M12", "MBP")
-    diode = second / _ratio(design, "M11", "M10")
+    second = reference * mirror_ratio(design, "M12", "MBP")
+    diode = second / mirror_ratio(design, "M11", "M10")
     bleeder_ohm = design.resistors["RB"].segments * design.resistors["RB"].l / design.resistors["RB"].width * BLEEDER_OHM_PER_SQUARE
     pass_current = current + VREF / bleeder_ohm
     if branch <= 0:

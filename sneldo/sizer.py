@@ -17,7 +17,6 @@ from .design import load
 PM_GUARD_DEG = 5.0
 GM_GUARD_DB = 5.0
 EXTRA_CLOAD = "100p"
-STRETCH_CLOAD = "1n"
 VREF = 1.4
 
 # Take the landed core's drawn area as the start; a capacitor's unit changes the area by its plate
@@ -61,15 +60,15 @@ def read_limits(path=spice.LIMITS):
         raise SizingError(f"{path}: a stability, quiescent or area row is missing or garbled ({error})") from None
 
 
-def resistor_factors(design, corners, folder):
-    """Each corner's resistance of one bleeder segment, from an ngspice operating point."""
-    segment = design.resistors["RB"]
+def resistor_factors(design, corners, folder, role="RB"):
+    """Each corner's resistance of one segment of a resistor chain, the bleeder by default, from an ngspice operating point."""
+    segment = design.resistors[role]
     found = {}
     for corner in corners:
-        text = "\n".join([f"* bleeder segment at {corner.name}", spice.header(corner),
+        text = "\n".join([f"* {role} segment at {corner.name}", spice.header(corner),
                           f"X1 a 0 0 sky130_fd_pr__{segment.type} l={segment.l}", "V1 a 0 1",
                           ".control", "op", "let segment_ohm = -1 / i(v1)", "print segment_ohm", ".endc", ".end"]) + "\n"
-        found[corner.name] = spice.value(spice.run(text, Path(folder) / f"resistor_{corner.name}"), "segment_ohm")
+        found[corner.name] = spice.value(spice.run(text, Path(folder) / f"resistor_{role}_{corner.name}"), "segment_ohm")
     return found
 
 
@@ -83,7 +82,7 @@ def spreads(corners, resistance, typical="tt"):
 def mirrored_ua(design):
     """The current drawn from VIN that follows the bias current, at the design's mirror ratios."""
     t = design.transistors
-    ratio = lambda role, reference: (t[role].total_w / t[role].l) / (t[reference].total_w / t[reference].l)
+    ratio = lambda role, reference: operating.mirror_ratio(design, role, reference)
     ibias = design.ibias_ua
     reference = ibias * ratio("MB1", "MB0")
     second = reference * ratio("M12", "MBP")

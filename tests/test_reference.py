@@ -5,7 +5,7 @@ import math
 import pytest
 
 from conftest import ROOT
-from sneldo import gmid, spice
+from sneldo import gmid, sizer, spice
 from sneldo.design import load
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
@@ -28,17 +28,12 @@ print ibias_ua draw_ua reference_v gate_v
 .endc
 """
 
-# One segment of the reference's resistor at 1 V
-SEGMENT = """
-Vsegment a 0 1
-Xsegment a 0 0 sky130_fd_pr__res_high_po_0p35 l={length}
-.control
-set noaskquit
-op
-let segment_ohm = -1 / i(vsegment)
-print segment_ohm
-.endc
-"""
+def reference_op(folder, name):
+    """IBIAS, the reference's own draw and its node voltages at one corner, from the schematic of ldo_bias."""
+    corner = next(corner for corner in spice.corners() if corner.name == name)
+    deck = "\n".join([f"* ldo_bias at {name}", spice.header(corner), f".include {ROOT / 'cells' / 'ldo_bias.spice'}",
+                      BENCH, ".end"])
+    return spice.run(deck, folder)
 
 
 def hand_branch_ua(design, corner, segment_ohm):
@@ -60,11 +55,9 @@ def hand_branch_ua(design, corner, segment_ohm):
 def test_reference_current_by_hand(tmp_path, name):
     design = load(ROOT / "designs" / "ldo.toml")
     corner = next(corner for corner in spice.corners() if corner.name == name)
-    segment = spice.run("\n".join([f"* segment at {name}", spice.header(corner),
-                                   SEGMENT.replace("{length}", str(design.resistors["RQ"].l)), ".end"]), tmp_path / "segment")
-    hand, n, ratio, resistance = hand_branch_ua(design, corner, spice.value(segment, "segment_ohm"))
-    found = spice.run("\n".join([f"* ldo_bias at {name}", spice.header(corner), f".include {ROOT / 'cells' / 'ldo_bias.spice'}",
-                                 BENCH, ".end"]), tmp_path / "reference")
+    segment_ohm = sizer.resistor_factors(design, [corner], tmp_path, role="RQ")[name]
+    hand, n, ratio, resistance = hand_branch_ua(design, corner, segment_ohm)
+    found = reference_op(tmp_path / "reference", name)
 
     # Halve IBIAS: MQ5 is twice MQ4, so one branch carries half
     output = design.transistors["MQ5"]
@@ -78,12 +71,7 @@ def test_reference_current_by_hand(tmp_path, name):
 # The reference spreads as temperature over resistance, as finding R4 warned
 def test_reference_spread_follows_temperature_over_resistance(tmp_path):
     design = load(ROOT / "designs" / "ldo.toml")
-    found = {}
-    for name in ("tt", "ff_hot"):
-        corner = next(corner for corner in spice.corners() if corner.name == name)
-        run = spice.run("\n".join([f"* ldo_bias at {name}", spice.header(corner), f".include {ROOT / 'cells' / 'ldo_bias.spice'}",
-                                   BENCH, ".end"]), tmp_path / name)
-        found[name] = spice.value(run, "ibias_ua")
+    found = {name: spice.value(reference_op(tmp_path / name, name), "ibias_ua") for name in ("tt", "ff_hot")}
     print(f"IBIAS tt {found['tt']:.3f} uA, ff_hot {found['ff_hot']:.3f} uA, ratio {found['ff_hot'] / found['tt']:.2f}")
     assert 1.15 < found["ff_hot"] / found["tt"] < 1.6
 
@@ -91,8 +79,6 @@ def test_reference_spread_follows_temperature_over_resistance(tmp_path):
 # The reference's own draw at every corner, within the plan's budget for it and its start-up
 @pytest.mark.parametrize("name", [corner.name for corner in spice.corners()])
 def test_reference_draw(tmp_path, name):
-    corner = next(corner for corner in spice.corners() if corner.name == name)
-    found = spice.run("\n".join([f"* ldo_bias at {name}", spice.header(corner), f".include {ROOT / 'cells' / 'ldo_bias.spice'}",
-                                  BENCH, ".end"]), tmp_path / "reference")
+    found = reference_op(tmp_path / "reference", name)
     print(f"{name}: IBIAS {spice.value(found, 'ibias_ua'):.2f} uA, drawn by the reference {spice.value(found, 'draw_ua'):.2f} uA")
     assert 0 < spice.value(found, "draw_ua") < 1.4
