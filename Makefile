@@ -27,7 +27,7 @@ tables:
 # Choose the compensation capacitors from the loop model; the sized design is kept beside the default
 size: designs/ldo_sized.toml
 
-designs/ldo_sized.toml: designs/ldo.toml sneldo/sizer.py sneldo/model.py sneldo/operating.py sneldo/gmid.py $(wildcard data/gmid/*.npz)
+designs/ldo_sized.toml: designs/ldo.toml cells/ldo_bias.spice cells/ldo.spice cells/ldo_core.sizes.spice sneldo/sizer.py sneldo/reference.py sneldo/model.py sneldo/operating.py sneldo/gmid.py $(wildcard data/gmid/*.npz)
 	$(PYTHON) -m sneldo.cli size designs/ldo.toml --out $@ --report doc/sizing_report.txt
 
 # Draw the layouts in Magic, the top cell from the other two
@@ -36,12 +36,17 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/layout/ldo_core.tcl: $(DESIGN) sneldo/views.py sneldo/design.py
 	$(PYTHON) -m sneldo.cli layout-params $(DESIGN) $@
 
+# Remove the old GDS first and require a new one, since Magic exits 0 when a script stops on an error
 build/gds/ldo_core.gds build/gds/ldo_bias.gds: build/gds/%.gds: build/layout/ldo_core.tcl $(wildcard layout/*.tcl)
 	mkdir -p build/gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	test -s $@
 
 build/gds/ldo.gds: build/gds/ldo_core.gds build/gds/ldo_bias.gds layout/ldo.tcl layout/primitives.tcl
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo.tcl < /dev/null
+	test -s $@
 
 # Extract the layout, let signoff run the stability bench, and report the model beside it
 extract: layout cells/ldo_core.sizes.spice

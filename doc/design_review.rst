@@ -64,12 +64,14 @@ Findings of the first review
      - Iq is budgeted per corner, the sizer holds it at every corner, and the
        bleeder is a poly resistor.
      - The quiescent row at all five corners on the top cell ldo, fed by its
-       own reference ldo_bias (0.36 uA at ss_cold, 0.50 uA at tt, 0.67 uA at
-       ff_hot on the schematic). ``test_quiescent_just_past_limit`` and
+       own reference ldo_bias, whose CTAT branch narrows the spread to 1.43
+       from the 1.80 of T / R alone (0.58 uA at ss_cold, 0.69 uA at tt,
+       0.83 uA at ff_hot on the schematic, case C6).
+       ``test_quiescent_just_past_limit`` and
        ``test_spread_follows_temperature_over_resistance`` in
        tests/test_sizer.py; ``test_reference_current_by_hand`` and
-       ``test_reference_spread_follows_temperature_over_resistance`` in
-       tests/test_reference.py.
+       ``test_reference_spread_narrower_than_temperature_over_resistance``
+       in tests/test_reference.py.
    * - R5
      - A 0 to 10 mA step in 1 us at 100 pF needs about 3 V/us at the pass
        gate, more than the cascodes can slew Cc1 and Cc2.
@@ -193,13 +195,20 @@ Findings of the review of the next work
    * - R12
      - The sizer sees the ideal bias, which does not move with corner.
      - high
-     - The sizer scales every mirrored current by the reference's spread.
+     - The sizer scales every mirrored current by the reference's current
+       at each corner, from an operating point of ldo_bias, and scales the
+       estimate to the top cell's schematic at tt, because the mirror
+       ratios leave out channel-length modulation.
      - ``test_r12_rejects_mirrored_growth`` in tests/test_sizer.py: 19.5 uA
        under the ideal bias with 8 uA mirrored passes under the ideal bias
        and is refused at ff_hot with the spread of 1.41.
-       ``test_quiescent_estimate_against_bench`` compares the sizer's Iq at
-       tt with the quiescent bench on the top cell (13.8 uA against
-       12.6 uA). The quiescent row at ff_hot on the top cell.
+       ``test_quiescent_estimate_against_bench`` compares the sizer's raw
+       estimate at tt with the quiescent bench on the top cell (17.0 uA
+       against 15.4 uA), and
+       ``test_calibrated_estimate_against_bench_at_ff_hot`` the scaled one
+       at ff_hot (18.25 uA against 18.25 uA). Unscaled, the estimate read
+       20.2 uA at ff_hot and refused the design. The quiescent row at
+       ff_hot on the top cell.
    * - R13
      - Holding the 1 nF points caps the no-load crossover.
      - medium
@@ -213,9 +222,10 @@ Findings of the review of the next work
      - no_booster removes the whole booster.
      - The no_booster fault removes MR1 to MR6 from the design file and
        must fail spec:undershoot, through the steps that follow a release.
-       On the top cell the undershoot row fails without the fault (cases C1
-       to C4), so the fault can catch nothing there and stands on the
-       pending list.
+       On the top cell with the CTAT branch it dips 239 mV to 469 mV, 89 mV
+       past the limit at its least. Before the CTAT branch the row failed
+       without the fault (cases C1 to C4) and the fault could catch
+       nothing.
    * - R15
      - A refused stability point printed as a margin drops out of the miss
        count.
@@ -375,7 +385,8 @@ Cases of the top cell's load step
 
 Each attempt edited device sizes in the extracted netlist of ldo and ran the
 load step bench at 100 pF at the five corners. The step 0.5 us after a
-release at ss_cold dips 261 mV to 272 mV in the built design.
+release at ss_cold dipped 261 mV to 272 mV in the design before the CTAT
+branch.
 
 .. list-table::
    :header-rows: 1
@@ -410,6 +421,54 @@ release at ss_cold dips 261 mV to 272 mV in the built design.
        ss_cold, the T/R of finding R4) takes the core below the bias that
        the release clamp needs. A reference that holds 0.5 uA at ss_cold
        within the Iq limit at ff_hot needs a flatter temperature law (a
-       CTAT part, or a resistor with a positive coefficient), which is not
-       built. The row stays on the pending list with 272 mV.
+       CTAT part, or a resistor with a positive coefficient). Case C6
+       builds the CTAT part.
+   * - C5
+     - The extracted top cell with an ideal current in place of MQ5, swept
+       from 0.40 uA to 0.80 uA in steps of 0.05 uA at every corner, and at
+       0.630, 0.641, 0.646 and 0.660 uA at ff_cold and ff_hot.
+     - Steps from rest change smoothly with the bias, from 78 mV to 172 mV,
+       and are deepest at ff_hot below 0.5 uA. Steps after a release do
+       not: at ff_cold 0.630, 0.641 and 0.650 uA dipped 80 mV, 167 mV and
+       75 mV, and at ff_hot 0.630 and 0.646 uA dipped 156 mV and 136 mV.
+       The waveforms show why. After a release the clamp fires in one
+       burst that takes VOUT from 1.65 V to 0.93 V at ss_cold, Cm kicks
+       Vo1 up as VOUT recovers, and the first stage, slow at that corner,
+       leaves M9 off so that the clamp fires again. The dip then comes
+       within 70 ns of the step's start, while the pass gate is still near
+       VIN. Which burst meets the step decides the dip. No bias makes the
+       row hold with a wide margin; most of the sweep held it from 0.55 uA
+       at ss_cold and from 0.7 uA at ff_hot.
+   * - C6
+     - A CTAT branch in the reference (MT0 to MT2, RT) on the extracted top
+       cell, from schematic devices added to the extracted netlist. With
+       MQ5 at one branch and RT from 2000 um to 2800 um of res_high_po,
+       and with MQ5 at two branches and RT from 2850 um to 6300 um.
+     - MQ5 at one branch left ff_hot at 143 mV to 169 mV. With two
+       branches, RT at 3000 um to 3250 um and at 5700 um to 6000 um held
+       every corner (at most 122 mV to 139 mV), while 2850 um, 3500 um,
+       4000 um, 5000 um and 6300 um each missed at one corner by 13 mV to
+       26 mV. Kept: two branches and RT of 65 segments of 46.5 um. Without
+       a capacitor on MT2's gate the branch settles a 20 nA kick within
+       0.5 us at every corner.
+   * - C7
+     - A replica clamp of the pass gate, so that the pass device stays
+       slightly on after a release: a copy of the pass device and a PMOS
+       diode in series set the gate of a PMOS that holds Vo2 below them.
+     - No better at any corner (287 mV at ss_cold). At ss_cold the two
+       PMOS need more than 1.65 V and the clamp never acts.
+   * - C8
+     - 0.5 pF and 1 pF more from Vo1 to VSS beside Co1, to slow the kick
+       that Cm gives Vo1.
+     - Deeper dips everywhere: from rest up to 171 mV at ss_hot, after a
+       release 311 mV at ss_cold.
+   * - C9
+     - With the CTAT branch the stretch row phase_margin_1n missed by
+       0.7 degrees (44.3 degrees at ff_hot, no load). One Cc2 unit, one Cm
+       unit, one Cc1 unit or one Co1 unit more, each added to the extracted
+       netlist.
+     - 48.9, 46.3, 34.6 and 43.5 degrees at that point. With the Cc2 unit
+       a step after a release at ss_hot dipped 165 mV, with the Cm unit one
+       at ff_hot 152 mV. Kept as built: the binding undershoot row holds,
+       the stretch row is missed.
 

@@ -56,6 +56,9 @@ REFERENCE = {
     "MS2": ("start", "reference_n", "VSS", "VSS"),
     "MS3": ("start", "reference_n", "start_stack", "VIN"),
     "MS4": ("start_stack", "reference_n", "VIN", "VIN"),
+    "MT0": ("ctat_gate", "reference_n", "VSS", "VSS"),
+    "MT1": ("ctat_gate", "ctat_source", "VIN", "VIN"),
+    "MT2": ("IBIAS", "ctat_gate", "ctat_source", "VIN"),
 }
 
 # Plates of each capacitor role: top, bottom
@@ -69,7 +72,7 @@ CAPACITORS = {
 PORTS = {"ldo_core": ("VIN", "VSS", "VREF", "FB", "VOUT", "IBIAS"), "ldo_bias": ("VIN", "VSS", "IBIAS"),
          "ldo": ("VIN", "VSS", "VREF", "FB", "VOUT")}
 CELLS = tuple(PORTS)
-KIT_MOS = {"nfet_01v8": kit.NMOS_1p8V_STD, "pfet_01v8": kit.PMOS_1p8V_STD}
+KIT_MOS = {"nfet_01v8": kit.NMOS_1p8V_STD, "pfet_01v8": kit.PMOS_1p8V_STD, "pfet_01v8_lvt": kit.PMOS_1p8V_LOW}
 KIT_RESISTOR = {"res_high_po_0p35": kit.PP_PREC_0p35}
 
 
@@ -108,12 +111,15 @@ def build(design, cell="ldo_core"):
                 instance = kit.MIM_M3(kit.Sky130MimParams(w=device.w, l=device.l))(p=net(top), n=net(bottom))
                 module.add(instance, name=f"{role}_{unit}")
 
-    # Chain the bleeder from VOUT and the reference's resistor from MQ2's source, each to VSS
-    chains = {"ldo_core": {"RB": "VOUT"}, "ldo_bias": {"RQ": "reference_source"}, "ldo": {"RB": "VOUT", "RQ": "reference_source"}}[cell]
-    for role, start in chains.items():
-        resistor = design.resistors[role]
-        prefix = {"RB": "bleed", "RQ": "reference_chain"}[role]
-        ends = [start] + [f"{prefix}{index}" for index in range(1, resistor.segments)] + ["VSS"]
+    # Chain the bleeder from VOUT and the reference's resistor from MQ2's source to VSS, and RT from VIN to MT2's source
+    reference = {"RQ": ("reference_source", "VSS", "reference_chain"), "RT": ("VIN", "ctat_source", "ctat_chain")}
+    bleeder = {"RB": ("VOUT", "VSS", "bleed")}
+    chains = {"ldo_core": bleeder, "ldo_bias": reference, "ldo": bleeder | reference}[cell]
+    for role, (start, end, prefix) in chains.items():
+        resistor = design.resistors.get(role)
+        if resistor is None:
+            continue
+        ends = [start] + [f"{prefix}{index}" for index in range(1, resistor.segments)] + [end]
         for index in range(resistor.segments):
             instance = KIT_RESISTOR[resistor.type](kit.Sky130PrecResParams(l=resistor.l))(p=net(ends[index]), n=net(ends[index + 1]), b=net("VSS"))
             module.add(instance, name=f"{role}_{index}")

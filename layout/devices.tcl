@@ -39,6 +39,9 @@ proc mos_pins {name params gate_x gate_y gate_side flip} {
     if {$fingers > 1 && $l < 0.26} {
         error "mos_pins: $name has $fingers fingers shorter than 0.26 um; draw it as a pass device"
     }
+    if {[string match *_lvt $model] && $l < 0.35} {
+        error "mos_pins: $name is a low-threshold device of l $l um, under the 0.35 um that poly.1b allows"
+    }
     set frame [mos_frame $kind $w $l $fingers $gate_side]
     set half_x [dict get $frame half_x]
     set pitch [dict get $frame pitch]
@@ -76,6 +79,11 @@ proc mos_pins {name params gate_x gate_y gate_side flip} {
 }
 
 # Draw a MOS device where mos_pins put it
+#
+# The model's own kit generator paints the gate, as pfetlvt for
+# pfet_01v8_lvt, and Magic writes the LVTN implant 0.18 um around it.
+# Standard devices must keep 0.36 um from that gate (lvtn.3a), and the
+# row's 0.9 um gap between device boxes keeps more.
 proc mos_place {pins} {
     set params [dict get $pins params]
     lassign [dict get $pins box] x0 y0
@@ -130,16 +138,22 @@ proc shift_selection {dx dy} {
     }
 }
 
-# Draw a resistor chain to VSS, its segments lying along x, by its upper left corner
+# Draw a resistor chain, its segments lying along x, by its upper left corner
 #
 # The kit draws the segments side by side at a pitch of 0.83 um, each with a
 # contact 2.16 um long at both ends, in a P+ ring 0.17 um wide; turned a
 # quarter, they become rows. Rows are chained at alternate ends on metal1.
 # The ring gets mcon and metal1 so that it carries VSS on metal.
 # role names the resistor in messages, instance names its cell's instance.
-# Returns the top side of the ring's metal1 and the free end of the first
-# row, which takes the chain's start (VOUT for the bleeder RB).
-proc bleeder_draw {role instance params left top} {
+# last is "ring" to tie the last row's free end down to the ring (VSS), or
+# "free" to leave it for the caller (RT, which ends on ctat_source).
+# Returns the top and bottom sides of the ring's metal1, the lower edge of
+# the drawing, the free end of the first row, which takes the chain's start
+# (VOUT for the bleeder RB), and the last row's free end.
+proc bleeder_draw {role instance params left top {last ring}} {
+    if {$last ni {ring free}} {
+        error "bleeder_draw: $role's last end is \"$last\", not ring or free"
+    }
     set l [dict get $params l]
     set segments [dict get $params segments]
     set reach [expr {($l - 0.16) / 2.0}]
@@ -197,12 +211,19 @@ proc bleeder_draw {role instance params left top} {
         rect metal1 [expr {$x - 0.145}] [expr {$bottom_line - 0.145}] [expr {$x + 0.145}] [expr {$top_line + 0.145}]
     }
 
-    # Tie the last row's free end down to the ring (VSS)
-    set last [expr {$segments - 1}]
+    # Find the last row's free end
     if {$segments == 1 || ($segments - 2) % 2 == 1} {set side 1} else {set side -1}
-    set x [expr {$center_x + $side * $contact_middle}]
-    rect metal1 [expr {$x - 0.125}] $bottom_line [expr {$x + 0.125}] [lindex $rows $last]
+    set end_x [expr {$center_x + $side * $contact_middle}]
+    set end_y [lindex $rows end]
+
+    # Tie the last row's free end down to the ring (VSS)
+    if {$last eq "ring"} {
+        rect metal1 [expr {$end_x - 0.125}] $bottom_line [expr {$end_x + 0.125}] $end_y
+    }
 
     return [dict create ring_top [list $left_line $right_line $top_line] \
-        start [list [expr {$center_x - $contact_middle}] [lindex $rows 0]]]
+        ring_bottom [list $left_line $right_line $bottom_line] \
+        bottom [expr {$center_y - $half_y}] \
+        start [list [expr {$center_x - $contact_middle}] [lindex $rows 0]] \
+        end [list $end_x $end_y]]
 }

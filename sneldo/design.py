@@ -7,21 +7,23 @@ from pathlib import Path
 
 # Roles of the ldo_core and ldo_bias topologies, by device kind
 NMOS_ROLES = ("MB0", "MB1", "MB2", "MBN", "M0", "M1", "M2", "M7", "M8", "M7C", "M8C", "M10", "M11", "MR2", "MR4", "MR5",
-              "MQ1", "MQ2", "MS1", "MS2")
+              "MQ1", "MQ2", "MS1", "MS2", "MT0")
 PMOS_ROLES = ("MBP", "MBC", "MBF", "M3", "M4", "M5", "M6", "M9", "M12", "MP", "MR1", "MR3", "MR6",
-              "MQ3", "MQ4", "MQ5", "MS3", "MS4")
+              "MQ3", "MQ4", "MQ5", "MS3", "MS4", "MT1", "MT2")
 
-# Groups present whole or not at all: the release clamp, the current reference, and its start-up
+# Groups present whole or not at all: the release clamp, the current reference, its start-up and its CTAT branch
 BOOSTER_ROLES = ("MR1", "MR2", "MR3", "MR4", "MR5", "MR6")
 REFERENCE_ROLES = ("MQ1", "MQ2", "MQ3", "MQ4", "MQ5", "RQ")
 STARTUP_ROLES = ("MS1", "MS2", "MS3", "MS4")
+CTAT_ROLES = ("MT0", "MT1", "MT2", "RT")
 CAPACITOR_ROLES = ("CC1", "CC2", "CM", "CO1")
 OPTIONAL_CAPACITORS = ("CM",)
-RESISTOR_ROLES = ("RB", "RQ")
+RESISTOR_ROLES = ("RB", "RQ", "RT")
 
 # Flavours the generator and layout know
 NMOS_FLAVOURS = ("nfet_01v8",)
 PMOS_FLAVOURS = ("pfet_01v8",)
+LOW_VT_PMOS = "pfet_01v8_lvt"
 RESISTOR_TYPES = {"res_high_po_0p35": 0.35}
 
 # Kit bounds for one finger or unit, in micrometres
@@ -151,7 +153,9 @@ def load(path):
     _unknown(data["transistor"], NMOS_ROLES + PMOS_ROLES, f"{path} [transistor]")
     given = set(data["transistor"]) | set(data["resistor"])
     absent = set()
-    for name, group in (("booster", BOOSTER_ROLES), ("current reference", REFERENCE_ROLES), ("start-up", STARTUP_ROLES)):
+    groups = (("booster", BOOSTER_ROLES), ("current reference", REFERENCE_ROLES), ("start-up", STARTUP_ROLES),
+              ("CTAT branch", CTAT_ROLES))
+    for name, group in groups:
         found = [role for role in group if role in given]
         if found and len(found) != len(group):
             missing = ", ".join(role for role in group if role not in found)
@@ -160,6 +164,8 @@ def load(path):
             absent |= set(group)
     if "MQ1" in absent and "MS1" not in absent:
         raise DesignError(f"{path}: the start-up MS1 to MS4 needs the current reference MQ1 to MQ5 and RQ")
+    if "MQ1" in absent and "MT0" not in absent:
+        raise DesignError(f"{path}: the CTAT branch MT0 to MT2 and RT needs the current reference MQ1 to MQ5 and RQ")
     for role in NMOS_ROLES + PMOS_ROLES:
         where = f"{path} [transistor.{role}]"
         table = data["transistor"].get(role)
@@ -167,8 +173,14 @@ def load(path):
             continue
         if not isinstance(table, dict):
             raise DesignError(f"{where}: missing")
-        _unknown(table, ("w", "l", "fingers"), where)
+        _unknown(table, ("w", "l", "fingers", "model"), where)
         kind, model = ("nmos", nmos) if role in NMOS_ROLES else ("pmos", pmos)
+
+        # Take a PMOS's low-threshold flavour where the file names it
+        if "model" in table:
+            if kind != "pmos" or table["model"] != LOW_VT_PMOS:
+                raise DesignError(f"{where}: model = {table['model']!r} is not {LOW_VT_PMOS!r}, the one flavour a PMOS may name")
+            model = table["model"]
         transistors[role] = Transistor(role, kind, model, _number(table, "w", where, MOS_W), _number(table, "l", where, MOS_L),
                                        _number(table, "fingers", where, FINGERS, integer=True, default=1))
 

@@ -8,12 +8,12 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import gmid, model, operating, spice
+from . import gmid, model, operating, reference, spice
 from .design import load
 
 # Guard bands on the model's margins, from the probe report on the extracted top cell: the circuit form from the
-# gm/ID tables read up to 1.0 degree and 4.2 dB above the probe, and from operating points up to 2.7 degrees and
-# 2.3 dB (tests/test_sizer.py, test_guards_cover_probe_report)
+# gm/ID tables read up to 1.1 degrees and 3.8 dB above the probe, and from operating points up to 2.7 degrees and
+# 2.4 dB (tests/test_sizer.py, test_guards_cover_probe_report)
 PM_GUARD_DEG = 5.0
 GM_GUARD_DB = 5.0
 EXTRA_CLOAD = "100p"
@@ -73,7 +73,7 @@ def resistor_factors(design, corners, folder, role="RB"):
 
 
 def spreads(corners, resistance, typical="tt"):
-    """The current reference's spread over corners: I = n UT ln K / R scales as T / R."""
+    """A beta multiplier's spread over corners, for a design without its reference: I = n UT ln K / R scales as T / R."""
     base = next(corner for corner in corners if corner.name == typical)
     kelvin = lambda corner: corner.temp + 273.15
     return {corner.name: (kelvin(corner) / kelvin(base)) * (resistance[typical] / resistance[corner.name]) for corner in corners}
@@ -92,15 +92,48 @@ def mirrored_ua(design):
     if "MR2" in t:
         total += ibias * ratio("MR2", "MB0")
 
-    # Count the reference's own two branches; its start-up draws a fraction of one and is left out
-    if "MQ5" in t:
-        total += 2 * ibias * ratio("MQ4", "MQ5")
     return total
 
 
+def reference_spread(design, corners, folder, cell=reference.CELL):
+    """{corner: IBIAS over the design's bias} and {corner: the reference's own draw}, from ldo_bias at each corner.
+
+    A design without its reference takes the beta multiplier's T / R from its bleeder's segment and draws nothing.
+    """
+    if "MQ1" not in design.transistors:
+        spread = spreads(corners, resistor_factors(design, corners, folder))
+        return spread, {corner.name: 0.0 for corner in corners}
+    found = reference.currents(corners, folder, cell)
+    return ({name: ibias / design.ibias_ua for name, (ibias, _) in found.items()},
+            {name: draw for name, (_, draw) in found.items()})
+
+
 def quiescent(mirrored, fixed_by_corner, spread_by_corner):
-    """{corner: Iq} with every mirrored current scaled by the reference's spread (findings R4 and R12)."""
+    """{corner: Iq} with every mirrored current scaled by the reference's spread (findings R4 and R12).
+
+    fixed_by_corner holds what does not follow IBIAS: the bleeder and the reference's own draw.
+    """
     return {name: mirrored * spread_by_corner[name] + fixed_by_corner[name] for name in fixed_by_corner}
+
+
+def schematic_iq_ua(corner, folder, cells=("cells/ldo.spice",), includes=("cells/ldo_core.sizes.spice",)):
+    """The current the top cell's schematic draws from VIN at no load, from one operating point."""
+    lines = [f"* ldo supply current at {corner.name}", spice.header(corner)]
+    lines += [f".include {Path(path).resolve()}" for path in tuple(includes) + tuple(cells)]
+    lines += ["Vin VIN 0 {vdd}", "Vref VREF 0 1.4", "Xdut VIN 0 VREF VOUT VOUT ldo", ".control", "set noaskquit", "op",
+              "let supply_ua = -i(vin) * 1e6", "print supply_ua", ".endc", ".end"]
+    return spice.value(spice.run("\n".join(lines) + "\n", folder), "supply_ua")
+
+
+def calibrated(iq, measured_ua, typical="tt"):
+    """Scale the estimate so that it reads the schematic's current at the typical corner.
+
+    The mirror ratios leave out channel-length modulation, which lowers the outputs by about a tenth.
+    """
+    if not measured_ua > 0:
+        raise SizingError(f"the schematic draws {measured_ua:g} uA at {typical}, which is no operating point")
+    factor = measured_ua / iq[typical]
+    return {name: value * factor for name, value in iq.items()}, factor
 
 
 def check_quiescent(iq, limits):
@@ -242,11 +275,14 @@ def size(design_path, out, report_path, work="build/size", tables=gmid.FOLDER, l
     corners = spice.corners(limits_path)
     started = time.perf_counter()
 
-    # Check the quiescent current with the reference's spread
+    # Check the quiescent current with the reference's current and draw at each corner
     resistance = resistor_factors(design, corners, work)
-    spread = spreads(corners, resistance)
-    bleeder = {name: VREF / (design.resistors["RB"].segments * ohm) * 1e6 for name, ohm in resistance.items()}
-    iq = quiescent(mirrored_ua(design), bleeder, spread)
+    spread, draw = reference_spread(design, corners, work)
+    fixed = {name: VREF / (design.resistors["RB"].segments * ohm) * 1e6 + draw[name] for name, ohm in resistance.items()}
+    estimate = quiescent(mirrored_ua(design), fixed, spread)
+    typical = next(corner for corner in corners if corner.name == "tt")
+    iq, factor = calibrated(estimate, schematic_iq_ua(typical, Path(work) / "supply_tt"))
+    progress(f"size: Iq estimate scaled by {factor:.3f} to the schematic's {iq['tt']:.2f} uA at tt")
     check_quiescent(iq, limits)
 
     # Bias every point from the tables once, the reference's current spread over the corners
@@ -267,14 +303,14 @@ def size(design_path, out, report_path, work="build/size", tables=gmid.FOLDER, l
     seconds = time.perf_counter() - started
     note = ", ".join(f"{role} {count} units" for role, count in units.items())
     write_design(design_path, units, out, note)
-    text = format_report(design_path, out, units, figures, points, stretch, iq, spread, evaluations, seconds, design, limits)
+    text = format_report(design_path, out, units, figures, points, stretch, iq, spread, evaluations, seconds, design, limits, factor)
     Path(report_path).parent.mkdir(parents=True, exist_ok=True)
     Path(report_path).write_text(text)
     progress(text)
     return units, figures
 
 
-def format_report(source, out, units, figures, points, stretch, iq, spread, evaluations, seconds, design, limits):
+def format_report(source, out, units, figures, points, stretch, iq, spread, evaluations, seconds, design, limits, factor=None):
     lines = [f"Sizing report: generated by sneldo size (sneldo/sizer.py) from {source}; do not edit",
              f"Chosen: Cc1, Cc2, Cm and Co1 as whole MIM units ({', '.join(f'{role} {count}' for role, count in units.items())});"
              f" every device, the bias and the bleeder kept as in {source}. Written to {out}.",
@@ -293,6 +329,7 @@ def format_report(source, out, units, figures, points, stretch, iq, spread, eval
     binding = [figures[key]["exact"]["fc_hz"] for key in points]
     lines += ["",
               f"worst crossover over the binding points {min(binding) / 1e3:.1f} kHz",
-              "Iq with the reference's spread: " + ", ".join(f"{name} {value:.1f} uA (x{spread[name]:.2f})" for name, value in iq.items()),
+              "Iq with the reference's spread: " + ", ".join(f"{name} {value:.1f} uA (x{spread[name]:.2f})" for name, value in iq.items())
+              + ("" if factor is None else f"; the estimate scaled by {factor:.3f} to the schematic's operating point at tt"),
               f"{evaluations} model evaluations in {seconds:.1f} s"]
     return "\n".join(lines) + "\n"

@@ -102,8 +102,11 @@ def test_reference_and_startup_groups(tmp_path):
     print(f"transistors without the start-up: {len(design.transistors)}")
     assert "MQ1" in design.transistors and not any(role.startswith("MS") for role in design.transistors)
 
-    # Drop the reference too
-    path, _ = without(tmp_path, r"transistor\.MQ\d|resistor\.RQ", without_startup)
+    # Drop the CTAT branch, then the reference too
+    path, without_ctat = without(tmp_path, r"transistor\.MT\d|resistor\.RT", without_startup)
+    design = load(path)
+    assert "RT" not in design.resistors and not any(role.startswith("MT") for role in design.transistors)
+    path, _ = without(tmp_path, r"transistor\.MQ\d|resistor\.RQ", without_ctat)
     design = load(path)
     assert "RQ" not in design.resistors and not any(role.startswith("MQ") for role in design.transistors)
 
@@ -112,9 +115,24 @@ def test_reference_and_startup_groups(tmp_path):
         load(edited(tmp_path, "[transistor.MS3]\nw = 0.42\nl = 8.0\n", ""))
     with pytest.raises(DesignError, match="current reference is incomplete, RQ missing"):
         load(edited(tmp_path, "[resistor.RQ]\ntype = \"res_high_po_0p35\"\nl = 46.5\nsegments = 4\n", ""))
-    path, _ = without(tmp_path, r"transistor\.MQ\d|resistor\.RQ")
+    path, _ = without(tmp_path, r"transistor\.MQ\d|resistor\.RQ|transistor\.MT\d|resistor\.RT")
     with pytest.raises(DesignError, match="start-up MS1 to MS4 needs the current reference"):
         load(path)
+    with pytest.raises(DesignError, match="CTAT branch is incomplete, RT missing"):
+        load(edited(tmp_path, "[resistor.RT]\ntype = \"res_high_po_0p35\"\nl = 46.5\nsegments = 65\n", ""))
+    path, _ = without(tmp_path, r"transistor\.MQ\d|resistor\.RQ|transistor\.MS\d")
+    with pytest.raises(DesignError, match="CTAT branch MT0 to MT2 and RT needs the current reference"):
+        load(path)
+
+
+# Only a PMOS may name a flavour, and only the low-threshold one
+def test_low_threshold_flavour(tmp_path):
+    design = load(DESIGN)
+    assert design.transistors["MT1"].model == "pfet_01v8_lvt" and design.transistors["MQ4"].model == "pfet_01v8"
+    with pytest.raises(DesignError, match="MT0.*is not 'pfet_01v8_lvt'"):
+        load(edited(tmp_path, "[transistor.MT0]\nw = 2.5", "[transistor.MT0]\nmodel = \"pfet_01v8_lvt\"\nw = 2.5"))
+    with pytest.raises(DesignError, match="MT1.*'pfet_01v8_hvt' is not"):
+        load(edited(tmp_path, "model = \"pfet_01v8_lvt\"\nw = 2.0", "model = \"pfet_01v8_hvt\"\nw = 2.0"))
 
 
 def test_cm_may_be_absent(tmp_path):

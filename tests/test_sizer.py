@@ -246,8 +246,9 @@ def test_garbled_limits_fail(tmp_path):
 def test_quiescent_estimate_against_bench(bench, tmp_path, typical):
     design = load(ROOT / "designs" / "ldo.toml")
     resistance = sizer.resistor_factors(design, [typical], tmp_path / "resistor")
-    bleeder = {typical.name: sizer.VREF / (design.resistors["RB"].segments * resistance[typical.name]) * 1e6}
-    estimate = sizer.quiescent(sizer.mirrored_ua(design), bleeder, {typical.name: 1.0})[typical.name]
+    spread, draw = sizer.reference_spread(design, [typical], tmp_path / "reference")
+    fixed = {typical.name: sizer.VREF / (design.resistors["RB"].segments * resistance[typical.name]) * 1e6 + draw[typical.name]}
+    estimate = sizer.quiescent(sizer.mirrored_ua(design), fixed, spread)[typical.name]
     found = bench("quiescent.sp", [ROOT / "cells" / "ldo.spice"], includes=[ROOT / "cells" / "ldo_core.sizes.spice"])
     print(f"Iq at tt: sizer {estimate:.2f} uA, bench {found['iq_ua'][0]:.2f} uA")
 
@@ -259,7 +260,7 @@ def test_quiescent_estimate_against_bench(bench, tmp_path, typical):
 def test_guards_cover_probe_report(tmp_path):
     design = load(ROOT / "designs" / "ldo.toml")
     corners = {corner.name: corner for corner in spice.corners()}
-    spread = sizer.spreads(list(corners.values()), sizer.resistor_factors(design, list(corners.values()), tmp_path))
+    spread, _ = sizer.reference_spread(design, list(corners.values()), tmp_path)
     lines = (ROOT / "doc" / "probe_report.txt").read_text().splitlines()
     rows = [line.split() for line in lines if line.split() and line.split()[0] in corners]
     assert len(rows) == 60, f"doc/probe_report.txt holds {len(rows)} points, not 60"
@@ -275,3 +276,32 @@ def test_guards_cover_probe_report(tmp_path):
     print(f"tables over probe: phase margin {min(excess_pm):+.1f} to {max(excess_pm):+.1f} deg, "
           f"gain margin {min(excess_gm):+.1f} to {max(excess_gm):+.1f} dB")
     assert max(excess_pm) < sizer.PM_GUARD_DEG and max(excess_gm) < sizer.GM_GUARD_DB
+
+
+# The estimate takes the schematic's level at tt; a missing or dead operating point is refused
+def test_calibration_scales_every_corner():
+    scaled, factor = sizer.calibrated({"tt": 17.0, "ff_hot": 20.2}, 15.3)
+    assert factor == pytest.approx(0.9)
+    assert scaled["tt"] == pytest.approx(15.3) and scaled["ff_hot"] == pytest.approx(18.18)
+    for dead in (0.0, -1.0, float("nan")):
+        with pytest.raises(sizer.SizingError, match="no operating point"):
+            sizer.calibrated({"tt": 17.0}, dead)
+
+
+# Second simulation: the scaled estimate at ff_hot, the corner of finding R12, against the quiescent bench there
+def test_calibrated_estimate_against_bench_at_ff_hot(tmp_path):
+    design = load(ROOT / "designs" / "ldo.toml")
+    corners = {corner.name: corner for corner in spice.corners()}
+    chosen = [corners["tt"], corners["ff_hot"]]
+    resistance = sizer.resistor_factors(design, chosen, tmp_path / "resistor")
+    spread, draw = sizer.reference_spread(design, chosen, tmp_path / "reference")
+    fixed = {name: sizer.VREF / (design.resistors["RB"].segments * ohm) * 1e6 + draw[name] for name, ohm in resistance.items()}
+    estimate = sizer.quiescent(sizer.mirrored_ua(design), fixed, spread)
+    measured = sizer.schematic_iq_ua(corners["tt"], tmp_path / "supply", cells=[ROOT / "cells" / "ldo.spice"],
+                                     includes=[ROOT / "cells" / "ldo_core.sizes.spice"])
+    scaled, factor = sizer.calibrated(estimate, measured)
+    text = spice.deck(ROOT / "benches" / "quiescent.sp", [ROOT / "cells" / "ldo.spice"], corners["ff_hot"],
+                      includes=[ROOT / "cells" / "ldo_core.sizes.spice"])
+    found = spice.value(spice.run(text, tmp_path / "bench"), "iq_ua")
+    print(f"Iq at ff_hot: estimate {estimate['ff_hot']:.2f} uA, scaled by {factor:.3f} to {scaled['ff_hot']:.2f} uA, bench {found:.2f} uA")
+    assert abs(scaled["ff_hot"] - found) < 0.03 * found

@@ -8,17 +8,19 @@ The mirror's cascodes M7C and M8C hold the drains of M7 and M8 at the same volta
 
 The release clamp (MR1 to MR6) keeps a load that returns soon after a release from finding the loop wound up. After a release VOUT overshoots and the first stage turns M9 off. MR1, a copy of M9 on Vo1, then carries less than the sink MR2, and MR3 turns on MR5, which pulls VOUT down, while MR6 pulls the pass gate up so that the pass device stops feeding the overshoot. Once M9 conducts again, MR4 turns MR5 off. At rest and in every small-signal point the clamp is off, so it draws only MR2's 0.1 uA and leaves the margins alone. No first-stage boost is fitted: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (Design review table, cases B1 to B5).
 
-The reference is a beta multiplier. MQ2 is four copies of MQ1 over the res_high_po_0p35 chain RQ (four segments, 189 kOhm at tt), so each branch carries n UT ln 4 / RQ, and MQ5, twice MQ4, feeds the core twice a branch. MQ1 and MQ2 run in weak inversion, where the branch current comes 8 % to 11 % below the hand formula at tt, ss_cold and ff_hot (`tests/test_reference.py`). The current follows T / R over the corners, as finding R4 of the design review warned.
+The reference is a beta multiplier with a CTAT branch. MQ2 is four copies of MQ1 over the res_high_po_0p35 chain RQ (four segments, 189 kOhm at tt), so each branch carries n UT ln 4 / RQ, and MQ5, twice MQ4, feeds the core twice a branch. That part alone follows T / R over the corners, as finding R4 of the design review warned, and gave the core only 0.36 uA at ss_cold, too little for the release clamp (Design review table, cases C4 and C5). The CTAT branch adds a current that falls with temperature and rises at the slow corner. MT0 biases the low-threshold PMOS MT1 with half a branch, MT2 follows MT1's gate so that MT1's source-gate voltage lies across RT (65 segments, 3.1 MOhm at tt), and MT2 carries that current into IBIAS. Both are pfet_01v8_lvt, because two pfet_01v8 need more than 1.65 V at ss_cold.
 
 | Corner | IBIAS into the core | Drawn by the reference and its start-up |
 |---|---|---|
-| tt | 0.50 uA | 0.62 uA |
-| ss_hot | 0.51 uA | 0.59 uA |
-| ss_cold | 0.36 uA | 0.37 uA |
-| ff_cold | 0.47 uA | 0.66 uA |
-| ff_hot | 0.67 uA | 1.02 uA |
+| tt | 0.69 uA | 0.74 uA |
+| ss_hot | 0.68 uA | 0.70 uA |
+| ss_cold | 0.58 uA | 0.44 uA |
+| ff_cold | 0.71 uA | 0.77 uA |
+| ff_hot | 0.83 uA | 1.20 uA |
 
-`pytest tests/test_reference.py -s` prints these, from operating points of the schematic of `ldo_bias` into a copy of the core's MB0 diode. The reference has a second stable state with no current. The start-up leaves it: MS3 and MS4, two long PMOS in series with their gates on MQ1's gate, pull the start node up while no current flows, MS1 then pulls the PMOS gates down, and once the reference runs MS2 holds the start node low. Since the two branches together carry IBIAS, the start-up draws the rest, 0.12 uA at tt and 0.35 uA at ff_hot. Without it the reference stays off when VIN ramps, which the no_startup fault shows (Faults).
+`pytest tests/test_reference.py -s` prints these, from operating points of the schematic of `ldo_bias` into a copy of the core's MB0 diode. Its hand calculation takes the branch as n UT ln 4 / RQ, which the simulated branch falls 8 % to 11 % below at tt, ss_cold and ff_hot, and the CTAT part as MT1's voltage, from a second simulation of MT1 alone as a diode, over RT. The CTAT branch gives 0.19 uA at tt, 0.23 uA at ss_cold and 0.16 uA at ff_hot. The greatest current over the least is 1.43, against 1.80 for T / R alone.
+
+The reference has a second stable state with no current. The start-up leaves it: MS3 and MS4, two long PMOS in series with their gates on MQ1's gate, pull the start node up while no current flows, MS1 then pulls the PMOS gates down, and once the reference runs MS2 holds the start node low. Without it the reference stays off when VIN ramps, which the no_startup fault shows (Faults). The CTAT branch has no state of its own without current: with RT's current at zero, MT1 is off, MT0 pulls MT2's gate down and MT2 conducts.
 
 ## Commands
 
@@ -56,7 +58,7 @@ FB is a port of its own so that the stability bench can break the loop for Tian'
 
 ## How the flow runs
 
-1. `designs/ldo.toml` holds every size and capacitor of the core and the reference. `sneldo check designs/ldo.toml` lists them. A missing or garbled design file stops every step with the reason and writes nothing. The release clamp, the reference and its start-up are each present whole or not at all.
+1. `designs/ldo.toml` holds every size and capacitor of the core and the reference. `sneldo check designs/ldo.toml` lists them. A missing or garbled design file stops every step with the reason and writes nothing. The release clamp, the reference, its start-up and its CTAT branch are each present whole or not at all. A PMOS may name `model = "pfet_01v8_lvt"`, as MT1 and MT2 do; every other device takes the flavour of the file's header.
 2. `generators/ldo_core.py --cell CELL` (Hdl21 with sky130-hdl21) writes `cells/ldo_core.spice`, `cells/ldo_bias.spice` and `cells/ldo.spice`. The top cell's schematic holds every device of both cells flat, under the core's net names, so that a bench probes the core's inner nets as `xdut.vo2` on the schematic and on the extracted netlist alike. `sneldo bench-params` writes `cells/ldo_core.sizes.spice`, which the benches read. All are generated files and are committed.
 3. `layout/ldo_core.tcl` and `layout/ldo_bias.tcl` draw the two cells in Magic from the same sizes, through `sneldo layout-params`. `layout/ldo.tcl` places both, with the reference turned a quarter to the left of the core, joins VIN, VSS and IBIAS, and labels the top cell's ports (`layout/README.md`).
 4. `signoff run signoff/ldo.toml` checks DRC, LVS and extraction of all three cells, and simulates the benches on the extracted top cell at the five corners of `signoff/ldo.limits.toml`.
@@ -86,11 +88,11 @@ The parameters come from an ngspice operating point of the schematic at each loa
 
 `make report` lets signoff run the stability bench on the extracted netlist (`signoff sim signoff/ldo.toml stability`; `make report-schematic` for the schematic). The bench writes its loop-gain curve into each run folder and prints `pm_refused` beside its figures. `sneldo report` then reads each run, evaluates the model at the same point, marks every miss beyond 1.5 times in crossover or phase margin, counts refused points apart, writes a Bode plot of each point into `build/report/bode/`, and writes `doc/probe_report.txt` (generated by `make report`; it names the run that made it).
 
-In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 60 (five corners, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.89 to 1.14 times the probe's, its phase margin within -2.9 to +2.7 degrees and its gain margin within -0.5 to +2.3 dB. The node equations (3) to (5) alone read 4.9 to 11.5 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The model took 0.105 s for all 60 points and 2.0 s more for their operating points, against 219.4 s for signoff's probe runs on a loaded machine: a ratio of 4.8e-4, or 9.8e-3 with the operating points. In the same `make` run the sizer took 66.4 s for its whole search of 15,888 model evaluations, 0.30 of one pass of the probe over its 60 points.
+In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 60 (five corners, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.90 to 1.14 times the probe's, its phase margin within -2.9 to +2.7 degrees and its gain margin within -0.4 to +2.4 dB. The node equations (3) to (5) alone read 4.3 to 11.0 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The model took 0.226 s for all 60 points and 2.3 s more for their operating points, against 148.0 s for signoff's probe runs on a loaded machine: a ratio of 1.5e-3, or 1.7e-2 with the operating points. In a `make size` run of the same design the sizer took 61.6 s for its whole search of 12,930 model evaluations, 0.42 of one pass of the probe over its 60 points.
 
 ## Sizing
 
-`sneldo size designs/ldo.toml --out designs/ldo_sized.toml` (sneldo/sizer.py, run by `make size`) chooses Cc1, Cc2, Cm and Co1 as whole MIM units and keeps every device, the bias and the bleeder. It reads the corners and bounds of `signoff/ldo.limits.toml`, biases the circuit form of the loop model from the gm/ID tables at every corner, and tries every set of units: Cc1 1 to 4, Cc2 1 to 10, Cm 2 to 4 and Co1 1 to 3. The design's bias current is scaled at each corner by the reference's spread T / R, with R of a res_high_po segment from an ngspice operating point at that corner (findings R4 and R12).
+`sneldo size designs/ldo.toml --out designs/ldo_sized.toml` (sneldo/sizer.py, run by `make size`) chooses Cc1, Cc2, Cm and Co1 as whole MIM units and keeps every device, the bias and the bleeder. It reads the corners and bounds of `signoff/ldo.limits.toml`, biases the circuit form of the loop model from the gm/ID tables at every corner, and tries every set of units: Cc1 1 to 4, Cc2 1 to 10, Cm 2 to 4 and Co1 1 to 3. The design's bias current is scaled at each corner by the reference's current there, from an operating point of `ldo_bias`, and the reference's own draw is added (findings R4 and R12). The mirror ratios leave out channel-length modulation and read about a tenth high, so the estimate of Iq is scaled to one operating point of the top cell's schematic at tt, which the quiescent bench at ff_hot matches within 3 % (`tests/test_sizer.py`).
 
 A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF and 470 pF:
 
@@ -103,21 +105,23 @@ A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF a
 | Iq, every mirrored current scaled by the spread | within the specification |
 | area, from the landed core's and the change of plate area | within the specification |
 
-The guards cover what the model reads above the probe after extraction: up to 2.7 degrees and 2.3 dB from operating points (`doc/probe_report.txt`), and up to 1.0 degree and 4.2 dB from the tables, as `test_guards_cover_probe_report` checks point by point. Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
+The guards cover what the model reads above the probe after extraction: up to 2.7 degrees and 2.4 dB from operating points (`doc/probe_report.txt`), and up to 1.1 degrees and 3.8 dB from the tables, as `test_guards_cover_probe_report` checks point by point. Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
 
-`doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 5, Cm 2 and Co1 1 unit (the default has Cc2 7), a worst crossover in the model of 66 kHz, and 6,185 um2 of plate against 7,671 um2.
+`doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 6, Cm 2 and Co1 1 unit (the default has Cc2 7), a worst crossover in the model of 74 kHz, and 6,928 um2 of plate against 7,671 um2.
 
-In a `signoff run signoff/ldo.toml` of a copy of the project built from `designs/ldo_sized.toml`, the sized top cell crossed over faster at every corner and met every stability row, but missed two rows that the default meets or misses less:
+In a `signoff run signoff/ldo.toml --only drc,lvs,pex,spec` of a copy of the project built from `designs/ldo_sized.toml`, the sized top cell passed DRC, LVS and PEX, crossed over 6 % to 11 % faster at every corner and met every binding row:
 
 | Row | Default, `designs/ldo.toml` | Sized, `designs/ldo_sized.toml` |
 |---|---|---|
-| undershoot | 272 mV, ss_cold | 176 mV at ss_cold, 158 mV at ff_hot |
-| settling | 12.8 us, ff_cold 470 pF | 20.03 us, ss_cold 470 pF (limit 20 us) |
-| least phase margin | 66.3 deg, ff_hot | 54.4 deg, ff_hot |
-| least psrr_10k (stretch) | 13.4 dB | 15.1 dB |
-| least phase margin at 1 nF (stretch) | 49.3 deg | 38.8 deg, missed |
+| least phase margin | 61.1 deg, ff_hot | 55.4 deg, ff_hot |
+| least gain margin | 15.1 dB, ff_hot | 15.2 dB, ff_hot |
+| undershoot | 126 mV, ff_hot | 125 mV, ff_hot |
+| settling | 11.7 us, ss_cold 470 pF | 12.0 us, ss_hot 470 pF |
+| area of ldo | 30,661 um2 | 28,592 um2 |
+| least psrr_10k (stretch) | 15.9 dB | 16.6 dB |
+| least phase margin at 1 nF (stretch) | 44.3 deg, missed | 39.6 deg, missed |
 
-So `designs/ldo.toml` stays the default and the sized design is kept beside it. The faster loop settles later at ss_cold with 470 pF (20.03 us against 9.5 us), and the model has no large-signal step to hold the undershoot or the settling.
+`designs/ldo.toml` stays the default, with the larger phase margins, and the sized design is kept beside it. Both meet the undershoot row by about 25 mV, a margin that the steps after a release do not make reliable (Results, Load steps). The model has no large-signal step to hold the undershoot or the settling.
 
 ## Benches
 
@@ -154,7 +158,7 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 | no_startup | the start-up MS1 to MS4 removed from the design file | spec:startup_time |
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
 
-Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 40 binding points (each refused, 0 dB), half_pass_w failed the phase margin (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at four corners and brought it up only after 286 us at ff_hot (1000 us printed, limit 100 us), though its DC sweep still found the started state at every corner, and no_guard_ring failed DRC. No_booster made the steps dip 431 mV to 628 mV, 281 mV past the limit at its least. Signoff lists it as unable to catch anything while the undershoot row fails without it, so it stands on the pending list.
+Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 40 binding points (each refused, 0 dB), half_pass_w failed the phase margin (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at four corners and brought it up only after 250 us at ff_hot (1000 us printed, limit 100 us), though its DC sweep still found the started state at every corner, and no_guard_ring failed DRC. No_booster made the steps dip 239 mV to 469 mV, 89 mV past the limit at its least (finding R14).
 
 ## Results
 
@@ -162,37 +166,37 @@ Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm
 
 | Corner | Least phase margin | Least gain margin | Iq | Line regulation | Load regulation | Output error | Start-up | PSRR at 10 kHz, least |
 |---|---|---|---|---|---|---|---|---|
-| tt | 74.7 deg | 15.9 dB | 12.6 uA | 0.21 mV/V | 0.0003 mV/mA | 0.06 mV | 16.3 us | 16.1 dB |
-| ss_hot | 75.2 deg | 16.2 dB | 12.2 uA | 0.19 mV/V | 0.0003 mV/mA | 0.05 mV | 15.5 us | 13.4 dB |
-| ss_cold | 81.3 deg | 15.9 dB | 9.8 uA | 0.20 mV/V | 0.0002 mV/mA | 0.01 mV | 16.7 us | 13.4 dB |
-| ff_cold | 77.2 deg | 15.5 dB | 13.0 uA | 0.25 mV/V | 0.0002 mV/mA | 0.07 mV | 19.2 us | 18.1 dB |
-| ff_hot | 66.3 deg | 14.9 dB | 16.0 uA | 0.23 mV/V | 0.0004 mV/mA | 0.15 mV | 18.2 us | 18.2 dB |
+| tt | 69.4 deg | 16.2 dB | 15.4 uA | 0.19 mV/V | 0.0003 mV/mA | 0.06 mV | 12.6 us | 18.5 dB |
+| ss_hot | 70.7 deg | 16.3 dB | 14.6 uA | 0.18 mV/V | 0.0002 mV/mA | 0.05 mV | 14.7 us | 15.9 dB |
+| ss_cold | 75.0 deg | 16.4 dB | 12.9 uA | 0.18 mV/V | 0.0002 mV/mA | 0.02 mV | 15.6 us | 17.3 dB |
+| ff_cold | 71.3 deg | 16.0 dB | 16.3 uA | 0.22 mV/V | 0.0002 mV/mA | 0.07 mV | 13.1 us | 21.0 dB |
+| ff_hot | 61.1 deg | 15.1 dB | 18.3 uA | 0.21 mV/V | 0.0004 mV/mA | 0.13 mV | 17.2 us | 19.8 dB |
 
-The least margins lie at no load with 470 pF. Iq is highest at ff_hot, where the reference runs 1.34 times its current at tt (finding R12). Over 20 mismatch samples at tt, the output error reaches 5.0 mV. At 1 nF, a stretch row, the least are 49.3 deg (ff_hot, no load) and 15.4 dB (ss_cold, no load). The cell `ldo` measures 217.6 um by 110.2 um, 23,970 um2, of which `ldo_core` takes 20,146 um2 and `ldo_bias` 2,008 um2.
+The least margins lie at no load with 470 pF. Iq is highest at ff_hot, where the reference runs 1.20 times its current at tt (finding R12). Over 20 mismatch samples at tt, the output error reaches 7.7 mV. At 1 nF, a stretch row, the least are 44.3 deg (ff_hot, no load), below the row's 45 deg, and 15.7 dB (ff_hot, no load). The reference's larger current at ff_hot raised the first stage's gm and so the no-load crossover. One more Cc2 unit gave 48.9 deg there, but a step after a release at ss_hot then dipped 165 mV, so the default keeps Cc2 at seven units (Design review table, case C9). The cell `ldo` measures 278.3 um by 110.2 um, 30,661 um2, of which `ldo_core` takes 20,146 um2 and `ldo_bias` 7,449 um2.
 
-On the 10 us ramp VOUT rises above 1.4 V by up to 203 mV (ff_cold) and 185 mV (ff_hot) before it settles, 71 mV at tt, and under 10 mV at the slow corners. A load powered from VOUT sees that peak. With a 1 ms ramp VOUT is within the band after 500 us to 744 us.
+On the 10 us ramp VOUT rises above 1.4 V by up to 171 mV (ff_hot) and 168 mV (ff_cold) before it settles, 44 mV at tt, and under 1 mV at the slow corners. A load powered from VOUT sees that peak. With a 1 ms ramp VOUT is within the band after 453 us to 728 us.
 
 ### Load steps
 
 | Corner | Undershoot at 100 pF, from rest | After a release, worst of four delays | Overshoot on the release | Settling, slower edge, 100 pF and 470 pF | Settling at 1 nF |
 |---|---|---|---|---|---|
-| tt | 120 mV | 110 mV | 256 mV | 8.3 us | 10.6 us |
-| ss_hot | 133 mV | 107 mV | 243 mV | 9.8 us | 15.5 us |
-| ss_cold | 103 mV | 272 mV | 248 mV | 9.5 us | 19.0 us |
-| ff_cold | 91 mV | 86 mV | 182 mV | 12.8 us | 5.3 us |
-| ff_hot | 138 mV | 134 mV | 195 mV | 6.2 us | 9.6 us |
+| tt | 104 mV | 119 mV | 194 mV | 5.4 us | 16.1 us |
+| ss_hot | 118 mV | 110 mV | 232 mV | 8.2 us | 19.4 us |
+| ss_cold | 91 mV | 97 mV | 204 mV | 11.7 us | 6.4 us |
+| ff_cold | 90 mV | 108 mV | 132 mV | 4.5 us | 4.4 us |
+| ff_hot | 124 mV | 126 mV | 168 mV | 9.4 us | 9.1 us |
 
-The undershoot row applies at 100 pF only. Every step from rest holds it. A step 0.5 us after a release at ss_cold misses it, because the reference gives the core 0.36 uA there against the 0.5 uA it was designed with, and the release clamp leaves the pass gate high for longer (Design review table, cases C1 to C4). The row stays on the pending list. At 470 pF and 1 nF, where no row applies, a step after a release dips up to 393 mV (ff_cold, 470 pF).
+The undershoot row applies at 100 pF only, and every step holds it, with 24 mV to spare at ff_hot. The steps after a release depend on the bias in no regular way: with an ideal bias in place of the reference, 2 % more current moved a dip by up to 87 mV (Design review table, case C5). The CTAT branch keeps the core's bias at 0.58 uA or more, where most of that sweep held, but the margin on a step after a release is a figure of this layout, not of the circuit. At 470 pF and 1 nF, where no row applies, a step after a release dips up to 190 mV (ff_hot, 470 pF).
 
 ### Supply rejection
 
-The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 47 kHz to 82 kHz. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified.
+The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 59 kHz to 117 kHz. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified.
 
 | Load at 10 pF | 1 kHz | 10 kHz | 100 kHz | Least, 10 Hz to 10 MHz |
 |---|---|---|---|---|
-| every load and corner | 33.2 dB to 38.2 dB | 13.4 dB to 18.2 dB | 1.0 dB to 2.4 dB | -8.4 dB (ss_hot, 0.1 mA, 10 MHz) |
+| every load and corner | 35.7 dB to 41.0 dB | 15.9 dB to 21.1 dB | 1.8 dB to 3.7 dB | -7.4 dB (ss_hot, 0.1 mA, 10 MHz) |
 
-With 470 pF the least attenuation is -9.0 dB (ff_cold, 1 mA, 5.6 MHz), and at no load it falls to -2.0 dB to -3.0 dB near 130 kHz to 240 kHz, where the output pole sits. Feed the regulator from a switching converter only with filtering that removes its ripple above a few kHz.
+With 470 pF the least attenuation is -8.7 dB (ff_cold, 1 mA, 7.1 MHz), and at no load it falls to -1.6 dB to -2.1 dB near 140 kHz to 250 kHz, where the output pole sits. Feed the regulator from a switching converter only with filtering that removes its ripple above a few kHz.
 
 ### Wire resistance
 
@@ -209,8 +213,6 @@ CI extracts capacitance only, to stay within its hour. In a copy of the project 
 
 | Open item | Why |
 |---|---|
-| undershoot | a step 0.5 us after a release at ss_cold (Results, Load steps) |
-| the no_booster fault | it can catch nothing while the undershoot row fails without it |
 | the corner crossing runs | not run yet |
 | the bias tree and the 3.3 V variant | the next release |
 

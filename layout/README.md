@@ -17,7 +17,7 @@ script.
 | File | Draws |
 |---|---|
 | `primitives.tcl` | rectangles, via stacks, tap rings, labels, the places file, GDS |
-| `devices.tcl` | MOS placement and pins, resistor chains (the bleeder RB, the reference's RQ) |
+| `devices.tcl` | MOS placement and pins, resistor chains (the bleeder RB, the reference's RQ and RT) |
 | `rows.tcl` | rows of devices: placing them along x with trunks in the gaps, collecting their pins, drawing them in their rings |
 | `channels.tcl` | metal3 routing channels and the trunks between them |
 | `pass_device.tcl` | MP, its straps, buses, well and rings |
@@ -46,15 +46,22 @@ DRC fails (nwell.4).
 ## ldo_bias
 
 The current reference is drawn as the core's rows are, bottom to top: the
-resistor chain RQ in its own P+ ring, NMOS gate channel, NMOS row (MQ1, MQ2,
-MS2, MS1) in a P+ ring, middle channel, PMOS row (MS4, MS3, MQ3, MQ4, MQ5) in
-an N-well with an N+ ring, PMOS gate channel. A trunk in the NMOS row joins
-the bottom and middle channels, one in the PMOS row the middle and top
-channels. RQ's start rises on metal2 into the bottom channel, and metal1
-straps tie its ring to the NMOS ring. All three ports lie at the right end,
-VIN on the PMOS ring, VSS on the NMOS ring and IBIAS at the end of its track
-in the middle channel. When the design file has no start-up group (MS1 to MS4),
-its devices and trunks are left out.
+CTAT resistor chain RT and the resistor chain RQ, each in its own P+ ring,
+NMOS gate channel, NMOS row (MQ1, MQ2, MS2, MS1, MT0) in a P+ ring, middle
+channel, PMOS row (MS4, MS3, MQ3, MQ4, MT1, MT2, MQ5) in an N-well with an
+N+ ring, PMOS gate channel. A trunk in the NMOS row joins the bottom and
+middle channels, one in the PMOS row the middle and top channels. RQ's start
+and RT's end (ctat_source) rise on metal2 into the bottom channel. RT's
+start takes VIN on metal2 from the left side of the PMOS ring, down over the
+other rings. Metal1 straps tie RT's ring to RQ's and RQ's to the NMOS ring.
+All three ports lie at the right end, VIN on the PMOS ring, VSS on the NMOS
+ring and IBIAS at the end of its track in the middle channel. When the design
+file has no start-up group (MS1 to MS4) or no CTAT branch (MT0 to MT2 and
+RT), its devices, chain and trunks are left out.
+
+MT1 and MT2 are pfet_01v8_lvt, drawn by the kit's generator with a pfetlvt
+gate, and Magic writes their LVTN implant into the GDS. They share the row's
+N-well, so their bodies are at VIN.
 
 ## ldo
 
@@ -84,7 +91,7 @@ To check: `signoff run signoff/ldo.toml --only drc,lvs,pex`, or
 
 ### Devices
 
-Each device is drawn by the kit's generator (magic::gencell) with no guard ring of its own; the rings are drawn around groups. The generator centres its drawing on the cell's origin, so a device is placed by its bounding box, and its pins are found from the kit's drawing rules: diffusion contacts 0.145 um from the gate edge, 0.17 um wide; gate contact centre 0.275 um (nfet) or 0.32 um (pfet) beyond the diffusion; fingers at a pitch of l + 0.29 um, drains on even columns from the left.
+Each device is drawn by the kit's generator (magic::gencell) for its model, with no guard ring of its own; the rings are drawn around groups. A low-threshold PMOS needs l of at least 0.35 um, and mos_pins refuses a shorter one. A resistor chain's rows are joined at alternate ends on metal1, and the last row's free end is tied down to the chain's ring (VSS), except RT's, which `bleeder_draw ... free` leaves for ctat_source. The generator centres its drawing on the cell's origin, so a device is placed by its bounding box, and its pins are found from the kit's drawing rules: diffusion contacts 0.145 um from the gate edge, 0.17 um wide; gate contact centre 0.275 um (nfet) or 0.32 um (pfet) beyond the diffusion; fingers at a pitch of l + 0.29 um, drains on even columns from the left.
 
 ### Channels
 
