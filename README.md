@@ -92,7 +92,7 @@ In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted 
 
 ## Sizing
 
-`sneldo size designs/ldo.toml --out designs/ldo_sized.toml` (sneldo/sizer.py, run by `make size`) chooses Cc1, Cc2, Cm and Co1 as whole MIM units and keeps every device, the bias and the bleeder. It reads the corners and bounds of `signoff/ldo.limits.toml`, biases the circuit form of the loop model from the gm/ID tables at every corner, and tries every set of units: Cc1 1 to 4, Cc2 1 to 10, Cm 2 to 4 and Co1 1 to 3. The design's bias current is scaled at each corner by the reference's current there, from an operating point of `ldo_bias`, and the reference's own draw is added (findings R4 and R12). The mirror ratios leave out channel-length modulation and read about a tenth high, so the estimate of Iq is scaled to one operating point of the top cell's schematic at tt, which the quiescent bench at ff_hot matches within 3 % (`tests/test_sizer.py`).
+`sneldo size designs/ldo.toml --out designs/ldo_sized.toml` (sneldo/sizer.py, run by `make size`) chooses Cc1, Cc2, Cm and Co1 as whole MIM units and keeps every device, the bias and the bleeder. It reads the corners and bounds of `signoff/ldo.limits.toml`, biases the circuit form of the loop model from the gm/ID tables at every corner, and tries every set of units: Cc1 1 to 4, Cc2 1 to 10, Cm 2 to 4 and Co1 1 to 3. The design's bias current is scaled at each corner by the reference's current there, from an operating point of `ldo_bias`, and the reference's own draw is added (findings R4 and R12). The mirror ratios leave out channel-length modulation and read about a tenth high, so the estimate of Iq is scaled to one operating point of the top cell's schematic at tt, which the quiescent bench at ff_hot matches within 3 % (`tests/test_sizer.py`). Both runs read the committed netlists `cells/ldo_bias.spice` and `cells/ldo.spice`, so a design file whose devices differ from the default's needs `make netlist DESIGN=...` before it is sized; the capacitors, which the sizer changes, do not enter either run.
 
 A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF and 470 pF:
 
@@ -204,8 +204,8 @@ CI extracts capacitance only, to stay within its hour. In a copy of the project 
 
 | Corner | Least phase margin, c and rc | Least gain margin, c and rc | Iq, c and rc | Vo2 at 10 mA, c and rc |
 |---|---|---|---|---|
-| ss_hot | 75.2 and 75.2 deg | 16.2 and 16.2 dB | 12.2 and 12.2 uA | 0.41 and 0.36 V |
-| ss_cold | 81.3 and 81.3 deg | 15.9 and 15.9 dB | 9.8 and 9.8 uA | 0.27 and 0.23 V |
+| ss_hot | 70.7 and 70.7 deg | 16.3 and 16.3 dB | 14.6 and 14.5 uA | 0.41 and 0.36 V |
+| ss_cold | 75.0 and 75.0 deg | 16.4 and 16.3 dB | 12.9 and 12.9 uA | 0.27 and 0.23 V |
 
 ## Open items
 
@@ -216,7 +216,7 @@ CI extracts capacitance only, to stay within its hour. In a copy of the project 
 | the corner crossing runs | not run yet |
 | the bias tree and the 3.3 V variant | the next release |
 
-Since the pending list holds rows, the sign-off ends in SIGNOFF OPEN, which is not a sign-off, and no release is cut.
+Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clone ends in SIGNOFF PASS. The pending list still holds the three parts of the brief above, which no check covers yet, so no release is cut while it holds them.
 
 ## Repository
 

@@ -37,32 +37,30 @@ The rows' grids cover these points at each corner.
 
 Each figure is the worst over all corners and points of its row, and Where says where it occurred. A binding row that is MISSED or NOT MEASURED fails sign-off. Stretch rows gate nothing.
 
-The run's verdict is OPEN, so these figures are not signed off.
-
 ### Binding rows
 
 | Row | Measures | Limit | Worst | Unit | Where | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| quiescent_current | supply current at no load, whole block | at most 20 | 15.953 | uA | ff_hot | met |
-| phase_margin | `stability.pm_deg` | at least 45 | 66.256 | deg | ff_hot cload=470p iload=0 | met |
-| gain_margin | `stability.gm_db` | at least 10 | 14.919 | dB | ff_hot cload=470p iload=0 | met |
-| load_regulation | IL from 0 to 10 mA | at most 0.2 | 0.0004022 | mV/mA | ff_hot | met |
-| line_regulation | VIN from 1.65 to 1.95 V at IL = 10 mA | at most 5 | 0.24736 | mV/V | ff_cold | met |
-| undershoot | IL from 0 to 10 mA in 1 us | at most 150 | 272.07 | mV | ss_cold cload=100p | MISSED |
-| settling | IL from 0 to 10 mA and back in 1 us edges, until VOUT stays within 14 mV of its final value (the slower edge) | at most 20 | 12.796 | us | ff_cold cload=470p | met |
-| area | `$top.area_um2` | at most 100000 | 23970 | um2 | the bounding box of ldo | met |
-| output_error | VOUT against VREF at IL = 0 and 10 mA | at most 20 | 0.14582 | mV | ff_hot | met |
-| output_error_mismatch | `regulation.vout_error_mv` | at most 20 | 5.0384 | mV | tt sample 20 | met |
-| startup_time | VIN ramps from 0 in 10 us, until VOUT stays within 2 % of VREF | at most 100 | 19.174 | us | ff_cold | met |
+| quiescent_current | supply current at no load, whole block | at most 20 | 18.256 | uA | ff_hot | met |
+| phase_margin | `stability.pm_deg` | at least 45 | 61.07 | deg | ff_hot cload=470p iload=0 | met |
+| gain_margin | `stability.gm_db` | at least 10 | 15.086 | dB | ff_hot cload=470p iload=0 | met |
+| load_regulation | IL from 0 to 10 mA | at most 0.2 | 0.0004118 | mV/mA | ff_hot | met |
+| line_regulation | VIN from 1.65 to 1.95 V at IL = 10 mA | at most 5 | 0.22127 | mV/V | ff_cold | met |
+| undershoot | IL from 0 to 10 mA in 1 us | at most 150 | 126.39 | mV | ff_hot cload=100p | met |
+| settling | IL from 0 to 10 mA and back in 1 us edges, until VOUT stays within 14 mV of its final value (the slower edge) | at most 20 | 11.69 | us | ss_cold cload=470p | met |
+| area | `$top.area_um2` | at most 100000 | 30661 | um2 | the bounding box of ldo | met |
+| output_error | VOUT against VREF at IL = 0 and 10 mA | at most 20 | 0.12789 | mV | ff_hot | met |
+| output_error_mismatch | `regulation.vout_error_mv` | at most 20 | 7.7011 | mV | tt sample 2 | met |
+| startup_time | VIN ramps from 0 in 10 us, until VOUT stays within 2 % of VREF | at most 100 | 17.237 | us | ff_hot | met |
 
 ### Stretch rows
 
 | Row | Measures | Limit | Worst | Unit | Where | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| phase_margin_1n | `stability.pm_deg` | at least 45 | 49.262 | deg | ff_hot cload=1n iload=0 | met |
-| gain_margin_1n | `stability.gm_db` | at least 10 | 15.398 | dB | ss_cold cload=1n iload=0 | met |
-| psrr_10k | `psrr.psrr_10k_db` | at least 40 | 13.38 | dB | ss_hot iload=10m | MISSED |
-| settling_1n | `load_step.settle_us` | at most 20 | 19.037 | us | ss_cold cload=1n | met |
+| phase_margin_1n | `stability.pm_deg` | at least 45 | 44.322 | deg | ff_hot cload=1n iload=0 | MISSED |
+| gain_margin_1n | `stability.gm_db` | at least 10 | 15.741 | dB | ff_hot cload=1n iload=0 | met |
+| psrr_10k | `psrr.psrr_10k_db` | at least 40 | 15.853 | dB | ss_hot iload=10m | MISSED |
+| settling_1n | `load_step.settle_us` | at most 20 | 19.353 | us | ss_hot cload=1n | met |
 
 ## Worst figure at each corner
 
@@ -70,28 +68,28 @@ Each cell is the worst of the row's figures at that corner, over its points and 
 
 | Row | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| quiescent_current | uA | 12.631 | 12.219 | 9.8162 | 13.039 | 15.953 |
-| phase_margin | deg | 74.723 | 75.181 | 81.325 | 77.221 | 66.256 |
-| gain_margin | dB | 15.921 | 16.212 | 15.924 | 15.518 | 14.919 |
-| load_regulation | mV/mA | 0.00025258 | 0.00034855 | 0.00024325 | 0.00021209 | 0.0004022 |
-| line_regulation | mV/V | 0.20696 | 0.18943 | 0.20432 | 0.24736 | 0.22857 |
-| undershoot | mV | 119.79 | 133.15 | 272.07 | 91.227 | 137.85 |
-| settling | us | 8.2823 | 9.761 | 9.4697 | 12.796 | 6.1714 |
+| quiescent_current | uA | 15.376 | 14.584 | 12.914 | 16.34 | 18.256 |
+| phase_margin | deg | 69.425 | 70.699 | 74.992 | 71.315 | 61.07 |
+| gain_margin | dB | 16.176 | 16.298 | 16.356 | 16.047 | 15.086 |
+| load_regulation | mV/mA | 0.00022349 | 0.00032992 | 0.00020716 | 0.00018019 | 0.0004118 |
+| line_regulation | mV/V | 0.18867 | 0.17807 | 0.18015 | 0.22127 | 0.21283 |
+| undershoot | mV | 118.7 | 117.55 | 97.443 | 108.02 | 126.39 |
+| settling | us | 5.3678 | 8.2434 | 11.69 | 4.5368 | 9.4101 |
 | area | um2 | - | - | - | - | - |
-| output_error | mV | 0.061428 | 0.052396 | 0.013401 | 0.072395 | 0.14582 |
-| output_error_mismatch | mV | 5.0384 | - | - | - | - |
-| startup_time | us | 16.285 | 15.479 | 16.672 | 19.174 | 18.226 |
+| output_error | mV | 0.046538 | 0.040515 | 0.022162 | 0.053411 | 0.12789 |
+| output_error_mismatch | mV | 7.7011 | - | - | - | - |
+| startup_time | us | 12.579 | 14.724 | 15.639 | 13.084 | 17.237 |
 
 ## Area
 
-The layout of `ldo` takes 23970 um2, the area of its bounding box.
+The layout of `ldo` takes 30661 um2, the area of its bounding box.
 
 ## Run
 
 | Item | Value |
 | --- | --- |
 | signoff version | 1.6c |
-| Verdict | OPEN |
+| Verdict | PASS |
 | Run folder | /tmp/x/build/signoff/ldo |
 | Limits | signoff/ldo.limits.toml |
-| Commit | 790152f6084c9a7d692e7b35e145a9e32a0d9910 with uncommitted changes |
+| Commit | 3bec1a417c846e984ab7919bffcfb16f439b1ee5 with uncommitted changes |
