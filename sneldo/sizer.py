@@ -116,6 +116,14 @@ def quiescent(mirrored, fixed_by_corner, spread_by_corner):
     return {name: mirrored * spread_by_corner[name] + fixed_by_corner[name] for name in fixed_by_corner}
 
 
+def estimate_iq(design, corners, folder):
+    """({corner: Iq estimate}, {corner: spread}): the mirrored currents scaled by the reference, plus the bleeder and its draw."""
+    resistance = resistor_factors(design, corners, folder)
+    spread, draw = reference_spread(design, corners, folder)
+    fixed = {name: VREF / (design.resistors["RB"].segments * ohm) * 1e6 + draw[name] for name, ohm in resistance.items()}
+    return quiescent(mirrored_ua(design), fixed, spread), spread
+
+
 def schematic_iq_ua(corner, folder, cells=("cells/ldo.spice",), includes=("cells/ldo_core.sizes.spice",)):
     """The current the top cell's schematic draws from VIN at no load, from one operating point."""
     lines = [f"* ldo supply current at {corner.name}", spice.header(corner)]
@@ -276,10 +284,7 @@ def size(design_path, out, report_path, work="build/size", tables=gmid.FOLDER, l
     started = time.perf_counter()
 
     # Check the quiescent current with the reference's current and draw at each corner
-    resistance = resistor_factors(design, corners, work)
-    spread, draw = reference_spread(design, corners, work)
-    fixed = {name: VREF / (design.resistors["RB"].segments * ohm) * 1e6 + draw[name] for name, ohm in resistance.items()}
-    estimate = quiescent(mirrored_ua(design), fixed, spread)
+    estimate, spread = estimate_iq(design, corners, work)
     typical = next(corner for corner in corners if corner.name == "tt")
     iq, factor = calibrated(estimate, schematic_iq_ua(typical, Path(work) / "supply_tt"))
     progress(f"size: Iq estimate scaled by {factor:.3f} to the schematic's {iq['tt']:.2f} uA at tt")

@@ -245,10 +245,7 @@ def test_garbled_limits_fail(tmp_path):
 # Second simulation: the sizer's Iq against the quiescent bench on the top cell's schematic at tt
 def test_quiescent_estimate_against_bench(bench, tmp_path, typical):
     design = load(ROOT / "designs" / "ldo.toml")
-    resistance = sizer.resistor_factors(design, [typical], tmp_path / "resistor")
-    spread, draw = sizer.reference_spread(design, [typical], tmp_path / "reference")
-    fixed = {typical.name: sizer.VREF / (design.resistors["RB"].segments * resistance[typical.name]) * 1e6 + draw[typical.name]}
-    estimate = sizer.quiescent(sizer.mirrored_ua(design), fixed, spread)[typical.name]
+    estimate = sizer.estimate_iq(design, [typical], tmp_path / "estimate")[0][typical.name]
     found = bench("quiescent.sp", [ROOT / "cells" / "ldo.spice"], includes=[ROOT / "cells" / "ldo_core.sizes.spice"])
     print(f"Iq at tt: sizer {estimate:.2f} uA, bench {found['iq_ua'][0]:.2f} uA")
 
@@ -293,10 +290,7 @@ def test_calibrated_estimate_against_bench_at_ff_hot(tmp_path):
     design = load(ROOT / "designs" / "ldo.toml")
     corners = {corner.name: corner for corner in spice.corners()}
     chosen = [corners["tt"], corners["ff_hot"]]
-    resistance = sizer.resistor_factors(design, chosen, tmp_path / "resistor")
-    spread, draw = sizer.reference_spread(design, chosen, tmp_path / "reference")
-    fixed = {name: sizer.VREF / (design.resistors["RB"].segments * ohm) * 1e6 + draw[name] for name, ohm in resistance.items()}
-    estimate = sizer.quiescent(sizer.mirrored_ua(design), fixed, spread)
+    estimate, _ = sizer.estimate_iq(design, chosen, tmp_path / "estimate")
     measured = sizer.schematic_iq_ua(corners["tt"], tmp_path / "supply", cells=[ROOT / "cells" / "ldo.spice"],
                                      includes=[ROOT / "cells" / "ldo_core.sizes.spice"])
     scaled, factor = sizer.calibrated(estimate, measured)
