@@ -5,7 +5,7 @@ HDL21_PYTHON ?= .venv-hdl21/bin/python
 DESIGN ?= designs/ldo.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout tables size extract report report-schematic study-r11 test clean
+.PHONY: all netlist layout tables size extract report report-schematic study-r11 crossings test clean
 
 all: netlist layout size report
 
@@ -27,7 +27,7 @@ tables:
 # Choose the compensation capacitors from the loop model; the sized design is kept beside the default
 size: designs/ldo_sized.toml
 
-designs/ldo_sized.toml: designs/ldo.toml cells/ldo_bias.spice cells/ldo.spice cells/ldo_core.sizes.spice sneldo/sizer.py sneldo/reference.py sneldo/model.py sneldo/operating.py sneldo/gmid.py $(wildcard data/gmid/*.npz)
+designs/ldo_sized.toml: designs/ldo.toml signoff/ldo.toml signoff/crossings.toml cells/ldo_bias.spice cells/ldo.spice cells/ldo_core.sizes.spice sneldo/sizer.py sneldo/reference.py sneldo/model.py sneldo/operating.py sneldo/gmid.py $(wildcard data/gmid/*.npz)
 	$(PYTHON) -m sneldo.cli size designs/ldo.toml --out $@ --report doc/sizing_report.txt
 
 # Draw the layouts in Magic, the top cell from the other two
@@ -69,6 +69,15 @@ report-schematic: netlist
 	date +%s.%N >> build/report-schematic/probe_seconds
 	$(PYTHON) -m sneldo.cli report --out build/report-schematic --probe-time build/report-schematic/probe_seconds \
 	  --source "make report-schematic: signoff sim signoff/ldo.toml stability --schematic, with the model from schematic operating points"
+
+# Run every bench at every corner and crossing on the extracted top cell, outside CI, and type out the tables
+BENCHES = stability quiescent regulation psrr load_step startup
+
+crossings: extract
+	signoff sim signoff/crossings.toml $(BENCHES) --out build/crossings > build/crossings.txt 2>&1 || \
+	  echo "crossings: signoff sim reports missed rows; see build/crossings.txt"
+	$(PYTHON) doc/crossings.py --run build/crossings --config signoff/ldo.toml --config signoff/crossings.toml \
+	  --crossing ss_lowrc_hot --out build/crossings/study.md
 
 # Study finding R11: regulation at ss_cold on the schematic with the first stage's currents tripled
 STUDY_FILES = benches cells designs generators sneldo signoff Makefile

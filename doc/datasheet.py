@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from datetime import datetime, timezone
 from pathlib import Path
 
 TOP = "ldo"
@@ -67,16 +68,24 @@ def limit_text(row):
     return ", ".join(senses) or "no limit"
 
 
-def read_limits(path):
-    """Rows, corners and grid points of the specification"""
+def read_limits(path, configs=()):
+    """Rows, corners and grid points of the specification, with those that the project's configurations add"""
     limits = read(path, tomllib.loads)
     rows, corners = limits.get("spec", []), limits.get("corner", [])
     need(rows and corners, f"{path} has no [[spec]] rows or no [[corner]] entries")
+    for config in configs:
+        added = read(config, tomllib.loads)
+        rows, corners = rows + added.get("spec", []), corners + added.get("corner", [])
+        print(f"read {config}: {len(added.get('spec', []))} rows, {len(added.get('corner', []))} corners")
 
-    # Check the keys that the datasheet prints
+    # Check the keys that the datasheet prints, and that no name comes twice
     need(all({"name", "process", "vdd", "temp"} <= corner.keys() for corner in corners),
          f"{path}: a corner lacks name, process, vdd or temp")
     need(all({"name", "figure"} <= row.keys() for row in rows), f"{path}: a row lacks its name or figure")
+    for kind, entries in (("corner", corners), ("row", rows)):
+        names = [entry["name"] for entry in entries]
+        twice = sorted({name for name in names if names.count(name) > 1})
+        need(not twice, f"{path}: {kind} {', '.join(twice)} comes twice")
 
     # Gather the grid points as lists, and scale them to sort them
     points = {}
@@ -158,6 +167,11 @@ def commit(folder):
     return head.stdout.strip() + (" with uncommitted changes" if changes.stdout.strip() else "")
 
 
+def day_of(path):
+    """Day a run wrote a file, in UTC"""
+    return datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+
+
 def corner_worst(row, figures, corner):
     """Worst of a row's figures at one corner, or a dash"""
     # Take the figures at the corner, its points and samples included
@@ -176,7 +190,7 @@ def corner_worst(row, figures, corner):
 
 def datasheet(options):
     """Text of the datasheet"""
-    rows, corners, points = read_limits(options.limits)
+    rows, corners, points = read_limits(options.limits, options.config)
     table = read_table(options.run / "spec" / "table.md", rows)
     values = read_values(options.run / "spec" / "values.csv", rows)
     report = read_report(options.run / "report.json")
@@ -257,6 +271,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=f"Write the datasheet of {TOP} from a sign-off run")
     parser.add_argument("--run", type=Path, default=Path("build/signoff/ldo"), help="signoff's run folder")
     parser.add_argument("--limits", type=Path, default=Path("signoff/ldo.limits.toml"), help="the specification")
+    parser.add_argument("--config", type=Path, action="append", default=[],
+                        help="a configuration whose own rows and corners join the specification's (repeatable)")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.md"), help="the datasheet to write")
     options = parser.parse_args(argv)
     try:

@@ -8,7 +8,9 @@ review of the plan, the third the findings of the review of the next work,
 the fourth the cases of the review runs on the extracted core, the fifth the
 attempts made while designing the booster, the sixth the findings made
 while the first block was simulated, the seventh the cases of the sizing
-tool, and the last the attempts on the top cell's load step.
+tool, the eighth the attempts on the top cell's load step, the ninth the
+findings of the review of the transient path, the crossings and the next
+release, and the last the attempts that held Iq at the crossings.
 
 Findings of the first review
 ----------------------------
@@ -472,3 +474,185 @@ branch.
        at ff_hot 152 mV. Kept as built: the binding undershoot row holds,
        the stretch row is missed.
 
+Findings of the review of the transient path, the crossings and the next release
+--------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A gate-bound replica far smaller than the pass device, fed with tens
+       of nanoamperes, holds the pass device at a floor of 3 uA to 48 uA,
+       above the bleeder, so that VOUT rises toward VIN at no load.
+     - high
+     - The replica is built from whole fingers of the pass device, fed from
+       a fraction of the bleeder, its floor near a third of the bleeder at
+       the worst corner and +3 sigma.
+     - Issue 19 (the transient path): the regulation and quiescent rows at
+       no load at every corner and crossing, and a 30-sample draw at
+       ss_hot that prints VOUT - VREF and the floor current. Not built yet.
+   * - R17
+     - Only the bleeder sinks current from VOUT after a release, so an
+       overshoot at 100 pF takes microseconds to go.
+     - medium
+     - A class-AB sink on VOUT beyond a threshold past the largest offset
+       over mismatch; the bench prints the pre-step VOUT - VREF at each
+       delay.
+     - Issue 19. The crossing study of this release records the overshoot
+       and the steps after a release at every crossing (README, Corner
+       crossings).
+   * - R18
+     - A fast path from VOUT to the pass gate closes a local loop that the
+       probe at FB leaves closed, stable only for a small gain.
+     - medium
+     - A fast path only if the bound and the sink leave too little margin,
+       with its own probe at the pass gate, and kicks with a step of 2 ns
+       or less.
+     - Issue 19: a probe bench at the pass gate with a phase-margin row of
+       the project's own. Not built yet.
+   * - R19
+     - The sizer scales Iq at the five corners only, but the highest Iq
+       lies at the crossing ss_lowrc_hot (20.47 uA at 21a0a29), where the
+       sizer did not look.
+     - medium
+     - The sizer takes IBIAS from an operating point of ldo_bias at every
+       corner and crossing and holds Iq at all of them.
+     - ``test_sizer_ibias_against_top_cell`` in tests/test_sizer.py: the
+       sizer's IBIAS against the current into MB0 in an operating point of
+       the top cell's schematic, within 10 % at the five corners and
+       ss_lowrc_hot (they agree to 1 nA). ``test_iq_corners_add_the_crossings``
+       and the refusals beside it. ss_lowrc_hot is a corner of
+       signoff/ldo.toml, so every row runs there in CI, and the design was
+       mended there (cases D1 to D16).
+   * - R20
+     - CI on 2 cores took 37.5 minutes for one design, set by one long
+       no_cm fault run; three designs will not fit the hour.
+     - high
+     - About 15 minutes a design on 2 cores; an oscillating point refused
+       at its first kick that fails to decay, by a count of cycles.
+     - Issue 18 (a CI that fits the hour on 2 cores). This release adds
+       one corner to CI, and the closing note of issue 17 gives its times
+       on 2 and 8 cores.
+
+Cases of the quiescent current at the crossings
+-----------------------------------------------
+
+Each attempt was built and extracted in a copy of the project from 21a0a29,
+then ran the quiescent bench at ss_lowrc_hot, ff_hot, ss_lowrc_cold and
+ff_lowrc_hot_low, and the load step bench at the five corners, on the
+extracted top cell with ``signoff sim``. Before the mend the top cell drew
+20.47 uA at ss_lowrc_hot: the bleeder 6.4 uA, M12 4.2 uA, M3 and M4 3.9 uA,
+MQ3 to MQ5 of the reference 1.4 uA (IBIAS included), the CTAT branch
+0.4 uA, the start-up 0.2 uA, and the bias diodes MBP, MBC and MBF 2.4 uA. The worst undershoot is at 100 pF, the
+settling at 1 nF a stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 20 20
+
+   * - #
+     - Change from 21a0a29
+     - Iq at ss_lowrc_hot
+     - Worst undershoot
+     - Settling at 1 nF
+   * - D1
+     - MS3 and MS4 from 8 um to 20 um long, with MB2 halved and MBC, MBF and
+       MBN twice as long, so that the cascode biases carry half the current
+       at the same voltages
+     - 19.49 uA
+     - 182.7 mV, ss_hot
+     - 20.9 us, missed
+   * - D2
+     - MS3 and MS4 at 20 um alone
+     - 20.32 uA
+     - 124.3 mV, ff_hot
+     - 19.6 us
+   * - D3
+     - D2 with the vbc branch halved (MB2, MBC)
+     - 19.77 uA
+     - 170.8 mV, ss_hot
+     - 20.7 us, missed
+   * - D4
+     - D2 with the vbn branch halved (MBF, MBN)
+     - 20.04 uA
+     - 141.9 mV, ff_hot
+     - 21.6 us, missed
+   * - D5
+     - The bleeder at six segments, start-up as before
+     - 19.40 uA
+     - 149.6 mV, ss_hot
+     - 23.3 us, missed
+   * - D6
+     - D2 with the bleeder at six segments
+     - 19.25 uA
+     - 150.0 mV, ss_hot
+     - 23.8 us, missed
+   * - D7
+     - D2 with the reference's branches halved at the same IBIAS: RQ at
+       eight segments, MQ5 at four branches, MT0 at 5 um
+     - 19.96 uA
+     - 124.4 mV, ff_hot
+     - 16.8 us
+   * - D8
+     - D7 with MBP's branch halved (MB1 at 1 um, MBP at 16 um)
+     - 17.61 uA
+     - 201.6 mV, ss_hot
+     - 19.9 us
+   * - D9
+     - D7 with the bleeder's segments at 53 um
+     - 19.73 uA
+     - 125.2 mV, ff_hot
+     - 17.8 us
+   * - D10
+     - D2 with the reference's branches at a third: RQ at twelve segments,
+       MQ5 at six branches, MT0 at 7.5 um
+     - 19.85 uA
+     - 129.8 mV, ff_hot
+     - 14.6 us
+   * - D11
+     - D10 with the bleeder's segments at 53 um
+     - 19.62 uA
+     - 125.7 mV, ff_hot
+     - 16.5 us
+   * - D12
+     - D10 with the bleeder's segments at 55 um (kept)
+     - 19.40 uA
+     - 127.1 mV, ff_hot
+     - 17.3 us
+   * - D13
+     - D10 with the vbn branch halved
+     - 19.57 uA
+     - 156.0 mV, ff_hot
+     - 17.0 us
+   * - D14
+     - D12 with the vbn branch halved
+     - 19.12 uA
+     - 142.3 mV, tt
+     - 19.8 us
+   * - D15
+     - D10 with the bleeder's segments at 60 um
+     - 18.91 uA
+     - 149.3 mV, ss_hot
+     - 19.8 us
+   * - D16
+     - D10 with the bleeder's segments at 65 um
+     - 18.49 uA
+     - 167.3 mV, ss_hot
+     - 20.2 us, missed
+
+What does not touch the core's currents moves nothing else: the start-up
+and the reference's branches at a third of their current (D2, D10) leave
+the steps within a few millivolts. The bias diodes and the bleeder do. A
+bias node at half its current recovers more slowly from the kicks of a
+step, and the steps after a release then land on another burst of the
+release clamp (D1, D3, D4, D8, D13). A smaller bleeder slows the decay of
+the overshoot after a release, so the settling at 1 nF rises smoothly with
+the bleeder's resistance (D11 to D16). The kept design D12 holds Iq with
+0.6 uA to spare at its worst crossing; a wider margin waits for the
+transient path of issue 19, which replaces the release clamp.

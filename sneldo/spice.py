@@ -28,8 +28,8 @@ class Corner:
     passives: str
 
 
-def corners(limits=LIMITS):
-    """The corners of a limits file, in its order."""
+def corners(limits=LIMITS, allow_none=False):
+    """The corners of a limits or configuration file, in its order."""
     try:
         data = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -40,7 +40,7 @@ def corners(limits=LIMITS):
         if passives != entry.get("cap", passives):
             raise SpiceError(f"{limits}: corner {entry.get('name')} moves res and cap apart, which the kit cannot")
         found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), passives))
-    if not found:
+    if not found and not allow_none:
         raise SpiceError(f"{limits}: no corner")
     return found
 

@@ -296,3 +296,24 @@ def test_limit_refusals(tmp_path, text, says):
     (FIXTURES / "hand", "report.json is missing")])
 def test_real_runs_refused(tmp_path, run, says):
     refused(tmp_path, run, says)
+
+
+# A configuration's own corner and row join the specification's; without it the row is unknown
+def test_configuration_rows_and_corners(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "crossings_small", run)
+    with open(run / "spec" / "table.md", "a") as table, open(run / "spec" / "values.csv", "a") as values:
+        table.write("| area | at most 100000 | 20000 | um2 | the bounding box of ldo | 20000 | 20000 | met |\n")
+        values.write("area,the bounding box of ldo,20000,um2,layout\n")
+    out = tmp_path / "datasheet.md"
+    command = [sys.executable, str(SCRIPT), "--run", str(run), "--limits", str(run / "ldo.limits.toml"),
+               "--config", str(run / "project.toml"), "--out", str(out)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "| ss_lowrc_hot | ss | 1.95 | 85 | low, low |" in text
+    assert sections(text)["quiescent_current_mismatch"]["worst"] == "13.9"
+    assert corner_table(text)["quiescent_current"]["ss_lowrc_hot"] == "19.4"
+    out.unlink()
+    refused(tmp_path, run, "over mismatch samples' is not in the limits", run / "ldo.limits.toml")

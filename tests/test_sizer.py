@@ -169,7 +169,7 @@ def test_r13_unmet_stretch_still_writes(tmp_path):
     sizer.write_design(ROOT / "designs" / "ldo.toml", units, out, "test")
     assert load(out).capacitors["CC2"].units == 4
     text = sizer.format_report("designs/ldo.toml", out, units, figures, points, stretch,
-                               {"tt": 12.0}, {"tt": 1.0}, 1, 0.1, design, LIMITS)
+                               {"tt": 12.0}, {"tt": 1.0}, 1, design, LIMITS)
     print(text)
     line = next(line for line in text.splitlines() if line.startswith("a ") and " 1n " in line)
     assert "stretch" in line and "unmet" in line
@@ -299,3 +299,68 @@ def test_calibrated_estimate_against_bench_at_ff_hot(tmp_path):
     found = spice.value(spice.run(text, tmp_path / "bench"), "iq_ua")
     print(f"Iq at ff_hot: estimate {estimate['ff_hot']:.2f} uA, scaled by {factor:.3f} to {scaled['ff_hot']:.2f} uA, bench {found:.2f} uA")
     assert abs(scaled["ff_hot"] - found) < 0.03 * found
+
+
+# Finding R19: the Iq check reads the crossings beside the corners, each once, and refuses a broken list
+def test_iq_corners_add_the_crossings():
+    names = [corner.name for corner in sizer.iq_corners()]
+    print(f"Iq corners: {', '.join(names)}")
+    assert names[:5] == [corner.name for corner in spice.corners()]
+    assert {"ss_lowrc_hot", "ss_lowrc_cold", "ff_highrc_hot", "sf_hot", "fs_cold"} <= set(names)
+    assert len(names) == len(set(names)) == 12
+
+
+def test_iq_corners_refuse_a_corner_twice(tmp_path):
+    crossings = tmp_path / "crossings.toml"
+    crossings.write_text('[[corner]]\nname = "ff_hot"\nprocess = "ff"\nvdd = 1.95\ntemp = 85\nres = "low"\ncap = "low"\n')
+    with pytest.raises(sizer.SizingError, match="ff_hot stands twice"):
+        sizer.iq_corners(crossings_path=crossings)
+
+
+def test_iq_corners_refuse_missing_or_garbled_crossings(tmp_path):
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        sizer.iq_corners(crossings_path=tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = \n")
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        sizer.iq_corners(crossings_path=garbled)
+    empty = tmp_path / "empty.toml"
+    empty.write_text('name = "crossings"\n')
+    with pytest.raises(spice.SpiceError, match="no corner"):
+        sizer.iq_corners(crossings_path=empty)
+
+
+# A crossing above the limit is refused by name, whichever order the corners come in
+@pytest.mark.parametrize("crossing_first", [True, False])
+def test_quiescent_refused_at_a_crossing(crossing_first):
+    values = [("ss_lowrc_hot", 20.05), ("ff_hot", 18.3)]
+    iq = dict(values if crossing_first else values[::-1])
+    with pytest.raises(sizer.SizingError, match="20.1 uA at ss_lowrc_hot"):
+        sizer.check_quiescent(iq, LIMITS)
+
+
+# Second simulation: the sizer's IBIAS against the current into the core's MB0 in the top cell's operating point
+TOP_IBIAS = """
+Vin VIN 0 {vdd}
+Vref VREF 0 1.4
+Xdut VIN 0 VREF VOUT VOUT ldo
+.control
+set noaskquit
+op
+let top_ibias_ua = @m.xdut.xmb0.msky130_fd_pr__nfet_01v8[id] * 1e6
+print top_ibias_ua
+.endc
+"""
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ss_lowrc_hot"])
+def test_sizer_ibias_against_top_cell(tmp_path, name):
+    design = load(ROOT / "designs" / "ldo.toml")
+    corner = next(corner for corner in sizer.iq_corners() if corner.name == name)
+    spread, _ = sizer.reference_spread(design, [corner], tmp_path / "sizer")
+    estimate = design.ibias_ua * spread[name]
+    lines = [f"* ldo IBIAS at {name}", spice.header(corner), f".include {ROOT / 'cells' / 'ldo_core.sizes.spice'}",
+             f".include {ROOT / 'cells' / 'ldo.spice'}", TOP_IBIAS, ".end"]
+    found = spice.value(spice.run("\n".join(lines) + "\n", tmp_path / "top"), "top_ibias_ua")
+    print(f"IBIAS at {name}: sizer {estimate:.3f} uA, top cell {found:.3f} uA")
+    assert abs(estimate - found) < 0.10 * found

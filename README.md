@@ -8,17 +8,18 @@ The mirror's cascodes M7C and M8C hold the drains of M7 and M8 at the same volta
 
 The release clamp (MR1 to MR6) keeps a load that returns soon after a release from finding the loop wound up. After a release VOUT overshoots and the first stage turns M9 off. MR1, a copy of M9 on Vo1, then carries less than the sink MR2, and MR3 turns on MR5, which pulls VOUT down, while MR6 pulls the pass gate up so that the pass device stops feeding the overshoot. Once M9 conducts again, MR4 turns MR5 off. At rest and in every small-signal point the clamp is off, so it draws only MR2's 0.1 uA and leaves the margins alone. No first-stage boost is fitted: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (Design review table, cases B1 to B5).
 
-The reference is a beta multiplier with a CTAT branch. MQ2 is four copies of MQ1 over the res_high_po_0p35 chain RQ (four segments, 189 kOhm at tt), so each branch carries n UT ln 4 / RQ, and MQ5, twice MQ4, feeds the core twice a branch. That part alone follows T / R over the corners, as finding R4 of the design review warned, and gave the core only 0.36 uA at ss_cold, too little for the release clamp (Design review table, cases C4 and C5). The CTAT branch adds a current that falls with temperature and rises at the slow corner. MT0 biases the low-threshold PMOS MT1 with half a branch, MT2 follows MT1's gate so that MT1's source-gate voltage lies across RT (65 segments, 3.1 MOhm at tt), and MT2 carries that current into IBIAS. Both are pfet_01v8_lvt, because two pfet_01v8 need more than 1.65 V at ss_cold.
+The reference is a beta multiplier with a CTAT branch. MQ2 is four copies of MQ1 over the res_high_po_0p35 chain RQ (twelve segments, 567 kOhm at tt), so each branch carries n UT ln 4 / RQ, and MQ5, six copies of MQ4, feeds the core six times a branch, so that the branches themselves draw little (Design review table, case D10). That part alone follows T / R over the corners, as finding R4 of the design review warned, and gave the core only 0.36 uA at ss_cold, too little for the release clamp (Design review table, cases C4 and C5). The CTAT branch adds a current that falls with temperature and rises at the slow corner. MT0 biases the low-threshold PMOS MT1 with 1.5 branches, MT2 follows MT1's gate so that MT1's source-gate voltage lies across RT (65 segments, 3.1 MOhm at tt), and MT2 carries that current into IBIAS. Both are pfet_01v8_lvt, because two pfet_01v8 need more than 1.65 V at ss_cold.
 
 | Corner | IBIAS into the core | Drawn by the reference and its start-up |
 |---|---|---|
-| tt | 0.69 uA | 0.74 uA |
-| ss_hot | 0.68 uA | 0.70 uA |
-| ss_cold | 0.58 uA | 0.44 uA |
-| ff_cold | 0.71 uA | 0.77 uA |
-| ff_hot | 0.83 uA | 1.20 uA |
+| tt | 0.69 uA | 0.37 uA |
+| ss_hot | 0.68 uA | 0.35 uA |
+| ss_cold | 0.57 uA | 0.22 uA |
+| ff_cold | 0.70 uA | 0.38 uA |
+| ff_hot | 0.83 uA | 0.58 uA |
+| ss_lowrc_hot (crossing) | 0.94 uA | 0.55 uA |
 
-`pytest tests/test_reference.py -s` prints these, from operating points of the schematic of `ldo_bias` into a copy of the core's MB0 diode. Its hand calculation takes the branch as n UT ln 4 / RQ, which the simulated branch falls 8 % to 11 % below at tt, ss_cold and ff_hot, and the CTAT part as MT1's voltage, from a second simulation of MT1 alone as a diode, over RT. The CTAT branch gives 0.19 uA at tt, 0.23 uA at ss_cold and 0.16 uA at ff_hot. The greatest current over the least is 1.43, against 1.80 for T / R alone.
+`pytest tests/test_reference.py -s` prints these, from operating points of the schematic of `ldo_bias` into a copy of the core's MB0 diode. Its hand calculation takes the branch as n UT ln 4 / RQ, which the simulated branch falls 10 % to 14 % below at tt, ss_cold and ff_hot, and the CTAT part as MT1's voltage, from a second simulation of MT1 alone as a diode, over RT. The CTAT branch gives 0.19 uA at tt, 0.23 uA at ss_cold and 0.16 uA at ff_hot. The greatest current over the least is 1.44 over the five corners, against 1.80 for T / R alone, and 1.64 with the crossing ss_lowrc_hot, where low resistors meet the slow transistors' high CTAT voltage.
 
 The reference has a second stable state with no current. The start-up leaves it: MS3 and MS4, two long PMOS in series with their gates on MQ1's gate, pull the start node up while no current flows, MS1 then pulls the PMOS gates down, and once the reference runs MS2 holds the start node low. Without it the reference stays off when VIN ramps, which the no_startup fault shows (Faults). The CTAT branch has no state of its own without current: with RT's current at zero, MT1 is off, MT0 pulls MT2's gate down and MT2 conducts.
 
@@ -29,6 +30,7 @@ The reference has a second stable state with no current. The start-up leaves it:
 | `make` | generates the schematics from the design file, draws the layouts in Magic, sizes the compensation (`make size`), extracts the top cell, lets signoff run the stability bench at every point and corner, and prints the loop model beside it (`make report`) |
 | `make size` | runs `sneldo size designs/ldo.toml`, which writes `designs/ldo_sized.toml` and `doc/sizing_report.txt` |
 | `make test` | builds, sizes, runs pytest, then the whole sign-off, `signoff run signoff/ldo.toml` |
+| `make crossings` | runs every bench on the extracted top cell at every corner and crossing of `signoff/crossings.toml` with `signoff sim`, outside CI, and types out the study's tables with `doc/crossings.py` |
 | `sneldo tables` | sweeps nfet_01v8 and pfet_01v8 at every corner of the limits file into the gm/ID tables in `data/gmid/` |
 
 `bash .ci/run` installs what both need into `.venv` and `.venv-hdl21`, runs `make test` and prints the open items.
@@ -61,7 +63,7 @@ FB is a port of its own so that the stability bench can break the loop for Tian'
 1. `designs/ldo.toml` holds every size and capacitor of the core and the reference. `sneldo check designs/ldo.toml` lists them. A missing or garbled design file stops every step with the reason and writes nothing. The release clamp, the reference, its start-up and its CTAT branch are each present whole or not at all. A PMOS may name `model = "pfet_01v8_lvt"`, as MT1 and MT2 do; every other device takes the flavour of the file's header.
 2. `generators/ldo_core.py --cell CELL` (Hdl21 with sky130-hdl21) writes `cells/ldo_core.spice`, `cells/ldo_bias.spice` and `cells/ldo.spice`. The top cell's schematic holds every device of both cells flat, under the core's net names, so that a bench probes the core's inner nets as `xdut.vo2` on the schematic and on the extracted netlist alike. `sneldo bench-params` writes `cells/ldo_core.sizes.spice`, which the benches read. All are generated files and are committed.
 3. `layout/ldo_core.tcl` and `layout/ldo_bias.tcl` draw the two cells in Magic from the same sizes, through `sneldo layout-params`. `layout/ldo.tcl` places both, with the reference turned a quarter to the left of the core, joins VIN, VSS and IBIAS, and labels the top cell's ports (`layout/README.md`).
-4. `signoff run signoff/ldo.toml` checks DRC, LVS and extraction of all three cells, and simulates the benches on the extracted top cell at the five corners of `signoff/ldo.limits.toml`.
+4. `signoff run signoff/ldo.toml` checks DRC, LVS and extraction of all three cells, and simulates the benches on the extracted top cell at the five corners of `signoff/ldo.limits.toml` and at the crossing ss_lowrc_hot, which `signoff/ldo.toml` adds because Iq missed there before its mend (Corner crossings).
 
 ## gm/ID tables
 
@@ -90,11 +92,11 @@ The parameters come from an ngspice operating point of the schematic at each loa
 
 The tables and an operating point of the top cell no longer agree at 1 mA, 470 pF and tt: at the reference's 0.69 uA the tables' fixed node estimates (fold nodes 0.3 V below VIN, mirror drains at 0.18 V, against 0.42 V and 0.22 V) put ro1 at 0.38 times the operating point's and the crossover at 66 kHz against 88 kHz. `test_tables_against_operating_point` in tests/test_model.py stays as a listed miss (a strict xfail), so that it shows again once the estimates follow the bias. The guards below still cover the tables against the probe.
 
-In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 60 (five corners, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.90 to 1.14 times the probe's, its phase margin within -2.9 to +2.7 degrees and its gain margin within -0.4 to +2.4 dB. The node equations (3) to (5) alone read 4.3 to 11.0 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The model took 0.226 s for all 60 points and 2.3 s more for their operating points, against 148.0 s for signoff's probe runs on a loaded machine: a ratio of 1.5e-3, or 1.7e-2 with the operating points. In a `make size` run of the same design the sizer took 61.6 s for its whole search of 12,930 model evaluations, 0.42 of one pass of the probe over its 60 points.
+In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 72 (the five corners and the crossing ss_lowrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.89 to 1.14 times the probe's, its phase margin within -2.8 to +2.7 degrees and its gain margin within -0.6 to +2.4 dB. The node equations (3) to (5) alone read 4.3 to 11.0 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file. In that run the model took 0.096 s for all 72 points and 1.8 s more for their operating points, against 84.9 s for signoff's probe runs: a ratio of 1.1e-3, or 2.2e-2 with the operating points. In a `make size` run of the same design the sizer took 34.9 s for its whole search of 11,256 model evaluations, 0.41 of one pass of the probe.
 
 ## Sizing
 
-`sneldo size designs/ldo.toml --out designs/ldo_sized.toml` (sneldo/sizer.py, run by `make size`) chooses Cc1, Cc2, Cm and Co1 as whole MIM units and keeps every device, the bias and the bleeder. It reads the corners and bounds of `signoff/ldo.limits.toml`, biases the circuit form of the loop model from the gm/ID tables at every corner, and tries every set of units: Cc1 1 to 4, Cc2 1 to 10, Cm 2 to 4 and Co1 1 to 3. The design's bias current is scaled at each corner by the reference's current there, from an operating point of `ldo_bias`, and the reference's own draw is added (findings R4 and R12). The mirror ratios leave out channel-length modulation and read about a tenth high, so the estimate of Iq is scaled to one operating point of the top cell's schematic at tt, which the quiescent bench at ff_hot matches within 3 % (`tests/test_sizer.py`). Both runs read the committed netlists `cells/ldo_bias.spice` and `cells/ldo.spice`, so a design file whose devices differ from the default's needs `make netlist DESIGN=...` before it is sized; the capacitors, which the sizer changes, do not enter either run.
+`sneldo size designs/ldo.toml --out designs/ldo_sized.toml` (sneldo/sizer.py, run by `make size`) chooses Cc1, Cc2, Cm and Co1 as whole MIM units and keeps every device, the bias and the bleeder. It reads the corners and bounds of `signoff/ldo.limits.toml`, biases the circuit form of the loop model from the gm/ID tables at every corner, and tries every set of units: Cc1 1 to 4, Cc2 1 to 10, Cm 2 to 4 and Co1 1 to 3. The design's bias current is scaled at each corner by the reference's current there, from an operating point of `ldo_bias`, and the reference's own draw is added (findings R4 and R12). Iq is held at the crossings as well, those of `signoff/ldo.toml` and `signoff/crossings.toml` (finding R19), and the sizer's IBIAS matches the current into MB0 in an operating point of the top cell within 1 nA at the five corners and ss_lowrc_hot (`test_sizer_ibias_against_top_cell`). The mirror ratios leave out channel-length modulation and read about a tenth high, so the estimate of Iq is scaled to one operating point of the top cell's schematic at tt, which the quiescent bench at ff_hot matches within 3 % (`tests/test_sizer.py`). Both runs read the committed netlists `cells/ldo_bias.spice` and `cells/ldo.spice`, so a design file whose devices differ from the default's needs `make netlist DESIGN=...` before it is sized; the capacitors, which the sizer changes, do not enter either run.
 
 A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF and 470 pF:
 
@@ -209,16 +211,74 @@ CI extracts capacitance only, to stay within its hour. In a copy of the project 
 | ss_hot | 70.7 and 70.7 deg | 16.3 and 16.3 dB | 14.6 and 14.5 uA | 0.41 and 0.36 V |
 | ss_cold | 75.0 and 75.0 deg | 16.4 and 16.3 dB | 12.9 and 12.9 uA | 0.27 and 0.23 V |
 
+## Corner crossings
+
+The five corners pair slow transistors with high resistors and capacitors, and fast with low. The reference, the bleeder and the CTAT branch move with the resistors, so the other pairings can draw more or slow the loop more. `signoff/crossings.toml` includes `signoff/ldo.toml` and adds six crossings. `make crossings` runs every bench on the extracted top cell at all twelve corners and crossings with `signoff sim`, outside CI, and `doc/crossings.py` types out the tables below from the run folder `build/crossings`. The seventh crossing, ss_lowrc_hot, is a corner of `signoff/ldo.toml`, because Iq missed there before its mend, so CI holds every row there.
+
+| Crossing | Process | Resistors, capacitors | Temperature | VIN |
+|---|---|---|---|---|
+| ss_lowrc_hot (in CI) | ss | low | 85 °C | 1.95 V |
+| ss_lowrc_cold | ss | low | -40 °C | 1.65 V |
+| ff_highrc_hot | ff | high | 85 °C | 1.65 V |
+| ff_highrc_cold | ff | high | -40 °C | 1.95 V |
+| ff_lowrc_hot_low | ff | low | 85 °C | 1.65 V |
+| sf_hot | sf | typical | 85 °C | 1.65 V |
+| fs_cold | fs | typical | -40 °C | 1.95 V |
+
+Each cell is the worst of the row's figures at that crossing. Whole run is signoff's verdict on the row over all twelve corners and crossings, and Worst at is where its worst figure lies.
+
+Typed out by doc/crossings.py from the run in build/crossings (commit 21a0a294ed48e99415b43108c4378c399ec0ca50 with uncommitted changes, 2026-12-25).
+
+| Row | Limit | Unit | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_hot | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold | Whole run | Worst at |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| quiescent_current | at most 20 | uA | 19.395 | 16.63 | 12.337 | 11.287 | 16.731 | 15.674 | 13.027 | met | ss_lowrc_hot |
+| phase_margin | at least 45 | deg | 64.093 | 70.035 | 67.669 | 73.911 | 62.952 | 65.723 | 72.969 | met | ff_hot cload=470p iload=0 |
+| gain_margin | at least 10 | dB | 16.108 | 16.136 | 15.418 | 16.17 | 15.468 | 16.255 | 16.167 | met | ff_hot cload=470p iload=0 |
+| load_regulation | at most 0.2 | mV/mA | 0.00023359 | 0.00018992 | 0.00049001 | 0.00021301 | 0.00044246 | 0.00041673 | 0.00014301 | met | ff_highrc_hot |
+| line_regulation | at most 5 | mV/V | 0.17003 | 0.16739 | 0.23674 | 0.24345 | 0.21315 | 0.22732 | 0.17047 | met | ff_highrc_cold |
+| undershoot | at most 150 | mV | 135.71 | 87.272 | 177.69 | 92.987 | 129.78 | 112.15 | 113.83 | MISSED | ff_highrc_hot cload=100p |
+| settling | at most 20 | us | 8.7824 | 5.6938 | 15.56 | 7.2733 | 10.85 | 6.6402 | 4.5203 | met | ff_highrc_hot cload=470p |
+| output_error | at most 20 | mV | 0.078549 | 0.026856 | 0.084179 | 0.068684 | 0.064692 | 0.048141 | 0.044636 | met | ff_hot |
+| startup_time | at most 100 | us | 13.522 | 13.988 | 12.352 | 18.246 | 12.248 | 13.094 | 23.168 | met | fs_cold |
+| phase_margin_1n | at least 45 | deg | 47.061 | 53.211 | 50.632 | 57.891 | 45.964 | 48.623 | 56.661 | MISSED (stretch) | ff_hot cload=1n iload=0 |
+| gain_margin_1n | at least 10 | dB | 16.289 | 16.121 | 15.611 | 15.814 | 15.741 | 16.081 | 15.884 | met (stretch) | ff_highrc_hot cload=1n iload=0 |
+| psrr_10k | at least 40 | dB | 20.791 | 23.069 | 14.519 | 16.634 | 19.14 | 18.727 | 18.655 | MISSED (stretch) | ff_highrc_hot iload=10m |
+| settling_1n | at most 20 | us | 13.938 | 5.5998 | 22.988 | 7.9334 | 6.517 | 7.975 | 6.7188 | MISSED (stretch) | ff_highrc_hot cload=1n |
+
+Every binding row holds at every crossing except the undershoot at ff_highrc_hot, a step after a release. It stays on `signoff/pending` until the transient path replaces the release clamp. Of the stretch rows, the 1 nF phase margin and settling and the supply rejection miss at crossings as at the corners.
+
+### Quiescent current
+
+Before the mend the top cell drew 20.47 uA at ss_lowrc_hot, where low resistors raise the bleeder, the beta multiplier and the CTAT branch, and slow transistors raise the CTAT branch's voltage. The mend keeps every current of the signal path (Design review table, cases D1 to D16).
+
+| Change | From | To |
+|---|---|---|
+| start-up MS3 and MS4, length | 8 um | 20 um |
+| RQ, segments | 4 | 12 |
+| MQ5, branches fed into IBIAS | 2 | 6 |
+| MT0, width | 2.5 um | 7.5 um |
+| bleeder RB, segment length | 51 um | 55 um |
+
+The reference's branches carry a third of their current at the same IBIAS, and the bleeder 7 % less. Halving the cascode bias branches or MBP's saved more but moved the steps after a release past the undershoot limit, and a longer bleeder slowed the settling at 1 nF past 20 us. The longer RQ and the wider MQ5 take `ldo_bias` from 7,449 um2 to 13,700 um2.
+
+Iq in uA at every corner and crossing, from the same run:
+
+| tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_hot | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 14.545 | 13.845 | 12.237 | 15.354 | 17.116 | 19.395 | 16.63 | 12.337 | 11.287 | 16.731 | 15.674 | 13.027 |
+
+Over the 30 mismatch samples of the row quiescent_current_mismatch at ff_hot, which CI runs with signoff's fixed seeds, Iq lies between 16.42 uA and 18.05 uA. A second draw outside CI, `signoff sim signoff/ldo.toml quiescent --corner ff_hot --samples 30 --seed 17`, gave 15.69 uA to 17.71 uA.
+
 ## Open items
 
 `signoff/pending` lists every row of the specification and every part of the brief that is not met or not built yet, with its reason. `.ci/run` prints it.
 
 | Open item | Why |
 |---|---|
-| the corner crossing runs | not run yet |
+| the undershoot at the crossings | a step after a release dips past the limit at ff_highrc_hot (Corner crossings); the transient path that replaces the release clamp is to hold it |
 | the bias tree and the 3.3 V variant | the next release |
 
-Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clone ends in SIGNOFF PASS. The pending list still holds the three parts of the brief above, which no check covers yet, so no release is cut while it holds them.
+Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clone ends in SIGNOFF PASS. The pending list still holds the three parts of the brief above, which no check of that run covers, so no release is cut while it holds them.
 
 ## Repository
 
@@ -233,4 +293,4 @@ Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clo
 | benches/ | ngspice benches for the sign-off |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | pytest; `tests/cases` holds macro models and other own inputs, `tests/fixtures` files from signoff's runs, `tests/faults` the fault patches |
-| doc/ | the design review table, the probe and sizing reports, and the datasheet with its generator `doc/datasheet.py` |
+| doc/ | the design review table, the probe and sizing reports, the datasheet with its generator `doc/datasheet.py`, and the crossing study's table generator `doc/crossings.py` |
