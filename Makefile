@@ -5,7 +5,7 @@ HDL21_PYTHON ?= .venv-hdl21/bin/python
 DESIGN ?= designs/ldo.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout tables size extract report report-schematic study-r11 crossings test clean
+.PHONY: all netlist layout antenna tables size extract report report-schematic study-r11 crossings test clean
 
 all: netlist layout size report
 
@@ -47,6 +47,10 @@ build/gds/ldo.gds: build/gds/ldo_core.gds build/gds/ldo_bias.gds layout/ldo.tcl 
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo.tcl < /dev/null
 	test -s $@
+
+# Check each cell's antenna rules with Magic, on the GDS that signoff signs off
+antenna: layout
+	$(PYTHON) -m sneldo.cli antenna $(CELLS)
 
 # Extract the layout, let signoff run the stability bench, and report the model beside it
 extract: layout cells/ldo_core.sizes.spice
@@ -94,7 +98,7 @@ study-r11:
 	done
 
 # Run the tests, then the whole sign-off
-test: netlist layout size
+test: netlist layout size antenna
 	$(PYTHON) -m pytest
 	signoff run signoff/ldo.toml
 

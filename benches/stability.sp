@@ -141,11 +141,18 @@ if cap_now > 200p
 end
 
 * Kick each for 20 cycles of fc and check that the ringing decays to a tenth
+*
+* Pause each kick after 6 cycles and refuse it there if it fails to decay: its ringing over cycles 4 to 6 is a
+* tenth of its first swing or more, and 0.9 times its ringing over cycles 2 to 4 or more. A ring that keeps 0.9
+* of itself over two cycles keeps 0.8 of the first swing over cycles 19 and 20, so the full kick would fail too.
+* This ends an oscillating point after 6 cycles, not 20
 if $crossed = 1
   let period = 1 / fc_hz
   let t_stop = 1u + 20 * period
   let t_early = 1u + 2 * period
   let t_late = t_stop - 2 * period
+  let t_middle = 1u + 4 * period
+  let t_check = 1u + 6 * period
   let t_step = period / 200
   let t_max = period / 20
   if t_max > 50n
@@ -154,9 +161,12 @@ if $crossed = 1
   set t_stop = $&t_stop
   set t_early = $&t_early
   set t_late = $&t_late
+  set t_middle = $&t_middle
+  set t_check = $&t_check
   set t_step = $&t_step
   set t_max = $&t_max
   set worst_ring = 0
+  let kick_cycles = 0
   foreach cap $caps
     foreach load $loads
 
@@ -167,7 +177,46 @@ if $crossed = 1
         let high = $load + 10u
         alter @iload[pulse] = [ $load $&high 1u 10n 10n 1 ]
         alter cload $cap
+        stop when time > $t_check
         tran $t_step $t_stop 0 $t_max
+        let kick_cycles = 6
+
+        * Compare the ringing over cycles 4 to 6 with the first swing and with cycles 2 to 4
+        meas tran early_high max v(vout) from=1u to=$t_early
+        meas tran early_low min v(vout) from=1u to=$t_early
+        meas tran before_high max v(vout) from=$t_early to=$t_middle
+        meas tran before_low min v(vout) from=$t_early to=$t_middle
+        meas tran after_high max v(vout) from=$t_middle to=$t_check
+        meas tran after_low min v(vout) from=$t_middle to=$t_check
+        let check_at = (after_high + after_low) / 2
+        let check_swing = abs(early_high - check_at)
+        if abs(early_low - check_at) > check_swing
+          let check_swing = abs(early_low - check_at)
+        end
+        let after_ring = after_high - after_low
+        let before_ring = before_high - before_low
+        if check_swing > 1u
+          let check_ratio = after_ring / check_swing
+          if after_ring > 0.1 * check_swing
+            if after_ring > 0.9 * before_ring
+              echo "stability: no margin claimed, the kick at $load and $cap fails to decay over 6 cycles of fc, ringing on at $&check_ratio of its first swing"
+              set claim = 0
+              if check_ratio > $worst_ring
+                set worst_ring = $&check_ratio
+              end
+            end
+          end
+        else
+          echo "stability: no margin claimed, a kick at $load and $cap moved VOUT by less than 1 uV"
+          set claim = 0
+        end
+      end
+
+      * Run the rest of a kick that decays
+      if $claim = 1
+        delete all
+        resume
+        let kick_cycles = 20
 
         * Compare the late ringing with the first swing
         meas tran early_high max v(vout) from=1u to=$t_early
@@ -198,7 +247,7 @@ if $crossed = 1
     end
   end
   let ring_ratio_worst = $worst_ring
-  print ring_ratio_worst
+  print ring_ratio_worst kick_cycles
 end
 
 * Print the figures once, with a refusal flag beside them

@@ -42,8 +42,8 @@ def study(options):
              f"{options.run}: no figure at {name}; run every bench there")
 
     # Worst figure of every row at each crossing, with signoff's verdict over the whole run
-    text = [f"Typed out by doc/crossings.py from the run in {options.run} "
-            f"(commit {datasheet.commit(options.run)}, {run_date(options.run)}).", ""]
+    text = [f"Typed out by doc/crossings.py from the run of make crossings at commit {datasheet.commit(options.run)}, "
+            f"{run_date(options.run)}.", ""]
     records = []
     for row in rows:
         # Give a row without a limit its least and greatest

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import gmid, model, operating, report, sizer, spice, views
+from . import antenna, gmid, model, operating, report, sizer, spice, views
 from .design import DesignError, load
 
 
@@ -40,6 +40,28 @@ def probe_report(arguments):
     design = load(arguments.design)
     report.report(arguments.runs, design, arguments.cells, arguments.include, arguments.out, arguments.text,
                   arguments.probe_time, arguments.source, arguments.workers, arguments.top)
+
+
+def antenna_check(arguments):
+    """Check each cell's antenna rules; any violation or unread report fails."""
+    failed = []
+    for cell in arguments.cells:
+        gds = arguments.gds.format(cell=cell)
+        print(f"antenna: {cell} from {gds}", flush=True)
+        try:
+            found = antenna.check(gds, cell, Path(arguments.work) / cell)
+        except antenna.AntennaError as error:
+            print(f"antenna: {cell}: {error}", file=sys.stderr)
+            failed.append(cell)
+            continue
+        for violation in found:
+            print(f"antenna: {cell}: {violation.plane} ratio {violation.ratio:g} above {violation.limit:g}")
+        print(f"antenna: {cell}: {len(found)} violations")
+        if found:
+            failed.append(cell)
+    if failed:
+        raise antenna.AntennaError(f"antenna check failed for {', '.join(failed)}")
+    print(f"antenna: {len(arguments.cells)} cells clean")
 
 
 def size(arguments):
@@ -94,6 +116,12 @@ def main(argv=None):
     command.add_argument("--tables", default=str(gmid.FOLDER))
     command.set_defaults(run=size)
 
+    command = commands.add_parser("antenna", help="run Magic's antenna check on each cell's GDS")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--gds", default="build/gds/{cell}.gds")
+    command.add_argument("--work", default="build/antenna")
+    command.set_defaults(run=antenna_check)
+
     command = commands.add_parser("tables", help="sweep the kit's transistors at every corner into gm/ID tables")
     command.add_argument("--devices", nargs="+", default=list(gmid.DEVICES))
     command.add_argument("--corners", nargs="*", default=None)
@@ -106,7 +134,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (DesignError, spice.SpiceError, gmid.GmidError, model.ModelError, report.ReportError, sizer.SizingError) as error:
+    except (DesignError, spice.SpiceError, gmid.GmidError, model.ModelError, report.ReportError, sizer.SizingError,
+            antenna.AntennaError) as error:
         print(f"sneldo: {error}", file=sys.stderr)
         return 2
 

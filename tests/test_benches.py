@@ -56,6 +56,30 @@ def test_kicks_after_a_refusal_skipped(bench, tmp_path):
     assert found["pm_refused"] == [1] and found["pm_deg"] == [0.0]
 
 
+# An oscillating kick is refused after 6 cycles of fc, with the rest of the kick never run; a settling one runs 20
+def test_oscillating_kick_refused_after_six_cycles(bench, tmp_path):
+    found = bench("stability.sp", [INNER], [("iload", "0"), ("cload", "10p")], folder="early")
+    log = (tmp_path / "early" / "run.log").read_text()
+    refused = [line for line in log.splitlines() if "fails to decay over 6 cycles of fc" in line]
+    print("\n".join(refused) + f"\nkick cycles {found['kick_cycles'][0]:g}")
+    assert len(refused) == 1 and found["kick_cycles"] == [6.0]
+    assert found["pm_refused"] == [1] and found["pm_deg"] == [0.0]
+
+
+def test_settling_kick_runs_twenty_cycles(bench):
+    found = bench("stability.sp", [TWO_POLE], [("iload", "0"), ("cload", "10p")])
+    assert found["kick_cycles"] == [20.0] and found["pm_refused"] == [0]
+
+
+# Either side of the early refusal: a slowly growing ring under a tenth of the first swing after 6 cycles runs on
+# to 20 cycles and fails there; a faster one fails after 6; a decaying one passes
+@pytest.mark.parametrize("grow, cycles, refused", [("0.5m", 20.0, 0), ("0.55m", 20.0, 1), ("0.6m", 6.0, 1)])
+def test_early_refusal_either_side(bench, grow, cycles, refused):
+    found = bench("stability.sp", [INNER], [("iload", "0"), ("cload", "10p"), ("grow", grow)], folder=f"grow_{grow}")
+    print(f"grow {grow}: kick cycles {found['kick_cycles'][0]:g}, ring {found['ring_ratio_worst'][0]:.3f}")
+    assert found["kick_cycles"] == [cycles] and found["pm_refused"] == [refused]
+
+
 # Operating point just inside and just past the 20 mV bound
 @pytest.mark.parametrize("offset, claimed", [("19m", True), ("21m", False), ("-19m", True), ("-21m", False)])
 def test_output_error_bound(bench, offset, claimed):
@@ -115,5 +139,5 @@ def test_oscillation_between_grid_points_fails_nearest(bench, tmp_path):
     far = bench("stability.sp", [band], [("iload", "10m"), ("cload", "10p")], folder="far")
     log = (tmp_path / "near" / "run.log").read_text()
     print(f"100u grid point: pm {near['pm_deg'][0]}, worst ring {near['ring_ratio_worst'][0]:.2f}; 10m grid point: pm {far['pm_deg'][0]:.1f}")
-    assert near["pm_deg"] == [0.0] and "ringing at 3E-05" in log
+    assert near["pm_deg"] == [0.0] and "kick at 3E-05 and 1E-11 fails to decay" in log
     assert far["pm_deg"][0] > 45 and far["ring_ratio_worst"][0] < 0.1

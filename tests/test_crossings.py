@@ -61,7 +61,8 @@ def test_worst_at_each_crossing(tmp_path, reverse):
     # Give Iq at every corner and crossing, in the configurations' order
     assert found["tt"] == ["tt", "ss_cold", "ff_hot", "ss_lowrc_hot", "ss_lowrc_cold", "ff_highrc_hot"]
     assert found["11.5"] == ["11.5", "12", "13.25", "19.4", "14", "10.5"]
-    assert re.search(r"\(commit \S+.*, \d{4}-\d\d-\d\d\)", done.stdout)
+    assert re.search(r"at commit \S+.*, \d{4}-\d\d-\d\d\.", done.stdout)
+    assert str(tmp_path) not in next(line for line in done.stdout.splitlines() if line.startswith("Typed out"))
 
 
 # Each missing or garbled input fails and prints no table

@@ -186,12 +186,13 @@ def test_conditions_area_and_run(tmp_path):
     done, out = run_script(tmp_path, run, LIMITS)
     text = out.read_text()
     first = text.splitlines()[0]
-    assert "doc/datasheet.py" in first and str(run) in first and "Do not edit" in first
+    assert "doc/datasheet.py" in first and "at commit unknown, 20" in first and "Do not edit" in first
+    assert str(run) not in text
     for line in ["| ss_hot | ss | 1.65 | 85 | high, high |", "| tt | tt | 1.8 | 27 | typical, typical |",
                  "| Load current (A) | iload | 0, 100u, 1m, 10m |",
                  "| Load capacitance (F) | cload | 10p, 100p, 470p, 1n |",
                  "The layout of `ldo` takes 18077 um2, the area of its bounding box.", "| signoff version | 1.6c |",
-                 "| Verdict | FAIL |", f"| Run folder | {run} |", "| Commit | unknown |",
+                 "| Verdict | FAIL |", "| Commit | unknown |",
                  "The run's verdict is FAIL, so these figures are not signed off."]:
         print(f"found {line}")
         assert line in text, line

@@ -30,6 +30,7 @@ The reference has a second stable state with no current. The start-up leaves it:
 | `make` | generates the schematics from the design file, draws the layouts in Magic, sizes the compensation (`make size`), extracts the top cell, lets signoff run the stability bench at every point and corner, and prints the loop model beside it (`make report`) |
 | `make size` | runs `sneldo size designs/ldo.toml`, which writes `designs/ldo_sized.toml` and `doc/sizing_report.txt` |
 | `make test` | builds, sizes, runs pytest, then the whole sign-off, `signoff run signoff/ldo.toml` |
+| `make antenna` | runs Magic's `antennacheck` on the GDS of each cell with the antenna rules of the sky130A technology file, and fails on any violation or any line of Magic's report that it cannot read (`make test` runs it) |
 | `make crossings` | runs every bench on the extracted top cell at every corner and crossing of `signoff/crossings.toml` with `signoff sim`, outside CI, and types out the study's tables with `doc/crossings.py` |
 | `sneldo tables` | sweeps nfet_01v8 and pfet_01v8 at every corner of the limits file into the gm/ID tables in `data/gmid/` |
 
@@ -140,7 +141,7 @@ In a `signoff run signoff/ldo.toml --only drc,lvs,pex,spec` of a copy of the pro
 
 Each bench claims a figure only where the regulator regulates. At every point it reads, VOUT lies within 20 mV of VREF, and M11, M8 and M8C are above their VDSAT, read from replicas of each device at its terminal voltages. The quiescent bench checks VOUT alone. Where a check fails, the bench echoes the reason, prints a refusal flag (`load_reg_refused`, `line_reg_refused`, `psrr_refused`, `iq_refused`) and a figure that fails its row: 0 for a margin, 1000 for a figure with a maximum, and -1000 dB for the supply rejection.
 
-The stability bench also kicks the load by 10 uA and checks that VOUT settles, its ringing over the last two of 20 crossover cycles below a tenth of its first swing. The kick also runs at the loads between grid points nearest the point (10 uA, 30 uA, 300 uA, 3 mA) and at 100 pF beside 470 pF, so a band of oscillation between grid points fails the nearest grid point. Once one kick is refused, the bench skips the point's other kicks, because an oscillating loop makes each kick slow. Where the phase never reaches -180 degrees, the gain margin is the attenuation at the top of the sweep, and the bench says so.
+The stability bench also kicks the load by 10 uA and checks that VOUT settles, its ringing over the last two of 20 crossover cycles below a tenth of its first swing. The kick also runs at the loads between grid points nearest the point (10 uA, 30 uA, 300 uA, 3 mA) and at 100 pF beside 470 pF, so a band of oscillation between grid points fails the nearest grid point. Once one kick is refused, the bench skips the point's other kicks, because an oscillating loop makes each kick slow. Each kick also pauses after 6 cycles of fc and is refused there when it fails to decay, that is when its ringing over cycles 4 to 6 is a tenth of its first swing or more and 0.9 times its ringing over cycles 2 to 4 or more. A ring that keeps 0.9 of itself over two cycles still rings at 0.8 of its first swing over cycles 19 and 20, so a kick ends early only where the full check would refuse it too, and an oscillating point costs 6 cycles of fc, not 20 (finding R20). The bench prints `kick_cycles`, the cycles its last kick ran. `test_oscillating_kick_refused_after_six_cycles` and `test_early_refusal_either_side` in tests/test_benches.py check this on a macro model with a tank whose growth is set: a decaying ring runs 20 cycles and passes, a slowly growing one still under a tenth after 6 cycles runs 20 and fails, and a faster one fails after 6. Where the phase never reaches -180 degrees, the gain margin is the attenuation at the top of the sweep, and the bench says so.
 
 The load step bench steps the load from 0 to 10 mA in 1 us at 5 us and back at 45 us. It then starts four more runs at 10 mA, releases the load at 5 us, and steps it up again 0.5 us, 1 us, 2 us and 5 us after the release ends. The undershoot is the largest dip below the settled VOUT at rest over all five steps. The settling time runs from the start of each edge of the first run until VOUT stays within 14 mV of the mean of its last 5 us, and is the slower edge's. Where VOUT leaves that band in the last 5 us of either edge, the bench prints 1000. The overshoot is the rise above the settled VOUT at 10 mA after the release.
 
@@ -269,6 +270,18 @@ Iq in uA at every corner and crossing, from the same run:
 
 Over the 30 mismatch samples of the row quiescent_current_mismatch at ff_hot, which CI runs with signoff's fixed seeds, Iq lies between 16.42 uA and 18.05 uA. A second draw outside CI, `signoff sim signoff/ldo.toml quiescent --corner ff_hot --samples 30 --seed 17`, gave 15.69 uA to 17.71 uA.
 
+## Antenna rules
+
+signoff's DRC leaves the antenna rules out for analog cells (its note reads "antenna rules are not run"), and the specification asks for the kit's full deck. `make antenna` (`sneldo antenna`, sneldo/antenna.py with `layout/antenna.tcl`) reads each cell's GDS, the one that signoff signs off, into Magic with the sky130A technology file, extracts it in its own folder under `build/antenna`, and runs `antennacheck`. A violation, a missing GDS, a cell that the GDS lacks, a report without Magic's start and end lines, or any line between them that it cannot read fails the check. Magic prints violations on stderr and its progress on stdout, so the check runs Magic unbuffered (`stdbuf`) to keep their order. `signoff/pending` keeps a 'tool:' row for the antenna rules, which this check stands in for.
+
+| Cell | Violations |
+|---|---|
+| ldo_core | 0 |
+| ldo_bias | 0 |
+| ldo | 0 |
+
+`tests/test_antenna.py` draws `tests/cases/antenna_bad.tcl`, an nfet whose gate reaches 200 um of metal1 and nothing else, which fails on metal1 at a ratio of 2283 against 400. It also checks the three cells, a missing GDS, a cell that the GDS lacks, and reports with a line or a marker garbled or missing.
+
 ## Open items
 
 `signoff/pending` lists every row of the specification and every part of the brief that is not met or not built yet, with its reason. `.ci/run` prints it.
@@ -277,6 +290,7 @@ Over the 30 mismatch samples of the row quiescent_current_mismatch at ff_hot, wh
 |---|---|
 | the undershoot at the crossings | a step after a release dips past the limit at ff_highrc_hot (Corner crossings); the transient path that replaces the release clamp is to hold it |
 | the bias tree and the 3.3 V variant | the next release |
+| antenna rules (tool) | signoff's DRC leaves them out for analog cells; `make antenna` stands in (Antenna rules) |
 
 Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clone ends in SIGNOFF PASS. The pending list still holds the three parts of the brief above, which no check of that run covers, so no release is cut while it holds them.
 
