@@ -43,7 +43,7 @@ def test_default_design_loads():
     ("units = 7", "units = 100", "units = 101"),
     ("units = 7", "units = 1", "units = 0"),
     ("segments = 5", "segments = 1", "segments = 0"),
-    ("l = 51.0", "l = 0.5", "l = 0.49"),
+    ("l = 55.0", "l = 0.5", "l = 0.49"),
     ("ibias_ua = 0.5", "ibias_ua = 100.0", "ibias_ua = 100.1"),
 ])
 def test_bounds(tmp_path, old, inside, outside):
@@ -112,9 +112,9 @@ def test_reference_and_startup_groups(tmp_path):
 
     # Refuse a part of a group, and the start-up alone
     with pytest.raises(DesignError, match="start-up is incomplete, MS3 missing"):
-        load(edited(tmp_path, "[transistor.MS3]\nw = 0.42\nl = 8.0\n", ""))
+        load(edited(tmp_path, "[transistor.MS3]\nw = 0.42\nl = 20.0\n", ""))
     with pytest.raises(DesignError, match="current reference is incomplete, RQ missing"):
-        load(edited(tmp_path, "[resistor.RQ]\ntype = \"res_high_po_0p35\"\nl = 46.5\nsegments = 4\n", ""))
+        load(edited(tmp_path, "[resistor.RQ]\ntype = \"res_high_po_0p35\"\nl = 46.5\nsegments = 12\n", ""))
     path, _ = without(tmp_path, r"transistor\.MQ\d|resistor\.RQ|transistor\.MT\d|resistor\.RT")
     with pytest.raises(DesignError, match="start-up MS1 to MS4 needs the current reference"):
         load(path)
@@ -130,7 +130,7 @@ def test_low_threshold_flavour(tmp_path):
     design = load(DESIGN)
     assert design.transistors["MT1"].model == "pfet_01v8_lvt" and design.transistors["MQ4"].model == "pfet_01v8"
     with pytest.raises(DesignError, match="MT0.*is not 'pfet_01v8_lvt'"):
-        load(edited(tmp_path, "[transistor.MT0]\nw = 2.5", "[transistor.MT0]\nmodel = \"pfet_01v8_lvt\"\nw = 2.5"))
+        load(edited(tmp_path, "[transistor.MT0]\nw = 7.5", "[transistor.MT0]\nmodel = \"pfet_01v8_lvt\"\nw = 7.5"))
     with pytest.raises(DesignError, match="MT1.*'pfet_01v8_hvt' is not"):
         load(edited(tmp_path, "model = \"pfet_01v8_lvt\"\nw = 2.0", "model = \"pfet_01v8_hvt\"\nw = 2.0"))
 
