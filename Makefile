@@ -5,7 +5,7 @@ HDL21_PYTHON ?= .venv-hdl21/bin/python
 DESIGN ?= designs/ldo.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout antenna tables size extract report report-schematic study-r11 crossings test clean
+.PHONY: all netlist layout antenna tables size extract report report-schematic study-r11 crossings restep test clean
 
 all: netlist layout size report
 
@@ -82,6 +82,14 @@ crossings: extract
 	  echo "crossings: signoff sim reports missed rows; see build/crossings.txt"
 	$(PYTHON) doc/crossings.py --run build/crossings --config signoff/ldo.toml --config signoff/crossings.toml \
 	  --crossing ss_lowrc_hot --out build/crossings/study.md
+
+# Step up again 50 ns to 20 us after a release at every corner and crossing, outside CI, and print each dip
+restep: extract
+	signoff sim signoff/restep.toml restep_grid --out build/restep > build/restep.txt 2>&1 || \
+	  echo "restep: signoff sim reports missed rows; see build/restep.txt"
+	@for log in build/restep/spec/restep_grid/*/run.log; do \
+	  echo "== $$log"; grep -E "^restep:|_mv = " $$log || exit 1; \
+	done
 
 # Study finding R11: regulation at ss_cold on the schematic with the first stage's currents tripled
 STUDY_FILES = benches cells designs generators sneldo signoff Makefile

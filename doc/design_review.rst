@@ -10,7 +10,8 @@ attempts made while designing the booster, the sixth the findings made
 while the first block was simulated, the seventh the cases of the sizing
 tool, the eighth the attempts on the top cell's load step, the ninth the
 findings of the review of the transient path, the crossings and the next
-release, and the last the attempts that held Iq at the crossings.
+release, the tenth the attempts that held Iq at the crossings, and the last
+the first attempts on the transient path.
 
 Findings of the first review
 ----------------------------
@@ -656,3 +657,38 @@ the overshoot after a release, so the settling at 1 nF rises smoothly with
 the bleeder's resistance (D11 to D16). The kept design D12 holds Iq with
 0.6 uA to spare at its worst crossing; a wider margin waits for the
 transient path of issue 19, which replaces the release clamp.
+
+Cases of the transient path
+---------------------------
+
+Each attempt edited a copy of the top cell's schematic and ran the re-step
+grid bench (``benches/restep_grid.sp``: a step from rest, then a step 50 ns
+to 20 us after a release from 10 mA at 13 delays, 100 pF) and the quiescent
+bench at the five corners and seven crossings. The schematic as built dips
+108 mV to 187 mV at worst over the grid, with neighbouring delays up to
+114 mV apart, and the extracted top cell 139 mV to 382 mV (README, Steps
+after a release).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 48
+
+   * - #
+     - Case
+     - Outcome
+   * - E1
+     - The release clamp MR1 to MR6 removed, nothing in its place.
+     - 168 mV to 573 mV at worst over the grid; from rest 76 mV to 150 mV
+       as before. After a release the first stage winds up and the pass
+       gate goes to VIN, so the returning load finds the pass device off.
+   * - E2
+     - E1 with a gate bound: MGR, one finger of the pass device, carries a
+       sink copied at 1/190 (drawn) from an NMOS diode at the bleeder's
+       foot, and MGD pulls the pass gate down where MGR's current falls
+       below it.
+     - 405 mV to 1000 mV (refused at ff_highrc_hot). The foot diode takes
+       0.56 V and cuts the bleeder to 3.0 uA at tt, and the mirror gave
+       1/89 rather than 1/190, so the floor reached 0.8 times the bleeder.
+       The overshoot then drains at the difference, the loop winds up, and
+       the returning load dips deeper than with no bound. A bound needs
+       the sink of R17 beside it and a feed that leaves the bleeder whole.

@@ -193,6 +193,29 @@ On the 10 us ramp VOUT rises above 1.4 V by up to 171 mV (ff_hot) and 168 mV (ff
 
 The undershoot row applies at 100 pF only, and every step holds it, with 24 mV to spare at ff_hot. The steps after a release depend on the bias in no regular way: with an ideal bias in place of the reference, 2 % more current moved a dip by up to 87 mV (Design review table, case C5). The CTAT branch keeps the core's bias at 0.58 uA or more, where most of that sweep held, but the margin on a step after a release is a figure of this layout, not of the circuit. At 470 pF and 1 nF, where no row applies, a step after a release dips up to 190 mV (ff_hot, 470 pF).
 
+### Steps after a release
+
+The undershoot row holds on `benches/load_step.sp`, whose four delays are those the design was tuned on. `make restep` runs `benches/restep_grid.sp` (typed out by `generators/restep_grid.py`) at every corner and crossing with `signoff sim signoff/restep.toml restep_grid`, outside CI. In one transient it steps the load from rest, then releases it from 10 mA 13 times and steps it up again 50 ns to 20 us after each release ends, each step held 15 us so that the next release starts settled, and refuses the run where one does not. It prints each delay's dip below the settled VOUT at rest, VOUT - VREF just before the step and the release's overshoot, the largest dip, and the largest difference between the dips of neighbouring delays. Its row undershoot_grid is a stretch row of `signoff/restep.toml`, so it gates nothing. `tests/test_restep.py` checks it on a macro model with a known dip at one delay, with two unequal dips in both orders, against a hand calculation of the pre-step offset, with an unsettled release and with a measure that fails.
+
+Dips in mV at 100 pF on the extracted top cell, from the run of `make restep` at commit RESTEP_COMMIT:
+
+| Corner | from rest | 50n | 82n | 135n | 220n | 360n | 600n | 1u | 1.6u | 2.7u | 4.4u | 7.3u | 12u | 20u | neighbours apart | overshoot | VOUT - VREF before the steps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 104 | 249 | 328 | 112 | 382 | 80 | 93 | 84 | 105 | 133 | 113 | 106 | 115 | 107 | 303 | 295 | -127 to 253 |
+| ss_hot | 118 | 246 | 239 | 164 | 123 | 112 | 95 | 116 | 226 | 106 | 120 | 120 | 128 | 124 | 120 | 233 | -163 to 228 |
+| ss_cold | 93 | 197 | 265 | 350 | 221 | 133 | 53 | 79 | 61 | 89 | 107 | 84 | 85 | 88 | 129 | 208 | -154 to 204 |
+| ff_cold | 92 | 158 | 153 | 39 | 111 | 78 | 156 | 53 | 131 | 90 | 81 | 76 | 79 | 85 | 114 | 211 | -59 to 131 |
+| ff_hot | 126 | 209 | 123 | 97 | 150 | 59 | 99 | 118 | 132 | 116 | 123 | 126 | 126 | 126 | 91 | 169 | -133 to 132 |
+| ss_lowrc_hot | 132 | 139 | 189 | 117 | 143 | 91 | 150 | 136 | 125 | 127 | 134 | 134 | 135 | 133 | 72 | 221 | -105 to 206 |
+| ss_lowrc_cold | 84 | 100 | 108 | 120 | 54 | 177 | 75 | 62 | 89 | 77 | 77 | 86 | 87 | 82 | 123 | 193 | -39 to 182 |
+| ff_highrc_hot | 126 | 191 | 103 | 109 | 89 | 94 | 112 | 141 | 169 | 168 | 116 | 130 | 135 | 136 | 87 | 209 | -192 to 111 |
+| ff_highrc_cold | 93 | 290 | 168 | 133 | 121 | 91 | 101 | 51 | 27 | 77 | 83 | 85 | 83 | 91 | 122 | 408 | -227 to 195 |
+| ff_lowrc_hot_low | 112 | 217 | 106 | 71 | 84 | 88 | 122 | 182 | 78 | 112 | 113 | 121 | 113 | 119 | 111 | 184 | -87 to 185 |
+| sf_hot | 112 | 221 | 156 | 55 | 92 | 42 | 121 | 158 | 109 | 169 | 107 | 120 | 120 | 110 | 101 | 204 | -62 to 201 |
+| fs_cold | 98 | 185 | 269 | 247 | 194 | 89 | 277 | 50 | 244 | 79 | 83 | 91 | 93 | 93 | 227 | 287 | -116 to 174 |
+
+The dips after a release reach 382 mV at tt and miss the row's 150 mV at every corner and crossing, and neighbouring delays differ by up to 303 mV, as the review runs of issue 19 found. The release clamp pulls VOUT from 254 mV above VREF to 227 mV below it in bursts, and which part of a burst the returning load meets decides the dip (Design review table, cases C5 and E1 to E2). The transient path that is to replace the clamp is not built yet, so this bench does not replace the row's own.
+
 ### Supply rejection
 
 The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 59 kHz to 117 kHz. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified.
@@ -228,7 +251,7 @@ The five corners pair slow transistors with high resistors and capacitors, and f
 
 Each cell is the worst of the row's figures at that crossing. Whole run is signoff's verdict on the row over all twelve corners and crossings, and Worst at is where its worst figure lies.
 
-Typed out by doc/crossings.py from the run in build/crossings (commit 21a0a294ed48e99415b43108c4378c399ec0ca50 with uncommitted changes, 2026-12-25).
+Typed out by doc/crossings.py from the run of make crossings at commit d2d51a378412db56655fed1c07034ee8c0648d15, 2026-12-25, in a clean clone.
 
 | Row | Limit | Unit | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_hot | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold | Whole run | Worst at |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
