@@ -530,7 +530,7 @@ Findings of the review of the transient path, the crossings and the next release
        ss_lowrc_hot (they agree to 1 nA). ``test_iq_corners_add_the_crossings``
        and the refusals beside it. ss_lowrc_hot is a corner of
        signoff/ldo.toml, so every row runs there in CI, and the design was
-       mended there (cases D1 to D16).
+       mended there (cases D1 to D17).
    * - R20
      - CI on 2 cores took 37.5 minutes for one design, set by one long
        no_cm fault run; three designs will not fit the hour.
@@ -622,7 +622,7 @@ settling at 1 nF a stretch row.
      - 125.7 mV, ff_hot
      - 16.5 us
    * - D12
-     - D10 with the bleeder's segments at 55 um (kept)
+     - D10 with the bleeder's segments at 55 um
      - 19.40 uA
      - 127.1 mV, ff_hot
      - 17.3 us
@@ -646,16 +646,24 @@ settling at 1 nF a stretch row.
      - 18.49 uA
      - 167.3 mV, ss_hot
      - 20.2 us, missed
+   * - D17
+     - D12 with MS3 and MS4 back at 8 um (kept). D12 let VOUT overshoot on
+       the 10 us start-up ramp by 424 mV at ss_lowrc_hot, 259 mV at ff_hot
+       and 246 mV at ss_hot; D17 by 163 mV, 220 mV and under 1 mV.
+     - 19.57 uA
+     - 135.6 mV, ss_lowrc_hot
+     - 18.4 us
 
-What does not touch the core's currents moves nothing else: the start-up
-and the reference's branches at a third of their current (D2, D10) leave
-the steps within a few millivolts. The bias diodes and the bleeder do. A
+What does not touch the core's currents leaves the steps within a few
+millivolts: the start-up and the reference's branches at a third of their
+current (D2, D10). The start-up's length moves the start-up overshoot,
+though (D17). The bias diodes and the bleeder do. A
 bias node at half its current recovers more slowly from the kicks of a
 step, and the steps after a release then land on another burst of the
 release clamp (D1, D3, D4, D8, D13). A smaller bleeder slows the decay of
 the overshoot after a release, so the settling at 1 nF rises smoothly with
-the bleeder's resistance (D11 to D16). The kept design D12 holds Iq with
-0.6 uA to spare at its worst crossing; a wider margin waits for the
+the bleeder's resistance (D11 to D16). The kept design D17 holds Iq with
+0.4 uA to spare at its worst crossing; a wider margin waits for the
 transient path of issue 19, which replaces the release clamp.
 
 Cases of the transient path

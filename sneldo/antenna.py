@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
+
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "antenna.tcl"
 START = "Running antenna checks."
 END = "antennacheck finished."
@@ -32,13 +34,10 @@ class Violation:
 
 
 def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise AntennaError("PDK_ROOT is not set")
-    path = Path(root, "sky130A/libs.tech/magic/sky130A.magicrc")
-    if not path.exists():
-        raise AntennaError(f"{path} is missing: the kit sky130A is not installed under PDK_ROOT")
-    return path
+    try:
+        return spice.kit_file("libs.tech/magic/sky130A.magicrc")
+    except spice.SpiceError as error:
+        raise AntennaError(str(error)) from None
 
 
 def parse(log, cell):

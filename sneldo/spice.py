@@ -45,14 +45,19 @@ def corners(limits=LIMITS, allow_none=False):
     return found
 
 
-def kit_library():
+def kit_file(relative):
+    """A file of the kit sky130A under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set")
-    path = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    path = Path(root, "sky130A", relative)
     if not path.exists():
         raise SpiceError(f"{path} is missing: the kit sky130A is not installed under PDK_ROOT")
     return path
+
+
+def kit_library():
+    return kit_file("libs.tech/combined/sky130.lib.spice")
 
 
 def _section(path, name):

@@ -1,6 +1,7 @@
 """Shared test helpers"""
 
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -28,4 +29,14 @@ def bench(tmp_path, typical):
         text = spice.deck(ROOT / "benches" / deck, cells, typical, params, includes)
         return spice.run(text, tmp_path / folder)
 
+    return run
+
+
+def copy_run(tmp_path, source, reverse=False):
+    """A copy of a small run folder, with the figures of values.csv in their order or reversed"""
+    run = tmp_path / "run"
+    shutil.copytree(source, run)
+    if reverse:
+        header, *lines = (run / "spec" / "values.csv").read_text().splitlines()
+        (run / "spec" / "values.csv").write_text("\n".join([header, *reversed(lines)]) + "\n")
     return run

@@ -1,13 +1,12 @@
 """Crossing study tables: worst figures at each crossing and refusals"""
 
 import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, copy_run
 
 SCRIPT = ROOT / "doc" / "crossings.py"
 SMALL = CASES / "crossings_small"
@@ -15,12 +14,7 @@ SMALL = CASES / "crossings_small"
 
 def small_run(tmp_path, reverse=False):
     """The small case, with the figures of values.csv in their order or reversed"""
-    run = tmp_path / "run"
-    shutil.copytree(SMALL, run)
-    if reverse:
-        header, *lines = (run / "spec" / "values.csv").read_text().splitlines()
-        (run / "spec" / "values.csv").write_text("\n".join([header, *reversed(lines)]) + "\n")
-    return run
+    return copy_run(tmp_path, SMALL, reverse)
 
 
 def run_script(run, configs=("project.toml", "crossings.toml"), crossings=("ss_lowrc_hot",)):

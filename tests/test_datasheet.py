@@ -7,7 +7,7 @@ import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, copy_run
 
 SCRIPT = ROOT / "doc" / "datasheet.py"
 SMALL = CASES / "datasheet_small"
@@ -47,12 +47,7 @@ def sized_run(tmp_path):
 
 def small_run(tmp_path, reverse=False):
     """The small case, with the figures of values.csv in their order or reversed"""
-    run = tmp_path / "run"
-    shutil.copytree(SMALL, run)
-    if reverse:
-        header, *lines = (run / "spec" / "values.csv").read_text().splitlines()
-        (run / "spec" / "values.csv").write_text("\n".join([header, *reversed(lines)]) + "\n")
-    return run
+    return copy_run(tmp_path, SMALL, reverse)
 
 
 def table_lines(text, heading):

@@ -197,7 +197,7 @@ The undershoot row applies at 100 pF only, and every step holds it, with 24 mV t
 
 The undershoot row holds on `benches/load_step.sp`, whose four delays are those the design was tuned on. `make restep` runs `benches/restep_grid.sp` (typed out by `generators/restep_grid.py`) at every corner and crossing with `signoff sim signoff/restep.toml restep_grid`, outside CI. In one transient it steps the load from rest, then releases it from 10 mA 13 times and steps it up again 50 ns to 20 us after each release ends, each step held 15 us so that the next release starts settled, and refuses the run where one does not. It prints each delay's dip below the settled VOUT at rest, VOUT - VREF just before the step and the release's overshoot, the largest dip, and the largest difference between the dips of neighbouring delays. Its row undershoot_grid is a stretch row of `signoff/restep.toml`, so it gates nothing. `tests/test_restep.py` checks it on a macro model with a known dip at one delay, with two unequal dips in both orders, against a hand calculation of the pre-step offset, with an unsettled release and with a measure that fails.
 
-Dips in mV at 100 pF on the extracted top cell, from the run of `make restep` at commit RESTEP_COMMIT:
+Dips in mV at 100 pF on the extracted top cell, from the run of `make restep` at commit 9382642 in a clean clone:
 
 | Corner | from rest | 50n | 82n | 135n | 220n | 360n | 600n | 1u | 1.6u | 2.7u | 4.4u | 7.3u | 12u | 20u | neighbours apart | overshoot | VOUT - VREF before the steps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -273,17 +273,16 @@ Every binding row holds at every crossing except the undershoot at ff_highrc_hot
 
 ### Quiescent current
 
-Before the mend the top cell drew 20.47 uA at ss_lowrc_hot, where low resistors raise the bleeder, the beta multiplier and the CTAT branch, and slow transistors raise the CTAT branch's voltage. The mend keeps every current of the signal path (Design review table, cases D1 to D16).
+Before the mend the top cell drew 20.47 uA at ss_lowrc_hot, where low resistors raise the bleeder, the beta multiplier and the CTAT branch, and slow transistors raise the CTAT branch's voltage. The mend keeps every current of the signal path (Design review table, cases D1 to D17).
 
 | Change | From | To |
 |---|---|---|
-| start-up MS3 and MS4, length | 8 um | 20 um |
 | RQ, segments | 4 | 12 |
 | MQ5, branches fed into IBIAS | 2 | 6 |
 | MT0, width | 2.5 um | 7.5 um |
 | bleeder RB, segment length | 51 um | 55 um |
 
-The reference's branches carry a third of their current at the same IBIAS, and the bleeder 7 % less. Halving the cascode bias branches or MBP's saved more but moved the steps after a release past the undershoot limit, and a longer bleeder slowed the settling at 1 nF past 20 us. The longer RQ and the wider MQ5 take `ldo_bias` from 7,449 um2 to 13,700 um2.
+The reference's branches carry a third of their current at the same IBIAS, and the bleeder 7 % less. Longer start-up devices MS3 and MS4 saved 0.15 uA more but let VOUT overshoot by up to 424 mV at start-up (ss_lowrc_hot, 10 us ramp), so they stay at 8 um (case D17). Halving the cascode bias branches or MBP's saved more but moved the steps after a release past the undershoot limit, and a longer bleeder slowed the settling at 1 nF past 20 us. The longer RQ and the wider MQ5 take `ldo_bias` from 7,449 um2 to 13,700 um2.
 
 Iq in uA at every corner and crossing, from the same run:
 
