@@ -672,10 +672,11 @@ Cases of the transient path
 Each attempt edited a copy of the top cell's schematic and ran the re-step
 grid bench (``benches/restep_grid.sp``: a step from rest, then a step 50 ns
 to 20 us after a release from 10 mA at 13 delays, 100 pF) and the quiescent
-bench at the five corners and seven crossings. The schematic as built dips
+bench at the five corners and seven crossings, on the schematic of commit
+d2d51a3 (start-up MS3 and MS4 at 20 um, case D12). That schematic dips
 108 mV to 187 mV at worst over the grid, with neighbouring delays up to
-114 mV apart, and the extracted top cell 139 mV to 382 mV (README, Steps
-after a release).
+114 mV apart. The extracted top cell at 86a0206 dips 158 mV to 370 mV
+(README, Steps after a release).
 
 .. list-table::
    :header-rows: 1
@@ -700,3 +701,23 @@ after a release).
        The overshoot then drains at the difference, the loop winds up, and
        the returning load dips deeper than with no bound. A bound needs
        the sink of R17 beside it and a feed that leaves the bleeder whole.
+   * - E3
+     - E1 with a sink on VOUT: an NMOS pair compares VOUT with VREF at a
+       built-in offset of about 54 mV (MKb four times MKa, 0.35 uA tail from
+       IBIAS), and the excess of MKa's current over a fixed share of the
+       tail feeds a diode that MK, 317 times it, copies onto VOUT.
+     - 168 mV to 507 mV at worst over the grid, Iq up 0.3 uA. The sink ends
+       the overshoot more slowly than the clamp and leaves VOUT tens of
+       millivolts above VREF for microseconds.
+   * - E4
+     - E3 with a gate bound fed from IBIAS instead of the bleeder (MBS at
+       0.42/20 um, about 29 nA, so the floor is near 2 uA at tt).
+     - 194 mV to 521 mV; two corners failed to converge. The bound holds
+       the pass gate at 1.50 V at tt (the built design lets it reach
+       1.69 V), but VOUT stays 84 mV above VREF until the load returns, so
+       the first stage winds up: Vo1 sits at 1.25 V against 0.88 V at rest
+       and 0.89 V in the built design, whose clamp pulls VOUT back to VREF
+       within a microsecond. The returning load then dips 330 mV while the
+       first stage recovers. Whatever replaces the clamp must bring VOUT
+       back near VREF before the first stage winds up, about 70 uA within
+       50 mV above VREF at 100 pF, or keep Vo1 from winding up.

@@ -36,6 +36,12 @@ The reference has a second stable state with no current. The start-up leaves it:
 
 `bash .ci/run` installs what both need into `.venv` and `.venv-hdl21`, runs `make test` and prints the open items.
 
+### Continuous integration
+
+`.ci/run` passes with an empty HOME and must end within the hour on 2 cores as well as on 8, since the next release adds two more configurations. signoff uses every core it is given, so the 2-core time binds (finding R20).
+
+CI_TIMES
+
 ## Required tools
 
 | Tool | Used for |
@@ -93,7 +99,7 @@ The parameters come from an ngspice operating point of the schematic at each loa
 
 The tables and an operating point of the top cell no longer agree at 1 mA, 470 pF and tt: at the reference's 0.69 uA the tables' fixed node estimates (fold nodes 0.3 V below VIN, mirror drains at 0.18 V, against 0.42 V and 0.22 V) put ro1 at 0.38 times the operating point's and the crossover at 66 kHz against 88 kHz. `test_tables_against_operating_point` in tests/test_model.py stays as a listed miss (a strict xfail), so that it shows again once the estimates follow the bias. The guards below still cover the tables against the probe.
 
-In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 72 (the five corners and the crossing ss_lowrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.89 to 1.14 times the probe's, its phase margin within -2.8 to +2.7 degrees and its gain margin within -0.6 to +2.4 dB. The node equations (3) to (5) alone read 4.3 to 11.0 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file. In that run the model took 0.096 s for all 72 points and 1.8 s more for their operating points, against 84.9 s for signoff's probe runs: a ratio of 1.1e-3, or 2.2e-2 with the operating points. In a `make size` run of the same design the sizer took 34.9 s for its whole search of 11,256 model evaluations, 0.41 of one pass of the probe.
+In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 72 (the five corners and the crossing ss_lowrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.89 to 1.14 times the probe's, its phase margin within -2.8 to +2.7 degrees and its gain margin within -0.6 to +2.4 dB. The node equations (3) to (5) alone read 4.3 to 11.0 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file. In that run, at commit 86a0206, the model took 0.072 s for all 72 points and 2.0 s more for their operating points, against 95.7 s for signoff's probe runs on six of the eight cores: a ratio of 7.5e-4, or 2.2e-2 with the operating points. In a `make size` run of the same design the sizer took 35.6 s for its whole search of 11,256 model evaluations, 0.37 of one pass of the probe.
 
 ## Sizing
 
@@ -114,7 +120,7 @@ The guards cover what the model reads above the probe after extraction: up to 2.
 
 `doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 6, Cm 2 and Co1 1 unit (the default has Cc2 7), a worst crossover in the model of 74 kHz, and 6,928 um2 of plate against 7,671 um2.
 
-In a `signoff run signoff/ldo.toml --only drc,lvs,pex,spec` of a copy of the project built from `designs/ldo_sized.toml`, the sized top cell passed DRC, LVS and PEX, crossed over 6 % to 11 % faster at every corner and met every binding row:
+In a `signoff run signoff/ldo.toml --only drc,lvs,pex,spec` of a copy of the project at commit 21a0a29, before the Iq mend and the crossing corner, built from `designs/ldo_sized.toml`, the sized top cell passed DRC, LVS and PEX, crossed over 6 % to 11 % faster at every corner and met every binding row:
 
 | Row | Default, `designs/ldo.toml` | Sized, `designs/ldo_sized.toml` |
 |---|---|---|
@@ -163,58 +169,60 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 | no_startup | the start-up MS1 to MS4 removed from the design file | spec:startup_time |
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
 
-Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 40 binding points (each refused, 0 dB), half_pass_w failed the phase margin (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at four corners and brought it up only after 250 us at ff_hot (1000 us printed, limit 100 us), though its DC sweep still found the started state at every corner, and no_guard_ring failed DRC. No_booster made the steps dip 239 mV to 469 mV, 89 mV past the limit at its least (finding R14).
+Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 48 binding points (each refused, 0 dB), half_pass_w failed the phase margin (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at five corners (1000 us printed, limit 100 us) and brought it up after 92 us at the sixth, though its DC sweep still found the started state, and no_guard_ring failed DRC. No_booster made the steps dip 249 mV to 502 mV, 99 mV past the limit at its least (finding R14). With the stability bench's early refusal the faults took 9.8 minutes of a 22-minute CI run on 2 cores (Continuous integration).
 
 ## Results
 
-`doc/datasheet.md` holds the figures of the sign-off run that it names, the run of `bash .ci/run` on a clean clone, on the extracted top cell `ldo` (capacitance only), fed by its own reference. The change that the datasheet notes in that clone is the time line of `doc/sizing_report.txt`, which `make size` rewrites. Margins are the least over the binding grid of 0, 0.1, 1 and 10 mA at 10 pF and 470 pF.
+`doc/datasheet.md` holds the figures of the sign-off run that it names, the run of `bash .ci/run` on a clean clone, on the extracted top cell `ldo` (capacitance only), fed by its own reference. A clean build leaves `git status` empty, since no committed file holds a time. Margins are the least over the binding grid of 0, 0.1, 1 and 10 mA at 10 pF and 470 pF.
 
 | Corner | Least phase margin | Least gain margin | Iq | Line regulation | Load regulation | Output error | Start-up | PSRR at 10 kHz, least |
 |---|---|---|---|---|---|---|---|---|
-| tt | 69.4 deg | 16.2 dB | 15.4 uA | 0.19 mV/V | 0.0003 mV/mA | 0.06 mV | 12.6 us | 18.5 dB |
-| ss_hot | 70.7 deg | 16.3 dB | 14.6 uA | 0.18 mV/V | 0.0002 mV/mA | 0.05 mV | 14.7 us | 15.9 dB |
-| ss_cold | 75.0 deg | 16.4 dB | 12.9 uA | 0.18 mV/V | 0.0002 mV/mA | 0.02 mV | 15.6 us | 17.3 dB |
-| ff_cold | 71.3 deg | 16.0 dB | 16.3 uA | 0.22 mV/V | 0.0002 mV/mA | 0.07 mV | 13.1 us | 21.0 dB |
-| ff_hot | 61.1 deg | 15.1 dB | 18.3 uA | 0.21 mV/V | 0.0004 mV/mA | 0.13 mV | 17.2 us | 19.8 dB |
+| tt | 68.0 deg | 16.1 dB | 14.6 uA | 0.19 mV/V | 0.0002 mV/mA | 0.05 mV | 15.0 us | 18.4 dB |
+| ss_hot | 69.4 deg | 16.3 dB | 13.9 uA | 0.18 mV/V | 0.0003 mV/mA | 0.04 mV | 12.0 us | 15.8 dB |
+| ss_cold | 73.8 deg | 16.3 dB | 12.2 uA | 0.18 mV/V | 0.0002 mV/mA | 0.02 mV | 12.3 us | 17.2 dB |
+| ff_cold | 70.1 deg | 16.1 dB | 15.5 uA | 0.22 mV/V | 0.0002 mV/mA | 0.05 mV | 15.7 us | 20.9 dB |
+| ff_hot | 59.0 deg | 15.1 dB | 17.4 uA | 0.21 mV/V | 0.0004 mV/mA | 0.13 mV | 17.8 us | 19.8 dB |
+| ss_lowrc_hot | 64.1 deg | 16.1 dB | 19.6 uA | 0.17 mV/V | 0.0002 mV/mA | 0.08 mV | 15.8 us | 20.8 dB |
 
-The least margins lie at no load with 470 pF. Iq is highest at ff_hot, where the reference runs 1.20 times its current at tt (finding R12). Over 20 mismatch samples at tt, the output error reaches 7.7 mV. At 1 nF, a stretch row, the least are 44.3 deg (ff_hot, no load), below the row's 45 deg, and 15.7 dB (ff_hot, no load). The reference's larger current at ff_hot raised the first stage's gm and so the no-load crossover. One more Cc2 unit gave 48.9 deg there, but a step after a release at ss_hot then dipped 165 mV, so the default keeps Cc2 at seven units (Design review table, case C9). The cell `ldo` measures 278.3 um by 110.2 um, 30,661 um2, of which `ldo_core` takes 20,146 um2 and `ldo_bias` 7,449 um2.
+The least margins lie at no load with 470 pF. Iq is highest at the crossing ss_lowrc_hot, where the low resistors raise the bleeder and the reference (Corner crossings), and of the five corners at ff_hot, where the reference runs 1.20 times its current at tt (finding R12). Over 20 mismatch samples at tt, the output error reaches 5.3 mV, and over 30 at ff_hot Iq reaches 18.4 uA. At 1 nF, a stretch row, the least are 42.5 deg (ff_hot, no load), below the row's 45 deg, and 15.8 dB (ff_hot, no load). The reference's larger current at ff_hot raises the first stage's gm and so the no-load crossover, and the 7 % longer bleeder of the Iq mend took 1.8 degrees more there. One more Cc2 unit gave 48.9 deg there before the mend, but a step after a release at ss_hot then dipped 165 mV, so the default keeps Cc2 at seven units (Design review table, case C9). The cell `ldo` takes 32,734 um2, of which `ldo_core` takes 20,146 um2 and `ldo_bias` 11,298 um2.
 
-On the 10 us ramp VOUT rises above 1.4 V by up to 171 mV (ff_hot) and 168 mV (ff_cold) before it settles, 44 mV at tt, and under 1 mV at the slow corners. A load powered from VOUT sees that peak. With a 1 ms ramp VOUT is within the band after 453 us to 728 us.
+On the 10 us ramp VOUT rises above 1.4 V by up to 220 mV (ff_hot), 199 mV (ff_cold) and 163 mV (ss_lowrc_hot) before it settles, 90 mV at tt, and under 1 mV at ss_hot and ss_cold. A load powered from VOUT sees that peak. With a 1 ms ramp VOUT is within the band after 538 us to 756 us.
 
 ### Load steps
 
 | Corner | Undershoot at 100 pF, from rest | After a release, worst of four delays | Overshoot on the release | Settling, slower edge, 100 pF and 470 pF | Settling at 1 nF |
 |---|---|---|---|---|---|
-| tt | 104 mV | 119 mV | 194 mV | 5.4 us | 16.1 us |
-| ss_hot | 118 mV | 110 mV | 232 mV | 8.2 us | 19.4 us |
-| ss_cold | 91 mV | 97 mV | 204 mV | 11.7 us | 6.4 us |
-| ff_cold | 90 mV | 108 mV | 132 mV | 4.5 us | 4.4 us |
-| ff_hot | 124 mV | 126 mV | 168 mV | 9.4 us | 9.1 us |
+| tt | 104 mV | 100 mV | 196 mV | 6.6 us | 17.3 us |
+| ss_hot | 118 mV | 121 mV | 232 mV | 12.8 us | 18.4 us |
+| ss_cold | 93 mV | 103 mV | 207 mV | 15.3 us | 6.4 us |
+| ff_cold | 92 mV | 106 mV | 134 mV | 2.3 us | 4.4 us |
+| ff_hot | 126 mV | 128 mV | 169 mV | 7.9 us | 10.4 us |
+| ss_lowrc_hot | 132 mV | 136 mV | 212 mV | 8.8 us | 13.9 us |
 
-The undershoot row applies at 100 pF only, and every step holds it, with 24 mV to spare at ff_hot. The steps after a release depend on the bias in no regular way: with an ideal bias in place of the reference, 2 % more current moved a dip by up to 87 mV (Design review table, case C5). The CTAT branch keeps the core's bias at 0.58 uA or more, where most of that sweep held, but the margin on a step after a release is a figure of this layout, not of the circuit. At 470 pF and 1 nF, where no row applies, a step after a release dips up to 190 mV (ff_hot, 470 pF).
+The undershoot row applies at 100 pF only, and every step of this bench holds it, with 14 mV to spare at ss_lowrc_hot. The steps after a release depend on the bias in no regular way: with an ideal bias in place of the reference, 2 % more current moved a dip by up to 87 mV (Design review table, case C5), and the re-step grid below misses at every corner. The margin on the bench's four delays is a figure of this layout, not of the circuit. At 470 pF and 1 nF, where no row applies, a step after a release dips up to 214 mV (ss_hot).
 
 ### Steps after a release
 
 The undershoot row holds on `benches/load_step.sp`, whose four delays are those the design was tuned on. `make restep` runs `benches/restep_grid.sp` (typed out by `generators/restep_grid.py`) at every corner and crossing with `signoff sim signoff/restep.toml restep_grid`, outside CI. In one transient it steps the load from rest, then releases it from 10 mA 13 times and steps it up again 50 ns to 20 us after each release ends, each step held 15 us so that the next release starts settled, and refuses the run where one does not. It prints each delay's dip below the settled VOUT at rest, VOUT - VREF just before the step and the release's overshoot, the largest dip, and the largest difference between the dips of neighbouring delays. Its row undershoot_grid is a stretch row of `signoff/restep.toml`, so it gates nothing. `tests/test_restep.py` checks it on a macro model with a known dip at one delay, with two unequal dips in both orders, against a hand calculation of the pre-step offset, with an unsettled release and with a measure that fails.
 
-Dips in mV at 100 pF on the extracted top cell, from the run of `make restep` at commit 9382642 in a clean clone:
+Dips in mV at 100 pF on the extracted top cell, from the run of `make restep` at commit 86a0206 in a clean clone:
 
 | Corner | from rest | 50n | 82n | 135n | 220n | 360n | 600n | 1u | 1.6u | 2.7u | 4.4u | 7.3u | 12u | 20u | neighbours apart | overshoot | VOUT - VREF before the steps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 104 | 249 | 328 | 112 | 382 | 80 | 93 | 84 | 105 | 133 | 113 | 106 | 115 | 107 | 303 | 295 | -127 to 253 |
-| ss_hot | 118 | 246 | 239 | 164 | 123 | 112 | 95 | 116 | 226 | 106 | 120 | 120 | 128 | 124 | 120 | 233 | -163 to 228 |
-| ss_cold | 93 | 197 | 265 | 350 | 221 | 133 | 53 | 79 | 61 | 89 | 107 | 84 | 85 | 88 | 129 | 208 | -154 to 204 |
-| ff_cold | 92 | 158 | 153 | 39 | 111 | 78 | 156 | 53 | 131 | 90 | 81 | 76 | 79 | 85 | 114 | 211 | -59 to 131 |
-| ff_hot | 126 | 209 | 123 | 97 | 150 | 59 | 99 | 118 | 132 | 116 | 123 | 126 | 126 | 126 | 91 | 169 | -133 to 132 |
-| ss_lowrc_hot | 132 | 139 | 189 | 117 | 143 | 91 | 150 | 136 | 125 | 127 | 134 | 134 | 135 | 133 | 72 | 221 | -105 to 206 |
-| ss_lowrc_cold | 84 | 100 | 108 | 120 | 54 | 177 | 75 | 62 | 89 | 77 | 77 | 86 | 87 | 82 | 123 | 193 | -39 to 182 |
-| ff_highrc_hot | 126 | 191 | 103 | 109 | 89 | 94 | 112 | 141 | 169 | 168 | 116 | 130 | 135 | 136 | 87 | 209 | -192 to 111 |
-| ff_highrc_cold | 93 | 290 | 168 | 133 | 121 | 91 | 101 | 51 | 27 | 77 | 83 | 85 | 83 | 91 | 122 | 408 | -227 to 195 |
-| ff_lowrc_hot_low | 112 | 217 | 106 | 71 | 84 | 88 | 122 | 182 | 78 | 112 | 113 | 121 | 113 | 119 | 111 | 184 | -87 to 185 |
-| sf_hot | 112 | 221 | 156 | 55 | 92 | 42 | 121 | 158 | 109 | 169 | 107 | 120 | 120 | 110 | 101 | 204 | -62 to 201 |
-| fs_cold | 98 | 185 | 269 | 247 | 194 | 89 | 277 | 50 | 244 | 79 | 83 | 91 | 93 | 93 | 227 | 287 | -116 to 174 |
+| tt | 104 | 249 | 328 | 118 | 284 | 176 | 89 | 102 | 85 | 100 | 100 | 103 | 114 | 104 | 210 | 278 | -127 to 219 |
+| ss_hot | 118 | 246 | 239 | 179 | 154 | 84 | 78 | 82 | 78 | 93 | 107 | 114 | 117 | 117 | 69 | 233 | -180 to 228 |
+| ss_cold | 93 | 197 | 265 | 351 | 222 | 152 | 107 | 63 | 73 | 95 | 82 | 83 | 87 | 89 | 129 | 208 | -3 to 204 |
+| ff_cold | 92 | 158 | 153 | 39 | 103 | 87 | 118 | 86 | 77 | 83 | 73 | 84 | 84 | 83 | 114 | 188 | -58 to 131 |
+| ff_hot | 126 | 209 | 123 | 97 | 153 | 60 | 107 | 125 | 137 | 116 | 123 | 126 | 126 | 126 | 93 | 169 | -133 to 132 |
+| ss_lowrc_hot | 132 | 139 | 189 | 117 | 142 | 138 | 132 | 97 | 170 | 120 | 133 | 130 | 135 | 137 | 73 | 220 | -105 to 206 |
+| ss_lowrc_cold | 84 | 100 | 108 | 120 | 54 | 178 | 40 | 61 | 83 | 74 | 83 | 89 | 83 | 82 | 138 | 196 | -39 to 182 |
+| ff_highrc_hot | 126 | 191 | 103 | 109 | 85 | 90 | 107 | 130 | 165 | 169 | 110 | 118 | 124 | 125 | 88 | 209 | -192 to 111 |
+| ff_highrc_cold | 93 | 290 | 175 | 114 | 103 | 56 | 204 | 310 | 370 | 74 | 83 | 86 | 90 | 86 | 296 | 568 | -313 to 195 |
+| ff_lowrc_hot_low | 112 | 218 | 108 | 68 | 87 | 126 | 94 | 134 | 74 | 133 | 114 | 120 | 116 | 114 | 109 | 184 | -90 to 185 |
+| sf_hot | 112 | 221 | 156 | 55 | 93 | 95 | 107 | 81 | 161 | 117 | 119 | 109 | 116 | 120 | 101 | 204 | -61 to 201 |
+| fs_cold | 98 | 185 | 269 | 248 | 189 | 106 | 183 | 94 | 75 | 86 | 97 | 87 | 93 | 86 | 89 | 501 | -115 to 174 |
 
-The dips after a release reach 382 mV at tt and miss the row's 150 mV at every corner and crossing, and neighbouring delays differ by up to 303 mV, as the review runs of issue 19 found. The release clamp pulls VOUT from 254 mV above VREF to 227 mV below it in bursts, and which part of a burst the returning load meets decides the dip (Design review table, cases C5 and E1 to E2). The transient path that is to replace the clamp is not built yet, so this bench does not replace the row's own.
+The dips after a release reach 370 mV (ff_highrc_cold, 1.6 us) and miss the row's 150 mV at every corner and crossing, and neighbouring delays differ by up to 296 mV, as the review runs of issue 19 found. Before a step VOUT lies anywhere from 228 mV above VREF to 313 mV below it, because the release clamp pulls VOUT down in bursts, and which part of a burst the returning load meets decides the dip (Design review table, cases C5 and E1 to E4). The transient path that is to replace the clamp is not built yet, so this bench does not replace the row's own.
 
 ### Supply rejection
 
@@ -251,23 +259,23 @@ The five corners pair slow transistors with high resistors and capacitors, and f
 
 Each cell is the worst of the row's figures at that crossing. Whole run is signoff's verdict on the row over all twelve corners and crossings, and Worst at is where its worst figure lies.
 
-Typed out by doc/crossings.py from the run of make crossings at commit d2d51a378412db56655fed1c07034ee8c0648d15, 2026-12-25, in a clean clone.
+Typed out by doc/crossings.py from the run of make crossings at commit 86a0206eba0c8fb011203a0d9a93f6b6af9fc27d, 2026-12-25, in a clean clone.
 
 | Row | Limit | Unit | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_hot | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold | Whole run | Worst at |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| quiescent_current | at most 20 | uA | 19.395 | 16.63 | 12.337 | 11.287 | 16.731 | 15.674 | 13.027 | met | ss_lowrc_hot |
+| quiescent_current | at most 20 | uA | 19.574 | 16.637 | 12.432 | 11.422 | 16.82 | 15.739 | 13.148 | met | ss_lowrc_hot |
 | phase_margin | at least 45 | deg | 64.093 | 70.035 | 67.669 | 73.911 | 62.952 | 65.723 | 72.969 | met | ff_hot cload=470p iload=0 |
-| gain_margin | at least 10 | dB | 16.108 | 16.136 | 15.418 | 16.17 | 15.468 | 16.255 | 16.167 | met | ff_hot cload=470p iload=0 |
-| load_regulation | at most 0.2 | mV/mA | 0.00023359 | 0.00018992 | 0.00049001 | 0.00021301 | 0.00044246 | 0.00041673 | 0.00014301 | met | ff_highrc_hot |
-| line_regulation | at most 5 | mV/V | 0.17003 | 0.16739 | 0.23674 | 0.24345 | 0.21315 | 0.22732 | 0.17047 | met | ff_highrc_cold |
-| undershoot | at most 150 | mV | 135.71 | 87.272 | 177.69 | 92.987 | 129.78 | 112.15 | 113.83 | MISSED | ff_highrc_hot cload=100p |
-| settling | at most 20 | us | 8.7824 | 5.6938 | 15.56 | 7.2733 | 10.85 | 6.6402 | 4.5203 | met | ff_highrc_hot cload=470p |
-| output_error | at most 20 | mV | 0.078549 | 0.026856 | 0.084179 | 0.068684 | 0.064692 | 0.048141 | 0.044636 | met | ff_hot |
-| startup_time | at most 100 | us | 13.522 | 13.988 | 12.352 | 18.246 | 12.248 | 13.094 | 23.168 | met | fs_cold |
+| gain_margin | at least 10 | dB | 16.107 | 16.136 | 15.418 | 16.17 | 15.468 | 16.255 | 16.167 | met | ff_hot cload=470p iload=0 |
+| load_regulation | at most 0.2 | mV/mA | 0.0002336 | 0.00018992 | 0.00049001 | 0.00021301 | 0.00044246 | 0.00041673 | 0.00014301 | met | ff_highrc_hot |
+| line_regulation | at most 5 | mV/V | 0.17003 | 0.16739 | 0.18837 | 0.24345 | 0.21312 | 0.22731 | 0.17047 | met | ff_highrc_cold |
+| undershoot | at most 150 | mV | 135.62 | 87.272 | 165.82 | 92.987 | 129.79 | 112.15 | 112.3 | MISSED | ff_highrc_hot cload=100p |
+| settling | at most 20 | us | 8.7825 | 5.6938 | 15.715 | 6.5163 | 10.85 | 6.7144 | 4.4622 | met | ff_highrc_hot cload=470p |
+| output_error | at most 20 | mV | 0.078549 | 0.026856 | 0.084178 | 0.068684 | 0.064692 | 0.048141 | 0.044636 | met | ff_hot |
+| startup_time | at most 100 | us | 15.796 | 11.033 | 10.053 | 21.73 | 9.7862 | 11.102 | 17.096 | met | ff_highrc_cold |
 | phase_margin_1n | at least 45 | deg | 47.061 | 53.211 | 50.632 | 57.891 | 45.964 | 48.623 | 56.661 | MISSED (stretch) | ff_hot cload=1n iload=0 |
 | gain_margin_1n | at least 10 | dB | 16.289 | 16.121 | 15.611 | 15.814 | 15.741 | 16.081 | 15.884 | met (stretch) | ff_highrc_hot cload=1n iload=0 |
-| psrr_10k | at least 40 | dB | 20.791 | 23.069 | 14.519 | 16.634 | 19.14 | 18.727 | 18.655 | MISSED (stretch) | ff_highrc_hot iload=10m |
-| settling_1n | at most 20 | us | 13.938 | 5.5998 | 22.988 | 7.9334 | 6.517 | 7.975 | 6.7188 | MISSED (stretch) | ff_highrc_hot cload=1n |
+| psrr_10k | at least 40 | dB | 20.788 | 23.067 | 14.516 | 16.641 | 19.138 | 18.725 | 18.652 | MISSED (stretch) | ff_highrc_hot iload=10m |
+| settling_1n | at most 20 | us | 13.938 | 5.5998 | 23.528 | 8.3344 | 6.526 | 7.9749 | 6.7188 | MISSED (stretch) | ff_highrc_hot cload=1n |
 
 Every binding row holds at every crossing except the undershoot at ff_highrc_hot, a step after a release. It stays on `signoff/pending` until the transient path replaces the release clamp. Of the stretch rows, the 1 nF phase margin and settling and the supply rejection miss at crossings as at the corners.
 
@@ -282,15 +290,15 @@ Before the mend the top cell drew 20.47 uA at ss_lowrc_hot, where low resistors 
 | MT0, width | 2.5 um | 7.5 um |
 | bleeder RB, segment length | 51 um | 55 um |
 
-The reference's branches carry a third of their current at the same IBIAS, and the bleeder 7 % less. Longer start-up devices MS3 and MS4 saved 0.15 uA more but let VOUT overshoot by up to 424 mV at start-up (ss_lowrc_hot, 10 us ramp), so they stay at 8 um (case D17). Halving the cascode bias branches or MBP's saved more but moved the steps after a release past the undershoot limit, and a longer bleeder slowed the settling at 1 nF past 20 us. The longer RQ and the wider MQ5 take `ldo_bias` from 7,449 um2 to 13,700 um2.
+The reference's branches carry a third of their current at the same IBIAS, and the bleeder 7 % less. Longer start-up devices MS3 and MS4 saved 0.15 uA more but let VOUT overshoot by up to 424 mV at start-up (ss_lowrc_hot, 10 us ramp), so they stay at 8 um (case D17). Halving the cascode bias branches or MBP's saved more but moved the steps after a release past the undershoot limit, and a longer bleeder slowed the settling at 1 nF past 20 us. The longer RQ and the wider MQ5 take `ldo_bias` from 7,449 um2 to 11,298 um2.
 
 Iq in uA at every corner and crossing, from the same run:
 
 | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_hot | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 14.545 | 13.845 | 12.237 | 15.354 | 17.116 | 19.395 | 16.63 | 12.337 | 11.287 | 16.731 | 15.674 | 13.027 |
+| 14.636 | 13.905 | 12.246 | 15.483 | 17.37 | 19.574 | 16.637 | 12.432 | 11.422 | 16.82 | 15.739 | 13.148 |
 
-Over the 30 mismatch samples of the row quiescent_current_mismatch at ff_hot, which CI runs with signoff's fixed seeds, Iq lies between 16.42 uA and 18.05 uA. A second draw outside CI, `signoff sim signoff/ldo.toml quiescent --corner ff_hot --samples 30 --seed 17`, gave 15.69 uA to 17.71 uA.
+Over the 30 mismatch samples of the row quiescent_current_mismatch at ff_hot, which CI runs with signoff's fixed seeds, Iq lies between 16.41 uA and 18.43 uA in the run of `make crossings` above. A second draw outside CI, `signoff sim signoff/ldo.toml quiescent --corner ff_hot --samples 30 --seed 17` at commit 86a0206, gave 16.48 uA to 18.25 uA.
 
 ## Antenna rules
 
