@@ -505,9 +505,11 @@ Findings of the review of the transient path, the crossings and the next release
      - A class-AB sink on VOUT beyond a threshold past the largest offset
        over mismatch; the bench prints the pre-step VOUT - VREF at each
        delay.
-     - Issue 19. The crossing study of this release records the overshoot
-       and the steps after a release at every crossing (README, Corner
-       crossings).
+     - Issue 19. ``benches/restep_grid.sp`` (``make restep``, outside CI)
+       prints the pre-step VOUT - VREF and the overshoot beside each dip at
+       13 delays, at every corner and crossing (README, Steps after a
+       release), with tests on a macro model in tests/test_restep.py. The
+       sink itself is not built (cases E3 and E4).
    * - R18
      - A fast path from VOUT to the pass gate closes a local loop that the
        probe at FB leaves closed, stable only for a small gain.
@@ -537,9 +539,13 @@ Findings of the review of the transient path, the crossings and the next release
      - high
      - About 15 minutes a design on 2 cores; an oscillating point refused
        at its first kick that fails to decay, by a count of cycles.
-     - Issue 18 (a CI that fits the hour on 2 cores). This release adds
-       one corner to CI, and the closing note of issue 17 gives its times
-       on 2 and 8 cores.
+     - The stability bench pauses each kick after 6 cycles of fc and
+       refuses one that fails to decay: ``test_oscillating_kick_refused_after_six_cycles``,
+       ``test_settling_kick_runs_twenty_cycles`` and
+       ``test_early_refusal_either_side`` in tests/test_benches.py. A clean
+       clone at a26c195 pinned to 2 cores took 19.0 minutes (spec 7.5,
+       faults 8.4, set by no_cm) with the crossing ss_lowrc_hot in CI, and
+       13.7 minutes on 8 cores (README, Continuous integration).
 
 Cases of the quiescent current at the crossings
 -----------------------------------------------
@@ -721,3 +727,37 @@ d2d51a3 (start-up MS3 and MS4 at 20 um, case D12). That schematic dips
        first stage recovers. Whatever replaces the clamp must bring VOUT
        back near VREF before the first stage winds up, about 70 uA within
        50 mV above VREF at 100 pF, or keep Vo1 from winding up.
+   * - E5
+     - E4 with the sink's tail doubled (MKt 2/4 um, MKr 1/4 um), its offset
+       halved (MKb twice MKa, both 2/1 and 4/1 um) and MK at 40/0.15 um,
+       all of standard threshold. Its schematic was the start-up of
+       commit 86a0206 (MS3 and MS4 at 8 um), as in E6 to E9.
+     - Every corner and crossing at 1.95 V holds the grid within 144 mV,
+       neighbouring delays within 58 mV, the overshoot within 141 mV. Every
+       one at 1.65 V or 1.8 V fails (up to 518 mV): there the PMOS mirror
+       MKp leaves MKa too little drain voltage, and the sink never acts.
+   * - E6
+     - E5 with the pair MKa, MKb as nfet_01v8_lvt and the mirror MKp, MKq
+       as pfet_01v8_lvt.
+     - 78 mV to 144 mV at worst over the grid at all twelve corners and
+       crossings, the worst being the step from rest at ss_lowrc_hot;
+       neighbouring delays within 59 mV; overshoot on the release 95 mV to
+       172 mV; VOUT at rest as before (0.02 mV to 0.13 mV from VREF), so
+       the sink is off there. Iq rises to 20.70 uA at ss_lowrc_hot.
+   * - E7
+     - E6 without the gate bound.
+     - 79 mV to 149 mV at worst over the grid (ss_lowrc_hot from rest,
+       148.9 mV), neighbouring delays within 69 mV, Iq 20.67 uA. The sink
+       alone carries the steps after a release; the bound adds 5 mV.
+   * - E8
+     - E7 with the sink's tail and MKr halved and MK twice as wide.
+     - 110 mV to 317 mV: the sink's strength is its tail current, not
+       MK's width.
+   * - E9
+     - E7 with the bleeder's segments at 62 um.
+     - Iq 20.00 uA at ss_lowrc_hot, still at the limit, and the step from
+       rest there 151.4 mV. A transient path from E6 or E7 needs about
+       1 uA of Iq saved elsewhere at that crossing, nfet_01v8_lvt in the
+       design file, generator and layout, the sink's threshold checked
+       against the offset over mismatch, and the probe and kick rows of
+       issue 19 before it can replace the clamp.

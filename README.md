@@ -40,7 +40,17 @@ The reference has a second stable state with no current. The start-up leaves it:
 
 `.ci/run` passes with an empty HOME and must end within the hour on 2 cores as well as on 8, since the next release adds two more configurations. signoff uses every core it is given, so the 2-core time binds (finding R20).
 
-CI_TIMES
+A clean clone at commit a26c195, with an empty HOME, on this machine:
+
+| Part | 8 cores | pinned to 2 cores (`taskset -c 0,1`) |
+|---|---|---|
+| installs | 0.9 min | 0.7 min |
+| build, sizing, antenna check and pytest, about | 2.9 min | 2.2 min |
+| signoff spec, 6 corners | 2.4 min | 7.5 min |
+| signoff faults, 5 | 7.3 min | 8.4 min |
+| whole run | 13.7 min | 19.0 min |
+
+The faults took 23.6 minutes on 2 cores before the stability bench refused an oscillating kick after 6 cycles of fc; no_cm still sets their time, because each of its 48 points runs its AC sweeps before the kick refuses it. signoff's part on 2 cores is 16 minutes, a little over the 15 that the architecture budgets a design for three configurations in the hour.
 
 ## Required tools
 
@@ -169,7 +179,7 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 | no_startup | the start-up MS1 to MS4 removed from the design file | spec:startup_time |
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
 
-Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 48 binding points (each refused, 0 dB), half_pass_w failed the phase margin (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at five corners (1000 us printed, limit 100 us) and brought it up after 92 us at the sixth, though its DC sweep still found the started state, and no_guard_ring failed DRC. No_booster made the steps dip 249 mV to 502 mV, 99 mV past the limit at its least (finding R14). With the stability bench's early refusal the faults took 9.8 minutes of a 22-minute CI run on 2 cores (Continuous integration).
+Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 48 binding points (each refused, 0 dB), half_pass_w failed the phase margin (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at five corners (1000 us printed, limit 100 us) and brought it up after 92 us at the sixth, though its DC sweep still found the started state, and no_guard_ring failed DRC. No_booster made the steps dip 249 mV to 502 mV, 99 mV past the limit at its least (finding R14). With the stability bench's early refusal the faults take 8.4 minutes of a 19-minute CI run on 2 cores (Continuous integration).
 
 ## Results
 
@@ -222,7 +232,7 @@ Dips in mV at 100 pF on the extracted top cell, from the run of `make restep` at
 | sf_hot | 112 | 221 | 156 | 55 | 93 | 95 | 107 | 81 | 161 | 117 | 119 | 109 | 116 | 120 | 101 | 204 | -61 to 201 |
 | fs_cold | 98 | 185 | 269 | 248 | 189 | 106 | 183 | 94 | 75 | 86 | 97 | 87 | 93 | 86 | 89 | 501 | -115 to 174 |
 
-The dips after a release reach 370 mV (ff_highrc_cold, 1.6 us) and miss the row's 150 mV at every corner and crossing, and neighbouring delays differ by up to 296 mV, as the review runs of issue 19 found. Before a step VOUT lies anywhere from 228 mV above VREF to 313 mV below it, because the release clamp pulls VOUT down in bursts, and which part of a burst the returning load meets decides the dip (Design review table, cases C5 and E1 to E4). The transient path that is to replace the clamp is not built yet, so this bench does not replace the row's own.
+The dips after a release reach 370 mV (ff_highrc_cold, 1.6 us) and miss the row's 150 mV at every corner and crossing, and neighbouring delays differ by up to 296 mV, as the review runs of issue 19 found. Before a step VOUT lies anywhere from 228 mV above VREF to 313 mV below it, because the release clamp pulls VOUT down in bursts, and which part of a burst the returning load meets decides the dip (Design review table, cases C5 and E1 to E9). The transient path that is to replace the clamp is not built yet, so this bench does not replace the row's own. On the schematic, a sink on VOUT with a low-threshold pair in place of the clamp held the grid within 149 mV at all twelve corners and crossings, with neighbouring delays within 69 mV, but raised Iq to 20.7 uA at ss_lowrc_hot (cases E6 and E7).
 
 ### Supply rejection
 
@@ -304,7 +314,7 @@ Over the 30 mismatch samples of the row quiescent_current_mismatch at ff_hot, wh
 
 signoff's DRC leaves the antenna rules out for analog cells (its note reads "antenna rules are not run"), and the specification asks for the kit's full deck. `make antenna` (`sneldo antenna`, sneldo/antenna.py with `layout/antenna.tcl`) reads each cell's GDS, the one that signoff signs off, into Magic with the sky130A technology file, extracts it in its own folder under `build/antenna`, and runs `antennacheck`. A violation, a missing GDS, a cell that the GDS lacks, a report without Magic's start and end lines, or any line between them that it cannot read fails the check. Magic prints violations on stderr and its progress on stdout, so the check runs Magic unbuffered (`stdbuf`) to keep their order. `signoff/pending` keeps a 'tool:' row for the antenna rules, which this check stands in for.
 
-| Cell | Violations |
+| Cell | Violations, CI run at 86a0206 |
 |---|---|
 | ldo_core | 0 |
 | ldo_bias | 0 |
