@@ -83,13 +83,12 @@ crossings: extract
 	$(PYTHON) doc/crossings.py --run build/crossings --config signoff/ldo.toml --config signoff/crossings.toml \
 	  --crossing ss_lowrc_hot --out build/crossings/study.md
 
-# Step up again 50 ns to 20 us after a release at every corner and crossing, outside CI, and print each dip
+# Step up again 50 ns to 20 us after a release at every corner and crossing, outside CI, and type out the table
 restep: extract
 	signoff sim signoff/restep.toml restep_grid --out build/restep > build/restep.txt 2>&1 || \
 	  echo "restep: signoff sim reports missed rows; see build/restep.txt"
-	@for log in build/restep/spec/restep_grid/*/run.log; do \
-	  echo "== $$log"; grep -E "^restep:|_mv = " $$log || exit 1; \
-	done
+	$(PYTHON) doc/restep.py --run build/restep tt ss_hot ss_cold ff_cold ff_hot ss_lowrc_hot ss_lowrc_cold \
+	  ff_highrc_hot ff_highrc_cold ff_lowrc_hot_low sf_hot fs_cold
 
 # Study finding R11: regulation at ss_cold on the schematic with the first stage's currents tripled
 STUDY_FILES = benches cells designs generators sneldo signoff Makefile

@@ -12,12 +12,12 @@ The reference is a beta multiplier with a CTAT branch. MQ2 is four copies of MQ1
 
 | Corner | IBIAS into the core | Drawn by the reference and its start-up |
 |---|---|---|
-| tt | 0.69 uA | 0.37 uA |
-| ss_hot | 0.68 uA | 0.35 uA |
+| tt | 0.69 uA | 0.46 uA |
+| ss_hot | 0.68 uA | 0.41 uA |
 | ss_cold | 0.57 uA | 0.22 uA |
-| ff_cold | 0.70 uA | 0.38 uA |
-| ff_hot | 0.83 uA | 0.58 uA |
-| ss_lowrc_hot (crossing) | 0.94 uA | 0.55 uA |
+| ff_cold | 0.70 uA | 0.51 uA |
+| ff_hot | 0.83 uA | 0.83 uA |
+| ss_lowrc_hot (crossing) | 0.94 uA | 0.72 uA |
 
 `pytest tests/test_reference.py -s` prints these, from operating points of the schematic of `ldo_bias` into a copy of the core's MB0 diode. Its hand calculation takes the branch as n UT ln 4 / RQ, which the simulated branch falls 10 % to 14 % below at tt, ss_cold and ff_hot, and the CTAT part as MT1's voltage, from a second simulation of MT1 alone as a diode, over RT. The CTAT branch gives 0.19 uA at tt, 0.23 uA at ss_cold and 0.16 uA at ff_hot. The greatest current over the least is 1.44 over the five corners, against 1.80 for T / R alone, and 1.64 with the crossing ss_lowrc_hot, where low resistors meet the slow transistors' high CTAT voltage.
 
@@ -213,12 +213,12 @@ The undershoot row applies at 100 pF only, and every step of this bench holds it
 
 ### Steps after a release
 
-The undershoot row holds on `benches/load_step.sp`, whose four delays are those the design was tuned on. `make restep` runs `benches/restep_grid.sp` (typed out by `generators/restep_grid.py`) at every corner and crossing with `signoff sim signoff/restep.toml restep_grid`, outside CI. In one transient it steps the load from rest, then releases it from 10 mA 13 times and steps it up again 50 ns to 20 us after each release ends, each step held 15 us so that the next release starts settled, and refuses the run where one does not. It prints each delay's dip below the settled VOUT at rest, VOUT - VREF just before the step and the release's overshoot, the largest dip, and the largest difference between the dips of neighbouring delays. Its row undershoot_grid is a stretch row of `signoff/restep.toml`, so it gates nothing. `tests/test_restep.py` checks it on a macro model with a known dip at one delay, with two unequal dips in both orders, against a hand calculation of the pre-step offset, with an unsettled release and with a measure that fails.
+The undershoot row holds on `benches/load_step.sp`, whose four delays are those the design was tuned on. `make restep` runs `benches/restep_grid.sp` (typed out by `generators/restep_grid.py`) at every corner and crossing with `signoff sim signoff/restep.toml restep_grid`, outside CI, and `doc/restep.py` types out the table below from the run's logs. In one transient it steps the load from rest, then releases it from 10 mA 13 times and steps it up again 50 ns to 20 us after each release ends, each step held 15 us so that the next release starts settled, and refuses the run where one does not. It prints each delay's dip below the settled VOUT at rest, VOUT - VREF just before the step and the release's overshoot, the largest dip, and the largest difference between the dips of neighbouring delays. Its row undershoot_grid is a stretch row of `signoff/restep.toml`, so it gates nothing. `tests/test_restep.py` checks it on a macro model with a known dip at one delay, with two unequal dips in both orders, against a hand calculation of the pre-step offset, with an unsettled release and with a measure that fails.
 
-Dips in mV at 100 pF on the extracted top cell, from the run of `make restep` at commit 86a0206 in a clean clone:
+Dips in mV at 100 pF on the extracted top cell. Typed out by doc/restep.py from the run of make restep at commit 86a0206eba0c8fb011203a0d9a93f6b6af9fc27d, 2026-12-25, in a clean clone.
 
 | Corner | from rest | 50n | 82n | 135n | 220n | 360n | 600n | 1u | 1.6u | 2.7u | 4.4u | 7.3u | 12u | 20u | neighbours apart | overshoot | VOUT - VREF before the steps |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 104 | 249 | 328 | 118 | 284 | 176 | 89 | 102 | 85 | 100 | 100 | 103 | 114 | 104 | 210 | 278 | -127 to 219 |
 | ss_hot | 118 | 246 | 239 | 179 | 154 | 84 | 78 | 82 | 78 | 93 | 107 | 114 | 117 | 117 | 69 | 233 | -180 to 228 |
 | ss_cold | 93 | 197 | 265 | 351 | 222 | 152 | 107 | 63 | 73 | 95 | 82 | 83 | 87 | 89 | 129 | 208 | -3 to 204 |
@@ -346,5 +346,5 @@ Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clo
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice benches for the sign-off |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| tests/ | pytest; `tests/cases` holds macro models and other own inputs, `tests/fixtures` files from signoff's runs, `tests/faults` the fault patches |
-| doc/ | the design review table, the probe and sizing reports, the datasheet with its generator `doc/datasheet.py`, and the crossing study's table generator `doc/crossings.py` |
+| tests/ | pytest; `tests/cases` holds macro models and other own inputs, `tests/fixtures` files from signoff's runs (logs kept as `.txt`, since the checkout ignores `.log`), `tests/faults` the fault patches |
+| doc/ | the design review table, the probe and sizing reports, the datasheet with its generator `doc/datasheet.py`, and the table generators of the crossing and re-step studies, `doc/crossings.py` and `doc/restep.py` |
