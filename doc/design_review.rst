@@ -678,8 +678,9 @@ Cases of the transient path
 Each attempt edited a copy of the top cell's schematic and ran the re-step
 grid bench (``benches/restep_grid.sp``: a step from rest, then a step 50 ns
 to 20 us after a release from 10 mA at 13 delays, 100 pF) and the quiescent
-bench at the five corners and seven crossings, on the schematic of commit
-d2d51a3 (start-up MS3 and MS4 at 20 um, case D12). That schematic dips
+bench at the five corners and seven crossings, E1 and E2 on the schematic
+of commit d2d51a3 (start-up MS3 and MS4 at 20 um, case D12), E3 to E9 on
+that of 86a0206 (at 8 um, case D17). The first schematic dips
 108 mV to 187 mV at worst over the grid, with neighbouring delays up to
 114 mV apart. The extracted top cell at 86a0206 dips 158 mV to 370 mV
 (README, Steps after a release).
@@ -730,8 +731,7 @@ d2d51a3 (start-up MS3 and MS4 at 20 um, case D12). That schematic dips
    * - E5
      - E4 with the sink's tail doubled (MKt 2/4 um, MKr 1/4 um), its offset
        halved (MKb twice MKa, both 2/1 and 4/1 um) and MK at 40/0.15 um,
-       all of standard threshold. Its schematic was the start-up of
-       commit 86a0206 (MS3 and MS4 at 8 um), as in E6 to E9.
+       all of standard threshold.
      - Every corner and crossing at 1.95 V holds the grid within 144 mV,
        neighbouring delays within 58 mV, the overshoot within 141 mV. Every
        one at 1.65 V or 1.8 V fails (up to 518 mV): there the PMOS mirror

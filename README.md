@@ -50,7 +50,7 @@ A clean clone at commit a26c195, with an empty HOME, on this machine:
 | signoff faults, 5 | 7.3 min | 8.4 min |
 | whole run | 13.7 min | 19.0 min |
 
-The faults took 23.6 minutes on 2 cores before the stability bench refused an oscillating kick after 6 cycles of fc; no_cm still sets their time, because each of its 48 points runs its AC sweeps before the kick refuses it. signoff's part on 2 cores is 16 minutes, a little over the 15 that the architecture budgets a design for three configurations in the hour.
+The faults took 23.6 minutes on 2 cores before the stability bench refused an oscillating kick after 6 cycles of fc; no_cm still sets their time, because each of its 48 points still runs its operating point, two AC sweeps and a kick of 6 cycles, 10 s to 20 s a point. signoff's part on 2 cores is 16 minutes, a little over the 15 that the architecture budgets a design for three configurations in the hour.
 
 ## Required tools
 
