@@ -761,3 +761,9 @@ that of 86a0206 (at 8 um, case D17). The first schematic dips
        design file, generator and layout, the sink's threshold checked
        against the offset over mismatch, and the probe and kick rows of
        issue 19 before it can replace the clamp.
+   * - E10
+     - E7 with the tail at a quarter (MKt 0.5/4 um), MKb four times MKa, and
+       MKq four times MKp, so that the sink draws half as much at rest.
+     - 124 mV to 582 mV, Iq 19.73 uA at ss_lowrc_hot. The small currents
+       charge MK's gate too slowly; the sink's speed, not only its final
+       current, needs the tail of E7.

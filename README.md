@@ -232,7 +232,7 @@ Dips in mV at 100 pF on the extracted top cell. Typed out by doc/restep.py from 
 | sf_hot | 112 | 221 | 156 | 55 | 93 | 95 | 107 | 81 | 161 | 117 | 119 | 109 | 116 | 120 | 101 | 204 | -61 to 201 |
 | fs_cold | 98 | 185 | 269 | 248 | 189 | 106 | 183 | 94 | 75 | 86 | 97 | 87 | 93 | 86 | 89 | 501 | -115 to 174 |
 
-The dips after a release reach 370 mV (ff_highrc_cold, 1.6 us) and miss the row's 150 mV at every corner and crossing, and neighbouring delays differ by up to 296 mV, as the review runs of issue 19 found. Before a step VOUT lies anywhere from 228 mV above VREF to 313 mV below it, because the release clamp pulls VOUT down in bursts, and which part of a burst the returning load meets decides the dip (Design review table, cases C5 and E1 to E9). The transient path that is to replace the clamp is not built yet, so this bench does not replace the row's own. On the schematic, a sink on VOUT with a low-threshold pair in place of the clamp held the grid within 149 mV at all twelve corners and crossings, with neighbouring delays within 69 mV, but raised Iq to 20.7 uA at ss_lowrc_hot (cases E6 and E7).
+The dips after a release reach 370 mV (ff_highrc_cold, 1.6 us) and miss the row's 150 mV at every corner and crossing, and neighbouring delays differ by up to 296 mV, as the review runs of issue 19 found. Before a step VOUT lies anywhere from 228 mV above VREF to 313 mV below it, because the release clamp pulls VOUT down in bursts, and which part of a burst the returning load meets decides the dip (Design review table, cases C5 and E1 to E10). The transient path that is to replace the clamp is not built yet, so this bench does not replace the row's own. On the schematic, a sink on VOUT with a low-threshold pair in place of the clamp held the grid within 149 mV at all twelve corners and crossings, with neighbouring delays within 69 mV, but raised Iq to 20.7 uA at ss_lowrc_hot (cases E6 and E7).
 
 ### Supply rejection
 
