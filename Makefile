@@ -81,7 +81,7 @@ crossings: extract
 	signoff sim signoff/crossings.toml $(BENCHES) --out build/crossings > build/crossings.txt 2>&1 || \
 	  echo "crossings: signoff sim reports missed rows; see build/crossings.txt"
 	$(PYTHON) doc/crossings.py --run build/crossings --config signoff/ldo.toml --config signoff/crossings.toml \
-	  --crossing ss_lowrc_hot --out build/crossings/study.md
+	  --out build/crossings/study.md
 
 # Step up again 50 ns to 20 us after a release at every corner and crossing, outside CI, and type out the table
 restep: extract

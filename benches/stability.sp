@@ -218,9 +218,7 @@ if $crossed = 1
         resume
         let kick_cycles = 20
 
-        * Compare the late ringing with the first swing
-        meas tran early_high max v(vout) from=1u to=$t_early
-        meas tran early_low min v(vout) from=1u to=$t_early
+        * Compare the late ringing with the first swing, measured before the pause
         meas tran late_high max v(vout) from=$t_late to=$t_stop
         meas tran late_low min v(vout) from=$t_late to=$t_stop
         let settled_at = (late_high + late_low) / 2

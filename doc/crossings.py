@@ -30,11 +30,11 @@ def study(options):
     table = read_table(options.run / "spec" / "table.md", rows)
     values = read_values(options.run / "spec" / "values.csv", rows)
 
-    # Take the crossings as the corners that the last configuration adds
-    crossings = [corner["name"] for corner in datasheet.read(options.config[-1], datasheet.tomllib.loads).get("corner", [])]
+    # Take the crossings as the corners that the configurations add to the specification's
+    specified = {corner["name"] for corner in datasheet.read(options.limits, datasheet.tomllib.loads)["corner"]}
     named = [corner["name"] for corner in corners]
-    crossings = [name for name in named if name in crossings or name in options.crossing]
-    need(crossings, f"{options.config[-1]} adds no crossing")
+    crossings = [name for name in named if name not in specified]
+    need(crossings, "the configurations add no crossing")
 
     # Check that every crossing has figures, so that none is left out unseen
     for name in crossings:
@@ -71,8 +71,7 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=Path("build/crossings"), help="signoff sim's run folder")
     parser.add_argument("--limits", type=Path, default=Path("signoff/ldo.limits.toml"), help="the specification")
     parser.add_argument("--config", type=Path, action="append", default=[],
-                        help="configurations in include order; the last one's corners are the crossings")
-    parser.add_argument("--crossing", action="append", default=[], help="a corner of an earlier configuration to count as a crossing")
+                        help="configurations in include order, whose corners are the crossings")
     parser.add_argument("--out", type=Path, default=None, help="a file for the tables, beside the printout")
     options = parser.parse_args(argv)
     try:

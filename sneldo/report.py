@@ -11,7 +11,6 @@ import numpy as np
 from . import model, operating, spice
 
 RUNS = Path("build/signoff/ldo.sim.stability/spec/stability")
-CONFIGURATION = Path("signoff/ldo.toml")
 MISS_RATIO = 1.5
 FOLDER_NAME = re.compile(r"^(?P<corner>\w+?)_cload_(?P<cload>[0-9.]+[a-z]*)_iload_(?P<iload>[0-9.]+[a-z]*)$")
 FIGURES = ("pm_deg", "gm_db", "fc_hz", "pm_refused")
@@ -163,11 +162,10 @@ def report(runs_folder, design, cells, includes, out, text=None, probe_seconds=N
     if not folders:
         raise ReportError(f"{runs_folder}: no run folders")
     runs = [read_run(folder) for folder in folders]
-    # Take the specification's corners and the crossings that the configuration adds
-    corners = {corner.name: corner for corner in spice.corners() + spice.corners(CONFIGURATION, allow_none=True)}
+    corners = {corner.name: corner for corner in spice.signed_corners()}
     unknown = sorted({run["corner"] for run in runs} - set(corners))
     if unknown:
-        raise ReportError(f"{runs_folder}: corners {', '.join(unknown)} are not in {spice.LIMITS} or {CONFIGURATION}")
+        raise ReportError(f"{runs_folder}: corners {', '.join(unknown)} are not in {spice.LIMITS} or {spice.CONFIGURATION}")
     print(f"report: {len(runs)} probe runs in {runs_folder}", flush=True)
 
     # Solve each corner and load's operating point once, side by side

@@ -21,7 +21,6 @@ VREF = 1.4
 
 # Hold Iq at the crossings too, where slow transistors meet low resistors (finding R19): those that joined CI
 # stand in the configuration, the rest in the crossing study
-CONFIGURATION = Path("signoff/ldo.toml")
 CROSSINGS = Path("signoff/crossings.toml")
 
 # Take the landed core's drawn area as the start; a capacitor's unit changes the area by its plate
@@ -121,15 +120,14 @@ def quiescent(mirrored, fixed_by_corner, spread_by_corner):
     return {name: mirrored * spread_by_corner[name] + fixed_by_corner[name] for name in fixed_by_corner}
 
 
-def iq_corners(limits_path=spice.LIMITS, configuration_path=CONFIGURATION, crossings_path=CROSSINGS):
-    """The limits file's corners, then those the configuration and the crossing study add, each name once."""
-    found = spice.corners(limits_path)
-    added = spice.corners(configuration_path, allow_none=True) + spice.corners(crossings_path)
-    names = [corner.name for corner in found + added]
+def iq_corners(limits_path=spice.LIMITS, configuration_path=spice.CONFIGURATION, crossings_path=CROSSINGS):
+    """The signed-off corners, then those the crossing study adds, each name once."""
+    found = spice.signed_corners(limits_path, configuration_path) + spice.corners(crossings_path)
+    names = [corner.name for corner in found]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise SizingError(f"corner {', '.join(twice)} stands twice in {limits_path}, {configuration_path} and {crossings_path}")
-    return found + added
+    return found
 
 
 def estimate_iq(design, corners, folder):
@@ -292,7 +290,7 @@ def write_design(source, units, out, note):
 
 
 def size(design_path, out, report_path, work="build/size", tables=gmid.FOLDER, limits_path=spice.LIMITS,
-         progress=print, configuration_path=CONFIGURATION, crossings_path=CROSSINGS):
+         progress=print, configuration_path=spice.CONFIGURATION, crossings_path=CROSSINGS):
     """Choose Cc1, Cc2, Cm and Co1 over every grid point, 100 pF and corner; write the design and a report."""
     design = load(design_path)
     limits = read_limits(limits_path)

@@ -9,6 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 LIMITS = Path("signoff/ldo.limits.toml")
+
+# Corners that the project adds to the specification's, where a row missed before a mend
+CONFIGURATION = Path("signoff/ldo.toml")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER}|nan|-?inf)\s*$", re.M)
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
@@ -43,6 +46,11 @@ def corners(limits=LIMITS, allow_none=False):
     if not found and not allow_none:
         raise SpiceError(f"{limits}: no corner")
     return found
+
+
+def signed_corners(limits=LIMITS, configuration=CONFIGURATION):
+    """The specification's corners, then those that the configuration adds, all of which CI signs off."""
+    return corners(limits) + corners(configuration, allow_none=True)
 
 
 def kit_file(relative):

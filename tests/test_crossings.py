@@ -17,11 +17,10 @@ def small_run(tmp_path, reverse=False):
     return copy_run(tmp_path, SMALL, reverse)
 
 
-def run_script(run, configs=("project.toml", "crossings.toml"), crossings=("ss_lowrc_hot",)):
+def run_script(run, configs=("project.toml", "crossings.toml")):
     """Run the script on a run folder; return its result"""
     command = [sys.executable, str(SCRIPT), "--run", str(run), "--limits", str(run / "ldo.limits.toml")]
     command += [word for config in configs for word in ("--config", str(run / config))]
-    command += [word for name in crossings for word in ("--crossing", name)]
     done = subprocess.run(command, capture_output=True, text=True)
     print(done.stdout + done.stderr)
     return done
