@@ -78,10 +78,18 @@ def test_failed_measure_fails(typical, tmp_path):
         grid(typical, tmp_path, folder="short", bench=broken)
 
 
-# The committed bench is what its generator writes
-def test_bench_matches_generator():
+def generator():
     import importlib.util
     spec = importlib.util.spec_from_file_location("restep_grid", ROOT / "generators" / "restep_grid.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    assert module.deck() == BENCH.read_text()
+    return module
+
+
+# The committed bench's steps are what its generator writes; a bench with a block lost is refused
+def test_bench_matches_generator():
+    module = generator()
+    text = BENCH.read_text()
+    assert module.deck(text) == text
+    with pytest.raises(ValueError, match="3 typed-out blocks"):
+        module.deck(text.replace(module.BEGIN, "", 1))

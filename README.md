@@ -213,7 +213,7 @@ The undershoot row applies at 100 pF only, and every step of this bench holds it
 
 ### Steps after a release
 
-The undershoot row holds on `benches/load_step.sp`, whose four delays are those the design was tuned on. `make restep` runs `benches/restep_grid.sp` (typed out by `generators/restep_grid.py`) at every corner and crossing with `signoff sim signoff/restep.toml restep_grid`, outside CI, and `doc/restep.py` types out the table below from the run's logs. In one transient it steps the load from rest, then releases it from 10 mA 13 times and steps it up again 50 ns to 20 us after each release ends, each step held 15 us so that the next release starts settled, and refuses the run where one does not. It prints each delay's dip below the settled VOUT at rest, VOUT - VREF just before the step and the release's overshoot, the largest dip, and the largest difference between the dips of neighbouring delays. Its row undershoot_grid is a stretch row of `signoff/restep.toml`, so it gates nothing. `tests/test_restep.py` checks it on a macro model with a known dip at one delay, with two unequal dips in both orders, against a hand calculation of the pre-step offset, with an unsettled release and with a measure that fails.
+The undershoot row holds on `benches/load_step.sp`, whose four delays are those the design was tuned on. `make restep` runs `benches/restep_grid.sp` (its delays and steps typed out by `generators/restep_grid.py`) at every corner and crossing with `signoff sim signoff/restep.toml restep_grid`, outside CI, and `doc/restep.py` types out the table below from the run's logs. In one transient it steps the load from rest, then releases it from 10 mA 13 times and steps it up again 50 ns to 20 us after each release ends, each step held 15 us so that the next release starts settled, and refuses the run where one does not. It prints each delay's dip below the settled VOUT at rest, VOUT - VREF just before the step and the release's overshoot, the largest dip, and the largest difference between the dips of neighbouring delays. Its row undershoot_grid is a stretch row of `signoff/restep.toml`, so it gates nothing. `tests/test_restep.py` checks it on a macro model with a known dip at one delay, with two unequal dips in both orders, against a hand calculation of the pre-step offset, with an unsettled release and with a measure that fails.
 
 Dips in mV at 100 pF on the extracted top cell. Typed out by doc/restep.py from the run of make restep at commit 86a0206eba0c8fb011203a0d9a93f6b6af9fc27d, 2026-12-25, in a clean clone.
 
