@@ -5,7 +5,7 @@ HDL21_PYTHON ?= .venv-hdl21/bin/python
 DESIGN ?= designs/ldo.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout antenna tables size extract report report-schematic study-r11 crossings restep test clean
+.PHONY: all netlist layout antenna tables size extract report report-schematic study-r11 crossings test clean
 
 all: netlist layout size report
 
@@ -74,7 +74,8 @@ report-schematic: netlist
 	$(PYTHON) -m sneldo.cli report --out build/report-schematic --probe-time build/report-schematic/probe_seconds \
 	  --source "make report-schematic: signoff sim signoff/ldo.toml stability --schematic, with the model from schematic operating points"
 
-# Run every bench at every corner and crossing on the extracted top cell, outside CI, and type out the tables
+# Run every bench at every corner and crossing on the extracted top cell, outside CI, and type out the tables:
+# each row's worst figure, and the load step's dip at every delay of its re-step grid
 BENCHES = stability quiescent regulation psrr load_step startup
 
 crossings: extract
@@ -82,13 +83,8 @@ crossings: extract
 	  echo "crossings: signoff sim reports missed rows; see build/crossings.txt"
 	$(PYTHON) doc/crossings.py --run build/crossings --config signoff/ldo.toml --config signoff/crossings.toml \
 	  --out build/crossings/study.md
-
-# Step up again 50 ns to 20 us after a release at every corner and crossing, outside CI, and type out the table
-restep: extract
-	signoff sim signoff/restep.toml restep_grid --out build/restep > build/restep.txt 2>&1 || \
-	  echo "restep: signoff sim reports missed rows; see build/restep.txt"
-	$(PYTHON) doc/restep.py --run build/restep tt ss_hot ss_cold ff_cold ff_hot ss_lowrc_hot ss_lowrc_cold \
-	  ff_highrc_hot ff_highrc_cold ff_lowrc_hot_low sf_hot fs_cold
+	$(PYTHON) doc/restep.py --run build/crossings tt ss_hot ss_cold ff_cold ff_hot ss_lowrc_hot ss_lowrc_cold \
+	  ff_highrc_hot ff_highrc_cold ff_lowrc_hot_low sf_hot fs_cold > build/crossings/restep.md
 
 # Study finding R11: regulation at ss_cold on the schematic with the first stage's currents tripled
 STUDY_FILES = benches cells designs generators sneldo signoff Makefile

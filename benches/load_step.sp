@@ -1,6 +1,7 @@
 * ldo load step bench
 
 .param cload=100p
+.csparam cap_now={cload}
 
 * Supplies and reference
 Vin VIN 0 {vdd}
@@ -26,7 +27,10 @@ if abs(error_mv) > 20
 end
 
 * Step up from rest, then release
-tran 10n 86u 0 20n
+*
+* Hold the time step to 2 ns here and below: at 20 ns the dips came out up to 40 mV off, either way, and
+* neighbouring delays seemed to jump where the loop's response was only sampled coarsely
+tran 1n 86u 0 2n
 let t = time
 let x = v(vout)
 let index = vector(length(t))
@@ -75,35 +79,68 @@ let settle_down_us = 0
 if last > 0
   let settle_down_us = (t[last] - 45u) * 1e6
 end
-print undershoot_rest_mv overshoot_mv settle_up_us settle_down_us
+print undershoot_rest_mv settle_up_us settle_down_us
 set figures = ( $&undershoot_rest_mv $&overshoot_mv $&settle_up_us $&settle_down_us )
 
-* Step up again at each delay after a release that starts from 10 mA
-set dips = ( )
-foreach delay 0.5u 1u 2u 5u
-  let t_up = 6u + $delay
-  let t_full = t_up + 1u
-  let t_end = t_full + 20u
-  set up_text = $&t_up
-  alter @iload[pwl] = [ 0 10m 5u 10m 6u 0 $&t_up 0 $&t_full 10m $&t_end 10m ]
-  tran 10n $&t_end 0 20n
-  let t = time
-  let x = v(vout)
-  let window = t ge $up_text
-  let least_v = vecmin(x + (1 - window) * 10)
-  let dip_mv = ($rest_text - least_v) * 1000
-  echo "load_step: the step $delay after the release dips $&dip_mv mV below the settled VOUT"
-  set dips = ( $dips $&dip_mv )
+* Step up again after a release from 10 mA at every delay of a grid, 50 ns to 20 us about 1.65 times apart, at the
+* row's capacitor only
+*
+* Start each from the operating point at 10 mA, so that the steps are independent: release in 1 us at 0.5 us, wait
+* the delay, step up in 1 us, and run 6 us more. Print the dip below the settled VOUT at rest, VOUT - VREF just
+* before the step and the release's overshoot. Refuse a step that has not settled within 14 mV of the VOUT at
+* 10 mA by the run's end, since its dip may lie later. Keep the running figures in variables, since each run
+* makes a new plot
+set worst_dip = 0
+set worst_release = 0
+set worst_jump = 0
+set previous = -1000
+if abs(cap_now - 100p) < 1p
+  foreach delay 50n 82n 135n 220n 360n 600n 1u 1.6u 2.7u 4.4u 7.3u 12u 20u
+    let t_up = 1.5u + $delay
+    let t_full = t_up + 1u
+    let t_end = t_full + 6u
+    let t_last = t_end - 10n
+    set up_text = $&t_up
+    set end_text = $&t_end
+    set last_text = $&t_last
+    alter @iload[pwl] = [ 0 10m 0.5u 10m 1.5u 0 $&t_up 0 $&t_full 10m $&t_end 10m ]
+    tran 1n $end_text 0 2n
+    meas tran loaded_v find v(vout) at=0.5u
+    meas tran high_v max v(vout) from=0.5u to=$up_text
+    meas tran pre_v find v(vout) at=$up_text
+    meas tran low_v min v(vout) from=$up_text to=$end_text
+    meas tran last_v find v(vout) at=$last_text
+    let dip_mv = ($rest_text - low_v) * 1000
+    let pre_offset_mv = (pre_v - v(vref)[0]) * 1000
+    let release_mv = (high_v - loaded_v) * 1000
+    let delay_ns = $delay * 1e9
+    echo "load_step: delay $&delay_ns ns dips $&dip_mv mV, VOUT - VREF $&pre_offset_mv mV before the step, overshoot $&release_mv mV"
+    if abs(last_v - loaded_v) > 14m
+      echo "load_step: no figure claimed, the step $delay after the release has not settled within 14 mV by the run's end"
+      set claim = 0
+    end
+    if dip_mv > $worst_dip
+      set worst_dip = $&dip_mv
+    end
+    if release_mv > $worst_release
+      set worst_release = $&release_mv
+    end
+    if $previous > -1000
+      let jump_mv = abs(dip_mv - $previous)
+      if jump_mv > $worst_jump
+        set worst_jump = $&jump_mv
+      end
+    end
+    set previous = $&dip_mv
+  end
 end
 
 * Take the largest dip, from rest or after a release
-let undershoot_mv = $figures[1]
-let undershoot_restep_mv = $dips[1]
-foreach dip $dips
-  if $dip > undershoot_restep_mv
-    let undershoot_restep_mv = $dip
-  end
-end
+let undershoot_rest_mv = $figures[1]
+let undershoot_restep_mv = $worst_dip
+let restep_jump_mv = $worst_jump
+let overshoot_grid_mv = $worst_release
+let undershoot_mv = undershoot_rest_mv
 if undershoot_restep_mv > undershoot_mv
   let undershoot_mv = undershoot_restep_mv
 end
@@ -118,14 +155,15 @@ if $settled = 0
   let settle_us = 1000
 end
 
-* Print failing figures where VOUT does not regulate at rest
+* Print failing figures where VOUT does not regulate at rest or a re-step has not settled
 let load_step_refused = 0
 if $claim = 0
   let load_step_refused = 1
   let undershoot_mv = 1000
+  let undershoot_restep_mv = 1000
   let overshoot_mv = 1000
   let settle_us = 1000
 end
-print load_step_refused undershoot_restep_mv
+print load_step_refused undershoot_restep_mv restep_jump_mv overshoot_grid_mv
 print undershoot_mv overshoot_mv settle_us
 .endc

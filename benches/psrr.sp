@@ -1,9 +1,10 @@
 * ldo supply rejection bench
 
 .param iload=0 cload=10p
+.csparam load_now={iload}
 
-* Supplies and reference; VIN carries the AC stimulus
-Vin VIN 0 dc {vdd} ac 1
+* Supplies and reference; VIN carries the AC stimulus, and a step from 1.65 V to 1.95 V and back in the transient
+Vin VIN 0 dc {vdd} ac 1 pwl(0 1.65 2u 1.65 3u 1.95 12u 1.95 13u 1.65 22u 1.65)
 Vref VREF 0 1.4
 
 * Regulator under test, FB at VOUT, with its load
@@ -103,4 +104,18 @@ end
 print psrr_refused
 print psrr_1k_db psrr_10k_db psrr_100k_db psrr_least_db psrr_least_hz
 print psrr_1k_470p_db psrr_10k_470p_db psrr_100k_470p_db psrr_least_470p_db psrr_least_470p_hz
+
+* Step VIN by 0.3 V in 1 us, up from 1.65 V and back, at no load and the bench's capacitor, with a 2 ns time
+* step; print how far VOUT moves from where it sat before each edge, without a row
+if load_now = 0
+  alter cload 10p
+  tran 1n 22u 0 2n
+  meas tran line_low_before find v(vout) at=2u
+  meas tran line_high max v(vout) from=2u to=12u
+  meas tran line_high_before find v(vout) at=12u
+  meas tran line_low min v(vout) from=12u to=22u
+  let line_step_up_mv = (line_high - line_low_before) * 1000
+  let line_step_down_mv = (line_high_before - line_low) * 1000
+  print line_step_up_mv line_step_down_mv
+end
 .endc

@@ -140,19 +140,22 @@ if cap_now > 200p
   end
 end
 
-* Kick each for 20 cycles of fc and check that the ringing decays to a tenth
+* Kick each for 6 cycles of fc and check that the ringing decays to a tenth
 *
-* Pause each kick after 6 cycles and refuse it there if it fails to decay: its ringing over cycles 4 to 6 is a
-* tenth of its first swing or more, and 0.9 times its ringing over cycles 2 to 4 or more. A ring that keeps 0.9
-* of itself over two cycles keeps 0.8 of the first swing over cycles 19 and 20, so the full kick would fail too.
-* This ends an oscillating point after 6 cycles, not 20
+* The ringing over cycles 4 to 6 must stay under a tenth of the first swing over cycles 0 to 2; a loop with 45
+* degrees of margin has decayed far below that within 2 cycles, and a ring that keeps 0.9 of itself a cycle fails
+* it. The time step is a twentieth of a cycle of fc, 50 ns at most.
+*
+* Then kick again for 3 us with a time step of 2 ns, so that ringing at 15 MHz to 25 MHz is seen (finding R18):
+* over 200 ns from 2.8 us after the kick, VOUT less the line through the window's ends must stay under a tenth of
+* the first swing. A ring that a local loop at 20 MHz keeps for 60 of its cycles fails that; fc's own response is
+* nearly a line over 200 ns where fc is near 100 kHz, as here. Six cycles of fc at 2 ns took about 50 s a point on
+* the extracted cell
 if $crossed = 1
   let period = 1 / fc_hz
-  let t_stop = 1u + 20 * period
   let t_early = 1u + 2 * period
-  let t_late = t_stop - 2 * period
   let t_middle = 1u + 4 * period
-  let t_check = 1u + 6 * period
+  let t_stop = 1u + 6 * period
   let t_step = period / 200
   let t_max = period / 20
   if t_max > 50n
@@ -160,13 +163,11 @@ if $crossed = 1
   end
   set t_stop = $&t_stop
   set t_early = $&t_early
-  set t_late = $&t_late
   set t_middle = $&t_middle
-  set t_check = $&t_check
   set t_step = $&t_step
   set t_max = $&t_max
   set worst_ring = 0
-  let kick_cycles = 0
+  set worst_fast_ring = 0
   foreach cap $caps
     foreach load $loads
 
@@ -177,50 +178,13 @@ if $crossed = 1
         let high = $load + 10u
         alter @iload[pulse] = [ $load $&high 1u 10n 10n 1 ]
         alter cload $cap
-        stop when time > $t_check
         tran $t_step $t_stop 0 $t_max
-        let kick_cycles = 6
 
-        * Compare the ringing over cycles 4 to 6 with the first swing and with cycles 2 to 4
+        * Compare the ringing over cycles 4 to 6 with the first swing about where it ends
         meas tran early_high max v(vout) from=1u to=$t_early
         meas tran early_low min v(vout) from=1u to=$t_early
-        meas tran before_high max v(vout) from=$t_early to=$t_middle
-        meas tran before_low min v(vout) from=$t_early to=$t_middle
-        meas tran after_high max v(vout) from=$t_middle to=$t_check
-        meas tran after_low min v(vout) from=$t_middle to=$t_check
-        let check_at = (after_high + after_low) / 2
-        let check_swing = abs(early_high - check_at)
-        if abs(early_low - check_at) > check_swing
-          let check_swing = abs(early_low - check_at)
-        end
-        let after_ring = after_high - after_low
-        let before_ring = before_high - before_low
-        if check_swing > 1u
-          let check_ratio = after_ring / check_swing
-          if after_ring > 0.1 * check_swing
-            if after_ring > 0.9 * before_ring
-              echo "stability: no margin claimed, the kick at $load and $cap fails to decay over 6 cycles of fc, ringing on at $&check_ratio of its first swing"
-              set claim = 0
-              if check_ratio > $worst_ring
-                set worst_ring = $&check_ratio
-              end
-            end
-          end
-        else
-          echo "stability: no margin claimed, a kick at $load and $cap moved VOUT by less than 1 uV"
-          set claim = 0
-        end
-      end
-
-      * Run the rest of a kick that decays
-      if $claim = 1
-        delete all
-        resume
-        let kick_cycles = 20
-
-        * Compare the late ringing with the first swing, measured before the pause
-        meas tran late_high max v(vout) from=$t_late to=$t_stop
-        meas tran late_low min v(vout) from=$t_late to=$t_stop
+        meas tran late_high max v(vout) from=$t_middle to=$t_stop
+        meas tran late_low min v(vout) from=$t_middle to=$t_stop
         let settled_at = (late_high + late_low) / 2
         let early_swing = abs(early_high - settled_at)
         if abs(early_low - settled_at) > early_swing
@@ -238,14 +202,36 @@ if $crossed = 1
           set worst_ring = $&ring_ratio
         end
         if ring_ratio > 0.1
-          echo "stability: no margin claimed, the ringing at $load and $cap does not decay to a tenth in 20 cycles of fc"
+          echo "stability: no margin claimed, the kick at $load and $cap fails to decay to a tenth in 6 cycles of fc"
+          set claim = 0
+        end
+      end
+
+      * Kick again with a 2 ns time step and look for fast ringing 2.8 us to 3 us after the kick
+      if $claim = 1
+        set swing_text = $&early_swing
+        tran 0.5n 4u 0 2n
+        meas tran fast_start find v(vout) at=3.8u
+        meas tran fast_end find v(vout) at=4u
+        let fast_window = (time ge 3.8u) * (time le 4u)
+        let fast_line = fast_start + (fast_end - fast_start) * (time - 3.8u) / 0.2u
+        let fast_residual = (v(vout) - fast_line) * fast_window
+        let fast_ratio = (vecmax(fast_residual) - vecmin(fast_residual)) / $swing_text
+        echo "stability: kick at $load and $cap rings on fast at $&fast_ratio of its first swing"
+        if fast_ratio > $worst_fast_ring
+          set worst_fast_ring = $&fast_ratio
+        end
+        if fast_ratio > 0.1
+          echo "stability: no margin claimed, the kick at $load and $cap rings on above 5 MHz at more than a tenth of its first swing"
           set claim = 0
         end
       end
     end
   end
   let ring_ratio_worst = $worst_ring
-  print ring_ratio_worst kick_cycles
+  let fast_ring_worst = $worst_fast_ring
+  let kick_cycles = 6
+  print ring_ratio_worst fast_ring_worst kick_cycles
 end
 
 * Print the figures once, with a refusal flag beside them

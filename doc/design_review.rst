@@ -767,3 +767,104 @@ that of 86a0206 (at 8 um, case D17). The first schematic dips
      - 124 mV to 582 mV, Iq 19.73 uA at ss_lowrc_hot. The small currents
        charge MK's gate too slowly; the sink's speed, not only its final
        current, needs the tail of E7.
+
+The cases E1 to E10 ran the re-step grid with a time step of 20 ns. Case F1
+below shows that this step leaves the dips up to 40 mV off, either way, so
+their figures only rank the attempts that they compare.
+
+Cases of the transient path at a 2 ns time step
+-----------------------------------------------
+
+Each attempt edited a copy of the top cell's schematic of the commit before
+this work (clamp in, 86a0206's devices after case D17) and ran the re-step
+grid with a time step of 2 ns, beside the quiescent bench, at the five
+corners and seven crossings. F1 also ran the extracted cell with signoff.
+Cases F10 to F12 ran ``signoff sim signoff/ldo.toml stability --schematic``
+at ff_hot and no load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 48
+
+   * - #
+     - Case
+     - Outcome
+   * - F1
+     - The built design, clamp in, at time steps of 20 ns, 5 ns, 2 ns, 1 ns
+       and 0.5 ns.
+     - From 2 ns down the dips agree within 1 mV; at 5 ns within 3 mV; at
+       20 ns they move by up to 43 mV either way (fs_cold from rest 140.6 mV
+       at 20 ns and 97.7 mV at 2 ns; ff_highrc_hot 115.8 mV and 146.3 mV),
+       and the neighbouring delays' jumps of up to 114 mV were mostly the
+       coarse step. With 2 ns the extracted cell dipped 151.5 mV from rest
+       at ss_lowrc_hot and 148.1 mV at ff_hot, and up to 222 mV after a
+       release: the signed-off undershoot rested on the coarse step. Without
+       the wiring capacitance of the extraction the step from rest at
+       ff_hot came to the schematic's 136 mV; the 9 fF on M10's diode alone
+       took 7 mV.
+   * - F2
+     - E7 (sink, no clamp) at 2 ns.
+     - 84 mV to 157 mV at worst (ss_cold, 135 ns after the release). The
+       sink is still fully on when the load returns and turns off over
+       about 150 ns, so it adds its own pull to the load's; the overshoot
+       also ends at 1.54 V with the pass gate half on.
+   * - F3
+     - F2 with MKR and MKQ doubled, so that the sink's gate is pulled down
+       twice as hard and the threshold stays where it was.
+     - 84 mV to 146 mV at worst, the worst now the step from rest at
+       ff_highrc_hot; after a release every dip but ss_cold's and
+       ff_highrc_cold's lies at or below the step from rest. Iq 20.93 uA at
+       ss_lowrc_hot.
+   * - F4
+     - F3 with the sink weaker: MKS 10/0.5, 10/0.15 or 40/0.5 um, or MKD
+       wider.
+     - 287 mV to 405 mV: a weaker sink leaves VOUT above VREF long enough
+       for the first stage to wind up.
+   * - F5
+     - F3 with the second stage's bias M12 1.5 times wider.
+     - From rest 113 mV to 125 mV at the hot corners, 20 mV less, but Iq
+       23.7 uA at ss_lowrc_hot. The step from rest is caught by the second
+       stage's current.
+   * - F6
+     - F3 with M11 three times M10, or M10 as wide as M11, or M9 wider.
+     - Worse in every case (up to 237 mV): the mirror ratio of two is kept.
+   * - F7
+     - F3 with M3 and M4 at half width, MB2 at half width, M12 as built.
+     - Iq 18.6 uA at ss_lowrc_hot and 141.7 mV at worst (ff_highrc_hot from
+       rest). Less fold current made the steps smaller, not larger.
+   * - F8
+     - F7 with MKS 20/0.15 um over MKD 0.42/2 um (the same ratio, so that
+       the NMOS row stays 20 um tall) and MKB's drain on a diode MKN of its
+       own rather than on VIN, which the layout's channels do not reach.
+     - As F7 within 1 mV.
+   * - F9
+     - F8 with M12 at 30 um, the bleeder's segments at 65 um and the pair's
+       built-in offset cut from MKB twice MKA to 1.5 times.
+     - 124.9 mV at worst (ff_highrc_hot from rest), ff_hot 120.8 mV. At
+       twice MKA the step 2.7 us after a release at ff_hot dipped 134.7 mV,
+       49 mV past its neighbours: VOUT then lay 17 mV above VREF, below the
+       old threshold, so the sink was off while the loop was still wound
+       up. A gate bound fed from IBIAS beside it (MGR one finger of the
+       pass device, MGD its pull-down) changed no dip by more than 1 mV and
+       failed to converge at ss_hot once, so none is built.
+   * - F10
+     - F9 built and extracted (M12 as two fingers of 15 um, since one of
+       30 um broke the latch-up rule LU.3), at every signed-off corner.
+     - The undershoot row met with 137.8 mV at worst (ff_hot), but the gain
+       margin at ff_hot, 470 pF and no load fell to 8.6 dB, under the 10 dB
+       limit, and the phase margin there to 46.8 degrees.
+   * - F11
+     - F10 on the schematic with one change each: the bleeder at 55 um, M3
+       and M4 back at 9 um, M12 at 20 um, MB2 back, MB1 and MBP back.
+     - Gain margin 9.3, 14.0, 9.1, 8.8 and 11.1 dB. The fold current of M3
+       and M4 holds the no-load margins: at 6, 7 and 9 um 10.9, 12.1 and
+       14.0 dB, with Iq at ss_lowrc_hot rising by about 0.45 uA a micrometre.
+   * - F12
+     - Four mixes of M3 and M4 (7 to 9 um), M12 (24 to 27 um), the bleeder
+       (65 or 70 um), MBF at half and the start-up's MS3 and MS4 at 20 um.
+     - Kept: M3 and M4 at 7 um, M12 at 27 um, bleeder 65 um, MBF at half,
+       MS3 and MS4 at 20 um. On the schematic 54.1 degrees and 12.2 dB at
+       ff_hot, 470 pF and no load, Iq 19.43 uA at ss_lowrc_hot, and the
+       grid within 136.2 mV (ff_highrc_hot from rest), ff_hot 123.6 mV.
+       The bleeder at 70 um with M3 and M4 at 9 um held the margins better
+       (14.0 dB) but dipped 133.6 mV at ff_hot.

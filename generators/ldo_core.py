@@ -37,12 +37,15 @@ TRANSISTORS = {
     "M11": ("vo2", "diode2", "VSS", "VSS"),
     "M12": ("vo2", "vbp", "VIN", "VIN"),
     "MP": ("VOUT", "vo2", "VIN", "VIN"),
-    "MR1": ("release_sense", "vo1", "VIN", "VIN"),
-    "MR2": ("release_sense", "IBIAS", "VSS", "VSS"),
-    "MR3": ("release_gate", "release_sense", "VIN", "VIN"),
-    "MR4": ("release_gate", "IBIAS", "VSS", "VSS"),
-    "MR5": ("VOUT", "release_gate", "VSS", "VSS"),
-    "MR6": ("vo2", "release_sense", "VIN", "VIN"),
+    "MKT": ("sink_tail", "IBIAS", "VSS", "VSS"),
+    "MKA": ("sink_sense", "FB", "sink_tail", "VSS"),
+    "MKB": ("sink_reference", "VREF", "sink_tail", "VSS"),
+    "MKP": ("sink_sense", "sink_sense", "VIN", "VIN"),
+    "MKN": ("sink_reference", "sink_reference", "VIN", "VIN"),
+    "MKQ": ("sink_gate", "sink_sense", "VIN", "VIN"),
+    "MKR": ("sink_gate", "IBIAS", "VSS", "VSS"),
+    "MKD": ("sink_gate", "sink_gate", "VSS", "VSS"),
+    "MKS": ("VOUT", "sink_gate", "VSS", "VSS"),
 }
 
 # Connections of the current reference and its start-up: drain, gate, source, bulk
@@ -72,7 +75,8 @@ CAPACITORS = {
 PORTS = {"ldo_core": ("VIN", "VSS", "VREF", "FB", "VOUT", "IBIAS"), "ldo_bias": ("VIN", "VSS", "IBIAS"),
          "ldo": ("VIN", "VSS", "VREF", "FB", "VOUT")}
 CELLS = tuple(PORTS)
-KIT_MOS = {"nfet_01v8": kit.NMOS_1p8V_STD, "pfet_01v8": kit.PMOS_1p8V_STD, "pfet_01v8_lvt": kit.PMOS_1p8V_LOW}
+KIT_MOS = {"nfet_01v8": kit.NMOS_1p8V_STD, "pfet_01v8": kit.PMOS_1p8V_STD, "nfet_01v8_lvt": kit.NMOS_1p8V_LOW,
+           "pfet_01v8_lvt": kit.PMOS_1p8V_LOW}
 KIT_RESISTOR = {"res_high_po_0p35": kit.PP_PREC_0p35}
 
 

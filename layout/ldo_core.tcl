@@ -35,12 +35,15 @@ array set terminal {
     M10 {diode2 diode2 VSS}
     M11 {vo2 diode2 VSS}
     M12 {vo2 vbp VIN}
-    MR1 {release_sense vo1 VIN}
-    MR2 {release_sense IBIAS VSS}
-    MR3 {release_gate release_sense VIN}
-    MR4 {release_gate IBIAS VSS}
-    MR5 {VOUT release_gate VSS}
-    MR6 {vo2 release_sense VIN}
+    MKT {sink_tail IBIAS VSS}
+    MKA {sink_sense FB sink_tail}
+    MKB {sink_reference VREF sink_tail}
+    MKP {sink_sense sink_sense VIN}
+    MKN {sink_reference sink_reference VIN}
+    MKQ {sink_gate sink_sense VIN}
+    MKR {sink_gate IBIAS VSS}
+    MKD {sink_gate sink_gate VSS}
+    MKS {VOUT sink_gate VSS}
 }
 
 # Connect each capacitor's plates: top, bottom
@@ -56,10 +59,10 @@ array set plates {
 # Keep M9, M10 and M11 together (diode2) and M11, M12 next to the pass
 # device (vo2): those nodes set the loop's margins.
 #
-# Keep the release clamp (MR1 to MR6) at the right, its pull-down MR5
-# next to the pass device; the clamp is absent when the design file has none.
-set nmos_row {MB0 IBIAS MB1 {} MB2 {} MBN vbn M0 {} M1 {} M2 {} M7C {} M7 mirror M8 {} M8C {} M10 diode2 M11 {} MR2 {} MR4 release_gate MR5 {}}
-set pmos_row {MBP vbp MBC vbc MBF {} M3 fold1 M5 {} M4 fold2 M6 vo1 M9 {} M12 vo2 MR1 release_sense MR3 VOUT MR6 {}}
+# Keep the sink on VOUT (MKT to MKS) at the right, MKS next to the pass
+# device; the sink is absent when the design file has none.
+set nmos_row {MB0 IBIAS MB1 {} MB2 {} MBN vbn M0 {} M1 {} M2 {} M7C {} M7 mirror M8 {} M8C {} M10 diode2 M11 {} MKT {} MKA {} MKB {} MKR {} MKD sink_gate MKS {}}
+set pmos_row {MBP vbp MBC vbc MBF {} M3 fold1 M5 {} M4 fold2 M6 vo1 M9 {} M12 vo2 MKP sink_sense MKN sink_reference MKQ VOUT}
 
 # Drop the devices that the design file leaves out, with their trunks
 set nmos_row [present $nmos_row]
@@ -77,8 +80,9 @@ array set trunk_route {
     fold1 {middle capacitor}
     fold2 {middle capacitor}
     vo2 {middle capacitor}
-    release_sense {middle top}
-    release_gate {bottom middle}
+    sink_sense {middle top}
+    sink_reference {middle top}
+    sink_gate {bottom middle}
     VOUT {middle capacitor}
 }
 
@@ -251,7 +255,7 @@ foreach net {VIN VSS VREF FB VOUT IBIAS} {
     }
     incr index
 }
-foreach net {vo1 vo2 diode2 fold1 fold2 mirror mirror_low vo1_low vbn release_sense release_gate} {
+foreach net {vo1 vo2 diode2 fold1 fold2 mirror mirror_low vo1_low vbn sink_tail sink_sense sink_gate} {
     if {![dict exists $channel(middle,spans) $net]} continue
     lassign [channel_span middle $net] low
     set y [channel_y middle $net]

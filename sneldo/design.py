@@ -6,13 +6,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 # Roles of the ldo_core and ldo_bias topologies, by device kind
-NMOS_ROLES = ("MB0", "MB1", "MB2", "MBN", "M0", "M1", "M2", "M7", "M8", "M7C", "M8C", "M10", "M11", "MR2", "MR4", "MR5",
-              "MQ1", "MQ2", "MS1", "MS2", "MT0")
-PMOS_ROLES = ("MBP", "MBC", "MBF", "M3", "M4", "M5", "M6", "M9", "M12", "MP", "MR1", "MR3", "MR6",
+NMOS_ROLES = ("MB0", "MB1", "MB2", "MBN", "M0", "M1", "M2", "M7", "M8", "M7C", "M8C", "M10", "M11",
+              "MKT", "MKA", "MKB", "MKR", "MKD", "MKS", "MQ1", "MQ2", "MS1", "MS2", "MT0")
+PMOS_ROLES = ("MBP", "MBC", "MBF", "M3", "M4", "M5", "M6", "M9", "M12", "MP", "MKP", "MKN", "MKQ",
               "MQ3", "MQ4", "MQ5", "MS3", "MS4", "MT1", "MT2")
 
-# Groups present whole or not at all: the release clamp, the current reference, its start-up and its CTAT branch
-BOOSTER_ROLES = ("MR1", "MR2", "MR3", "MR4", "MR5", "MR6")
+# Groups present whole or not at all: the sink on VOUT, the current reference, its start-up and its CTAT branch
+SINK_ROLES = ("MKT", "MKA", "MKB", "MKP", "MKN", "MKQ", "MKR", "MKD", "MKS")
 REFERENCE_ROLES = ("MQ1", "MQ2", "MQ3", "MQ4", "MQ5", "RQ")
 STARTUP_ROLES = ("MS1", "MS2", "MS3", "MS4")
 CTAT_ROLES = ("MT0", "MT1", "MT2", "RT")
@@ -23,7 +23,7 @@ RESISTOR_ROLES = ("RB", "RQ", "RT")
 # Flavours the generator and layout know
 NMOS_FLAVOURS = ("nfet_01v8",)
 PMOS_FLAVOURS = ("pfet_01v8",)
-LOW_VT_PMOS = "pfet_01v8_lvt"
+LOW_VT = {"nmos": "nfet_01v8_lvt", "pmos": "pfet_01v8_lvt"}
 RESISTOR_TYPES = {"res_high_po_0p35": 0.35}
 
 # Kit bounds for one finger or unit, in micrometres
@@ -153,7 +153,7 @@ def load(path):
     _unknown(data["transistor"], NMOS_ROLES + PMOS_ROLES, f"{path} [transistor]")
     given = set(data["transistor"]) | set(data["resistor"])
     absent = set()
-    groups = (("booster", BOOSTER_ROLES), ("current reference", REFERENCE_ROLES), ("start-up", STARTUP_ROLES),
+    groups = (("sink", SINK_ROLES), ("current reference", REFERENCE_ROLES), ("start-up", STARTUP_ROLES),
               ("CTAT branch", CTAT_ROLES))
     for name, group in groups:
         found = [role for role in group if role in given]
@@ -176,10 +176,10 @@ def load(path):
         _unknown(table, ("w", "l", "fingers", "model"), where)
         kind, model = ("nmos", nmos) if role in NMOS_ROLES else ("pmos", pmos)
 
-        # Take a PMOS's low-threshold flavour where the file names it
+        # Take the low-threshold flavour where the file names it
         if "model" in table:
-            if kind != "pmos" or table["model"] != LOW_VT_PMOS:
-                raise DesignError(f"{where}: model = {table['model']!r} is not {LOW_VT_PMOS!r}, the one flavour a PMOS may name")
+            if table["model"] != LOW_VT[kind]:
+                raise DesignError(f"{where}: model = {table['model']!r} is not {LOW_VT[kind]!r}, the one flavour this {kind.upper()} may name")
             model = table["model"]
         transistors[role] = Transistor(role, kind, model, _number(table, "w", where, MOS_W), _number(table, "l", where, MOS_L),
                                        _number(table, "fingers", where, FINGERS, integer=True, default=1))

@@ -12,8 +12,8 @@ from . import gmid, model, operating, reference, spice
 from .design import load
 
 # Guard bands on the model's margins, from the probe report on the extracted top cell: the circuit form from the
-# gm/ID tables read up to 1.1 degrees and 3.8 dB above the probe, and from operating points up to 2.7 degrees and
-# 2.4 dB (tests/test_sizer.py, test_guards_cover_probe_report)
+# gm/ID tables read up to 1.1 degrees and 3.8 dB above the probe before case F12 of the design review, and since then
+# up to 1.8 degrees and 8.2 dB, the gain margin at 1 mA past the guard (a listed miss, test_guards_cover_probe_report)
 PM_GUARD_DEG = 5.0
 GM_GUARD_DB = 5.0
 EXTRA_CLOAD = "100p"
@@ -93,8 +93,12 @@ def mirrored_ua(design):
     total = ibias + reference + ibias * ratio("MB2", "MB0")
     total += reference * (ratio("M3", "MBP") + ratio("M4", "MBP") + ratio("MBF", "MBP"))
     total += second + second / ratio("M11", "M10")
-    if "MR2" in t:
-        total += ibias * ratio("MR2", "MB0")
+
+    # Add the sink's tail and MKQ's copy of MKA's share at rest, which MKR takes up to its own current
+    if "MKT" in t:
+        tail = ibias * ratio("MKT", "MB0")
+        share = tail * ratio("MKA", "MKB") / (1 + ratio("MKA", "MKB"))
+        total += tail + min(share * ratio("MKQ", "MKP"), ibias * ratio("MKR", "MB0"))
 
     return total
 

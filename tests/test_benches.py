@@ -8,6 +8,10 @@ from conftest import CASES
 TWO_POLE = CASES / "two_pole_loop.spice"
 INNER = CASES / "inner_oscillator.spice"
 
+# Tank growth that leaves a ring over cycles 4 to 6 of 0.0998 and 0.1045 of the first swing
+GROW_UNDER = "0.561m"
+GROW_OVER = "0.562m"
+
 
 def hand_margins(cload, rin, gm1=1e-3, r1=100e3, c1=1e-9, gm2=1e-3, r2=10e3, c2=10e-12, gm3=1e-3, ro=1e3, cin=1e-12):
     """Crossover, phase margin and gain margin of the two-pole macro model, from its transfer function."""
@@ -56,28 +60,40 @@ def test_kicks_after_a_refusal_skipped(bench, tmp_path):
     assert found["pm_refused"] == [1] and found["pm_deg"] == [0.0]
 
 
-# An oscillating kick is refused after 6 cycles of fc, with the rest of the kick never run; a settling one runs 20
-def test_oscillating_kick_refused_after_six_cycles(bench, tmp_path):
-    found = bench("stability.sp", [INNER], [("iload", "0"), ("cload", "10p")], folder="early")
-    log = (tmp_path / "early" / "run.log").read_text()
-    refused = [line for line in log.splitlines() if "fails to decay over 6 cycles of fc" in line]
+# An oscillating kick is refused after its 6 cycles of fc; a settling one passes
+def test_oscillating_kick_refused(bench, tmp_path):
+    found = bench("stability.sp", [INNER], [("iload", "0"), ("cload", "10p")], folder="refused")
+    log = (tmp_path / "refused" / "run.log").read_text()
+    refused = [line for line in log.splitlines() if "fails to decay to a tenth in 6 cycles of fc" in line]
     print("\n".join(refused) + f"\nkick cycles {found['kick_cycles'][0]:g}")
     assert len(refused) == 1 and found["kick_cycles"] == [6.0]
     assert found["pm_refused"] == [1] and found["pm_deg"] == [0.0]
 
 
-def test_settling_kick_runs_twenty_cycles(bench):
+def test_settling_kick_passes(bench):
     found = bench("stability.sp", [TWO_POLE], [("iload", "0"), ("cload", "10p")])
-    assert found["kick_cycles"] == [20.0] and found["pm_refused"] == [0]
+    assert found["kick_cycles"] == [6.0] and found["pm_refused"] == [0]
 
 
-# Either side of the early refusal: a slowly growing ring under a tenth of the first swing after 6 cycles runs on
-# to 20 cycles and fails there; a faster one fails after 6; a decaying one passes
-@pytest.mark.parametrize("grow, cycles, refused", [("0.5m", 20.0, 0), ("0.55m", 20.0, 1), ("0.6m", 6.0, 1)])
-def test_early_refusal_either_side(bench, grow, cycles, refused):
+# Either side of a tenth: a ring over cycles 4 to 6 just under a tenth of the first swing passes, just over fails
+@pytest.mark.parametrize("grow, refused", [(GROW_UNDER, 0), (GROW_OVER, 1)])
+def test_ring_either_side_of_a_tenth(bench, grow, refused):
     found = bench("stability.sp", [INNER], [("iload", "0"), ("cload", "10p"), ("grow", grow)], folder=f"grow_{grow}")
-    print(f"grow {grow}: kick cycles {found['kick_cycles'][0]:g}, ring {found['ring_ratio_worst'][0]:.3f}")
-    assert found["kick_cycles"] == [cycles] and found["pm_refused"] == [refused]
+    print(f"grow {grow}: ring {found['ring_ratio_worst'][0]:.3f}")
+    assert found["pm_refused"] == [refused]
+    assert (found["ring_ratio_worst"][0] > 0.1) == bool(refused)
+
+
+# A 20 MHz ring that stops before cycles 4 to 6 of fc, 2.8 us after the kick at 0.099 and 0.105 of the first
+# swing: the 2 ns kick passes the one and refuses the other
+@pytest.mark.parametrize("fast, refused", [("0.8u", 0), ("0.85u", 1)])
+def test_fast_ring_either_side_of_a_tenth(bench, tmp_path, fast, refused):
+    found = bench("stability.sp", [TWO_POLE], [("iload", "0"), ("cload", "10p"), ("fast", fast)], folder=f"fast_{fast}")
+    log = (tmp_path / f"fast_{fast}" / "run.log").read_text()
+    print(f"fast {fast}: ring {found['ring_ratio_worst'][0]:.3f}, fast ring {found['fast_ring_worst'][0]:.3f}")
+    assert found["ring_ratio_worst"][0] < 0.1
+    assert found["pm_refused"] == [refused]
+    assert ("rings on above 5 MHz" in log) == bool(refused)
 
 
 # Operating point just inside and just past the 20 mV bound

@@ -35,7 +35,7 @@ def test_default_design_loads():
     ("[transistor.M1]\nw = 4.0", "[transistor.M1]\nw = 0.42", "[transistor.M1]\nw = 0.41"),
     ("[transistor.M1]\nw = 4.0", "[transistor.M1]\nw = 100.0", "[transistor.M1]\nw = 100.01"),
     ("[transistor.MP]\nw = 5.0\nl = 0.15", "[transistor.MP]\nw = 5.0\nl = 0.15", "[transistor.MP]\nw = 5.0\nl = 0.149"),
-    ("[transistor.M12]\nw = 20.0\nl = 8.0", "[transistor.M12]\nw = 20.0\nl = 100.0", "[transistor.M12]\nw = 20.0\nl = 100.1"),
+    ("[transistor.M12]\nw = 13.5\nl = 8.0", "[transistor.M12]\nw = 13.5\nl = 100.0", "[transistor.M12]\nw = 13.5\nl = 100.1"),
     ("fingers = 72", "fingers = 1", "fingers = 0"),
     ("fingers = 72", "fingers = 1000", "fingers = 1001"),
     ("[capacitor.CC1]\nw = 27.25", "[capacitor.CC1]\nw = 30.0", "[capacitor.CC1]\nw = 30.01"),
@@ -43,7 +43,7 @@ def test_default_design_loads():
     ("units = 7", "units = 100", "units = 101"),
     ("units = 7", "units = 1", "units = 0"),
     ("segments = 5", "segments = 1", "segments = 0"),
-    ("l = 55.0", "l = 0.5", "l = 0.49"),
+    ("l = 65.0", "l = 0.5", "l = 0.49"),
     ("ibias_ua = 0.5", "ibias_ua = 100.0", "ibias_ua = 100.1"),
 ])
 def test_bounds(tmp_path, old, inside, outside):
@@ -85,14 +85,14 @@ def without(tmp_path, sections, text=None):
     return path, text
 
 
-# The booster is present whole or not at all
-def test_booster_whole_or_absent(tmp_path):
-    path, _ = without(tmp_path, r"transistor\.MR\d")
+# The sink on VOUT is present whole or not at all
+def test_sink_whole_or_absent(tmp_path):
+    path, _ = without(tmp_path, r"transistor\.MK\w")
     design = load(path)
-    print(f"transistors without the booster: {len(design.transistors)}")
-    assert not any(role.startswith("MR") for role in design.transistors)
-    with pytest.raises(DesignError, match="booster is incomplete, MR5 missing"):
-        load(edited(tmp_path, "[transistor.MR5]\nw = 10.0\nl = 0.15\n", ""))
+    print(f"transistors without the sink: {len(design.transistors)}")
+    assert not any(role.startswith("MK") for role in design.transistors)
+    with pytest.raises(DesignError, match="sink is incomplete, MKS missing"):
+        load(edited(tmp_path, "[transistor.MKS]\nw = 20.0\nl = 0.15\n", ""))
 
 
 # The current reference and its start-up are present whole or not at all, the start-up only with the reference
@@ -112,7 +112,7 @@ def test_reference_and_startup_groups(tmp_path):
 
     # Refuse a part of a group, and the start-up alone
     with pytest.raises(DesignError, match="start-up is incomplete, MS3 missing"):
-        load(edited(tmp_path, "[transistor.MS3]\nw = 0.42\nl = 8.0\n", ""))
+        load(edited(tmp_path, "[transistor.MS3]\nw = 0.42\nl = 20.0\n", ""))
     with pytest.raises(DesignError, match="current reference is incomplete, RQ missing"):
         load(edited(tmp_path, "[resistor.RQ]\ntype = \"res_high_po_0p35\"\nl = 46.5\nsegments = 12\n", ""))
     path, _ = without(tmp_path, r"transistor\.MQ\d|resistor\.RQ|transistor\.MT\d|resistor\.RT")
@@ -125,13 +125,16 @@ def test_reference_and_startup_groups(tmp_path):
         load(path)
 
 
-# Only a PMOS may name a flavour, and only the low-threshold one
+# A transistor may name only the low-threshold flavour of its own kind
 def test_low_threshold_flavour(tmp_path):
     design = load(DESIGN)
     assert design.transistors["MT1"].model == "pfet_01v8_lvt" and design.transistors["MQ4"].model == "pfet_01v8"
-    with pytest.raises(DesignError, match="MT0.*is not 'pfet_01v8_lvt'"):
+    assert design.transistors["MKA"].model == "nfet_01v8_lvt" and design.transistors["MKT"].model == "nfet_01v8"
+    with pytest.raises(DesignError, match="MT0.*is not 'nfet_01v8_lvt'"):
         load(edited(tmp_path, "[transistor.MT0]\nw = 7.5", "[transistor.MT0]\nmodel = \"pfet_01v8_lvt\"\nw = 7.5"))
-    with pytest.raises(DesignError, match="MT1.*'pfet_01v8_hvt' is not"):
+    with pytest.raises(DesignError, match="MKP.*is not 'pfet_01v8_lvt'"):
+        load(edited(tmp_path, "[transistor.MKP]\nmodel = \"pfet_01v8_lvt\"", "[transistor.MKP]\nmodel = \"nfet_01v8_lvt\""))
+    with pytest.raises(DesignError, match="'pfet_01v8_hvt' is not"):
         load(edited(tmp_path, "model = \"pfet_01v8_lvt\"\nw = 2.0", "model = \"pfet_01v8_hvt\"\nw = 2.0"))
 
 

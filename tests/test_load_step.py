@@ -34,15 +34,15 @@ def test_first_order_known_values(bench):
 
 # A dip that comes only on the re-step is the one reported
 def test_restep_dip_reported(bench):
-    found = step(bench, rx="10")
-    assert found["undershoot_restep_mv"][0] > 1.3 * found["undershoot_rest_mv"][0]
+    found = step(bench, rx="10", hold="2u")
+    assert found["undershoot_restep_mv"][0] > found["undershoot_rest_mv"][0] + 10
     assert found["undershoot_mv"] == found["undershoot_restep_mv"]
 
 
 # Equal dips, and unequal ones in both orders: the largest is taken
 @pytest.mark.parametrize("rx", ["0", "10", "-5"])
 def test_largest_dip_taken(bench, rx):
-    found = step(bench, rx=rx)
+    found = step(bench, rx=rx, hold="2u")
     largest = max(found["undershoot_rest_mv"][0], found["undershoot_restep_mv"][0])
     assert found["undershoot_mv"] == [pytest.approx(largest, rel=1e-4)]
     if rx == "0":

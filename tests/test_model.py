@@ -121,10 +121,8 @@ def test_poles_against_transient(tmp_path, typical, design, cells, settles):
 
 # The two sources of parameters agree at one point
 #
-# A listed miss since the reference feeds the core 0.69 uA at tt: the tables' fixed node estimates (fold nodes
-# 0.3 V below VIN, mirror drains at 0.18 V) sit below the operating point's 0.42 V and 0.22 V, so ro1 reads
-# 0.38 times the operating point's and the crossover 66 kHz against 88 kHz. At 0.5 uA ro1 read 0.70 times.
-@pytest.mark.xfail(strict=True, reason="tables' ro1 at 0.38 times the operating point's at the reference's current")
+# A listed miss until the fold current was cut to M3 and M4 at 7 um (case F12): with 9 um the tables' fixed node
+# estimates put ro1 at 0.38 times the operating point's
 def test_tables_against_operating_point(tmp_path, typical):
     design = load(ROOT / "designs" / "ldo.toml")
     devices, vout = operating.run_op(typical, "1m", tmp_path / "op")

@@ -114,3 +114,15 @@ def test_quiescent_output_bound(bench, vos, claimed):
     print(f"offset {vos}: iq_ua {found['iq_ua']}")
     assert (found["iq_ua"] == [pytest.approx(18.0, abs=0.01)]) == claimed
     assert (found["iq_ua"] == [REFUSED]) != claimed
+
+
+# VOUT's move on a 0.3 V step of VIN in 1 us by hand: the model's high-pass with a time constant of 1 / (2 pi 1 MHz)
+# passes tau * 0.3 V / 1 us * (1 - exp(-1 us / tau)) at the ramp's end, and the line sensitivity adds line * 0.3 V
+@pytest.mark.parametrize("line", ["0", "10m"])
+def test_line_step_by_hand(bench, line):
+    found = psrr(bench, line=line)
+    tau = 1 / (2 * math.pi * 1e6)
+    hand = 1000 * (tau * 0.3 / 1e-6 * (1 - math.exp(-1e-6 / tau)) + float(line.replace("m", "e-3")) * 0.3)
+    print(f"line {line}: VOUT up {found['line_step_up_mv'][0]:.2f} mV, down {found['line_step_down_mv'][0]:.2f} mV, by hand {hand:.2f} mV")
+    assert found["line_step_up_mv"] == [pytest.approx(hand, rel=0.05)]
+    assert found["line_step_down_mv"] == [pytest.approx(hand, rel=0.05)]

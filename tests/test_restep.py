@@ -1,4 +1,4 @@
-"""Re-step grid bench on a macro model"""
+"""Re-step grid of the load step bench on a macro model"""
 
 import math
 import re
@@ -9,9 +9,9 @@ from conftest import CASES, ROOT
 from sneldo import spice
 
 MODEL = CASES / "restep_model.spice"
-BENCH = ROOT / "benches" / "restep_grid.sp"
+BENCH = ROOT / "benches" / "load_step.sp"
 DELAYS_NS = [50, 82, 135, 220, 360, 600, 1000, 1600, 2700, 4400, 7300, 12000, 20000]
-LINE = re.compile(r"restep: delay (?P<delay>[\d.]+) ns dips (?P<dip>[-\d.e+]+) mV, VOUT - VREF (?P<offset>[-\d.e+]+) mV")
+LINE = re.compile(r"load_step: delay (?P<delay>[\d.]+) ns dips (?P<dip>[-\d.e+]+) mV, VOUT - VREF (?P<offset>[-\d.e+]+) mV")
 
 
 def grid(typical, tmp_path, folder="run", bench=BENCH, **params):
@@ -27,7 +27,7 @@ def grid(typical, tmp_path, folder="run", bench=BENCH, **params):
 
 # Every delay of the grid is stepped once, in order, and the largest dip is the one at the delay that has it
 def test_known_dip_at_one_delay(typical, tmp_path):
-    found, steps = grid(typical, tmp_path, depth1="0.3", delay1="1.6")
+    found, steps = grid(typical, tmp_path, depth1="0.3", delay1="1.6", decay="1u")
     assert sorted(steps) == DELAYS_NS
     others = [steps[delay][0] for delay in DELAYS_NS if delay != 1600]
     assert max(others) - min(others) < 0.1
@@ -35,13 +35,13 @@ def test_known_dip_at_one_delay(typical, tmp_path):
     assert found["undershoot_restep_mv"] == [pytest.approx(steps[1600][0], abs=0.01)]
     assert found["undershoot_mv"] == found["undershoot_restep_mv"]
     assert found["restep_jump_mv"] == [pytest.approx(steps[1600][0] - min(others), abs=0.1)]
-    assert found["restep_refused"] == [0]
+    assert found["load_step_refused"] == [0]
 
 
 # Two unequal dips in both orders: the larger is taken, wherever it lies
 @pytest.mark.parametrize("first, second", [("0.2", "0.4"), ("0.4", "0.2")])
 def test_larger_of_two_dips_taken(typical, tmp_path, first, second):
-    found, steps = grid(typical, tmp_path, depth1=first, delay1="1.6", depth2=second, delay2="4.4")
+    found, steps = grid(typical, tmp_path, depth1=first, delay1="1.6", depth2=second, delay2="4.4", decay="1u")
     larger = 4400 if float(second) > float(first) else 1600
     smaller = 1600 if larger == 4400 else 4400
     assert steps[larger][0] > steps[smaller][0] + 5
@@ -61,35 +61,19 @@ def test_first_order_by_hand(typical, tmp_path):
         assert steps[delay][1] == pytest.approx(hand, abs=0.5)
 
 
-# A release that starts off the settled VOUT at 10 mA makes the steps dependent, and fails
-def test_unsettled_release_refused(typical, tmp_path):
-    found, _ = grid(typical, tmp_path, drift="0.05")
-    assert found["restep_refused"] == [1] and found["undershoot_mv"] == [1000.0]
+# A step that has not settled by its run's end may dip later than the run shows, and fails: a 4 us filter leaves
+# 100 mV * 4 * (1 - exp(-1 / 4)) * exp(-6 / 4), about 20 mV, of the drop 6 us after the step's 1 us ramp
+def test_unsettled_step_refused(typical, tmp_path):
+    found, _ = grid(typical, tmp_path, tau="4u")
+    assert found["load_step_refused"] == [1] and found["undershoot_mv"] == [1000.0]
 
 
-# A deliberate test bug in a copy of the bench: the run ends before the last steps, so their measures fail,
+# A deliberate test bug in a copy of the bench: each re-step's run ends before its step, so its measures fail,
 # and the run must fail rather than print a figure
 def test_failed_measure_fails(typical, tmp_path):
     text = BENCH.read_text()
-    assert "tran 10n $end_text 0 20n" in text
-    broken = tmp_path / "restep_short.sp"
-    broken.write_text(text.replace("tran 10n $end_text 0 20n", "tran 10n 100u 0 20n"))
+    assert "tran 1n $end_text 0 2n" in text
+    broken = tmp_path / "load_step_short.sp"
+    broken.write_text(text.replace("tran 1n $end_text 0 2n", "tran 1n 1u 0 2n"))
     with pytest.raises(spice.SpiceError):
         grid(typical, tmp_path, folder="short", bench=broken)
-
-
-def generator():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("restep_grid", ROOT / "generators" / "restep_grid.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-# The committed bench's steps are what its generator writes; a bench with a block lost is refused
-def test_bench_matches_generator():
-    module = generator()
-    text = BENCH.read_text()
-    assert module.deck(text) == text
-    with pytest.raises(ValueError, match="3 typed-out blocks"):
-        module.deck(text.replace(module.BEGIN, "", 1))

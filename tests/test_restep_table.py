@@ -38,29 +38,29 @@ def test_real_run(tmp_path):
     assert done.returncode == 0, done.stderr
     found = cells(done.stdout)
     assert found["Corner"][:4] == ["Corner", "from rest", "50n", "82n"] and found["Corner"][14] == "20u"
-    assert found["tt"] == ["tt", "104", "249", "328", "118", "284", "176", "89", "102", "85", "100", "100", "103", "114",
-                           "104", "210", "278", "-127 to 219"]
+    assert found["tt"] == ["tt", "111", "44", "46", "48", "49", "52", "55", "60", "66", "91", "106", "110", "111", "111",
+                           "25", "107", "0 to 93"]
     assert "ff_hot" in found and "at commit" in done.stdout
 
 
 # Each missing, refused or garbled log fails and prints no table
 @pytest.mark.parametrize("name, old, new, says", [
     ("missing log", None, None, "run.log is missing"),
-    ("garbled step", "dips 249.358 mV", "dips 249.3x8 mV", "can't parse"),
-    ("refused run", "restep_refused = 0.0000000000e+00", "restep_refused = 1.0000000000e+00", "refused the run"),
-    ("figure missing", "restep_jump_mv = 2.1009200000e+02\n", "", "restep_jump_mv is printed 0 times"),
-    ("other delays", "restep: delay 50 ns", "restep: delay 51 ns", "other delays"),
+    ("garbled step", "dips 41.794 mV", "dips 41.7x4 mV", "can't parse"),
+    ("refused run", "load_step_refused = 0.0000000000e+00", "load_step_refused = 1.0000000000e+00", "refused the run"),
+    ("figure missing", "restep_jump_mv = 3.7956000000e+01\n", "", "restep_jump_mv is printed 0 times"),
+    ("other delays", "load_step: delay 50 ns", "load_step: delay 51 ns", "other delays"),
 ])
 def test_refusals(tmp_path, name, old, new, says):
     print(name)
     run = run_folder(tmp_path)
-    log = run / "spec" / "restep_grid" / "ff_hot_cload_100p" / "run.log"
+    log = run / "spec" / "load_step" / "ff_hot_cload_100p" / "run.log"
     if old is None:
         log.unlink()
     else:
         text = log.read_text()
         if old not in text:
-            log = run / "spec" / "restep_grid" / "tt_cload_100p" / "run.log"
+            log = run / "spec" / "load_step" / "tt_cload_100p" / "run.log"
             text = log.read_text()
         assert old in text
         log.write_text(text.replace(old, new, 1))

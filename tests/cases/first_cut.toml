@@ -105,35 +105,6 @@ l = 1.0
 w = 20.0
 l = 8.0
 
-# Release clamp: MR1 copies M9 against the sink MR2. Where M9 has
-# nearly turned off after a release, MR3 turns on the pull-down MR5 on
-# VOUT, and MR6 pulls the pass gate up, until the loop turns M9 back on.
-# MR4 turns MR5 off again.
-[transistor.MR1]
-w = 2.0
-l = 0.35
-
-[transistor.MR2]
-w = 0.42
-l = 4.5
-
-[transistor.MR3]
-w = 1.0
-l = 0.15
-
-[transistor.MR4]
-w = 5.0
-l = 4.0
-fingers = 4
-
-[transistor.MR5]
-w = 10.0
-l = 0.15
-
-[transistor.MR6]
-w = 1.0
-l = 0.15
-
 # Pass device, 360 um in all
 [transistor.MP]
 w = 5.0

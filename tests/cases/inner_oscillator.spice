@@ -2,7 +2,7 @@
 
 .param vos=0 vo2_level=0.9 diode2_level=0.6 sense=1
 .param mirror_level=0.63 low_level=0.2 vbn_level=0.78 vo1_level=0.75
-.param gm1=1m r1=100k c1=1n gm2=1m r2=10k c2=10p gm3=1m ro=1k rin=1meg cin=1p grow=0.9m
+.param gm1=1m r1=100k c1=1n gm2=1m r2=10k c2=10p gm3=1m ro=1k rin=1meg cin=1p grow=0.9m ltank=50u
 
 .subckt ldo VIN VSS VREF FB VOUT
 * Hold the replicas' bias nets
@@ -30,7 +30,7 @@ Rin FB level {rin}
 Cin FB VSS {cin}
 
 * Tank with net negative damping, limited at about 0.1 V
-Ltank tank VSS 50u
+Ltank tank VSS {ltank}
 Ctank tank VSS 20p
 Rtank tank VSS 2k
 Bgrow VSS tank I = {grow} * 0.1 * tanh(v(tank) / 0.1)

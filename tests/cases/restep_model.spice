@@ -1,6 +1,6 @@
 * Re-step macro model with the ports of ldo: a dip of its own at chosen delays after a release
 
-.param ro=10 tau=1u depth1=0 delay1=1.6 depth2=0 delay2=4.4 width=0.15 drift=0
+.param ro=10 tau=1u depth1=0 delay1=1.6 depth2=0 delay2=4.4 width=0.15 decay=2u
 
 .subckt ldo VIN VSS VREF FB VOUT
 Rsense FB VSS 1meg
@@ -15,12 +15,12 @@ Clow low VSS {tau / 1k}
 Bclock VSS since I = 1u * u(0.5 - V(sensed)) - 1m * V(since) * u(V(sensed) - 0.5)
 Cclock since VSS 1p
 
-* Track the extra depth of the coming step while the load is away, from bumps in log delay; hold it, decaying in 2 us
+* Track the extra depth of the coming step while the load is away, from bumps in log delay; hold it, decaying in decay
 Bdepth VSS depth I = 1m * ({depth1} * exp(-pow((ln(max(V(since) - 1, 1e-3)) - ln({delay1})) / {width}, 2))
 + + {depth2} * exp(-pow((ln(max(V(since) - 1, 1e-3)) - ln({delay2})) / {width}, 2)) - V(depth)) * u(0.5 - V(sensed))
 Cdepth depth VSS 1p
-Rdepth depth VSS 2meg
+Rdepth depth VSS {decay / 1p}
 
-* Drive VOUT: VREF less the filtered drop and the held depth, and an optional drift at 10 mA
-Bdrive drive VSS V = V(VREF) - ({ro} / 100 + V(depth)) * V(low) - {drift} * V(low) * time / 1m
+* Drive VOUT: VREF less the filtered drop and the held depth
+Bdrive drive VSS V = V(VREF) - ({ro} / 100 + V(depth)) * V(low)
 .ends

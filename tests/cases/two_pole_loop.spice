@@ -2,7 +2,7 @@
 
 .param vos=0 vo2_level=0.9 diode2_level=0.6 sense=1
 .param mirror_level=0.63 low_level=0.2 vbn_level=0.78 vo1_level=0.75
-.param gm1=1m r1=100k c1=1n gm2=1m r2=10k c2=10p gm3=1m ro=1k rin=1meg cin=1p
+.param gm1=1m r1=100k c1=1n gm2=1m r2=10k c2=10p gm3=1m ro=1k rin=1meg cin=1p fast=0
 
 .subckt ldo VIN VSS VREF FB VOUT
 * Hold the replicas' bias nets
@@ -28,4 +28,7 @@ G3 level VOUT n2 VSS {sense*gm3}
 Ro VOUT level {ro}
 Rin FB level {rin}
 Cin FB VSS {cin}
+
+* Optionally ring at 20 MHz from the kick at 1 us until 4.1 us, before the kick's cycles 4 to 6 of fc
+Bfast VSS VOUT I = {fast} * sin(1.2566371e8 * (time - 1u)) * u(time - 1u) * u(4.1u - time)
 .ends

@@ -2,13 +2,13 @@
 
 Sneldo sizes output-capacitorless LDO regulators that use indirect-direct nested Miller compensation (Limpisawas and Wattanapanitch, "A Low-Power Wide-Load-Range Output-Capacitorless Low-Dropout Voltage Regulator With Indirect-Direct Nested Miller Compensation", Sections III to V), and proves the method on a SKY130 regulator that is laid out in Magic and signed off.
 
-The regulator is the top cell `ldo`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds two cells. `ldo_core` holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, a poly bleeder and a release clamp. `ldo_bias`, a self-biased current reference with a start-up circuit, feeds the core's bias current into the core's port IBIAS, which is an inner net of `ldo`.
+The regulator is the top cell `ldo`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds two cells. `ldo_core` holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, a poly bleeder and a sink on VOUT. `ldo_bias`, a self-biased current reference with a start-up circuit, feeds the core's bias current into the core's port IBIAS, which is an inner net of `ldo`.
 
 The mirror's cascodes M7C and M8C hold the drains of M7 and M8 at the same voltage, 0.15 V to 0.24 V over the corners, however far Vo1 swings with VIN. Without them, Vo1's swing through M8's output conductance became an input offset of 5.3 mV/V. Their gate bias vbn comes from a long diode MBN fed with 0.25 uA by MBF.
 
-The release clamp (MR1 to MR6) keeps a load that returns soon after a release from finding the loop wound up. After a release VOUT overshoots and the first stage turns M9 off. MR1, a copy of M9 on Vo1, then carries less than the sink MR2, and MR3 turns on MR5, which pulls VOUT down, while MR6 pulls the pass gate up so that the pass device stops feeding the overshoot. Once M9 conducts again, MR4 turns MR5 off. At rest and in every small-signal point the clamp is off, so it draws only MR2's 0.1 uA and leaves the margins alone. No first-stage boost is fitted: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (Design review table, cases B1 to B5).
+The sink on VOUT (MKT to MKS) is the transient path. It keeps a load that returns soon after a release from finding the loop wound up, by pulling VOUT back to VREF after the release's overshoot. The low-threshold pair MKA and MKB compares FB with VREF on a tail MKT of one IBIAS; MKB is 1.5 times MKA, so MKA takes half the tail about 15 mV above VREF. MKQ copies MKA's current twice over against MKR's one IBIAS, and the excess feeds the diode MKD, which the sink MKS, 20/0.15 um, copies onto VOUT. At rest MKR holds MKS off, so the sink draws 10 pA at tt and nothing that Iq shows; 50 mV above VREF it sinks 55 uA and 100 mV above 148 uA (`tests/test_sink.py`, with a hand calculation of MKD's current and a second simulation of the mirror alone). It acts on VOUT alone, so it adds no path to the pass gate and no loop beside the main one while it is off, which it is at every small-signal point. It keeps no state beyond its own nodes' time constants: a comparator that fires in bursts, the release clamp that it replaces, made each dip depend on which part of a burst the returning load met (Design review table, cases C5, E1 to E10 and F1 to F12). Neither a gate bound nor a fast path to the pass gate is fitted: a gate bound beside the sink changed no dip by 1 mV (case F9), and the step from rest is caught by the second stage's current, M12 at 13.5 times MBP's branch (case F5). No first-stage boost is fitted either: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (cases B1 to B5).
 
-The reference is a beta multiplier with a CTAT branch. MQ2 is four copies of MQ1 over the res_high_po_0p35 chain RQ (twelve segments, 567 kOhm at tt), so each branch carries n UT ln 4 / RQ, and MQ5, six copies of MQ4, feeds the core six times a branch, so that the branches themselves draw little (Design review table, case D10). That part alone follows T / R over the corners, as finding R4 of the design review warned, and gave the core only 0.36 uA at ss_cold, too little for the release clamp (Design review table, cases C4 and C5). The CTAT branch adds a current that falls with temperature and rises at the slow corner. MT0 biases the low-threshold PMOS MT1 with 1.5 branches, MT2 follows MT1's gate so that MT1's source-gate voltage lies across RT (65 segments, 3.1 MOhm at tt), and MT2 carries that current into IBIAS. Both are pfet_01v8_lvt, because two pfet_01v8 need more than 1.65 V at ss_cold.
+The reference is a beta multiplier with a CTAT branch. MQ2 is four copies of MQ1 over the res_high_po_0p35 chain RQ (twelve segments, 567 kOhm at tt), so each branch carries n UT ln 4 / RQ, and MQ5, six copies of MQ4, feeds the core six times a branch, so that the branches themselves draw little (Design review table, case D10). That part alone follows T / R over the corners, as finding R4 of the design review warned, and gave the core only 0.36 uA at ss_cold, too little for the release clamp that the sink replaced (Design review table, cases C4 and C5). The CTAT branch adds a current that falls with temperature and rises at the slow corner. MT0 biases the low-threshold PMOS MT1 with 1.5 branches, MT2 follows MT1's gate so that MT1's source-gate voltage lies across RT (65 segments, 3.1 MOhm at tt), and MT2 carries that current into IBIAS. Both are pfet_01v8_lvt, because two pfet_01v8 need more than 1.65 V at ss_cold.
 
 | Corner | IBIAS into the core | Drawn by the reference and its start-up |
 |---|---|---|
@@ -31,7 +31,7 @@ The reference has a second stable state with no current. The start-up leaves it:
 | `make size` | runs `sneldo size designs/ldo.toml`, which writes `designs/ldo_sized.toml` and `doc/sizing_report.txt` |
 | `make test` | builds, sizes, runs pytest, then the whole sign-off, `signoff run signoff/ldo.toml` |
 | `make antenna` | runs Magic's `antennacheck` on the GDS of each cell with the antenna rules of the sky130A technology file, and fails on any violation or any line of Magic's report that it cannot read (`make test` runs it) |
-| `make crossings` | runs every bench on the extracted top cell at every corner and crossing of `signoff/crossings.toml` with `signoff sim`, outside CI, and types out the study's tables with `doc/crossings.py` |
+| `make crossings` | runs every bench on the extracted top cell at every corner and crossing of `signoff/crossings.toml` with `signoff sim`, outside CI, and types out the study's tables with `doc/crossings.py` and the load step's re-step grid with `doc/restep.py` |
 | `sneldo tables` | sweeps nfet_01v8 and pfet_01v8 at every corner of the limits file into the gm/ID tables in `data/gmid/` |
 
 `bash .ci/run` installs what both need into `.venv` and `.venv-hdl21`, runs `make test` and prints the open items.
@@ -77,7 +77,7 @@ FB is a port of its own so that the stability bench can break the loop for Tian'
 
 ## How the flow runs
 
-1. `designs/ldo.toml` holds every size and capacitor of the core and the reference. `sneldo check designs/ldo.toml` lists them. A missing or garbled design file stops every step with the reason and writes nothing. The release clamp, the reference, its start-up and its CTAT branch are each present whole or not at all. A PMOS may name `model = "pfet_01v8_lvt"`, as MT1 and MT2 do; every other device takes the flavour of the file's header.
+1. `designs/ldo.toml` holds every size and capacitor of the core and the reference. `sneldo check designs/ldo.toml` lists them. A missing or garbled design file stops every step with the reason and writes nothing. The sink on VOUT, the reference, its start-up and its CTAT branch are each present whole or not at all. A transistor may name the low-threshold flavour of its kind, `model = "pfet_01v8_lvt"` as MT1, MT2, MKP, MKN and MKQ do, or `model = "nfet_01v8_lvt"` as MKA and MKB do; every other device takes the flavour of the file's header.
 2. `generators/ldo_core.py --cell CELL` (Hdl21 with sky130-hdl21) writes `cells/ldo_core.spice`, `cells/ldo_bias.spice` and `cells/ldo.spice`. The top cell's schematic holds every device of both cells flat, under the core's net names, so that a bench probes the core's inner nets as `xdut.vo2` on the schematic and on the extracted netlist alike. `sneldo bench-params` writes `cells/ldo_core.sizes.spice`, which the benches read. All are generated files and are committed.
 3. `layout/ldo_core.tcl` and `layout/ldo_bias.tcl` draw the two cells in Magic from the same sizes, through `sneldo layout-params`. `layout/ldo.tcl` places both, with the reference turned a quarter to the left of the core, joins VIN, VSS and IBIAS, and labels the top cell's ports (`layout/README.md`).
 4. `signoff run signoff/ldo.toml` checks DRC, LVS and extraction of all three cells, and simulates the benches on the extracted top cell at the five corners of `signoff/ldo.limits.toml` and at the crossing ss_lowrc_hot, which `signoff/ldo.toml` adds because Iq missed there before its mend (Corner crossings).
@@ -107,9 +107,9 @@ The parameters come from an ngspice operating point of the schematic at each loa
 
 `make report` lets signoff run the stability bench on the extracted netlist (`signoff sim signoff/ldo.toml stability`; `make report-schematic` for the schematic). The bench writes its loop-gain curve into each run folder and prints `pm_refused` beside its figures. `sneldo report` then reads each run, evaluates the model at the same point, marks every miss beyond 1.5 times in crossover or phase margin, counts refused points apart, writes a Bode plot of each point into `build/report/bode/`, and writes `doc/probe_report.txt` (generated by `make report`; it names the run that made it).
 
-The tables and an operating point of the top cell no longer agree at 1 mA, 470 pF and tt: at the reference's 0.69 uA the tables' fixed node estimates (fold nodes 0.3 V below VIN, mirror drains at 0.18 V, against 0.42 V and 0.22 V) put ro1 at 0.38 times the operating point's and the crossover at 66 kHz against 88 kHz. `test_tables_against_operating_point` in tests/test_model.py stays as a listed miss (a strict xfail), so that it shows again once the estimates follow the bias. The guards below still cover the tables against the probe.
+The tables and an operating point of the top cell agree at 1 mA, 470 pF and tt within a factor of 2 in every parameter (`test_tables_against_operating_point` in tests/test_model.py), ro1 at 0.72 times the operating point's. With M3 and M4 at 9 um, before case F12, the tables' fixed node estimates put ro1 at 0.38 times and the test stood as a listed miss.
 
-In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 72 (the five corners and the crossing ss_lowrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.89 to 1.14 times the probe's, its phase margin within -2.8 to +2.7 degrees and its gain margin within -0.6 to +2.4 dB. The node equations (3) to (5) alone read 4.3 to 11.0 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file. In that run, at commit 86a0206, the model took 0.072 s for all 72 points and 2.0 s more for their operating points, against 95.7 s for signoff's probe runs on six of the eight cores: a ratio of 7.5e-4, or 2.2e-2 with the operating points. In a `make size` run of the same design the sizer took 35.6 s for its whole search of 11,256 model evaluations, 0.37 of one pass of the probe.
+In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 72 (the five corners and the crossing ss_lowrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.90 to 1.14 times the probe's, its phase margin within -3.2 to +2.5 degrees and its gain margin within -2.1 to +6.5 dB. The node equations (3) to (5) alone read 6.3 to 14.9 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file; in that run the model took 0.072 s for all 72 points and 1.2 s more for their operating points, against 60.5 s for signoff's probe runs.
 
 ## Sizing
 
@@ -126,7 +126,7 @@ A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF a
 | Iq, every mirrored current scaled by the spread | within the specification |
 | area, from the landed core's and the change of plate area | within the specification |
 
-The guards cover what the model reads above the probe after extraction: up to 2.7 degrees and 2.4 dB from operating points (`doc/probe_report.txt`), and up to 1.1 degrees and 3.8 dB from the tables, as `test_guards_cover_probe_report` checks point by point. Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
+The guards covered what the model read above the probe after extraction until case F12 of the design review. Since then the model reads the phase margin at most 2.5 degrees above the probe from operating points (`doc/probe_report.txt`) and 1.8 degrees from the tables, within the guard, but the gain margin up to 6.5 dB and 8.2 dB above it, at 1 mA, past the guard of 5 dB. `test_guards_cover_probe_report` checks this point by point and stands as a listed miss. The sizer's choice is therefore not guarded in its gain margin; the signed-off default meets the row by probe (Results). Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
 
 `doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 6, Cm 2 and Co1 1 unit (the default has Cc2 7), a worst crossover in the model of 74 kHz, and 6,928 um2 of plate against 7,671 um2.
 
@@ -148,18 +148,18 @@ In a `signoff run signoff/ldo.toml --only drc,lvs,pex,spec` of a copy of the pro
 
 | Bench | Prints | Rows |
 |---|---|---|
-| `benches/stability.sp` | pm_deg, gm_db, fc_hz, loop_gain_db | phase_margin, gain_margin, and the 1 nF stretch rows |
+| `benches/stability.sp` | pm_deg, gm_db, fc_hz, loop_gain_db, and the kicks' ring_ratio_worst and fast_ring_worst | phase_margin, gain_margin, and the 1 nF stretch rows |
 | `benches/regulation.sp` | load_reg_mv_per_ma, line_reg_mv_per_v, vout_error_mv | load_regulation, line_regulation, output_error, output_error_mismatch |
-| `benches/psrr.sp` | psrr_10k_db at 10 pF, and without a row the same at 470 pF, the attenuation at 1 kHz and 100 kHz, and the least attenuation from 10 Hz to 10 MHz with its frequency | psrr_10k (stretch) |
-| `benches/load_step.sp` | undershoot_mv, overshoot_mv, settle_us at cload, and without a row undershoot_rest_mv, undershoot_restep_mv and each re-step's dip | undershoot, settling, settling_1n (stretch) |
+| `benches/psrr.sp` | psrr_10k_db at 10 pF, and without a row the same at 470 pF, the attenuation at 1 kHz and 100 kHz, the least attenuation from 10 Hz to 10 MHz with its frequency, and at no load VOUT's move on a step of VIN from 1.65 V to 1.95 V in 1 us and back, line_step_up_mv and line_step_down_mv | psrr_10k (stretch) |
+| `benches/load_step.sp` | undershoot_mv, overshoot_mv, settle_us at cload, and without a row undershoot_rest_mv, undershoot_restep_mv, restep_jump_mv, overshoot_grid_mv and each re-step's dip | undershoot, settling, settling_1n (stretch) |
 | `benches/quiescent.sp` | iq_ua, the current drawn from VIN at no load, the reference counted | quiescent_current |
 | `benches/startup.sp` | t_up_us, and without a row startup_overshoot_mv, t_up_1ms_us and the DC sweep's dc_vout_error_mv | startup_time |
 
 Each bench claims a figure only where the regulator regulates. At every point it reads, VOUT lies within 20 mV of VREF, and M11, M8 and M8C are above their VDSAT, read from replicas of each device at its terminal voltages. The quiescent bench checks VOUT alone. Where a check fails, the bench echoes the reason, prints a refusal flag (`load_reg_refused`, `line_reg_refused`, `psrr_refused`, `iq_refused`) and a figure that fails its row: 0 for a margin, 1000 for a figure with a maximum, and -1000 dB for the supply rejection.
 
-The stability bench also kicks the load by 10 uA and checks that VOUT settles, its ringing over the last two of 20 crossover cycles below a tenth of its first swing. The kick also runs at the loads between grid points nearest the point (10 uA, 30 uA, 300 uA, 3 mA) and at 100 pF beside 470 pF, so a band of oscillation between grid points fails the nearest grid point. Once one kick is refused, the bench skips the point's other kicks, because an oscillating loop makes each kick slow. Each kick also pauses after 6 cycles of fc and is refused there when it fails to decay, that is when its ringing over cycles 4 to 6 is a tenth of its first swing or more and 0.9 times its ringing over cycles 2 to 4 or more. A ring that keeps 0.9 of itself over two cycles still rings at 0.8 of its first swing over cycles 19 and 20, so a kick ends early only where the full check would refuse it too, and an oscillating point costs 6 cycles of fc, not 20 (finding R20). The bench prints `kick_cycles`, the cycles its last kick ran. `test_oscillating_kick_refused_after_six_cycles` and `test_early_refusal_either_side` in tests/test_benches.py check this on a macro model with a tank whose growth is set: a decaying ring runs 20 cycles and passes, a slowly growing one still under a tenth after 6 cycles runs 20 and fails, and a faster one fails after 6. Where the phase never reaches -180 degrees, the gain margin is the attenuation at the top of the sweep, and the bench says so.
+The stability bench also kicks the load by 10 uA and checks that VOUT settles, its ringing over cycles 4 to 6 of fc below a tenth of its first swing over cycles 0 to 2, at a time step of a twentieth of a cycle (50 ns at most). A loop with 45 degrees of margin has decayed far below that within 2 cycles, and an oscillating point costs 6 cycles of fc (finding R20). The kick also runs at the loads between grid points nearest the point (10 uA, 30 uA, 300 uA, 3 mA) and at 100 pF beside 470 pF, so a band of oscillation between grid points fails the nearest grid point. Once one kick is refused, the bench skips the point's other kicks. Each kick that settles is run again for 3 us with a time step of 2 ns, so that ringing at 15 MHz to 25 MHz is seen (finding R18): over 200 ns from 2.8 us after the kick, VOUT less the line through that window's ends must stay under a tenth of the first swing. Six cycles of fc at 2 ns took about 50 s a point on the extracted cell, 29 minutes of the stability bench on 2 cores, so only this window runs at 2 ns. The bench prints `ring_ratio_worst` and `fast_ring_worst`. tests/test_benches.py checks both on macro models: a tank whose growth leaves a ring of 0.0998 and 0.1045 of the first swing, and a 20 MHz ring that stops before cycle 4 at 0.099 and 0.105 of it. Where the phase never reaches -180 degrees, the gain margin is the attenuation at the top of the sweep, and the bench says so.
 
-The load step bench steps the load from 0 to 10 mA in 1 us at 5 us and back at 45 us. It then starts four more runs at 10 mA, releases the load at 5 us, and steps it up again 0.5 us, 1 us, 2 us and 5 us after the release ends. The undershoot is the largest dip below the settled VOUT at rest over all five steps. The settling time runs from the start of each edge of the first run until VOUT stays within 14 mV of the mean of its last 5 us, and is the slower edge's. Where VOUT leaves that band in the last 5 us of either edge, the bench prints 1000. The overshoot is the rise above the settled VOUT at 10 mA after the release.
+The load step bench steps the load from 0 to 10 mA in 1 us at 5 us and back at 45 us. At 100 pF, the row's capacitor, it then steps up again after a release at each of 13 delays from 50 ns to 20 us, about 1.65 times apart. Each re-step is a run of its own from the operating point at 10 mA: the load falls in 1 us, waits the delay, returns in 1 us, and the run goes on 6 us more. Runs from an operating point are independent by construction and take 13 x 8.5 us plus the delays, 161 us in all, against 377 us for one chained transient whose 15 us holds at 10 mA made the steps independent. A re-step that has not settled within 14 mV of the VOUT at 10 mA by its run's end is refused, since its dip may lie later. The undershoot is the largest dip below the settled VOUT at rest over all 14 steps; the bench prints each delay's dip, VOUT - VREF just before the step and the release's overshoot, and the largest difference between neighbouring delays' dips (restep_jump_mv). Every transient runs with a time step of 2 ns: at 20 ns the dips came out up to 43 mV off, either way (case F1). The settling time runs from the start of each edge of the first run until VOUT stays within 14 mV of the mean of its last 5 us, and is the slower edge's. Where VOUT leaves that band in the last 5 us of either edge, the bench prints 1000. The overshoot is the rise above the settled VOUT at 10 mA after the first run's release. tests/test_load_step.py checks the bench on a first-order macro model against a hand calculation, and tests/test_restep.py the grid on a macro model with a known dip at one delay, with two unequal dips in both orders, against a hand calculation of the pre-step offset, with a step that has not settled and with a measure that fails.
 
 The start-up bench ramps VIN from 0 to the corner's supply in 10 us with 470 pF and no load, VREF following VIN up to 1.4 V, and times from the start of the ramp until VOUT stays within 28 mV (2 % of 1.4 V) of VREF to the end of a 300 us run. It repeats this with a 1 ms ramp. First it sweeps VIN from 0 at DC: ngspice starts each point from the last, so a reference that can rest in its zero-current state stays there, and where VOUT then ends more than 28 mV from VREF the bench prints `dc_refused` and a start-up time of 1000 us. A run that never comes up prints 1000 us as well.
 
@@ -175,7 +175,7 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 |---|---|---|
 | no_cm | Cm removed from the design file | spec:gain_margin |
 | half_pass_w | the pass device halved to 36 fingers | spec:phase_margin |
-| no_booster | the release clamp MR1 to MR6 removed from the design file | spec:undershoot |
+| no_booster | the whole transient path, the sink on VOUT MKT to MKS, removed from the design file | spec:undershoot |
 | no_startup | the start-up MS1 to MS4 removed from the design file | spec:startup_time |
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
 

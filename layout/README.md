@@ -32,9 +32,9 @@ Floor plan, bottom to top: NMOS gate channel, NMOS row in a P+ ring (VSS),
 middle channel for every drain and source, PMOS row in an N-well with an N+
 ring (VIN), PMOS gate channel, capacitor channel, two rows of MIM units. MP
 lies right of the rows in its own N-well with its own N+ ring and a P+ ring;
-the bleeder lies under it. The release clamp (MR1 to MR6) sits at the right
-end of both rows, next to the pass device; when the design file has no
-clamp, its devices and trunks are left out.
+the bleeder lies under it. The sink on VOUT (MKT to MKS) sits at the right
+end of both rows, MKS next to the pass device; when the design file has no
+sink, its devices and trunks are left out.
 
 In a channel, tracks run on metal3; wires arrive from below on metal2 and
 from above on metal4, so they cross freely.
