@@ -5,7 +5,7 @@ HDL21_PYTHON ?= .venv-hdl21/bin/python
 DESIGN ?= designs/ldo.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout antenna tables size extract report report-schematic study-r11 crossings test clean
+.PHONY: all netlist layout antenna tables size extract report report-schematic study-r11 crossings mismatch test clean
 
 all: netlist layout size report
 
@@ -85,6 +85,11 @@ crossings: extract
 	  --out build/crossings/study.md
 	$(PYTHON) doc/restep.py --run build/crossings tt ss_hot ss_cold ff_cold ff_hot ss_lowrc_hot ss_lowrc_cold \
 	  ff_highrc_hot ff_highrc_cold ff_lowrc_hot_low sf_hot fs_cold > build/crossings/restep.md
+
+# Draw 30 mismatch samples of the load step at tt and ff_hot and of Iq at ss_hot, outside CI
+mismatch: extract
+	signoff sim signoff/mismatch.toml load_step quiescent --seed 17 --samples 30 --out build/mismatch > build/mismatch.txt 2>&1 || \
+	  echo "mismatch: signoff sim reports missed rows; see build/mismatch.txt"
 
 # Study finding R11: regulation at ss_cold on the schematic with the first stage's currents tripled
 STUDY_FILES = benches cells designs generators sneldo signoff Makefile

@@ -10,8 +10,9 @@ attempts made while designing the booster, the sixth the findings made
 while the first block was simulated, the seventh the cases of the sizing
 tool, the eighth the attempts on the top cell's load step, the ninth the
 findings of the review of the transient path, the crossings and the next
-release, the tenth the attempts that held Iq at the crossings, and the last
-the first attempts on the transient path.
+release, the tenth the attempts that held Iq at the crossings, the
+eleventh the first attempts on the transient path, and the last the
+attempts at a 2 ns time step that built it.
 
 Findings of the first review
 ----------------------------
@@ -495,9 +496,12 @@ Findings of the review of the transient path, the crossings and the next release
      - The replica is built from whole fingers of the pass device, fed from
        a fraction of the bleeder, its floor near a third of the bleeder at
        the worst corner and +3 sigma.
-     - Issue 19 (the transient path): the regulation and quiescent rows at
-       no load at every corner and crossing, and a 30-sample draw at
-       ss_hot that prints VOUT - VREF and the floor current. Not built yet.
+     - No gate bound is built: beside the sink it changed no dip by more
+       than 1 mV (case F9), so the pass device has no floor and this case
+       cannot arise. The regulation and quiescent rows at no load hold at
+       every corner and crossing (README, Corner crossings), and a 30-sample
+       draw at ss_hot outside CI prints VOUT - VREF at no load (README,
+       Mismatch).
    * - R17
      - Only the bleeder sinks current from VOUT after a release, so an
        overshoot at 100 pF takes microseconds to go.
@@ -505,11 +509,16 @@ Findings of the review of the transient path, the crossings and the next release
      - A class-AB sink on VOUT beyond a threshold past the largest offset
        over mismatch; the bench prints the pre-step VOUT - VREF at each
        delay.
-     - Issue 19. ``benches/restep_grid.sp`` (``make restep``, outside CI)
-       prints the pre-step VOUT - VREF and the overshoot beside each dip at
-       13 delays, at every corner and crossing (README, Steps after a
-       release), with tests on a macro model in tests/test_restep.py. The
-       sink itself is not built (cases E3 and E4).
+     - The sink MKT to MKS (cases F2 to F14): off at rest (7 pA at tt),
+       49 uA 50 mV above VREF and 143 uA 100 mV above, against a hand
+       calculation and a second simulation in tests/test_sink.py. The load
+       step bench prints the pre-step VOUT - VREF and the release's
+       overshoot beside each of its 13 re-steps in CI, with tests on a macro
+       model in tests/test_restep.py; the grid holds at every corner and
+       crossing (README, Steps after a release). Over mismatch the sink's
+       threshold lies at 27.7 mV above VREF with a sigma of 4.6 mV and at
+       least 17.1 mV in 40 samples at ff_hot, and the output error reaches
+       2.7 mV over 20 samples at tt (case F14).
    * - R18
      - A fast path from VOUT to the pass gate closes a local loop that the
        probe at FB leaves closed, stable only for a small gain.
@@ -517,8 +526,14 @@ Findings of the review of the transient path, the crossings and the next release
      - A fast path only if the bound and the sink leave too little margin,
        with its own probe at the pass gate, and kicks with a step of 2 ns
        or less.
-     - Issue 19: a probe bench at the pass gate with a phase-margin row of
-       the project's own. Not built yet.
+     - No fast path is built: the second stage's current catches the step
+       from rest (case F5), so no path but the main loop reaches the pass
+       gate and no probe at the pass gate is added. The stability bench
+       kicks each point again for 3 us at a 2 ns time step and refuses a
+       ring over 2.8 us to 3 us after the kick of a tenth of the first
+       swing (``test_fast_ring_either_side_of_a_tenth`` in
+       tests/test_benches.py); the whole 6-cycle kick at 2 ns took about
+       50 s a point on the extracted cell.
    * - R19
      - The sizer scales Iq at the five corners only, but the highest Iq
        lies at the crossing ss_lowrc_hot (20.47 uA at 21a0a29), where the
@@ -539,13 +554,13 @@ Findings of the review of the transient path, the crossings and the next release
      - high
      - About 15 minutes a design on 2 cores; an oscillating point refused
        at its first kick that fails to decay, by a count of cycles.
-     - The stability bench pauses each kick after 6 cycles of fc and
-       refuses one that fails to decay: ``test_oscillating_kick_refused_after_six_cycles``,
-       ``test_settling_kick_runs_twenty_cycles`` and
-       ``test_early_refusal_either_side`` in tests/test_benches.py. A clean
-       clone at a26c195 pinned to 2 cores took 19.0 minutes (spec 7.5,
-       faults 8.4, set by no_cm) with the crossing ss_lowrc_hot in CI, and
-       13.7 minutes on 8 cores (README, Continuous integration).
+     - The stability bench kicks each point for 6 cycles of fc and refuses
+       one whose ringing over cycles 4 to 6 is a tenth of its first swing or
+       more: ``test_oscillating_kick_refused``, ``test_settling_kick_passes``
+       and ``test_ring_either_side_of_a_tenth`` in tests/test_benches.py.
+       The load step bench runs each re-step from the operating point at
+       10 mA, 161 us of simulated time for the grid against 377 us chained.
+       CI times on 2 and 8 cores: README, Continuous integration.
 
 Cases of the quiescent current at the crossings
 -----------------------------------------------
@@ -868,3 +883,22 @@ at ff_hot and no load.
        grid within 136.2 mV (ff_highrc_hot from rest), ff_hot 123.6 mV.
        The bleeder at 70 um with M3 and M4 at 9 um held the margins better
        (14.0 dB) but dipped 133.6 mV at ff_hot.
+   * - F13
+     - F12 built, with Cm at three units instead of two.
+     - The step from rest at ff_highrc_hot 145.8 mV on the extracted cell,
+       against 151.1 mV with two units (schematic 131.7 mV and 136.2 mV);
+       ff_hot 132 mV; the margins at ff_hot, 470 pF and no load rose to
+       55.4 degrees and 12.2 dB. Kept.
+   * - F14
+     - The sink's threshold over mismatch. signoff's 30-sample draw of Iq
+       at ff_hot on F13's first build found one sample with VOUT 4.7 mV
+       above VREF and the sink on at rest (its gate at 0.48 V), so that
+       the pass device fed it and Iq reached 34.2 uA. On the schematic,
+       VOUT forced above VREF in 40 samples at ff_hot, with the threshold
+       taken where MKS carries 1 uA.
+     - As built (MKA 2/1, MKB 3/1, MKP 1/2, MKN and MKQ 2/2 um): 24.7 mV,
+       sigma 7.9 mV, least 7.2 mV. At four times the area of the pair and
+       the mirror: 27.7 mV, sigma 4.6 mV, least 17.1 mV, Iq unchanged, the
+       grid within 0.1 mV. With MKT and MKR at four times as well: sigma
+       3.7 mV, but Iq 0.4 uA higher at ss_lowrc_hot. Kept the pair and the
+       mirror at four times; the same draw then gave 15.19 uA to 17.37 uA.

@@ -27,7 +27,7 @@ def test_default_design_loads():
     assert design.cell == "ldo_core"
     assert design.transistors["MP"].total_w == pytest.approx(360.0)
     assert design.capacitors["CC2"].farads == pytest.approx(10.51e-12, rel=0.01)
-    assert design.capacitors["CM"].farads == pytest.approx(3.0e-12, rel=0.01)
+    assert design.capacitors["CM"].farads == pytest.approx(4.5e-12, rel=0.01)
 
 
 # Bounds: a value just inside and just past each

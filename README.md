@@ -6,7 +6,7 @@ The regulator is the top cell `ldo`, a 1.4 V regulator fed from 1.65 V to 1.95 V
 
 The mirror's cascodes M7C and M8C hold the drains of M7 and M8 at the same voltage, 0.15 V to 0.24 V over the corners, however far Vo1 swings with VIN. Without them, Vo1's swing through M8's output conductance became an input offset of 5.3 mV/V. Their gate bias vbn comes from a long diode MBN fed with 0.25 uA by MBF.
 
-The sink on VOUT (MKT to MKS) is the transient path. It keeps a load that returns soon after a release from finding the loop wound up, by pulling VOUT back to VREF after the release's overshoot. The low-threshold pair MKA and MKB compares FB with VREF on a tail MKT of one IBIAS; MKB is 1.5 times MKA, so MKA takes half the tail about 15 mV above VREF. MKQ copies MKA's current twice over against MKR's one IBIAS, and the excess feeds the diode MKD, which the sink MKS, 20/0.15 um, copies onto VOUT. At rest MKR holds MKS off, so the sink draws 10 pA at tt and nothing that Iq shows; 50 mV above VREF it sinks 55 uA and 100 mV above 148 uA (`tests/test_sink.py`, with a hand calculation of MKD's current and a second simulation of the mirror alone). It acts on VOUT alone, so it adds no path to the pass gate and no loop beside the main one while it is off, which it is at every small-signal point. It keeps no state beyond its own nodes' time constants: a comparator that fires in bursts, the release clamp that it replaces, made each dip depend on which part of a burst the returning load met (Design review table, cases C5, E1 to E10 and F1 to F12). Neither a gate bound nor a fast path to the pass gate is fitted: a gate bound beside the sink changed no dip by 1 mV (case F9), and the step from rest is caught by the second stage's current, M12 at 13.5 times MBP's branch (case F5). No first-stage boost is fitted either: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (cases B1 to B5).
+The sink on VOUT (MKT to MKS) is the transient path. It keeps a load that returns soon after a release from finding the loop wound up, by pulling VOUT back to VREF after the release's overshoot. The low-threshold pair MKA and MKB compares FB with VREF on a tail MKT of one IBIAS; MKB is 1.5 times MKA, so MKA takes half the tail about 15 mV above VREF. MKQ copies MKA's current twice over against MKR's one IBIAS, and the excess feeds the diode MKD, which the sink MKS, 20/0.15 um, copies onto VOUT. At rest MKR holds MKS off, so the sink draws 7 pA at tt and nothing that Iq shows; 50 mV above VREF it sinks 49 uA and 100 mV above 143 uA (`tests/test_sink.py`, with a hand calculation of MKD's current and a second simulation of the mirror alone). It acts on VOUT alone, so it adds no path to the pass gate and no loop beside the main one while it is off, which it is at every small-signal point. It keeps no state beyond its own nodes' time constants: a comparator that fires in bursts, the release clamp that it replaces, made each dip depend on which part of a burst the returning load met (Design review table, cases C5, E1 to E10 and F1 to F12). Neither a gate bound nor a fast path to the pass gate is fitted: a gate bound beside the sink changed no dip by 1 mV (case F9), and the step from rest is caught by the second stage's current, M12 at 13.5 times MBP's branch (case F5). No first-stage boost is fitted either: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (cases B1 to B5).
 
 The reference is a beta multiplier with a CTAT branch. MQ2 is four copies of MQ1 over the res_high_po_0p35 chain RQ (twelve segments, 567 kOhm at tt), so each branch carries n UT ln 4 / RQ, and MQ5, six copies of MQ4, feeds the core six times a branch, so that the branches themselves draw little (Design review table, case D10). That part alone follows T / R over the corners, as finding R4 of the design review warned, and gave the core only 0.36 uA at ss_cold, too little for the release clamp that the sink replaced (Design review table, cases C4 and C5). The CTAT branch adds a current that falls with temperature and rises at the slow corner. MT0 biases the low-threshold PMOS MT1 with 1.5 branches, MT2 follows MT1's gate so that MT1's source-gate voltage lies across RT (65 segments, 3.1 MOhm at tt), and MT2 carries that current into IBIAS. Both are pfet_01v8_lvt, because two pfet_01v8 need more than 1.65 V at ss_cold.
 
@@ -32,6 +32,7 @@ The reference has a second stable state with no current. The start-up leaves it:
 | `make test` | builds, sizes, runs pytest, then the whole sign-off, `signoff run signoff/ldo.toml` |
 | `make antenna` | runs Magic's `antennacheck` on the GDS of each cell with the antenna rules of the sky130A technology file, and fails on any violation or any line of Magic's report that it cannot read (`make test` runs it) |
 | `make crossings` | runs every bench on the extracted top cell at every corner and crossing of `signoff/crossings.toml` with `signoff sim`, outside CI, and types out the study's tables with `doc/crossings.py` and the load step's re-step grid with `doc/restep.py` |
+| `make mismatch` | draws 30 mismatch samples of the load step at tt and ff_hot and of Iq at ss_hot with `signoff sim signoff/mismatch.toml`, outside CI (Results, Mismatch) |
 | `sneldo tables` | sweeps nfet_01v8 and pfet_01v8 at every corner of the limits file into the gm/ID tables in `data/gmid/` |
 
 `bash .ci/run` installs what both need into `.venv` and `.venv-hdl21`, runs `make test` and prints the open items.
@@ -80,7 +81,7 @@ FB is a port of its own so that the stability bench can break the loop for Tian'
 1. `designs/ldo.toml` holds every size and capacitor of the core and the reference. `sneldo check designs/ldo.toml` lists them. A missing or garbled design file stops every step with the reason and writes nothing. The sink on VOUT, the reference, its start-up and its CTAT branch are each present whole or not at all. A transistor may name the low-threshold flavour of its kind, `model = "pfet_01v8_lvt"` as MT1, MT2, MKP, MKN and MKQ do, or `model = "nfet_01v8_lvt"` as MKA and MKB do; every other device takes the flavour of the file's header.
 2. `generators/ldo_core.py --cell CELL` (Hdl21 with sky130-hdl21) writes `cells/ldo_core.spice`, `cells/ldo_bias.spice` and `cells/ldo.spice`. The top cell's schematic holds every device of both cells flat, under the core's net names, so that a bench probes the core's inner nets as `xdut.vo2` on the schematic and on the extracted netlist alike. `sneldo bench-params` writes `cells/ldo_core.sizes.spice`, which the benches read. All are generated files and are committed.
 3. `layout/ldo_core.tcl` and `layout/ldo_bias.tcl` draw the two cells in Magic from the same sizes, through `sneldo layout-params`. `layout/ldo.tcl` places both, with the reference turned a quarter to the left of the core, joins VIN, VSS and IBIAS, and labels the top cell's ports (`layout/README.md`).
-4. `signoff run signoff/ldo.toml` checks DRC, LVS and extraction of all three cells, and simulates the benches on the extracted top cell at the five corners of `signoff/ldo.limits.toml` and at the crossing ss_lowrc_hot, which `signoff/ldo.toml` adds because Iq missed there before its mend (Corner crossings).
+4. `signoff run signoff/ldo.toml` checks DRC, LVS and extraction of all three cells, and simulates the benches on the extracted top cell at the five corners of `signoff/ldo.limits.toml` and at the crossings ss_lowrc_hot and ff_highrc_hot, which `signoff/ldo.toml` adds because Iq and the undershoot missed there before their mends (Corner crossings).
 
 ## gm/ID tables
 
@@ -113,7 +114,7 @@ In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted 
 
 ## Sizing
 
-`sneldo size designs/ldo.toml --out designs/ldo_sized.toml` (sneldo/sizer.py, run by `make size`) chooses Cc1, Cc2, Cm and Co1 as whole MIM units and keeps every device, the bias and the bleeder. It reads the corners and bounds of `signoff/ldo.limits.toml`, biases the circuit form of the loop model from the gm/ID tables at every corner, and tries every set of units: Cc1 1 to 4, Cc2 1 to 10, Cm 2 to 4 and Co1 1 to 3. The design's bias current is scaled at each corner by the reference's current there, from an operating point of `ldo_bias`, and the reference's own draw is added (findings R4 and R12). Iq is held at the crossings as well, those of `signoff/ldo.toml` and `signoff/crossings.toml` (finding R19), and the sizer's IBIAS matches the current into MB0 in an operating point of the top cell within 1 nA at the five corners and ss_lowrc_hot (`test_sizer_ibias_against_top_cell`). The mirror ratios leave out channel-length modulation and read about a tenth high, so the estimate of Iq is scaled to one operating point of the top cell's schematic at tt, which the quiescent bench at ff_hot matches within 3 % (`tests/test_sizer.py`). Both runs read the committed netlists `cells/ldo_bias.spice` and `cells/ldo.spice`, so a design file whose devices differ from the default's needs `make netlist DESIGN=...` before it is sized; the capacitors, which the sizer changes, do not enter either run.
+`sneldo size designs/ldo.toml --out designs/ldo_sized.toml` (sneldo/sizer.py, run by `make size`) chooses Cc1, Cc2, Cm and Co1 as whole MIM units and keeps every device, the bias and the bleeder. It reads the corners and bounds of `signoff/ldo.limits.toml`, biases the circuit form of the loop model from the gm/ID tables at every corner, and tries every set of units: Cc1 1 to 4, Cc2 1 to 10, Cm 2 to 4 and Co1 1 to 3. The design's bias current is scaled at each corner by the reference's current there, from an operating point of `ldo_bias`, and the reference's own draw is added (findings R4 and R12). Iq is held at the crossings as well, those of `signoff/ldo.toml` and `signoff/crossings.toml` (finding R19), and the sizer's IBIAS matches the current into MB0 in an operating point of the top cell within 1 nA at the five corners and ss_lowrc_hot (`test_sizer_ibias_against_top_cell`). The mirror ratios leave out channel-length modulation, so the estimate of Iq is scaled to one operating point of the top cell's schematic at tt. Since case F12 the wide PMOS mirrors M3, M4 and M12, whose drains sit 0.2 V to 0.3 V below VIN, carry about 0.7 times their W/L ratios, so the raw estimate reads 16 % high at tt, and the scaled one 4 % high at ff_hot and 1 % low at ss_lowrc_hot (19.2 uA against 19.34 uA); the two checks in `tests/test_sizer.py` that held it within 15 % and 3 % stand as listed misses. Both runs read the committed netlists `cells/ldo_bias.spice` and `cells/ldo.spice`, so a design file whose devices differ from the default's needs `make netlist DESIGN=...` before it is sized; the capacitors, which the sizer changes, do not enter either run.
 
 A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF and 470 pF:
 
@@ -128,7 +129,7 @@ A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF a
 
 The guards covered what the model read above the probe after extraction until case F12 of the design review. Since then the model reads the phase margin at most 2.5 degrees above the probe from operating points (`doc/probe_report.txt`) and 1.8 degrees from the tables, within the guard, but the gain margin up to 6.5 dB and 8.2 dB above it, at 1 mA, past the guard of 5 dB. `test_guards_cover_probe_report` checks this point by point and stands as a listed miss. The sizer's choice is therefore not guarded in its gain margin; the signed-off default meets the row by probe (Results). Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
 
-`doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 6, Cm 2 and Co1 1 unit (the default has Cc2 7), a worst crossover in the model of 74 kHz, and 6,928 um2 of plate against 7,671 um2.
+`doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 7, Cm 2 and Co1 1 unit (the default has Cm 3, which the model cannot weigh since it has no large-signal step), a worst crossover in the model of 66.8 kHz, and 7,671 um2 of plate against 8,413 um2.
 
 In a `signoff run signoff/ldo.toml --only drc,lvs,pex,spec` of a copy of the project at commit 21a0a29, before the Iq mend and the crossing corner, built from `designs/ldo_sized.toml`, the sized top cell passed DRC, LVS and PEX, crossed over 6 % to 11 % faster at every corner and met every binding row:
 
@@ -142,7 +143,7 @@ In a `signoff run signoff/ldo.toml --only drc,lvs,pex,spec` of a copy of the pro
 | least psrr_10k (stretch) | 15.9 dB | 16.6 dB |
 | least phase margin at 1 nF (stretch) | 44.3 deg, missed | 39.6 deg, missed |
 
-`designs/ldo.toml` stays the default, with the larger phase margins, and the sized design is kept beside it. Both meet the undershoot row by about 25 mV, a margin that the steps after a release do not make reliable (Results, Load steps). The model has no large-signal step to hold the undershoot or the settling.
+That comparison predates the transient path and is kept as it was run. `designs/ldo.toml` stays the default and the sized design is kept beside it; the sized design has not been signed off since. The model has no large-signal step to hold the undershoot or the settling.
 
 ## Benches
 
@@ -200,39 +201,54 @@ On the 10 us ramp VOUT rises above 1.4 V by up to 220 mV (ff_hot), 199 mV (ff_co
 
 ### Load steps
 
-| Corner | Undershoot at 100 pF, from rest | After a release, worst of four delays | Overshoot on the release | Settling, slower edge, 100 pF and 470 pF | Settling at 1 nF |
-|---|---|---|---|---|---|
-| tt | 104 mV | 100 mV | 196 mV | 6.6 us | 17.3 us |
-| ss_hot | 118 mV | 121 mV | 232 mV | 12.8 us | 18.4 us |
-| ss_cold | 93 mV | 103 mV | 207 mV | 15.3 us | 6.4 us |
-| ff_cold | 92 mV | 106 mV | 134 mV | 2.3 us | 4.4 us |
-| ff_hot | 126 mV | 128 mV | 169 mV | 7.9 us | 10.4 us |
-| ss_lowrc_hot | 132 mV | 136 mV | 212 mV | 8.8 us | 13.9 us |
+Figures on the extracted top cell from the run of `make crossings` below (Corner crossings), at 100 pF for the undershoot. The VIN step runs at no load and 10 pF.
 
-The undershoot row applies at 100 pF only, and every step of this bench holds it, with 14 mV to spare at ss_lowrc_hot. The steps after a release depend on the bias in no regular way: with an ideal bias in place of the reference, 2 % more current moved a dip by up to 87 mV (Design review table, case C5), and the re-step grid below misses at every corner. The margin on the bench's four delays is a figure of this layout, not of the circuit. At 470 pF and 1 nF, where no row applies, a step after a release dips up to 214 mV (ss_hot).
+| Corner | Undershoot from rest | After a release, worst of 13 delays | Overshoot on the release | Settling at 100 pF and 470 pF | Settling at 1 nF | VIN step up, VOUT moves | VIN step down |
+|---|---|---|---|---|---|---|---|
+| tt | 104 mV | 104 mV | 111 mV | 5.4 us | 6.6 us | 231 mV | 278 mV |
+| ss_hot | 127 mV | 127 mV | 154 mV | 7.4 us | 8.8 us | 232 mV | 287 mV |
+| ss_cold | 85 mV | 87 mV | 130 mV | 4.9 us | 16.2 us | 248 mV | 288 mV |
+| ff_cold | 77 mV | 77 mV | 82 mV | 3.7 us | 11.1 us | 231 mV | 268 mV |
+| ff_hot | 132 mV | 132 mV | 104 mV | 5.9 us | 17.5 us | 210 mV | 277 mV |
+| ss_lowrc_hot | 115 mV | 115 mV | 98 mV | 4.6 us | 5.7 us | 238 mV | 254 mV |
+| ff_highrc_hot | 146 mV | 146 mV | 159 mV | 8.9 us | 11.2 us | 246 mV | 311 mV |
+
+The undershoot row holds at every corner and crossing, with 4 mV to spare at ff_highrc_hot, 18 mV at ff_hot and 23 mV at ss_hot. Every step after a release dips no deeper than the step from rest, but by 2 mV at ss_cold, so the margin is that of the step from rest, which the second stage's current sets (case F5). The overshoot has no row in `ldo`. The 3.3 V variant's overshoot row limits it to 150 mV, which this design would miss at ss_hot (154 mV) and ff_highrc_hot (159 mV). A step of VIN by 0.3 V in 1 us moves VOUT by 210 mV to 311 mV at no load with 10 pF, as before the transient path, since the loop's bandwidth at no load sets it and the sink acts only above VREF; it has no row either.
 
 ### Steps after a release
 
-The undershoot row holds on `benches/load_step.sp`, whose four delays are those the design was tuned on. `make restep` runs `benches/restep_grid.sp` (its delays and steps typed out by `generators/restep_grid.py`) at every corner and crossing with `signoff sim signoff/restep.toml restep_grid`, outside CI, and `doc/restep.py` types out the table below from the run's logs. In one transient it steps the load from rest, then releases it from 10 mA 13 times and steps it up again 50 ns to 20 us after each release ends, each step held 15 us so that the next release starts settled, and refuses the run where one does not. It prints each delay's dip below the settled VOUT at rest, VOUT - VREF just before the step and the release's overshoot, the largest dip, and the largest difference between the dips of neighbouring delays. Its row undershoot_grid is a stretch row of `signoff/restep.toml`, so it gates nothing. `tests/test_restep.py` checks it on a macro model with a known dip at one delay, with two unequal dips in both orders, against a hand calculation of the pre-step offset, with an unsettled release and with a measure that fails.
-
-Dips in mV at 100 pF on the extracted top cell. Typed out by doc/restep.py from the run of make restep at commit 86a0206eba0c8fb011203a0d9a93f6b6af9fc27d, 2026-12-25, in a clean clone.
+`doc/restep.py` types out the load step bench's dip at each delay from the run of `make crossings`. Dips in mV at 100 pF on the extracted top cell, typed out from the same run as the crossing study below (commit 24979b9 with this commit's design files uncommitted):
 
 | Corner | from rest | 50n | 82n | 135n | 220n | 360n | 600n | 1u | 1.6u | 2.7u | 4.4u | 7.3u | 12u | 20u | neighbours apart | overshoot | VOUT - VREF before the steps |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 104 | 249 | 328 | 118 | 284 | 176 | 89 | 102 | 85 | 100 | 100 | 103 | 114 | 104 | 210 | 278 | -127 to 219 |
-| ss_hot | 118 | 246 | 239 | 179 | 154 | 84 | 78 | 82 | 78 | 93 | 107 | 114 | 117 | 117 | 69 | 233 | -180 to 228 |
-| ss_cold | 93 | 197 | 265 | 351 | 222 | 152 | 107 | 63 | 73 | 95 | 82 | 83 | 87 | 89 | 129 | 208 | -3 to 204 |
-| ff_cold | 92 | 158 | 153 | 39 | 103 | 87 | 118 | 86 | 77 | 83 | 73 | 84 | 84 | 83 | 114 | 188 | -58 to 131 |
-| ff_hot | 126 | 209 | 123 | 97 | 153 | 60 | 107 | 125 | 137 | 116 | 123 | 126 | 126 | 126 | 93 | 169 | -133 to 132 |
-| ss_lowrc_hot | 132 | 139 | 189 | 117 | 142 | 138 | 132 | 97 | 170 | 120 | 133 | 130 | 135 | 137 | 73 | 220 | -105 to 206 |
-| ss_lowrc_cold | 84 | 100 | 108 | 120 | 54 | 178 | 40 | 61 | 83 | 74 | 83 | 89 | 83 | 82 | 138 | 196 | -39 to 182 |
-| ff_highrc_hot | 126 | 191 | 103 | 109 | 85 | 90 | 107 | 130 | 165 | 169 | 110 | 118 | 124 | 125 | 88 | 209 | -192 to 111 |
-| ff_highrc_cold | 93 | 290 | 175 | 114 | 103 | 56 | 204 | 310 | 370 | 74 | 83 | 86 | 90 | 86 | 296 | 568 | -313 to 195 |
-| ff_lowrc_hot_low | 112 | 218 | 108 | 68 | 87 | 126 | 94 | 134 | 74 | 133 | 114 | 120 | 116 | 114 | 109 | 184 | -90 to 185 |
-| sf_hot | 112 | 221 | 156 | 55 | 93 | 95 | 107 | 81 | 161 | 117 | 119 | 109 | 116 | 120 | 101 | 204 | -61 to 201 |
-| fs_cold | 98 | 185 | 269 | 248 | 189 | 106 | 183 | 94 | 75 | 86 | 97 | 87 | 93 | 86 | 89 | 501 | -115 to 174 |
+| tt | 104 | 46 | 42 | 37 | 38 | 41 | 44 | 51 | 66 | 87 | 97 | 102 | 104 | 104 | 21 | 111 | 0 to 97 |
+| ss_hot | 127 | 65 | 66 | 51 | 42 | 44 | 47 | 51 | 61 | 83 | 109 | 121 | 126 | 127 | 26 | 154 | 0 to 148 |
+| ss_cold | 85 | 77 | 87 | 87 | 67 | 35 | 47 | 47 | 54 | 68 | 77 | 82 | 84 | 85 | 31 | 130 | -0 to 130 |
+| ff_cold | 77 | 33 | 28 | 29 | 31 | 34 | 38 | 49 | 61 | 70 | 74 | 76 | 77 | 77 | 12 | 82 | 0 to 64 |
+| ff_hot | 132 | 35 | 37 | 39 | 42 | 46 | 51 | 58 | 78 | 117 | 131 | 132 | 132 | 132 | 39 | 104 | 0 to 81 |
+| ss_lowrc_hot | 115 | 31 | 33 | 34 | 39 | 42 | 49 | 64 | 84 | 106 | 111 | 114 | 115 | 115 | 22 | 98 | 0 to 76 |
+| ss_lowrc_cold | 73 | 47 | 48 | 41 | 37 | 38 | 41 | 52 | 60 | 67 | 71 | 72 | 73 | 73 | 11 | 93 | -0 to 89 |
+| ff_highrc_hot | 146 | 68 | 71 | 62 | 43 | 45 | 44 | 50 | 63 | 86 | 117 | 140 | 144 | 146 | 31 | 159 | 0 to 150 |
+| ff_highrc_cold | 91 | 61 | 64 | 58 | 41 | 41 | 39 | 46 | 57 | 73 | 83 | 89 | 91 | 91 | 17 | 114 | 0 to 107 |
+| ff_lowrc_hot_low | 123 | 40 | 42 | 44 | 46 | 49 | 53 | 58 | 72 | 104 | 119 | 122 | 123 | 123 | 32 | 111 | 0 to 89 |
+| sf_hot | 120 | 76 | 81 | 71 | 45 | 47 | 50 | 55 | 70 | 93 | 111 | 118 | 120 | 120 | 25 | 147 | 0 to 145 |
+| fs_cold | 85 | 53 | 52 | 41 | 32 | 37 | 41 | 51 | 65 | 76 | 80 | 83 | 84 | 85 | 14 | 101 | 0 to 91 |
 
-The dips after a release reach 370 mV (ff_highrc_cold, 1.6 us) and miss the row's 150 mV at every corner and crossing, and neighbouring delays differ by up to 296 mV, as the review runs of issue 19 found. Before a step VOUT lies anywhere from 228 mV above VREF to 313 mV below it, because the release clamp pulls VOUT down in bursts, and which part of a burst the returning load meets decides the dip (Design review table, cases C5 and E1 to E10). The transient path that is to replace the clamp is not built yet, so this bench does not replace the row's own. On the schematic, a sink on VOUT with a low-threshold pair in place of the clamp held the grid within 149 mV at all twelve corners and crossings, with neighbouring delays within 69 mV, but raised Iq to 20.7 uA at ss_lowrc_hot (cases E6 and E7).
+The dips rise smoothly with the delay toward the step from rest, and neighbouring delays differ by at most 39 mV (ff_hot, 1.6 us to 2.7 us), where VOUT comes down from the sink's threshold. Before a step VOUT lies between VREF and 150 mV above it, never below: the sink pulls the release's overshoot down to about 20 mV above VREF within a few microseconds, the bleeder the rest, and the loop never winds up far, so a returning load meets a pass gate near where it rests. On the extracted cell with the release clamp, at commit 86a0206 and a 20 ns time step, the same grid dipped up to 370 mV, with VOUT 313 mV below VREF to 228 mV above it before the steps (Design review table, cases E1 to E10 and F1).
+
+### Mismatch
+
+CI draws 20 mismatch samples of the output error at tt and 30 of Iq at ff_hot (rows output_error_mismatch and quiescent_current_mismatch). The load step's grid takes about a minute a sample on the extracted cell, so the issue's row undershoot_mismatch (20 samples at tt) would add about 10 minutes to the 2-core CI, which must hold three designs in the hour (finding R20). `make mismatch` draws it outside CI instead, with `signoff/mismatch.toml`, 30 samples at tt and ff_hot and 30 of Iq at ss_hot. The run with seed 17 on this commit's design files:
+
+| Draw, 30 samples | Least | Greatest | Limit |
+|---|---|---|---|
+| undershoot at tt, every step of the grid | 101.1 mV | 109.1 mV | 150 mV |
+| undershoot at ff_hot, every step of the grid | 130.2 mV | 136.1 mV | 150 mV |
+| Iq at ff_hot | 15.52 uA | 17.36 uA | 20 uA |
+| Iq at ss_hot | 12.87 uA | 14.55 uA | 20 uA |
+| VOUT - VREF at no load, ss_hot | -4.3 mV | 5.6 mV | none |
+
+The worst sample at ff_hot dipped 136.1 mV 4.4 us after a release and 132.0 mV from rest; neighbouring delays differed by up to 43 mV in a sample. VOUT lies within 5.6 mV of VREF at no load, against the sink's threshold of 27.7 mV (sigma 4.6 mV over mismatch at ff_hot, case F14), so no sample's sink conducts at rest and Iq stays at the nominal spread.
 
 ### Supply rejection
 
@@ -255,13 +271,13 @@ CI extracts capacitance only, to stay within its hour. In a copy of the project 
 
 ## Corner crossings
 
-The five corners pair slow transistors with high resistors and capacitors, and fast with low. The reference, the bleeder and the CTAT branch move with the resistors, so the other pairings can draw more or slow the loop more. `signoff/crossings.toml` includes `signoff/ldo.toml` and adds six crossings. `make crossings` runs every bench on the extracted top cell at all twelve corners and crossings with `signoff sim`, outside CI, and `doc/crossings.py` types out the tables below from the run folder `build/crossings`. The seventh crossing, ss_lowrc_hot, is a corner of `signoff/ldo.toml`, because Iq missed there before its mend, so CI holds every row there.
+The five corners pair slow transistors with high resistors and capacitors, and fast with low. The reference, the bleeder and the CTAT branch move with the resistors, so the other pairings can draw more or slow the loop more. `signoff/crossings.toml` includes `signoff/ldo.toml` and adds five crossings. `make crossings` runs every bench on the extracted top cell at all twelve corners and crossings with `signoff sim`, outside CI, and `doc/crossings.py` types out the tables below from the run folder `build/crossings`. Two more crossings are corners of `signoff/ldo.toml`, so CI holds every row there: ss_lowrc_hot, where Iq missed before its mend, and ff_highrc_hot, where the undershoot missed before the transient path.
 
 | Crossing | Process | Resistors, capacitors | Temperature | VIN |
 |---|---|---|---|---|
 | ss_lowrc_hot (in CI) | ss | low | 85 °C | 1.95 V |
 | ss_lowrc_cold | ss | low | -40 °C | 1.65 V |
-| ff_highrc_hot | ff | high | 85 °C | 1.65 V |
+| ff_highrc_hot (in CI) | ff | high | 85 °C | 1.65 V |
 | ff_highrc_cold | ff | high | -40 °C | 1.95 V |
 | ff_lowrc_hot_low | ff | low | 85 °C | 1.65 V |
 | sf_hot | sf | typical | 85 °C | 1.65 V |
@@ -269,46 +285,46 @@ The five corners pair slow transistors with high resistors and capacitors, and f
 
 Each cell is the worst of the row's figures at that crossing. Whole run is signoff's verdict on the row over all twelve corners and crossings, and Worst at is where its worst figure lies.
 
-Typed out by doc/crossings.py from the run of make crossings at commit 86a0206eba0c8fb011203a0d9a93f6b6af9fc27d, 2026-12-25, in a clean clone.
+Typed out by doc/crossings.py from the run of make crossings at commit 24979b941c1431c5fe17b1ec21fcccf7f12412e7 with uncommitted changes, 2026-12-25. The uncommitted changes were this commit's design files and documents.
 
 | Row | Limit | Unit | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_hot | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold | Whole run | Worst at |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| quiescent_current | at most 20 | uA | 19.574 | 16.637 | 12.432 | 11.422 | 16.82 | 15.739 | 13.148 | met | ss_lowrc_hot |
-| phase_margin | at least 45 | deg | 64.093 | 70.035 | 67.669 | 73.911 | 62.952 | 65.723 | 72.969 | met | ff_hot cload=470p iload=0 |
-| gain_margin | at least 10 | dB | 16.107 | 16.136 | 15.418 | 16.17 | 15.468 | 16.255 | 16.167 | met | ff_hot cload=470p iload=0 |
-| load_regulation | at most 0.2 | mV/mA | 0.0002336 | 0.00018992 | 0.00049001 | 0.00021301 | 0.00044246 | 0.00041673 | 0.00014301 | met | ff_highrc_hot |
-| line_regulation | at most 5 | mV/V | 0.17003 | 0.16739 | 0.18837 | 0.24345 | 0.21312 | 0.22731 | 0.17047 | met | ff_highrc_cold |
-| undershoot | at most 150 | mV | 135.62 | 87.272 | 165.82 | 92.987 | 129.79 | 112.15 | 112.3 | MISSED | ff_highrc_hot cload=100p |
-| settling | at most 20 | us | 8.7825 | 5.6938 | 15.715 | 6.5163 | 10.85 | 6.7144 | 4.4622 | met | ff_highrc_hot cload=470p |
-| output_error | at most 20 | mV | 0.078549 | 0.026856 | 0.084178 | 0.068684 | 0.064692 | 0.048141 | 0.044636 | met | ff_hot |
-| startup_time | at most 100 | us | 15.796 | 11.033 | 10.053 | 21.73 | 9.7862 | 11.102 | 17.096 | met | ff_highrc_cold |
-| phase_margin_1n | at least 45 | deg | 47.061 | 53.211 | 50.632 | 57.891 | 45.964 | 48.623 | 56.661 | MISSED (stretch) | ff_hot cload=1n iload=0 |
-| gain_margin_1n | at least 10 | dB | 16.289 | 16.121 | 15.611 | 15.814 | 15.741 | 16.081 | 15.884 | met (stretch) | ff_highrc_hot cload=1n iload=0 |
-| psrr_10k | at least 40 | dB | 20.788 | 23.067 | 14.516 | 16.641 | 19.138 | 18.725 | 18.652 | MISSED (stretch) | ff_highrc_hot iload=10m |
-| settling_1n | at most 20 | us | 13.938 | 5.5998 | 23.528 | 8.3344 | 6.526 | 7.9749 | 6.7188 | MISSED (stretch) | ff_highrc_hot cload=1n |
+| quiescent_current | at most 20 | uA | 19.342 | 17.114 | 11.908 | 11.245 | 16.316 | 15.646 | 12.96 | met | ss_lowrc_hot |
+| phase_margin | at least 45 | deg | 63.634 | 69.548 | 65.871 | 73.001 | 61.31 | 65.01 | 72.184 | met | ff_hot cload=470p iload=0 |
+| gain_margin | at least 10 | dB | 16.243 | 17.094 | 13.385 | 17.048 | 13.478 | 16.052 | 17.157 | met | ff_hot cload=470p iload=0 |
+| load_regulation | at most 0.2 | mV/mA | 0.00023354 | 0.00033125 | 0.00042015 | 0.00025426 | 0.00041835 | 0.00043319 | 0.00021697 | met | sf_hot |
+| line_regulation | at most 5 | mV/V | 0.18562 | 0.29561 | 0.21315 | 0.2859 | 0.21924 | 0.24898 | 0.25139 | met | ss_cold |
+| undershoot | at most 150 | mV | 114.71 | 72.677 | 145.83 | 91.359 | 123.45 | 119.82 | 84.613 | met | ff_highrc_hot cload=100p |
+| settling | at most 20 | us | 4.615 | 3.441 | 8.939 | 5.533 | 5.785 | 6.037 | 4.463 | met | ff_highrc_hot cload=470p |
+| output_error | at most 20 | mV | 0.087798 | 0.046133 | 0.076794 | 0.0821 | 0.067089 | 0.054372 | 0.067361 | met | ff_hot |
+| startup_time | at most 100 | us | 14.668 | 26.021 | 23.261 | 19.976 | 19.613 | 29.294 | 17.411 | met | ss_cold |
+| phase_margin_1n | at least 45 | deg | 46.548 | 52.989 | 48.481 | 56.958 | 44.271 | 47.799 | 55.929 | MISSED (stretch) | ff_hot cload=1n iload=0 |
+| gain_margin_1n | at least 10 | dB | 15.237 | 16.26 | 13.25 | 15.576 | 13.432 | 15 | 15.682 | met (stretch) | ff_hot cload=1n iload=0 |
+| psrr_10k | at least 40 | dB | 19.751 | 20.274 | 13.593 | 15.676 | 17.878 | 16.452 | 17.659 | MISSED (stretch) | ff_highrc_hot iload=10m |
+| settling_1n | at most 20 | us | 5.719 | 13.615 | 11.167 | 6.799 | 16.205 | 16.455 | 5.877 | met (stretch) | ff_hot cload=1n |
 
-Every binding row holds at every crossing except the undershoot at ff_highrc_hot, a step after a release. It stays on `signoff/pending` until the transient path replaces the release clamp. Of the stretch rows, the 1 nF phase margin and settling and the supply rejection miss at crossings as at the corners.
+Every binding row holds at every corner and crossing, the undershoot with the least margin, 4 mV at ff_highrc_hot. Of the stretch rows, the 1 nF phase margin (44.3 deg at ff_lowrc_hot_low, 39.3 deg at ff_hot) and the supply rejection miss at crossings as at the corners; the 1 nF settling now holds everywhere.
 
 ### Quiescent current
 
-Before the mend the top cell drew 20.47 uA at ss_lowrc_hot, where low resistors raise the bleeder, the beta multiplier and the CTAT branch, and slow transistors raise the CTAT branch's voltage. The mend keeps every current of the signal path (Design review table, cases D1 to D17).
+Iq is highest at ss_lowrc_hot, where low resistors raise the bleeder, the beta multiplier and the CTAT branch, and slow transistors raise the CTAT branch's voltage. The transient path had to fit there. The sink draws its tail of one IBIAS and MKQ's copy at rest, about 1.7 uA at ss_lowrc_hot, and the second stage's bias grew by 35 %. These paid for it (Design review table, cases F7 to F12):
 
 | Change | From | To |
 |---|---|---|
-| RQ, segments | 4 | 12 |
-| MQ5, branches fed into IBIAS | 2 | 6 |
-| MT0, width | 2.5 um | 7.5 um |
-| bleeder RB, segment length | 51 um | 55 um |
+| release clamp MR1 to MR6 | in | out |
+| M3 and M4, fold current | 9 um | 7 um |
+| MB1, MBP and MB2, bias branches | one IBIAS each | half |
+| MBF, cascode bias | half an IBIAS | a quarter |
+| bleeder RB, segment length | 55 um | 65 um |
+| start-up MS3 and MS4, length | 8 um | 20 um |
 
-The reference's branches carry a third of their current at the same IBIAS, and the bleeder 7 % less. Longer start-up devices MS3 and MS4 saved 0.15 uA more but let VOUT overshoot by up to 424 mV at start-up (ss_lowrc_hot, 10 us ramp), so they stay at 8 um (case D17). Halving the cascode bias branches or MBP's saved more but moved the steps after a release past the undershoot limit, and a longer bleeder slowed the settling at 1 nF past 20 us. The longer RQ and the wider MQ5 take `ldo_bias` from 7,449 um2 to 11,298 um2.
+Longer start-up devices let VOUT overshoot by up to 424 mV at start-up before (case D17); the sink now pulls such an overshoot down, and the start-up takes up to 30 us of the 100 us row. The longer MS3 and MS4 take `ldo_bias` from 11,298 um2 to 13,700 um2.
 
-Iq in uA at every corner and crossing, from the same run:
+Iq in uA at every corner and crossing, from the run of `make crossings` above:
 
 | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_hot | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 14.636 | 13.905 | 12.246 | 15.483 | 17.37 | 19.574 | 16.637 | 12.432 | 11.422 | 16.82 | 15.739 | 13.148 |
-
-Over the 30 mismatch samples of the row quiescent_current_mismatch at ff_hot, which CI runs with signoff's fixed seeds, Iq lies between 16.41 uA and 18.43 uA in the run of `make crossings` above. A second draw outside CI, `signoff sim signoff/ldo.toml quiescent --corner ff_hot --samples 30 --seed 17` at commit 86a0206, gave 16.48 uA to 18.25 uA.
+| 14.466 | 13.733 | 12.513 | 15.366 | 16.5 | 19.342 | 17.114 | 11.908 | 11.245 | 16.316 | 15.646 | 12.96 |
 
 ## Antenna rules
 
@@ -328,11 +344,12 @@ signoff's DRC leaves the antenna rules out for analog cells (its note reads "ant
 
 | Open item | Why |
 |---|---|
-| the undershoot at the crossings | a step after a release dips past the limit at ff_highrc_hot (Corner crossings); the transient path that replaces the release clamp is to hold it |
 | the bias tree and the 3.3 V variant | the next release |
 | antenna rules (tool) | signoff's DRC leaves them out for analog cells; `make antenna` stands in (Antenna rules) |
 
-Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clone ends in SIGNOFF PASS. The pending list still holds the three parts of the brief above, which no check of that run covers, so no release is cut while it holds them.
+Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clone ends in SIGNOFF PASS. The pending list still holds the two parts of the brief above, which no check of that run covers, so no release is cut while it holds them.
+
+Not built from issue 19, each with its reason above: a gate bound on the pass gate and a fast path to it (cases F5 and F9), and so the probe bench at the pass gate with its own 45-degree row, which has no loop of its own to measure; the row undershoot_mismatch in CI, whose 20 load steps with the grid at tt would take about 10 more minutes of the 2-core hour (Mismatch). The sizer's Iq estimate and its gain-margin guard no longer fit the resized bias (three listed misses in tests/test_sizer.py, Sizing).
 
 ## Repository
 
@@ -345,6 +362,6 @@ Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clo
 | cells/ | generated schematic netlists |
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice benches for the sign-off |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| signoff/ | the sign-off configuration `ldo.toml`, the study configurations `crossings.toml` and `mismatch.toml` that include it, the locked limits copies and the pending list |
 | tests/ | pytest; `tests/cases` holds macro models and other own inputs, `tests/fixtures` files from signoff's runs (logs kept as `.txt`, since the checkout ignores `.log`), `tests/faults` the fault patches |
 | doc/ | the design review table, the probe and sizing reports, the datasheet with its generator `doc/datasheet.py`, and the table generators of the crossing and re-step studies, `doc/crossings.py` and `doc/restep.py` |
