@@ -878,7 +878,8 @@ at ff_hot and no load.
      - Four mixes of M3 and M4 (7 to 9 um), M12 (24 to 27 um), the bleeder
        (65 or 70 um), MBF at half and the start-up's MS3 and MS4 at 20 um.
      - Kept: M3 and M4 at 7 um, M12 at 27 um, bleeder 65 um, MBF at half,
-       MS3 and MS4 at 20 um. On the schematic 54.1 degrees and 12.2 dB at
+       MS3 and MS4 at 20 um (case F15 takes them back to 8 um). On the
+       schematic 54.1 degrees and 12.2 dB at
        ff_hot, 470 pF and no load, Iq 19.43 uA at ss_lowrc_hot, and the
        grid within 136.2 mV (ff_highrc_hot from rest), ff_hot 123.6 mV.
        The bleeder at 70 um with M3 and M4 at 9 um held the margins better
@@ -902,3 +903,13 @@ at ff_hot and no load.
        grid within 0.1 mV. With MKT and MKR at four times as well: sigma
        3.7 mV, but Iq 0.4 uA higher at ss_lowrc_hot. Kept the pair and the
        mirror at four times; the same draw then gave 15.19 uA to 17.37 uA.
+   * - F15
+     - F14 with the start-up's MS3 and MS4 back at 8 um, after the sign-off
+       run of F14 printed the start-up overshoot on the 10 us ramp: 504 mV
+       at ss_lowrc_hot, 354 mV at ff_hot, 250 mV to 312 mV elsewhere, VOUT
+       nearly at VIN. The sink takes its tail from IBIAS, so it cannot pull
+       VOUT down before the reference runs.
+     - On the schematic 211 mV at ss_lowrc_hot, 244 mV at ff_hot, 84 mV at
+       tt and under 50 mV at ss_hot, ss_cold and ff_highrc_hot, as before
+       the transient path (case D17), and the start-up time 12 us to 18 us;
+       Iq at ss_lowrc_hot 19.55 uA, 0.15 uA more. Kept.

@@ -13,7 +13,7 @@ from .design import load
 
 # Guard bands on the model's margins, from the probe report on the extracted top cell: the circuit form from the
 # gm/ID tables read up to 1.1 degrees and 3.8 dB above the probe before case F12 of the design review, and since then
-# up to 1.8 degrees and 8.2 dB, the gain margin at 1 mA past the guard (a listed miss, test_guards_cover_probe_report)
+# up to 1.7 degrees and 6.3 dB, the gain margin at 1 mA past the guard (a listed miss, test_guards_cover_probe_report)
 PM_GUARD_DEG = 5.0
 GM_GUARD_DB = 5.0
 EXTRA_CLOAD = "100p"

@@ -112,7 +112,7 @@ def test_reference_and_startup_groups(tmp_path):
 
     # Refuse a part of a group, and the start-up alone
     with pytest.raises(DesignError, match="start-up is incomplete, MS3 missing"):
-        load(edited(tmp_path, "[transistor.MS3]\nw = 0.42\nl = 20.0\n", ""))
+        load(edited(tmp_path, "[transistor.MS3]\nw = 0.42\nl = 8.0\n", ""))
     with pytest.raises(DesignError, match="current reference is incomplete, RQ missing"):
         load(edited(tmp_path, "[resistor.RQ]\ntype = \"res_high_po_0p35\"\nl = 46.5\nsegments = 12\n", ""))
     path, _ = without(tmp_path, r"transistor\.MQ\d|resistor\.RQ|transistor\.MT\d|resistor\.RT")

@@ -110,7 +110,7 @@ The parameters come from an ngspice operating point of the schematic at each loa
 
 The tables and an operating point of the top cell agree at 1 mA, 470 pF and tt within a factor of 2 in every parameter (`test_tables_against_operating_point` in tests/test_model.py), ro1 at 0.72 times the operating point's. With M3 and M4 at 9 um, before case F12, the tables' fixed node estimates put ro1 at 0.38 times and the test stood as a listed miss.
 
-In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 72 (the five corners and the crossing ss_lowrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.90 to 1.14 times the probe's, its phase margin within -3.2 to +2.5 degrees and its gain margin within -2.1 to +6.5 dB. The node equations (3) to (5) alone read 6.3 to 14.9 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file; in that run the model took 0.072 s for all 72 points and 1.2 s more for their operating points, against 60.5 s for signoff's probe runs.
+In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 84 (the five corners and the crossings ss_lowrc_hot and ff_highrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.90 to 1.14 times the probe's, its phase margin within -3.5 to +2.6 degrees and its gain margin within -0.5 to +4.9 dB. The node equations (3) to (5) alone read 6.0 to 13.9 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file; in that run the model took 0.125 s for all 84 points and 2.6 s more for their operating points, against 110.1 s for signoff's probe runs on six cores.
 
 ## Sizing
 
@@ -127,7 +127,7 @@ A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF a
 | Iq, every mirrored current scaled by the spread | within the specification |
 | area, from the landed core's and the change of plate area | within the specification |
 
-The guards covered what the model read above the probe after extraction until case F12 of the design review. Since then the model reads the phase margin at most 2.5 degrees above the probe from operating points (`doc/probe_report.txt`) and 1.8 degrees from the tables, within the guard, but the gain margin up to 6.5 dB and 8.2 dB above it, at 1 mA, past the guard of 5 dB. `test_guards_cover_probe_report` checks this point by point and stands as a listed miss. The sizer's choice is therefore not guarded in its gain margin; the signed-off default meets the row by probe (Results). Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
+The guards covered what the model read above the probe after extraction until case F12 of the design review. Since then the model reads the phase margin at most 2.6 degrees above the probe from operating points (`doc/probe_report.txt`) and 1.7 degrees from the tables, within the guard, and the gain margin up to 4.9 dB from operating points, but up to 6.3 dB from the tables at 1 mA, past the guard of 5 dB. `test_guards_cover_probe_report` checks this point by point and stands as a listed miss. The sizer's choice is therefore not guarded in its gain margin; the signed-off default meets the row by probe (Results). Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
 
 `doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 7, Cm 2 and Co1 1 unit (the default has Cm 3, which the model cannot weigh since it has no large-signal step), a worst crossover in the model of 66.8 kHz, and 7,671 um2 of plate against 8,413 um2.
 
@@ -262,7 +262,7 @@ With 470 pF the least attenuation is -8.7 dB (ff_cold, 1 mA, 7.1 MHz), and at no
 
 ### Wire resistance
 
-CI extracts capacitance only, to stay within its hour. In a copy of the project with `parasitics = "rc"` on `ldo`, `signoff sim signoff/ldo.toml stability` and `quiescent` at ss_hot and ss_cold gave the figures below. The wires' resistance leaves the margins and Iq as they were and lowers the pass gate at 10 mA, where M11 still holds its VDSAT.
+CI extracts capacitance only, to stay within its hour. In a copy of the project at commit d8bac52, long before the transient path, with `parasitics = "rc"` on `ldo`, `signoff sim signoff/ldo.toml stability` and `quiescent` at ss_hot and ss_cold gave the figures below. It has not been run on the present design. The wires' resistance leaves the margins and Iq as they were and lowers the pass gate at 10 mA, where M11 still holds its VDSAT.
 
 | Corner | Least phase margin, c and rc | Least gain margin, c and rc | Iq, c and rc | Vo2 at 10 mA, c and rc |
 |---|---|---|---|---|
@@ -316,9 +316,8 @@ Iq is highest at ss_lowrc_hot, where low resistors raise the bleeder, the beta m
 | MB1, MBP and MB2, bias branches | one IBIAS each | half |
 | MBF, cascode bias | half an IBIAS | a quarter |
 | bleeder RB, segment length | 55 um | 65 um |
-| start-up MS3 and MS4, length | 8 um | 20 um |
 
-Longer start-up devices let VOUT overshoot by up to 424 mV at start-up before (case D17); the sink now pulls such an overshoot down, and the start-up takes up to 30 us of the 100 us row. The longer MS3 and MS4 take `ldo_bias` from 11,298 um2 to 13,700 um2.
+Longer start-up devices MS3 and MS4 (20 um) would save 0.15 uA more, but the sink, fed from IBIAS, cannot act before the reference runs, and on the extracted cell VOUT then overshot the 10 us start-up ramp by up to 504 mV at ss_lowrc_hot, nearly to VIN, against 211 mV with 8 um on the schematic (case F15). They stay at 8 um.
 
 Iq in uA at every corner and crossing, from the run of `make crossings` above:
 
