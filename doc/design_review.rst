@@ -560,7 +560,10 @@ Findings of the review of the transient path, the crossings and the next release
        and ``test_ring_either_side_of_a_tenth`` in tests/test_benches.py.
        The load step bench runs each re-step from the operating point at
        10 mA, 161 us of simulated time for the grid against 377 us chained.
-       CI times on 2 and 8 cores: README, Continuous integration.
+       A clean clone at 0c8cc1e pinned to 2 cores took 32.5 minutes (spec
+       15.0 with seven corners, faults 13.3), over the 15 minutes a design;
+       the undershoot's mismatch draw runs outside CI (README, Continuous
+       integration and Mismatch).
 
 Cases of the quiescent current at the crossings
 -----------------------------------------------
@@ -912,4 +915,6 @@ at ff_hot and no load.
      - On the schematic 211 mV at ss_lowrc_hot, 244 mV at ff_hot, 84 mV at
        tt and under 50 mV at ss_hot, ss_cold and ff_highrc_hot, as before
        the transient path (case D17), and the start-up time 12 us to 18 us;
-       Iq at ss_lowrc_hot 19.55 uA, 0.15 uA more. Kept.
+       Iq at ss_lowrc_hot 19.55 uA, 0.15 uA more. On the extracted cell at
+       commit 0c8cc1e 192 mV at ss_lowrc_hot, 237 mV at ff_hot and under
+       100 mV elsewhere, Iq 19.52 uA there. Kept.

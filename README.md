@@ -41,17 +41,17 @@ The reference has a second stable state with no current. The start-up leaves it:
 
 `.ci/run` passes with an empty HOME and must end within the hour on 2 cores as well as on 8, since the next release adds two more configurations. signoff uses every core it is given, so the 2-core time binds (finding R20).
 
-A clean clone at commit a26c195, with an empty HOME, on this machine:
+A clean clone at commit 0c8cc1e, with an empty HOME, pinned to 2 cores (`taskset -c 0,1`) on this machine, while `make crossings` ran on the other six cores for its first 9 minutes:
 
-| Part | 8 cores | pinned to 2 cores (`taskset -c 0,1`) |
-|---|---|---|
-| installs | 0.9 min | 0.7 min |
-| build, sizing, antenna check and pytest, about | 2.9 min | 2.2 min |
-| signoff spec, 6 corners | 2.4 min | 7.5 min |
-| signoff faults, 5 | 7.3 min | 8.4 min |
-| whole run | 13.7 min | 19.0 min |
+| Part | pinned to 2 cores |
+|---|---|
+| installs | 0.9 min |
+| build, sizing, antenna check, pytest, DRC, LVS and extraction | 3.3 min |
+| signoff spec, 7 corners | 15.0 min |
+| signoff faults, 5 | 13.3 min |
+| whole run | 32.5 min |
 
-The faults took 23.6 minutes on 2 cores before the stability bench refused an oscillating kick after 6 cycles of fc; no_cm still sets their time, because each of its 48 points still runs its operating point, two AC sweeps and a kick of 6 cycles, 10 s to 20 s a point. signoff's part on 2 cores is 16 minutes, a little over the 15 that the architecture budgets a design for three configurations in the hour.
+The table holds no 8-core run of this design, since the 2-core time binds. The spec grew from 7.5 minutes (at a26c195, 6 corners) with the load step bench's 2 ns time step, its re-step grid of 13 runs at 100 pF, the kicks' second run at 2 ns, and the crossing ff_highrc_hot. signoff's part on 2 cores is now 28 minutes, over the 15 that the architecture budgets a design for three configurations in the hour: the next two designs have 27 minutes left between them, and the undershoot's mismatch draw runs outside CI for that reason (Mismatch).
 
 ## Required tools
 
@@ -180,7 +180,7 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 | no_startup | the start-up MS1 to MS4 removed from the design file | spec:startup_time |
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
 
-Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 48 binding points (each refused, 0 dB), half_pass_w failed the phase margin (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at five corners (1000 us printed, limit 100 us) and brought it up after 92 us at the sixth, though its DC sweep still found the started state, and no_guard_ring failed DRC. No_booster made the steps dip 249 mV to 502 mV, 99 mV past the limit at its least (finding R14). With the stability bench's early refusal the faults take 8.4 minutes of a 19-minute CI run on 2 cores (Continuous integration).
+Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 56 binding points (each refused, 0 dB), half_pass_w failed the phase margin at 4 points (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at six corners (1000 us printed, limit 100 us) and brought it up after 137 us at the seventh, and no_guard_ring failed DRC. no_booster, the sink removed, made the steps after a release dip 179 mV to 508 mV at five corners and left two unsettled 6 us after the step (refused, 1000 mV printed) (finding R14); only ff_cold held, at 123 mV. The faults take 13.3 minutes of a 32.5-minute CI run on 2 cores (Continuous integration).
 
 ## Results
 
@@ -188,36 +188,37 @@ Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm
 
 | Corner | Least phase margin | Least gain margin | Iq | Line regulation | Load regulation | Output error | Start-up | PSRR at 10 kHz, least |
 |---|---|---|---|---|---|---|---|---|
-| tt | 68.0 deg | 16.1 dB | 14.6 uA | 0.19 mV/V | 0.0002 mV/mA | 0.05 mV | 15.0 us | 18.4 dB |
-| ss_hot | 69.4 deg | 16.3 dB | 13.9 uA | 0.18 mV/V | 0.0003 mV/mA | 0.04 mV | 12.0 us | 15.8 dB |
-| ss_cold | 73.8 deg | 16.3 dB | 12.2 uA | 0.18 mV/V | 0.0002 mV/mA | 0.02 mV | 12.3 us | 17.2 dB |
-| ff_cold | 70.1 deg | 16.1 dB | 15.5 uA | 0.22 mV/V | 0.0002 mV/mA | 0.05 mV | 15.7 us | 20.9 dB |
-| ff_hot | 59.0 deg | 15.1 dB | 17.4 uA | 0.21 mV/V | 0.0004 mV/mA | 0.13 mV | 17.8 us | 19.8 dB |
-| ss_lowrc_hot | 64.1 deg | 16.1 dB | 19.6 uA | 0.17 mV/V | 0.0002 mV/mA | 0.08 mV | 15.8 us | 20.8 dB |
+| tt | 67.1 deg | 16.4 dB | 14.6 uA | 0.22 mV/V | 0.0003 mV/mA | 0.06 mV | 15.1 us | 17.4 dB |
+| ss_hot | 68.7 deg | 16.2 dB | 13.8 uA | 0.19 mV/V | 0.0003 mV/mA | 0.04 mV | 12.0 us | 14.4 dB |
+| ss_cold | 73.2 deg | 17.6 dB | 12.5 uA | 0.32 mV/V | 0.0004 mV/mA | 0.04 mV | 17.7 us | 16.0 dB |
+| ff_cold | 69.3 deg | 16.8 dB | 15.5 uA | 0.29 mV/V | 0.0002 mV/mA | 0.07 mV | 15.1 us | 20.0 dB |
+| ff_hot | 55.4 deg | 12.2 dB | 16.8 uA | 0.22 mV/V | 0.0004 mV/mA | 0.13 mV | 16.7 us | 18.8 dB |
+| ss_lowrc_hot | 63.6 deg | 16.2 dB | 19.5 uA | 0.19 mV/V | 0.0002 mV/mA | 0.09 mV | 15.0 us | 19.7 dB |
+| ff_highrc_hot | 65.9 deg | 13.4 dB | 12.0 uA | 0.20 mV/V | 0.0004 mV/mA | 0.08 mV | 14.0 us | 13.6 dB |
 
-The least margins lie at no load with 470 pF. Iq is highest at the crossing ss_lowrc_hot, where the low resistors raise the bleeder and the reference (Corner crossings), and of the five corners at ff_hot, where the reference runs 1.20 times its current at tt (finding R12). Over 20 mismatch samples at tt, the output error reaches 5.3 mV, and over 30 at ff_hot Iq reaches 18.4 uA. At 1 nF, a stretch row, the least are 42.5 deg (ff_hot, no load), below the row's 45 deg, and 15.8 dB (ff_hot, no load). The reference's larger current at ff_hot raises the first stage's gm and so the no-load crossover, and the 7 % longer bleeder of the Iq mend took 1.8 degrees more there. One more Cc2 unit gave 48.9 deg there before the mend, but a step after a release at ss_hot then dipped 165 mV, so the default keeps Cc2 at seven units (Design review table, case C9). The cell `ldo` takes 32,734 um2, of which `ldo_core` takes 20,146 um2 and `ldo_bias` 11,298 um2.
+The figures above are those of the run of `make crossings` at commit 0c8cc1e, whose corners include CI's seven; `doc/datasheet.md` gives the same from the CI run that it names. The least margins lie at ff_hot, no load and 470 pF, where the reference's larger current raises the first stage's gm and so the no-load crossover, and the fold current of M3 and M4, cut from 9 um to 7 um to pay for the transient path, holds them (case F11). Iq is highest at the crossing ss_lowrc_hot, where the low resistors raise the bleeder and the reference (Corner crossings). Over 20 mismatch samples at tt the output error reaches 4.5 mV, and over 30 at ff_hot Iq reaches 17.5 uA. At 1 nF, a stretch row, the least are 39.3 deg (ff_hot, no load), below the row's 45 deg, and 13.0 dB. The cell `ldo` takes 32,734 um2, of which `ldo_core` takes 20,932 um2 and `ldo_bias` 11,298 um2.
 
-On the 10 us ramp VOUT rises above 1.4 V by up to 220 mV (ff_hot), 199 mV (ff_cold) and 163 mV (ss_lowrc_hot) before it settles, 90 mV at tt, and under 1 mV at ss_hot and ss_cold. A load powered from VOUT sees that peak. With a 1 ms ramp VOUT is within the band after 538 us to 756 us.
+On the 10 us ramp VOUT rises above 1.4 V by up to 237 mV (ff_hot) and 192 mV (ss_lowrc_hot) before it settles, 55 mV at tt and under 100 mV at every other corner and crossing. A load powered from VOUT sees that peak; the sink cannot lower it, since it takes its tail from IBIAS, which the reference only feeds once it runs (case F15). With a 1 ms ramp VOUT is within the band after 558 us to 873 us.
 
 ### Load steps
 
-Figures on the extracted top cell from the run of `make crossings` below (Corner crossings), at 100 pF for the undershoot. The VIN step runs at no load and 10 pF.
+Figures on the extracted top cell from the run of `make crossings` at commit 0c8cc1e (Corner crossings), at 100 pF for the undershoot. The VIN step runs at no load and 10 pF.
 
 | Corner | Undershoot from rest | After a release, worst of 13 delays | Overshoot on the release | Settling at 100 pF and 470 pF | Settling at 1 nF | VIN step up, VOUT moves | VIN step down |
 |---|---|---|---|---|---|---|---|
-| tt | 104 mV | 104 mV | 111 mV | 5.4 us | 6.6 us | 231 mV | 278 mV |
-| ss_hot | 127 mV | 127 mV | 154 mV | 7.4 us | 8.8 us | 232 mV | 287 mV |
-| ss_cold | 85 mV | 87 mV | 130 mV | 4.9 us | 16.2 us | 248 mV | 288 mV |
-| ff_cold | 77 mV | 77 mV | 82 mV | 3.7 us | 11.1 us | 231 mV | 268 mV |
-| ff_hot | 132 mV | 132 mV | 104 mV | 5.9 us | 17.5 us | 210 mV | 277 mV |
-| ss_lowrc_hot | 115 mV | 115 mV | 98 mV | 4.6 us | 5.7 us | 238 mV | 254 mV |
-| ff_highrc_hot | 146 mV | 146 mV | 159 mV | 8.9 us | 11.2 us | 246 mV | 311 mV |
+| tt | 104 mV | 104 mV | 111 mV | 5.4 us | 6.6 us | 237 mV | 282 mV |
+| ss_hot | 127 mV | 127 mV | 154 mV | 7.4 us | 8.8 us | 236 mV | 290 mV |
+| ss_cold | 85 mV | 87 mV | 130 mV | 4.9 us | 16.2 us | 255 mV | 291 mV |
+| ff_cold | 77 mV | 77 mV | 82 mV | 3.7 us | 11.1 us | 236 mV | 271 mV |
+| ff_hot | 132 mV | 132 mV | 104 mV | 5.9 us | 17.5 us | 216 mV | 280 mV |
+| ss_lowrc_hot | 115 mV | 115 mV | 98 mV | 4.6 us | 5.7 us | 236 mV | 258 mV |
+| ff_highrc_hot | 146 mV | 146 mV | 159 mV | 8.9 us | 11.2 us | 251 mV | 317 mV |
 
-The undershoot row holds at every corner and crossing, with 4 mV to spare at ff_highrc_hot, 18 mV at ff_hot and 23 mV at ss_hot. Every step after a release dips no deeper than the step from rest, but by 2 mV at ss_cold, so the margin is that of the step from rest, which the second stage's current sets (case F5). The overshoot has no row in `ldo`. The 3.3 V variant's overshoot row limits it to 150 mV, which this design would miss at ss_hot (154 mV) and ff_highrc_hot (159 mV). A step of VIN by 0.3 V in 1 us moves VOUT by 210 mV to 311 mV at no load with 10 pF, as before the transient path, since the loop's bandwidth at no load sets it and the sink acts only above VREF; it has no row either.
+The undershoot row holds at every corner and crossing, with 4 mV to spare at ff_highrc_hot, 18 mV at ff_hot and 23 mV at ss_hot. Every step after a release dips no deeper than the step from rest, but by 2 mV at ss_cold, so the margin is that of the step from rest, which the second stage's current sets (case F5). The overshoot has no row in `ldo`. The 3.3 V variant's overshoot row limits it to 150 mV, which this design would miss at ss_hot (154 mV) and ff_highrc_hot (159 mV). A step of VIN by 0.3 V in 1 us moves VOUT by 216 mV to 317 mV at no load with 10 pF, as before the transient path, since the loop's bandwidth at no load sets it, and the sink acts only above VREF; it has no row either.
 
 ### Steps after a release
 
-`doc/restep.py` types out the load step bench's dip at each delay from the run of `make crossings`. Dips in mV at 100 pF on the extracted top cell, typed out from the same run as the crossing study below (commit 24979b9 with this commit's design files uncommitted):
+`doc/restep.py` types out the load step bench's dip at each delay from the run of `make crossings`. Dips in mV at 100 pF on the extracted top cell, typed out from the same run as the crossing study below, at commit 0c8cc1e:
 
 | Corner | from rest | 50n | 82n | 135n | 220n | 360n | 600n | 1u | 1.6u | 2.7u | 4.4u | 7.3u | 12u | 20u | neighbours apart | overshoot | VOUT - VREF before the steps |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -252,13 +253,13 @@ The worst sample at ff_hot dipped 136.1 mV 4.4 us after a release and 132.0 mV f
 
 ### Supply rejection
 
-The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 59 kHz to 117 kHz. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified.
+The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 49 kHz to 104 kHz at 10 pF. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified. Figures from the run that made `doc/datasheet.md` (commit 0c8cc1e, seven corners):
 
 | Load at 10 pF | 1 kHz | 10 kHz | 100 kHz | Least, 10 Hz to 10 MHz |
 |---|---|---|---|---|
-| every load and corner | 35.7 dB to 41.0 dB | 15.9 dB to 21.1 dB | 1.8 dB to 3.7 dB | -7.4 dB (ss_hot, 0.1 mA, 10 MHz) |
+| every load and corner | 33.4 dB to 39.9 dB | 13.6 dB to 20.0 dB | 1.0 dB to 3.2 dB | -6.7 dB (ff_cold, no load, 4.7 MHz) |
 
-With 470 pF the least attenuation is -8.7 dB (ff_cold, 1 mA, 7.1 MHz), and at no load it falls to -1.6 dB to -2.1 dB near 140 kHz to 250 kHz, where the output pole sits. Feed the regulator from a switching converter only with filtering that removes its ripple above a few kHz.
+With 470 pF the least attenuation is -9.1 dB (ff_cold, 1 mA, 8.4 MHz), and at no load it falls to -1.9 dB to -2.7 dB near 100 kHz to 170 kHz, where the output pole sits. Feed the regulator from a switching converter only with filtering that removes its ripple above a few kHz.
 
 ### Wire resistance
 
@@ -285,23 +286,23 @@ The five corners pair slow transistors with high resistors and capacitors, and f
 
 Each cell is the worst of the row's figures at that crossing. Whole run is signoff's verdict on the row over all twelve corners and crossings, and Worst at is where its worst figure lies.
 
-Typed out by doc/crossings.py from the run of make crossings at commit 24979b941c1431c5fe17b1ec21fcccf7f12412e7 with uncommitted changes, 2026-12-25. The uncommitted changes were this commit's design files and documents.
+Typed out by doc/crossings.py from the run of make crossings at commit 0c8cc1eb9478082060e9256cc511cca9bae7451c, 2026-12-25.
 
-| Row | Limit | Unit | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_hot | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold | Whole run | Worst at |
+| Row | Limit | Unit | ss_lowrc_hot | ff_highrc_hot | ss_lowrc_cold | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold | Whole run | Worst at |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| quiescent_current | at most 20 | uA | 19.342 | 17.114 | 11.908 | 11.245 | 16.316 | 15.646 | 12.96 | met | ss_lowrc_hot |
-| phase_margin | at least 45 | deg | 63.634 | 69.548 | 65.871 | 73.001 | 61.31 | 65.01 | 72.184 | met | ff_hot cload=470p iload=0 |
-| gain_margin | at least 10 | dB | 16.243 | 17.094 | 13.385 | 17.048 | 13.478 | 16.052 | 17.157 | met | ff_hot cload=470p iload=0 |
-| load_regulation | at most 0.2 | mV/mA | 0.00023354 | 0.00033125 | 0.00042015 | 0.00025426 | 0.00041835 | 0.00043319 | 0.00021697 | met | sf_hot |
-| line_regulation | at most 5 | mV/V | 0.18562 | 0.29561 | 0.21315 | 0.2859 | 0.21924 | 0.24898 | 0.25139 | met | ss_cold |
-| undershoot | at most 150 | mV | 114.71 | 72.677 | 145.83 | 91.359 | 123.45 | 119.82 | 84.613 | met | ff_highrc_hot cload=100p |
-| settling | at most 20 | us | 4.615 | 3.441 | 8.939 | 5.533 | 5.785 | 6.037 | 4.463 | met | ff_highrc_hot cload=470p |
-| output_error | at most 20 | mV | 0.087798 | 0.046133 | 0.076794 | 0.0821 | 0.067089 | 0.054372 | 0.067361 | met | ff_hot |
-| startup_time | at most 100 | us | 14.668 | 26.021 | 23.261 | 19.976 | 19.613 | 29.294 | 17.411 | met | ss_cold |
-| phase_margin_1n | at least 45 | deg | 46.548 | 52.989 | 48.481 | 56.958 | 44.271 | 47.799 | 55.929 | MISSED (stretch) | ff_hot cload=1n iload=0 |
-| gain_margin_1n | at least 10 | dB | 15.237 | 16.26 | 13.25 | 15.576 | 13.432 | 15 | 15.682 | met (stretch) | ff_hot cload=1n iload=0 |
-| psrr_10k | at least 40 | dB | 19.751 | 20.274 | 13.593 | 15.676 | 17.878 | 16.452 | 17.659 | MISSED (stretch) | ff_highrc_hot iload=10m |
-| settling_1n | at most 20 | us | 5.719 | 13.615 | 11.167 | 6.799 | 16.205 | 16.455 | 5.877 | met (stretch) | ff_hot cload=1n |
+| quiescent_current | at most 20 | uA | 19.521 | 12.003 | 17.121 | 11.379 | 16.405 | 15.711 | 13.08 | met | ss_lowrc_hot |
+| phase_margin | at least 45 | deg | 63.634 | 65.871 | 69.548 | 73.002 | 61.31 | 65.01 | 72.184 | met | ff_hot cload=470p iload=0 |
+| gain_margin | at least 10 | dB | 16.242 | 13.385 | 17.09 | 17.048 | 13.477 | 16.051 | 17.156 | met | ff_hot cload=470p iload=0 |
+| load_regulation | at most 0.2 | mV/mA | 0.00023354 | 0.00042016 | 0.00033125 | 0.00025426 | 0.00041834 | 0.00043319 | 0.00021697 | met | sf_hot |
+| line_regulation | at most 5 | mV/V | 0.18562 | 0.20015 | 0.29561 | 0.2859 | 0.21923 | 0.24897 | 0.25139 | met | ss_cold |
+| undershoot | at most 150 | mV | 114.71 | 145.83 | 72.676 | 91.359 | 123.45 | 119.82 | 84.612 | met | ff_highrc_hot cload=100p |
+| settling | at most 20 | us | 4.613 | 8.939 | 3.441 | 5.533 | 5.785 | 6.037 | 4.463 | met | ff_highrc_hot cload=470p |
+| output_error | at most 20 | mV | 0.087798 | 0.076794 | 0.046133 | 0.0821 | 0.067089 | 0.054372 | 0.067361 | met | ff_hot |
+| startup_time | at most 100 | us | 15.037 | 13.954 | 14.532 | 20.34 | 12.139 | 12.231 | 17.693 | met | ff_highrc_cold |
+| phase_margin_1n | at least 45 | deg | 46.548 | 48.481 | 52.988 | 56.959 | 44.271 | 47.799 | 55.928 | MISSED (stretch) | ff_hot cload=1n iload=0 |
+| gain_margin_1n | at least 10 | dB | 15.237 | 13.25 | 16.259 | 15.576 | 13.432 | 15 | 15.682 | met (stretch) | ff_hot cload=1n iload=0 |
+| psrr_10k | at least 40 | dB | 19.75 | 13.591 | 20.273 | 15.68 | 17.876 | 16.45 | 17.657 | MISSED (stretch) | ff_highrc_hot iload=10m |
+| settling_1n | at most 20 | us | 5.719 | 11.167 | 13.615 | 6.799 | 16.205 | 16.455 | 5.877 | met (stretch) | ff_hot cload=1n |
 
 Every binding row holds at every corner and crossing, the undershoot with the least margin, 4 mV at ff_highrc_hot. Of the stretch rows, the 1 nF phase margin (44.3 deg at ff_lowrc_hot_low, 39.3 deg at ff_hot) and the supply rejection miss at crossings as at the corners; the 1 nF settling now holds everywhere.
 
@@ -321,9 +322,9 @@ Longer start-up devices MS3 and MS4 (20 um) would save 0.15 uA more, but the sin
 
 Iq in uA at every corner and crossing, from the run of `make crossings` above:
 
-| tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_lowrc_hot | ss_lowrc_cold | ff_highrc_hot | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold |
+| tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_lowrc_hot | ff_highrc_hot | ss_lowrc_cold | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 14.466 | 13.733 | 12.513 | 15.366 | 16.5 | 19.342 | 17.114 | 11.908 | 11.245 | 16.316 | 15.646 | 12.96 |
+| 14.557 | 13.793 | 12.521 | 15.494 | 16.755 | 19.521 | 12.003 | 17.121 | 11.379 | 16.405 | 15.711 | 13.08 |
 
 ## Antenna rules
 
