@@ -61,11 +61,16 @@ def test_first_order_by_hand(typical, tmp_path):
         assert steps[delay][1] == pytest.approx(hand, abs=0.5)
 
 
-# A step that has not settled by its run's end may dip later than the run shows, and fails: a 4 us filter leaves
-# 100 mV * 4 * (1 - exp(-1 / 4)) * exp(-6 / 4), about 20 mV, of the drop 6 us after the step's 1 us ramp
-def test_unsettled_step_refused(typical, tmp_path):
-    found, _ = grid(typical, tmp_path, tau="4u")
-    assert found["load_step_refused"] == [1] and found["undershoot_mv"] == [1000.0]
+# A step that has not settled within 14 mV by its run's end may dip later than the run shows, and fails: a filter of
+# tau leaves 100 mV * tau * (1 - exp(-1 us / tau)) * exp(-6 us / tau) of the drop 6 us after the step's 1 us ramp,
+# about 12 mV at 3 us, which is claimed, and about 20 mV at 4 us, which is refused
+#
+# The claimed case shows the guard's weakness: a drop still approaching its floor reads up to 11 mV short of it
+@pytest.mark.parametrize("tau, refused", [("3u", 0), ("4u", 1)])
+def test_unsettled_step_refused(typical, tmp_path, tau, refused):
+    found, _ = grid(typical, tmp_path, tau=tau)
+    assert found["load_step_refused"] == [refused]
+    assert (found["undershoot_mv"] == [1000.0]) == bool(refused)
 
 
 # A deliberate test bug in a copy of the bench: each re-step's run ends before its step, so its measures fail,
