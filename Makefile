@@ -5,20 +5,23 @@ HDL21_PYTHON ?= .venv-hdl21/bin/python
 DESIGN ?= designs/ldo.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout antenna tables size extract report report-schematic study-r11 crossings mismatch test clean
+.PHONY: all netlist layout antenna tables size size-tree extract report report-schematic study-r11 crossings mismatch test clean
 
-all: netlist layout size report
+all: netlist layout size size-tree report
 
 # Generate the schematics and the bench parameters
 CELLS = ldo_core ldo_bias ldo
 
-netlist: $(CELLS:%=cells/%.spice) cells/ldo_core.sizes.spice
+netlist: $(CELLS:%=cells/%.spice) cells/ldo_core.sizes.spice cells/bias_tree.spice
 
 cells/%.spice: $(DESIGN) generators/ldo_core.py sneldo/design.py
 	$(HDL21_PYTHON) generators/ldo_core.py --cell $* $(DESIGN) $@
 
 cells/ldo_core.sizes.spice: $(DESIGN) sneldo/views.py sneldo/design.py
 	$(PYTHON) -m sneldo.cli bench-params $(DESIGN) $@
+
+cells/bias_tree.spice: designs/bias_tree.toml generators/bias_tree.py sneldo/tree.py sneldo/design.py
+	$(HDL21_PYTHON) generators/bias_tree.py designs/bias_tree.toml $@
 
 # Sweep the kit's transistors into the committed gm/ID tables
 tables:
@@ -30,8 +33,14 @@ size: designs/ldo_sized.toml
 designs/ldo_sized.toml: designs/ldo.toml signoff/ldo.toml signoff/crossings.toml cells/ldo_bias.spice cells/ldo.spice cells/ldo_core.sizes.spice sneldo/sizer.py sneldo/reference.py sneldo/model.py sneldo/operating.py sneldo/gmid.py $(wildcard data/gmid/*.npz)
 	$(PYTHON) -m sneldo.cli size designs/ldo.toml --out $@ --report doc/sizing_report.txt
 
+# Choose the bias tree's groups, sizes and cascodes from the gm/ID tables and the mismatch model
+size-tree: designs/bias_tree_sized.toml
+
+designs/bias_tree_sized.toml: designs/bias_tree.toml signoff/bias_tree.limits.toml sneldo/tree_sizer.py sneldo/tree.py sneldo/mismatch.py sneldo/gmid.py data/mismatch/sky130A.toml $(wildcard data/gmid/*.npz)
+	$(PYTHON) -m sneldo.cli size-tree designs/bias_tree.toml --out $@ --report doc/tree_sizing_report.txt
+
 # Draw the layouts in Magic, the top cell from the other two
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) build/gds/bias_tree.gds
 
 build/layout/ldo_core.tcl: $(DESIGN) sneldo/views.py sneldo/design.py
 	$(PYTHON) -m sneldo.cli layout-params $(DESIGN) $@
@@ -48,9 +57,18 @@ build/gds/ldo.gds: build/gds/ldo_core.gds build/gds/ldo_bias.gds layout/ldo.tcl 
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo.tcl < /dev/null
 	test -s $@
 
+build/layout/bias_tree.tcl: designs/bias_tree.toml sneldo/tree.py sneldo/design.py
+	$(PYTHON) -m sneldo.cli tree-layout-params designs/bias_tree.toml $@
+
+build/gds/bias_tree.gds: build/layout/bias_tree.tcl layout/bias_tree.tcl layout/tree.tcl layout/primitives.tcl layout/devices.tcl layout/rows.tcl layout/channels.tcl
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_tree.tcl < /dev/null
+	test -s $@
+
 # Check each cell's antenna rules with Magic, on the GDS that signoff signs off
 antenna: layout
-	$(PYTHON) -m sneldo.cli antenna $(CELLS)
+	$(PYTHON) -m sneldo.cli antenna $(CELLS) bias_tree
 
 # Extract the layout, let signoff run the stability bench, and report the model beside it
 extract: layout cells/ldo_core.sizes.spice
@@ -105,10 +123,13 @@ study-r11:
 	    echo "study-r11: $$variant misses a row; the figures above say which"; \
 	done
 
-# Run the tests, then the whole sign-off
-test: netlist layout size antenna
+# Run the tests, then the whole sign-off of each design, the second even where the first fails
+test: netlist layout size size-tree antenna
 	$(PYTHON) -m pytest
-	signoff run signoff/ldo.toml
+	status=0; \
+	signoff run signoff/ldo.toml || status=1; \
+	signoff run signoff/bias_tree.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -4,7 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import antenna, gmid, model, operating, report, sizer, spice, views
+from . import tree as tree_design
+from . import tree_sizer
+from . import antenna, gmid, mismatch, model, operating, report, sizer, spice, views
 from .design import DesignError, load
 
 
@@ -29,6 +31,11 @@ def check(arguments):
 def layout_params(arguments):
     design = load(arguments.design)
     write(arguments.output, views.tcl(design, arguments.design))
+
+
+def tree_layout_params(arguments):
+    design = tree_design.load(arguments.design)
+    write(arguments.output, tree_design.tcl(design, arguments.design))
 
 
 def bench_params(arguments):
@@ -68,6 +75,10 @@ def size(arguments):
     sizer.size(arguments.design, arguments.out, arguments.report, arguments.work, arguments.tables)
 
 
+def size_tree(arguments):
+    tree_sizer.size(arguments.design, arguments.out, arguments.report, arguments.limits, arguments.tables, arguments.mismatch)
+
+
 def tables(arguments):
     corners = spice.corners()
     if arguments.corners:
@@ -76,6 +87,10 @@ def tables(arguments):
             raise gmid.GmidError(f"no corner {', '.join(unknown)} in {spice.LIMITS}")
         corners = [corner for corner in corners if corner.name in arguments.corners]
     gmid.build(arguments.devices, corners, arguments.folder, arguments.work, arguments.workers)
+
+
+def mismatch_model(arguments):
+    mismatch.build(arguments.out, arguments.work, arguments.workers)
 
 
 def main(argv=None):
@@ -90,6 +105,10 @@ def main(argv=None):
     command.add_argument("design")
     command.add_argument("output")
     command.set_defaults(run=layout_params)
+    command = commands.add_parser("tree-layout-params", help="write the Tcl sizes and nets that the tree's Magic layout reads")
+    command.add_argument("design")
+    command.add_argument("output")
+    command.set_defaults(run=tree_layout_params)
     command = commands.add_parser("bench-params", help="write the SPICE parameters that the benches read")
     command.add_argument("design")
     command.add_argument("output")
@@ -116,6 +135,15 @@ def main(argv=None):
     command.add_argument("--tables", default=str(gmid.FOLDER))
     command.set_defaults(run=size)
 
+    command = commands.add_parser("size-tree", help="choose the bias tree's groups, sizes and cascodes for the least area")
+    command.add_argument("design")
+    command.add_argument("--out", required=True)
+    command.add_argument("--report", default=None)
+    command.add_argument("--limits", default=str(tree_sizer.LIMITS))
+    command.add_argument("--tables", default=str(gmid.FOLDER))
+    command.add_argument("--mismatch", default="data/mismatch/sky130A.toml")
+    command.set_defaults(run=size_tree)
+
     command = commands.add_parser("antenna", help="run Magic's antenna check on each cell's GDS")
     command.add_argument("cells", nargs="+")
     command.add_argument("--gds", default="build/gds/{cell}.gds")
@@ -130,12 +158,18 @@ def main(argv=None):
     command.add_argument("--workers", type=int, default=None)
     command.set_defaults(run=tables)
 
+    command = commands.add_parser("mismatch", help="fit a Pelgrom mismatch model of the kit's transistors to ngspice draws")
+    command.add_argument("--out", default=str(mismatch.FILE))
+    command.add_argument("--work", default="build/mismatch")
+    command.add_argument("--workers", type=int, default=2)
+    command.set_defaults(run=mismatch_model)
+
     # Run one, reporting a bad design or a failed run as a plain error
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
     except (DesignError, spice.SpiceError, gmid.GmidError, model.ModelError, report.ReportError, sizer.SizingError,
-            antenna.AntennaError) as error:
+            antenna.AntennaError, mismatch.MismatchError, tree_sizer.TreeSizingError) as error:
         print(f"sneldo: {error}", file=sys.stderr)
         return 2
 

@@ -38,4 +38,8 @@ def sizes(design, source):
         device = design.transistors[role]
         lines.append(f".param {role.lower()}_w={device.w} {role.lower()}_l={device.l}")
     lines.append(f".param ibias={design.ibias_ua}u")
+
+    # Size MB0, the diode that a bias tree's output feeds
+    device = design.transistors["MB0"]
+    lines.append(f".param mb0_w={device.w} mb0_l={device.l} mb0_fingers={device.fingers}")
     return "\n".join(lines) + "\n"

@@ -1,18 +1,21 @@
 # Layouts
 
-`make layout` runs Magic on three scripts, each of which writes one GDS file
+`make layout` runs Magic on four scripts, each of which writes one GDS file
 in `build/gds/`. `ldo_core.tcl` and `ldo_bias.tcl` read the sizes in
 `build/layout/ldo_core.tcl` (written from `designs/ldo.toml` by
 `sneldo layout-params`); `ldo.tcl` reads the two GDS files they write. Every
 device is drawn by the kit's generators (`magic::gencell`); the topology
 follows `generators/ldo_core.py` and is listed at the top of each cell's
-script.
+script. `bias_tree.tcl` reads both the sizes and the topology from
+`build/layout/bias_tree.tcl` (written from `designs/bias_tree.toml` by
+`sneldo tree-layout-params`).
 
 | Cell | Script | Ports, in order |
 |---|---|---|
 | `ldo_core` | `ldo_core.tcl` | VIN VSS VREF FB VOUT IBIAS |
 | `ldo_bias` | `ldo_bias.tcl` | VIN VSS IBIAS |
 | `ldo` | `ldo.tcl` | VIN VSS VREF FB VOUT |
+| `bias_tree` | `bias_tree.tcl` | VIN VSS IREF OUT0 to OUT7 |
 
 | File | Draws |
 |---|---|
@@ -22,6 +25,7 @@ script.
 | `channels.tcl` | metal3 routing channels and the trunks between them |
 | `pass_device.tcl` | MP, its straps, buses, well and rings |
 | `capacitors.tcl` | the MIM array, its plate joins and taps |
+| `tree.tcl` | the bias tree's rows: matched rows with dummies, shared diffusion columns, tracks over the rows, lanes, tap straps |
 
 Each cell's script also writes `build/layout/CELL.places.tcl`, where
 `ldo.tcl` finds the ports, labelled nets and rings of the cells it places.
@@ -86,6 +90,64 @@ vbn), as the benches probe them (`xdut.vo1`), with no labels in the top cell.
 
 To check: `signoff run signoff/ldo.toml --only drc,lvs,pex`, or
 `signoff extract signoff/ldo.toml CELL` for a quick LVS of one cell.
+
+## bias_tree
+
+The tree's rows are built from the devices and sizes in
+`build/layout/bias_tree.tcl`, with no fixed device list. Floor plan, bottom
+to top:
+
+| Ring | Rows | Devices |
+|---|---|---|
+| P+ (VSS) | root | MR0 in the middle, the group copies around it, a dummy at each end |
+| P+ (VSS) | bias | MNB, the root cascodes MRC, the MBN stack |
+| N-well with N+ (VIN) | group0 | MP0 and its outputs, interleaved, a dummy at each end of each row |
+| N-well with N+ (VIN) | group1, and so on | each further group likewise, above the last |
+| N-well with N+ (VIN) | cascode | each group's MPC and MOC, then MBP and MBQ |
+
+A matched device is split into equal units, pairs of fingers around their
+drain with the sources outside, or single fingers when it has an odd
+number. Neighbouring pairs share a source column, so that a row of them is
+one diffusion; a single finger shares a column only where its neighbour's
+net allows. A dummy has the width and length of its neighbour and shares
+its outer column. Its gate and both its columns are on the rail, the gate
+tied on metal1 to the outer column, and LVS drops it as a shorted device.
+
+The root mirror and each group take as many rows as split each device's
+units equally, the count that gives the smallest estimated area, which the
+script prints. With the same share of each device in every row, each
+device's centroid lies at the middle of its rows in y. In x, an even number
+of rows alternates a symmetric order, each group's diode MPg (or the root's
+MR0) in the very middle, with its mirror image. As many rows as devices,
+with one unit of each device in each row, shift one order a place each row
+(a Latin square), so that each device takes each place once. Rows holding an even share of
+each device repeat the symmetric order. Other splits centre each device
+only roughly. The script prints each row's order, with a dot where two
+units share a column.
+
+There are no channels. Each row's drain and source columns rise to metal3
+tracks laid over the row itself, and each net's tracks, gate bars and port
+meet on one vertical metal4 lane, which passes over the other rows. The
+lowest row of a ring turns its gates up and the next down, so that
+neighbouring rows face each other with their gate bars or with their
+sources. Facing gate bars of one net are joined on metal1. Between
+facing sources runs a tap strip with a metal1 strap on the rail, which also
+keeps every P-diffusion within 15 um of an N-tap (LU.3). Rail columns go
+straight to the strap or to the ring on metal1.
+
+| Port | Drawn on |
+|---|---|
+| VIN | metal1, the PMOS ring's top side at the right end |
+| VSS | metal1, the NMOS ring's bottom side at the right end |
+| IREF | metal4, its lane's end at the bottom edge |
+| OUT0 to OUT7 | metal4, their lanes' ends at the top edge |
+
+When the design file has no cascodes (no MRC, MPC, MNB, MBP, MBQ or MBN),
+the bias and cascode rows are left out, and the mirrors' drains join IREF,
+the group nets and the outputs on their lanes.
+
+To check: `signoff run signoff/bias_tree.toml --only drc,lvs`, and
+`sneldo antenna bias_tree` for the antenna rules.
 
 ## Drawing rules of each part
 
