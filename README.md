@@ -2,7 +2,7 @@
 
 Sneldo sizes output-capacitorless LDO regulators that use indirect-direct nested Miller compensation (Limpisawas and Wattanapanitch, "A Low-Power Wide-Load-Range Output-Capacitorless Low-Dropout Voltage Regulator With Indirect-Direct Nested Miller Compensation", Sections III to V), and proves the method on a SKY130 regulator that is laid out in Magic and signed off.
 
-The regulator is the top cell `ldo`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds two cells. `ldo_core` holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, a poly bleeder and a sink on VOUT. `ldo_bias`, a self-biased current reference with a start-up circuit, feeds the core's bias current into the core's port IBIAS, which is an inner net of `ldo`.
+The regulator is the top cell `ldo`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds two cells. `ldo_core` holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, a poly bleeder and a sink on VOUT. `ldo_bias`, a self-biased current reference with a start-up circuit, feeds the core's bias current into the core's port IBIAS, which is an inner net of `ldo`. The second block, `bias_tree`, takes one reference current and delivers eight copies, so that eight regulators share one reference (Bias-distribution tree).
 
 The mirror's cascodes M7C and M8C hold the drains of M7 and M8 at the same voltage, 0.15 V to 0.24 V over the corners, however far Vo1 swings with VIN. Without them, Vo1's swing through M8's output conductance became an input offset of 5.3 mV/V. Their gate bias vbn comes from a long diode MBN fed with 0.25 uA by MBF.
 
@@ -29,11 +29,13 @@ The reference has a second stable state with no current. The start-up leaves it:
 |---|---|
 | `make` | generates the schematics from the design file, draws the layouts in Magic, sizes the compensation (`make size`), extracts the top cell, lets signoff run the stability bench at every point and corner, and prints the loop model beside it (`make report`) |
 | `make size` | runs `sneldo size designs/ldo.toml`, which writes `designs/ldo_sized.toml` and `doc/sizing_report.txt` |
-| `make test` | builds, sizes, runs pytest, then the whole sign-off, `signoff run signoff/ldo.toml` |
+| `make size-tree` | runs `sneldo size-tree designs/bias_tree.toml`, which writes `designs/bias_tree_sized.toml` and `doc/tree_sizing_report.txt` |
+| `make test` | builds, sizes, runs pytest, then the whole sign-off of each design, `signoff run signoff/ldo.toml` and `signoff run signoff/bias_tree.toml`, the second even where the first fails |
 | `make antenna` | runs Magic's `antennacheck` on the GDS of each cell with the antenna rules of the sky130A technology file, and fails on any violation or any line of Magic's report that it cannot read (`make test` runs it) |
 | `make crossings` | runs every bench on the extracted top cell at every corner and crossing of `signoff/crossings.toml` with `signoff sim`, outside CI, and types out the study's tables with `doc/crossings.py` and the load step's re-step grid with `doc/restep.py` |
 | `make mismatch` | draws 30 mismatch samples of the load step at tt and ff_hot and of Iq at ss_hot with `signoff sim signoff/mismatch.toml`, outside CI (Results, Mismatch) |
 | `sneldo tables` | sweeps nfet_01v8 and pfet_01v8 at every corner of the limits file into the gm/ID tables in `data/gmid/` |
+| `sneldo mismatch` | draws 500 instances of nfet_01v8 and pfet_01v8 at eight sizes and eight gate voltages each at tt, and fits the mismatch model `data/mismatch/sky130A.toml` (Bias-distribution tree) |
 
 `bash .ci/run` installs what both need into `.venv` and `.venv-hdl21`, runs `make test` and prints the open items.
 
@@ -179,6 +181,7 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 | no_booster | the whole transient path, the sink on VOUT MKT to MKS, removed from the design file | spec:undershoot |
 | no_startup | the start-up MS1 to MS4 removed from the design file | spec:startup_time |
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
+| no_cascodes (bias_tree) | both mirrors' cascodes and their bias removed from `designs/bias_tree.toml` | spec:line_sensitivity |
 
 Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 56 binding points (each refused, 0 dB), half_pass_w failed the phase margin at 4 points (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at six corners (1000 us printed, limit 100 us) and brought it up after 137 us at the seventh, and no_guard_ring failed DRC. no_booster, the sink removed, made the steps after a release dip 179 mV to 508 mV at five corners and left two unsettled 6 us after the step (refused, 1000 mV printed) (finding R14); only ff_cold held, at 123 mV. The faults take 13.3 minutes of a 32.5-minute CI run on 2 cores (Continuous integration).
 
@@ -338,8 +341,78 @@ signoff's DRC leaves the antenna rules out for analog cells (its note reads "ant
 | ldo_core | 0 |
 | ldo_bias | 0 |
 | ldo | 0 |
+| bias_tree | 0, `make antenna` at 8f0f6d5 |
 
 `tests/test_antenna.py` draws `tests/cases/antenna_bad.tcl`, an nfet whose gate reaches 200 um of metal1 and nothing else, which fails on metal1 at a ratio of 2283 against 400. It also checks the three cells, a missing GDS, a cell that the GDS lacks, and reports with a line or a marker garbled or missing.
+
+## Bias-distribution tree
+
+`bias_tree` takes the current of one reference into IREF and delivers eight copies, each sourced from VIN into an NMOS diode at its consumer, as ldo_core's MB0 is (architecture, Bias-distribution tree). The copies travel as currents, so that no gate voltage crosses the domains.
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply | 1.65 V to 1.95 V |
+| VSS | ground | substrate and ground |
+| IREF | input | reference current, 0.35 uA to 1.4 uA, into the tree's NMOS diode MR0 |
+| OUT0 to OUT7 | output | copies of IREF, each into a consumer's NMOS diode at 0.3 V to 1.0 V |
+
+### The circuit
+
+The tree has two levels. The root mirror, nfet_01v8 4/20 um, takes IREF in its diode MR0 and makes one copy for each of two groups (MR1, MR2). Each group's PMOS diode MPg takes that copy, and its four outputs MO copy it again. MP and MO are pfet_01v8 of eight 4/8 um fingers. Every device of both mirrors sits under a cascode (MRC, nfet 4x 4/2 um, and MPC, pfet 4x 4/1 um), because without them each copy's drain moves with VIN and the output voltage. The plain tree moves by 2.9 %/V to 4.2 %/V over VIN (the no_cascodes fault). The cascodes' gates come from a bias branch that follows IREF alone. MNB copies the root at an eighth into the PMOS diode MBP, which gives VBP. MBQ copies MBP twice over into the stack of two MBN, which gives VBN. A bias taken from the tree's own group node instead would hold the tree off, since the root's cascodes need VBN before any copy flows.
+
+`designs/bias_tree.toml` names the groups and each family's finger, and `sneldo/tree.py` fixes the topology. `generators/bias_tree.py` (Hdl21) writes `cells/bias_tree.spice` with one instance for each finger, since the kit scales a multiplied device's mismatch by `mult`, which `m` leaves at 1. `layout/bias_tree.tcl` draws the cell in Magic (`layout/README.md`). The root row is a common centroid with MR0 in the middle and dummies at both ends. Each group's rows interleave the fingers of its diode and its four outputs, shifted a place each row, with a dummy at each end.
+
+Three traps of the kit shaped the sizes.
+
+- A pfet_01v8 finger 7 um wide or more falls in a model bin with ten times the output conductance of a 4 um finger (3.1 %/V against 0.3 %/V at L = 8 um). Every finger of the tree is 4 um, the gm/ID tables' width.
+- An nfet_01v8 of 0.42 um at L = 20 um fails BSIM4's own parameter check at ss and -40 C (Pclm negative), so the design file refuses such a device under 0.5 um wide.
+- The trapezoidal rule rang point to point by 0.5 % on the consumers' currents after settling, so the bench integrates with Gear.
+
+### Sizing
+
+`sneldo size-tree designs/bias_tree.toml` weighs 13,440 trees: one, two, four or eight groups, each level's width and length in 4 um fingers up to L = 20 um, and each level cascoded or not. The cascodes and their bias keep the design file's sizes, and MNB follows the root's width. For each tree it predicts every row of `signoff/bias_tree.limits.toml` at the five corners from the gm/ID tables and the mismatch model. It keeps each prediction within a guard of its limit: 0.4 for the ratio error and the line sensitivity, 0.9 for the overhead and 0.8 for the rest. It weighs the trees from the least predicted area up and takes the first that meets every row. A request that no tree meets stops with the row that bound it and writes nothing.
+
+- **Systematic error.** For a plain level, the error is the change of ID between the diode's and the copy's drain voltage. For a cascoded level, it is the bottom device's gds/ID at its drain voltage, which the bias sets, times the cascode's gds/gm of the drain's swing.
+- **Mismatch.** Each output's sigma against IREF is the root's and the branch's in quadrature. The largest of 240 outputs is taken at 3.5 sigma above the systematic error.
+- **Settling.** The ramp, then each gate's slew from where leakage leaves it, then 4.6 time constants.
+- **Area.** Each finger's footprint times 1.4 (1.85 for one group), fitted to layouts of `layout/bias_tree.tcl`.
+- **Long devices.** The tables end at L = 8 um, and longer devices in the same bin are scaled from it as a long channel.
+
+The sizer chose the design in `designs/bias_tree.toml`, and `make size-tree` writes it again as `designs/bias_tree_sized.toml` with `doc/tree_sizing_report.txt`.
+
+| Level | Predicted systematic error | Predicted sigma | Compliance | Area |
+|---|---|---|---|---|
+| root, cascoded | 0.027 % | 0.661 % | 0.001 V | 1,011 um2 |
+| branch, cascoded | 0.009 % | 0.831 % | 0.163 V | 6,026 um2 |
+
+The mismatch model is `sneldo mismatch`'s fit of 500 instances at each of eight sizes (2x0.5 um to 4x20 um) and eight gate voltages at tt. It gives AVT 5.26 mV um and Abeta 0.53 % um for nfet_01v8, and AVT 8.35 mV um and Abeta 0.82 % um for pfet_01v8. The kit draws only a threshold shift for each instance, so Abeta takes up the spread that the shift adds in strong inversion. One AVT undercuts narrow or short nfets by up to 16 %, since the kit's nfet threshold spread has terms in 1/W and 1/L besides 1/sqrt(WL). It fits large ones within 10 %. `tests/test_mismatch.py` compares the fit at 2x8 um with a fresh 100-sample draw of another seed, within 1.2 either way.
+
+### Bench
+
+`benches/tree.sp` drives IREF from a current source into two copies of the tree. The first tree's outputs are held by one source through eight ammeters. The bench sweeps them from 0.3 V to 1.0 V at the corner's supply and again at 1.65 V and 1.95 V. The second tree's outputs each feed 0.5 pF, 1 kOhm and 0.5 pF of wire into a copy of MB0. IREF steps from 0 to its value in 1 us, starting at 1 us, and the bench runs 100 us.
+
+| Figure | What it is |
+|---|---|
+| ratio_error_pct | the largest error of any output against IREF over the sweep |
+| line_pct_per_v | the largest change of any output from 1.65 V to 1.95 V over the sweep, in % of IREF for each volt |
+| overhead_ua | current from VIN beyond the eight outputs, the largest over the sweep |
+| settle_us | from the ramp's start until every consumer's current stays within 1 % of its mean over the last 10 us. A current that still moves by 0.1 % in those 10 us is refused, 1000 printed |
+| output_error_1v_pct | each output's signed error at 1.0 V, no row, for the comparison with the sizer |
+
+### Results
+
+`signoff run signoff/bias_tree.toml` at commit 8f0f6d5 ended in SIGNOFF PASS, on the extracted cell (capacitance only) at the five corners. Its mismatch row drew 30 samples at tt.
+
+| Row | Limit | Worst, extracted | Where | Sizer's prediction |
+|---|---|---|---|---|
+| output_ratio_error | 2 % | 0.067 % | ff_hot, IREF 0.35 uA | 0.035 % |
+| output_mismatch | 5 % | 2.66 % | tt, sample 5 of 30 | 3.72 % |
+| line_sensitivity | 1 %/V | 0.158 %/V | ss_cold | 0.081 %/V |
+| overhead_current | 2 uA | 1.596 uA | ff_cold | 1.662 uA |
+| settling | 20 us | 6.90 us | ss_hot | 8.33 us |
+| area | 10,000 um2 | 6,918 um2 | | 7,318 um2 |
+
+One output's sigma over that draw is 1.030 %, against the sizer's 1.062 % (`tests/test_tree_predictions.py`, from `tests/fixtures/tree_draw/outputs.csv`, which `doc/tree_draw.py` wrote from the run's folder). The ratio error and the line sensitivity read about twice the prediction, the reason for their guard of 0.4. At tt and 1.0 V both levels' errors cancel to a few thousandths of a percent. There the sizer predicts -0.0008 % and the schematic bench reads -0.0036 %, a listed miss.
 
 ## Open items
 
@@ -347,11 +420,12 @@ signoff's DRC leaves the antenna rules out for analog cells (its note reads "ant
 
 | Open item | Why |
 |---|---|
-| the bias tree and the 3.3 V variant | the next release |
+| the 3.3 V variant | the next release's second part |
 | antenna rules (tool) | signoff's DRC leaves them out for analog cells; `make antenna` stands in (Antenna rules) |
 | Iq over mismatch at ss_lowrc_hot | 8 of 30 samples above 20 uA (Mismatch); the row that draws Iq over mismatch runs at ff_hot, where it holds |
+| the tree sizer's systematic error at tt and 1.0 V | -0.0008 % predicted against -0.0036 % on the bench, a strict xfail in `tests/test_tree_predictions.py` (Bias-distribution tree, Results) |
 
-Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clone ends in SIGNOFF PASS. The pending list still holds the two parts of the brief above, which no check of that run covers, so no release is cut while it holds them. The Iq draw at ss_lowrc_hot is not on the pending list, which holds the specification's rows and the brief's parts: no row of either draws Iq over mismatch there.
+Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clone ends in SIGNOFF PASS. The pending list still holds the 3.3 V variant, which no check of that run covers, so no release is cut while it holds it. The Iq draw at ss_lowrc_hot is not on the pending list, which holds the specification's rows and the brief's parts: no row of either draws Iq over mismatch there.
 
 Not built from issue 19, each with its reason above: a gate bound on the pass gate and a fast path to it (cases F5 and F9), and so the probe bench at the pass gate with its own 45-degree row, which has no loop of its own to measure; the row undershoot_mismatch in CI, whose 20 load steps with the grid at tt would take about 10 more minutes of the 2-core hour (Mismatch). The sizer's Iq estimate and its gain-margin guard no longer fit the resized bias (three listed misses in tests/test_sizer.py, Sizing).
 
@@ -361,11 +435,12 @@ Not built from issue 19, each with its reason above: a gate bound on the pass ga
 |---|---|
 | sneldo/ | the Python package and its command line |
 | generators/ | the Hdl21 generator, run in `.venv-hdl21` |
-| designs/ | design files: `ldo.toml`, the default, and `ldo_sized.toml`, written by `make size` |
+| designs/ | design files: `ldo.toml`, the default, and `ldo_sized.toml`, written by `make size`; `bias_tree.toml` and `bias_tree_sized.toml`, written by `make size-tree` |
 | data/gmid/ | generated gm/ID tables and their manifest |
+| data/mismatch/ | the generated mismatch model of nfet_01v8 and pfet_01v8 |
 | cells/ | generated schematic netlists |
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice benches for the sign-off |
-| signoff/ | the sign-off configuration `ldo.toml`, the study configurations `crossings.toml` and `mismatch.toml` that include it, the locked limits copies and the pending list |
+| signoff/ | the sign-off configurations `ldo.toml` and `bias_tree.toml`, the study configurations `crossings.toml` and `mismatch.toml` that include it, the locked limits copies and the pending list |
 | tests/ | pytest; `tests/cases` holds macro models and other own inputs, `tests/fixtures` files from signoff's runs (logs kept as `.txt`, since the checkout ignores `.log`), `tests/faults` the fault patches |
 | doc/ | the design review table, the probe and sizing reports, the datasheet with its generator `doc/datasheet.py`, and the table generators of the crossing and re-step studies, `doc/crossings.py` and `doc/restep.py` |
