@@ -90,21 +90,34 @@ let ratio_error_pct = worst * 100
 let overhead_ua = vecmax(overhead) * 1e6
 print ratio_error_pct overhead_ua
 
-* Sweep again at both ends of the supply range, low end first, 15 points each
+* Sweep again at four supplies across the range, 15 points each, and take each output's spread over them
 let span = vin_high_v - vin_low_v
-dc vhold 0.3 1.0 0.05 vin $&vin_low_v $&vin_high_v $&span
+let step = span / 3
+dc vhold 0.3 1.0 0.05 vin $&vin_low_v $&vin_high_v $&step
 let span = vin_high_v - vin_low_v
 let worst_line = 0
 foreach output 0 1 2 3 4 5 6 7
   let current = i(vsense$output)
+  let high = current[0,14]
   let low = current[0,14]
-  let high = current[15,29]
-  let change = vecmax(abs(high - low)) / iref_a / span
+  foreach first 15 30 45
+    let last = $first + 14
+    let part = current[$first,$&last]
+    let high = high + (part - high) * (part gt high)
+    let low = low + (part - low) * (part lt low)
+  end
+  let change = vecmax(high - low) / iref_a / span
   if change > worst_line
     let worst_line = change
   end
 end
 let line_pct_per_v = worst_line * 100
+
+* Refuse a sweep that did not give four supplies of 15 points
+if length(current) <> 60
+  echo "tree: the supply sweep gave $&length(current) points, not 60, so no line sensitivity is claimed"
+  let line_pct_per_v = 1000
+end
 print line_pct_per_v
 
 * Step IREF into the loaded tree, and find when every output last left 1 % of its final value
@@ -116,8 +129,19 @@ let unsettled = 0
 foreach output 0 1 2 3 4 5 6 7
   let current = i(vdiode$output)
   let final = mean(current * final_window) / mean(final_window)
-  let drift = vecmax(abs(current - final) * final_window) / final
+  let drift = vecmax(abs(current - final) * final_window) / abs(final)
   if drift > 0.001
+    let unsettled = 1
+  end
+
+  * Refuse an output that delivers under half its copy, or that stood above half of it before the step
+  let before = vecmax(abs(current) * (time lt step_start))
+  if final < 0.5 * iref_a
+    echo "tree: output $output delivers under half of IREF after the step"
+    let unsettled = 1
+  end
+  if before > 0.5 * final
+    echo "tree: output $output stood above half its final current before the step"
     let unsettled = 1
   end
   let outside = abs(current - final) gt 0.01 * final
@@ -128,10 +152,10 @@ foreach output 0 1 2 3 4 5 6 7
 end
 let settle_us = (last_outside - step_start) * 1e6
 
-* Refuse a settling time where an output still moves in the last 10 us
+* Refuse a settling time where an output still moves in the last 10 us or did not follow the step
 let settle_refused = unsettled
 if settle_refused > 0
-  echo "tree: an output moved by more than 0.1 % in the last 10 us, so no settling time is claimed"
+  echo "tree: an output moved by more than 0.1 % in the last 10 us or did not follow the step, so no settling time is claimed"
   let settle_us = 1000
 end
 print settle_refused settle_us

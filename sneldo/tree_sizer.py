@@ -96,7 +96,8 @@ def read_limits(path=LIMITS):
     found = {}
     for row in data.get("spec", []):
         if row.get("name") in ROWS:
-            if row.get("figure") != ROWS[row["name"]] or not isinstance(row.get("max"), (int, float)):
+            bound = row.get("max")
+            if row.get("figure") != ROWS[row["name"]] or isinstance(bound, bool) or not isinstance(bound, (int, float)):
                 raise TreeSizingError(f"{path}: row {row['name']} is not a bound on {ROWS[row['name']]}")
             found[row["name"]] = float(row["max"])
     missing = sorted(set(ROWS) - set(found))
@@ -278,7 +279,7 @@ class Predictor:
 
     def sigma(self, candidate):
         """Sigma of one output against IREF at the typical corner, in %: the root's and the branch's in quadrature."""
-        corner = next((corner for corner in self.corners if corner.name == "tt"), self.corners[0])
+        corner = self.typical()
         current = NOMINAL_UA * 1e-6
         found = {}
         for name, kind, w, l in (("root", "nmos", candidate.root_w, candidate.root_l),
@@ -289,6 +290,13 @@ class Predictor:
             model = self.models["nfet_01v8" if kind == "nmos" else "pfet_01v8"]
             found[name] = model.sigma_pct(w, l, gm_id)
         return found
+
+    def typical(self):
+        """The typical corner, where the mismatch row draws; a limits file without it is refused."""
+        for corner in self.corners:
+            if corner.name == "tt":
+                return corner
+        raise TreeSizingError("the limits file has no corner tt, where the mismatch row draws its samples")
 
     def overhead_ua(self, candidate, corner):
         """Current from VIN beyond the outputs: the group diodes and the cascode bias, at the nominal IREF."""
@@ -315,6 +323,8 @@ class Predictor:
 
         # Load the root gate with every root device and MNB, each group gate with its diode and outputs
         root_c = (candidate.groups + 1) * root.quantity("cgg", root_vgs, root_vgs)
+        if candidate.root_cascoded or candidate.branch_cascoded:
+            root_c += self.device("nmos", corner, *feed_size(self.template, candidate)).quantity("cgg", root_vgs, root_vgs)
         branch_c = (per_group + 1) * branch.quantity("cgg", branch_vsg, branch_vsg)
         total = RAMP_US * 1e-6
         for capacitance, swing, device, vgs in ((root_c, root_vgs, root, root_vgs), (branch_c, branch_vsg, branch, branch_vsg)):
@@ -347,13 +357,15 @@ class Predictor:
                 if family in ("MBQ", "MBN") and not candidate.root_cascoded:
                     continue
                 device = self.template.transistors[family]
-                total += footprint(device.w, device.l, device.fingers * self.template.series[family])
+                w, l = feed_size(self.template, candidate) if family == "MNB" else (device.w, device.l)
+                total += footprint(w, l, device.fingers * self.template.series[family])
         factor = ONE_GROUP_FACTOR if groups == 1 else LAYOUT_FACTOR
         return total * factor, {name: value * factor for name, value in levels.items()}
 
     def predict(self, candidate):
         """Every row's predicted figure, and each level's systematic error, sigma, compliance and area."""
         levels = {name: Level(name) for name in ("root", "branch")}
+        typical = self.typical()
         ratio, line, typical_systematic = 0.0, 0.0, 0.0
         for corner in self.corners:
             for iref in IREF_UA:
@@ -367,7 +379,7 @@ class Predictor:
                     if min(found["root"][1], found["branch"][1]) < 0:
                         total = math.inf
                     ratio = max(ratio, abs(total))
-                    if corner.name == "tt" and iref == NOMINAL_UA:
+                    if corner is typical and iref == NOMINAL_UA:
                         typical_systematic = max(typical_systematic, abs(total))
 
             # Take the line sensitivity at the nominal IREF across the supply range

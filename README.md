@@ -389,14 +389,14 @@ The mismatch model is `sneldo mismatch`'s fit of 500 instances at each of eight 
 
 ### Bench
 
-`benches/tree.sp` drives IREF from a current source into two copies of the tree. The first tree's outputs are held by one source through eight ammeters. The bench sweeps them from 0.3 V to 1.0 V at the corner's supply and again at 1.65 V and 1.95 V. The second tree's outputs each feed 0.5 pF, 1 kOhm and 0.5 pF of wire into a copy of MB0. IREF steps from 0 to its value in 1 us, starting at 1 us, and the bench runs 100 us.
+`benches/tree.sp` drives IREF from a current source into two copies of the tree. The first tree's outputs are held by one source through eight ammeters. The bench sweeps them from 0.3 V to 1.0 V at the corner's supply, and again at four supplies from 1.65 V to 1.95 V. The second tree's outputs each feed 0.5 pF, 1 kOhm and 0.5 pF of wire into a copy of MB0. IREF steps from 0 to its value in 1 us, starting at 1 us, and the bench runs 100 us.
 
 | Figure | What it is |
 |---|---|
 | ratio_error_pct | the largest error of any output against IREF over the sweep |
-| line_pct_per_v | the largest change of any output from 1.65 V to 1.95 V over the sweep, in % of IREF for each volt |
+| line_pct_per_v | the largest spread of any output over the four supplies at any point of the sweep, in % of IREF, over the 0.3 V of the range |
 | overhead_ua | current from VIN beyond the eight outputs, the largest over the sweep |
-| settle_us | from the ramp's start until every consumer's current stays within 1 % of its mean over the last 10 us. A current that still moves by 0.1 % in those 10 us is refused, 1000 printed |
+| settle_us | from the ramp's start until every consumer's current stays within 1 % of its mean over the last 10 us. It is refused, 1000 printed, where a current still moves by 0.1 % in those 10 us, delivers under half of IREF, or stood above half its final value before the step |
 | output_error_1v_pct | each output's signed error at 1.0 V, no row, for the comparison with the sizer |
 
 ### Results
@@ -409,7 +409,7 @@ The mismatch model is `sneldo mismatch`'s fit of 500 instances at each of eight 
 | output_mismatch | 5 % | 2.66 % | tt, sample 5 of 30 | 3.72 % |
 | line_sensitivity | 1 %/V | 0.158 %/V | ss_cold | 0.081 %/V |
 | overhead_current | 2 uA | 1.596 uA | ff_cold | 1.662 uA |
-| settling | 20 us | 6.90 us | ss_hot | 8.33 us |
+| settling | 20 us | 6.90 us | ss_hot | 8.39 us |
 | area | 10,000 um2 | 6,918 um2 | | 7,318 um2 |
 
 One output's sigma over that draw is 1.030 %, against the sizer's 1.062 % (`tests/test_tree_predictions.py`, from `tests/fixtures/tree_draw/outputs.csv`, which `doc/tree_draw.py` wrote from the run's folder). The ratio error and the line sensitivity read about twice the prediction, the reason for their guard of 0.4. At tt and 1.0 V both levels' errors cancel to a few thousandths of a percent. There the sizer predicts -0.0008 % and the schematic bench reads -0.0036 %, a listed miss.
