@@ -241,41 +241,31 @@ class Predictor:
         branch = self.device("pmos", corner, candidate.branch_w, candidate.branch_l)
         root_vgs = root.diode(current)
         branch_vsg = branch.diode(current)
+        vbn = vbp_drop = None
         if candidate.root_cascoded or candidate.branch_cascoded:
             vbn, vbp_drop = self.cascode_bias(candidate, corner, current, root_vgs, supply)
 
-        # Root: the copy's drain sits at the group diode, VIN - VSG; under a cascode, each bottom device's drain
-        # sits at VBN less the cascode's VGS, and the copy's moves by the cascode's gds/gm of its drain's swing
-        copy_drain = supply - branch_vsg
-        if candidate.root_cascoded:
-            cascode = self.bias("nmos", corner, "MRC")
-            bottom = vbn - cascode.vgs(current, max(root_vgs - 0.2, 0.05))
-            cascode_vgs = vbn - bottom
-            attenuation = cascode.quantity("gds", cascode_vgs, 0.3) / cascode.quantity("gm", cascode_vgs, 0.3)
-            shift = (copy_drain - root_vgs) * attenuation
-            root_error = root.slope(root_vgs, bottom) * shift
-            root_compliance = min(bottom - root.quantity("vdsat", root_vgs, bottom),
-                                  copy_drain - bottom - cascode.quantity("vdsat", cascode_vgs, 0.3)) - HEADROOM_V
-        else:
-            root_error = root.error(root_vgs, copy_drain, root_vgs)
-            root_compliance = copy_drain - root.quantity("vdsat", root_vgs, root_vgs) - HEADROOM_V
-
-        # Branch: each output's drain at VIN - VOUT against its diode's VSG, the same way
-        output_vsd = supply - output
-        if candidate.branch_cascoded:
-            cascode = self.bias("pmos", corner, "MPC")
-            bottom = vbp_drop - cascode.vgs(current, max(branch_vsg - 0.2, 0.05))
-            cascode_vsg = vbp_drop - bottom
-            attenuation = cascode.quantity("gds", cascode_vsg, 0.3) / cascode.quantity("gm", cascode_vsg, 0.3)
-            shift = (output_vsd - branch_vsg) * attenuation
-            branch_error = branch.slope(branch_vsg, bottom) * shift
-            branch_compliance = min(bottom - branch.quantity("vdsat", branch_vsg, bottom),
-                                    output_vsd - bottom - cascode.quantity("vdsat", cascode_vsg, 0.3)) - HEADROOM_V
-        else:
-            branch_error = branch.error(branch_vsg, output_vsd, branch_vsg)
-            branch_compliance = output_vsd - branch.quantity("vdsat", branch_vsg, branch_vsg) - HEADROOM_V
+        # Root: the copy's drain sits at the group diode, VIN - VSG. Branch: each output's drain at VIN - VOUT
+        root_cascode = self.bias("nmos", corner, "MRC") if candidate.root_cascoded else None
+        branch_cascode = self.bias("pmos", corner, "MPC") if candidate.branch_cascoded else None
+        root_error, root_compliance = self.level(root, root_vgs, root_cascode, vbn, supply - branch_vsg, current)
+        branch_error, branch_compliance = self.level(branch, branch_vsg, branch_cascode, vbp_drop, supply - output, current)
         return {"root": (100 * root_error, root_compliance, root_vgs),
                 "branch": (100 * branch_error, branch_compliance, branch_vsg)}
+
+    def level(self, device, vgs, cascode, bias, copy_drain, current):
+        """Signed error and compliance of one level, its copy's drain against its diode's. Under a cascode each
+        bottom device's drain sits at the bias less the cascode's VGS, and the copy's moves by the cascode's gds/gm
+        of its drain's swing."""
+        if cascode is None:
+            return device.error(vgs, copy_drain, vgs), copy_drain - device.quantity("vdsat", vgs, vgs) - HEADROOM_V
+        bottom = bias - cascode.vgs(current, max(vgs - 0.2, 0.05))
+        cascode_vgs = bias - bottom
+        attenuation = cascode.quantity("gds", cascode_vgs, 0.3) / cascode.quantity("gm", cascode_vgs, 0.3)
+        error = device.slope(vgs, bottom) * (copy_drain - vgs) * attenuation
+        compliance = min(bottom - device.quantity("vdsat", vgs, bottom),
+                         copy_drain - bottom - cascode.quantity("vdsat", cascode_vgs, 0.3)) - HEADROOM_V
+        return error, compliance
 
     def sigma(self, candidate):
         """Sigma of one output against IREF at the typical corner, in %: the root's and the branch's in quadrature."""
