@@ -1,11 +1,11 @@
 * ldo load step bench
 
-.param cload=100p
+.param cload=100p vref=1.4
 .csparam cap_now={cload}
 
 * Supplies and reference
 Vin VIN 0 {vdd}
-Vref VREF 0 1.4
+Vref VREF 0 {vref}
 
 * Regulator under test, FB at VOUT; 0 to 10 mA in 1 us at 5 us, back at 45 us
 Xdut VIN 0 VREF VOUT VOUT ldo

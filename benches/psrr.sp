@@ -1,11 +1,11 @@
 * ldo supply rejection bench
 
-.param iload=0 cload=10p
+.param iload=0 cload=10p vref=1.4 vin_low=1.65 vin_high=1.95
 .csparam load_now={iload}
 
-* Supplies and reference; VIN carries the AC stimulus, and a step from 1.65 V to 1.95 V and back in the transient
-Vin VIN 0 dc {vdd} ac 1 pwl(0 1.65 2u 1.65 3u 1.95 12u 1.95 13u 1.65 22u 1.65)
-Vref VREF 0 1.4
+* Supplies and reference; VIN carries the AC stimulus, and a step across the supply range and back in the transient
+Vin VIN 0 dc {vdd} ac 1 pwl(0 {vin_low} 2u {vin_low} 3u {vin_high} 12u {vin_high} 13u {vin_low} 22u {vin_low})
+Vref VREF 0 {vref}
 
 * Regulator under test, FB at VOUT, with its load
 Xdut VIN 0 VREF VOUT VOUT ldo
@@ -105,7 +105,7 @@ print psrr_refused
 print psrr_1k_db psrr_10k_db psrr_100k_db psrr_least_db psrr_least_hz
 print psrr_1k_470p_db psrr_10k_470p_db psrr_100k_470p_db psrr_least_470p_db psrr_least_470p_hz
 
-* Step VIN by 0.3 V in 1 us, up from 1.65 V and back, at no load and the bench's capacitor, with a 2 ns time
+* Step VIN across the supply range in 1 us, up from its low end and back, at no load and the bench's capacitor, with a 2 ns time
 * step; print how far VOUT moves from where it sat before each edge, without a row
 if load_now = 0
   alter cload 10p

@@ -1,8 +1,10 @@
 * ldo quiescent current bench
 
+.param vref=1.4
+
 * Supplies and reference
 Vin VIN 0 {vdd}
-Vref VREF 0 1.4
+Vref VREF 0 {vref}
 
 * Regulator under test at no load, FB at VOUT
 Xdut VIN 0 VREF VOUT VOUT ldo

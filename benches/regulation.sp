@@ -1,10 +1,13 @@
 * ldo regulation bench
 
+.param vref=1.4 vin_low=1.65 vin_high=1.95
 .csparam supply_nominal={vdd}
+.csparam vin_low_v={vin_low}
+.csparam vin_high_v={vin_high}
 
 * Supplies and reference
 Vin VIN 0 {vdd}
-Vref VREF 0 1.4
+Vref VREF 0 {vref}
 
 * Regulator under test, FB at VOUT, with a DC load
 Xdut VIN 0 VREF VOUT VOUT ldo
@@ -27,7 +30,7 @@ set noaskquit
 
 * List the points: no load and full load at the corner's supply, then full load at both ends of the supply range
 let supply_now = supply_nominal
-set supplies = ( $&supply_now $&supply_now 1.65 1.95 )
+set supplies = ( $&supply_now $&supply_now $&vin_low_v $&vin_high_v )
 set loads = ( 0 10m 10m 10m )
 set errors = ( )
 set held = ( )
@@ -75,7 +78,7 @@ let error_high = $errors[4]
 
 * Take each figure as a magnitude
 let load_reg_mv_per_ma = abs(error_empty - error_full) / 10
-let line_reg_mv_per_v = abs(error_high - error_low) / 0.3
+let line_reg_mv_per_v = abs(error_high - error_low) / (vin_high_v - vin_low_v)
 let vout_error_mv = abs(error_empty)
 if abs(error_full) > vout_error_mv
   let vout_error_mv = abs(error_full)
@@ -102,7 +105,7 @@ if $held[4] = 0
   set refused_line = 1
 end
 if $refused_line = 1
-  echo "regulation: line regulation refused, a point at 1.65 V or 1.95 V does not regulate"
+  echo "regulation: line regulation refused, a point at either end of the supply range does not regulate"
   let line_reg_mv_per_v = 1000
 end
 let load_reg_refused = $refused

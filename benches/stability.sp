@@ -1,12 +1,12 @@
 * ldo stability bench
 
-.param iload=0 cload=10p
+.param iload=0 cload=10p vref=1.4
 .csparam load_now={iload}
 .csparam cap_now={cload}
 
 * Supplies and reference
 Vin VIN 0 {vdd}
-Vref VREF 0 1.4
+Vref VREF 0 {vref}
 
 * Regulator under test, its load and a 10 uA kick at 1 us
 Xdut VIN 0 VREF FB VOUT ldo

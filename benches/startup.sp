@@ -1,13 +1,13 @@
 * ldo start-up bench
 
 * Load, output capacitor and final reference
-.param iload=0 cload=470p reference=1.4
+.param iload=0 cload=470p vref=1.4
 .csparam supply={vdd}
-.csparam reference_final={reference}
+.csparam reference_final={vref}
 
 * Ramp VIN from 0, and raise VREF with VIN up to its final value
 Vin VIN 0 pwl(0 0 10u {vdd})
-Bref VREF 0 V = min(V(VIN), {reference})
+Bref VREF 0 V = min(V(VIN), {vref})
 
 * Regulator under test, FB at VOUT
 * Sink iload from t = 0, which pulls VOUT below ground while VIN is still 0

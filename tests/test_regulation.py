@@ -126,3 +126,13 @@ def test_line_step_by_hand(bench, line):
     print(f"line {line}: VOUT up {found['line_step_up_mv'][0]:.2f} mV, down {found['line_step_down_mv'][0]:.2f} mV, by hand {hand:.2f} mV")
     assert found["line_step_up_mv"] == [pytest.approx(hand, rel=0.05)]
     assert found["line_step_down_mv"] == [pytest.approx(hand, rel=0.05)]
+
+
+# Read VREF and the supply range from the deck's parameters, as the 3.3 V variant's corners set them: a bench that
+# kept 1.4 V would read 400 mV of error, and one that kept the 0.3 V span would read the line twice over. The
+# model's error at 3.3 V is its offset and 1.5 V of its line term, 5 + 3 x 1.5 = 9.5 mV
+def test_regulation_reads_reference_and_range(bench):
+    found = regulation(bench, vdd="3.3", vref="1.8", vin_low="3.0", vin_high="3.6", vos="5m", line="3m", rout="0.05")
+    assert found["vout_error_mv"] == [pytest.approx(9.5, rel=0.02)]
+    assert found["line_reg_mv_per_v"] == [pytest.approx(3.0, rel=0.1)]
+    assert found["load_reg_refused"] == [0] and found["line_reg_refused"] == [0]
