@@ -7,6 +7,7 @@ import re
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,25 @@ LENGTHS_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0, 8.0)
 VGS_V = tuple(round(0.025 * step, 3) for step in range(73))
 VDS_V = (0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8)
 VSB_V = (0.0, 0.3, 0.6, 0.9)
+
+# Sweep the 5 V devices of the 3.3 V variant to 3.6 V, from their least length of 0.5 um
+LENGTHS_5V_UM = (0.5, 0.6, 0.8, 1.0, 2.0, 4.0, 8.0)
+VGS_5V_V = tuple(round(0.05 * step, 3) for step in range(73))
+VDS_5V_V = (0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8, 2.4, 3.0, 3.6)
+VSB_5V_V = (0.0, 0.5, 1.0, 1.5)
+
+
+@dataclass(frozen=True)
+class Grid:
+    lengths: tuple
+    vgs: tuple
+    vds: tuple
+    vsb: tuple
+
+
+GRIDS = {"nfet_01v8": Grid(LENGTHS_UM, VGS_V, VDS_V, VSB_V), "pfet_01v8": Grid(LENGTHS_UM, VGS_V, VDS_V, VSB_V),
+         "nfet_g5v0d10v5": Grid(LENGTHS_5V_UM, VGS_5V_V, VDS_5V_V, VSB_5V_V),
+         "pfet_g5v0d10v5": Grid(LENGTHS_5V_UM, VGS_5V_V, VDS_5V_V, VSB_5V_V)}
 
 # Quantities: the model's name, and whether the table holds its magnitude
 QUANTITIES = {"id": "id", "gm": "gm", "gmb": "gmbs", "gds": "gds", "cgg": "cgg", "cgs": "cgs",
@@ -125,20 +145,30 @@ def table_path(device, corner_name, folder=FOLDER):
     return Path(folder) / f"{device}_{corner_name}.npz"
 
 
-def build(devices=DEVICES, corners=None, folder=FOLDER, work="build/gmid", workers=None, lengths=LENGTHS_UM):
-    """Sweep every device, corner and length side by side; write one table per device and corner and a manifest."""
+def grid(device):
+    if device not in GRIDS:
+        raise GmidError(f"no sweep grid for {device}; the tables know {', '.join(GRIDS)}")
+    return GRIDS[device]
+
+
+def build(devices=DEVICES, corners=None, folder=FOLDER, work="build/gmid", workers=None, lengths=None):
+    """Sweep every device, corner and length side by side; write one table per device and corner, and enter them
+    in the manifest beside the tables of other devices already there."""
     corners = corners or spice.corners()
     for device in devices:
         if not kit_has(device):
             raise GmidError(f"the kit has no device sky130_fd_pr__{device}")
-    jobs = [(device, corner, length) for device in devices for corner in corners for length in lengths]
+    chosen_lengths = {device: tuple(lengths or grid(device).lengths) for device in devices}
+    jobs = [(device, corner, length) for device in devices for corner in corners for length in chosen_lengths[device]]
     workers = workers or os.cpu_count() or 1
     print(f"tables: {len(jobs)} ngspice runs, {workers} at a time", flush=True)
     done = []
 
     def one(job):
         device, corner, length = job
-        block = simulate(device, corner, length, Path(work) / device / corner.name / f"l{length}")
+        sweep = grid(device)
+        block = simulate(device, corner, length, Path(work) / device / corner.name / f"l{length}", sweep.vgs, sweep.vds,
+                         sweep.vsb)
         done.append(job)
         print(f"  [{len(done):3d}/{len(jobs)}] {device} {corner.name:8s} L {length} um", flush=True)
         return block
@@ -160,13 +190,22 @@ def build(devices=DEVICES, corners=None, folder=FOLDER, work="build/gmid", worke
                     values = values / WIDTH_UM
                 arrays |= encode(quantity, values)
             path = table_path(device, corner.name, folder)
-            np.savez_compressed(path, length=np.array(lengths), vgs=np.array(VGS_V), vds=np.array(VDS_V),
-                                vsb=np.array(VSB_V), **arrays)
+            sweep = grid(device)
+            np.savez_compressed(path, length=np.array(chosen_lengths[device]), vgs=np.array(sweep.vgs),
+                                vds=np.array(sweep.vds), vsb=np.array(sweep.vsb), **arrays)
             files[path.name] = {"device": device, "corner": corner.name, "process": corner.process,
                                 "temp": corner.temp, "sha256": hashlib.sha256(path.read_bytes()).hexdigest(),
                                 "bytes": path.stat().st_size}
             print(f"tables: wrote {path} ({path.stat().st_size // 1024} kB)", flush=True)
-    write_manifest(folder, files)
+    # Keep the entries of tables not swept this time
+    kept = {}
+    manifest = folder / "manifest.toml"
+    if manifest.exists():
+        try:
+            kept = tomllib.loads(manifest.read_text()).get("table", {})
+        except tomllib.TOMLDecodeError as error:
+            raise GmidError(f"{manifest}: cannot read the manifest ({error})") from None
+    write_manifest(folder, kept | files)
     return files
 
 
@@ -191,7 +230,12 @@ def write_manifest(folder, files):
              f"length_um = {list(LENGTHS_UM)}",
              f"vgs_v = [{VGS_V[0]}, {VGS_V[-1]}, {VGS_V[1] - VGS_V[0]:.3f}]",
              f"vds_v = {list(VDS_V)}",
-             f"vsb_v = {list(VSB_V)}", ""]
+             f"vsb_v = {list(VSB_V)}",
+             "# The 5 V devices nfet_g5v0d10v5 and pfet_g5v0d10v5 take their own grid, which each table holds",
+             f"length_5v_um = {list(LENGTHS_5V_UM)}",
+             f"vgs_5v_v = [{VGS_5V_V[0]}, {VGS_5V_V[-1]}, {VGS_5V_V[1] - VGS_5V_V[0]:.3f}]",
+             f"vds_5v_v = {list(VDS_5V_V)}",
+             f"vsb_5v_v = {list(VSB_5V_V)}", ""]
     for name, entry in sorted(files.items()):
         lines.append(f'[table."{name}"]')
         lines += [f"{key} = {value!r}".replace("'", '"') for key, value in entry.items()]

@@ -2,6 +2,7 @@
 
 import math
 import shutil
+import tomllib
 
 import numpy as np
 import pytest
@@ -40,6 +41,31 @@ def test_interpolation_matches_operating_point(tmp_path, typical, device):
         interpolated = table.lookup(quantity, length, vgs, vds, vsb) * gmid.WIDTH_UM
         print(f"{device} {quantity}: table {interpolated:.4e}, ngspice {found[name]:.4e}")
         assert interpolated == pytest.approx(found[name], rel=0.02)
+
+
+# The 3.3 V variant's 5 V devices at a point between grid points of their own grid, against a second simulation
+@pytest.mark.parametrize("device", ("nfet_g5v0d10v5", "pfet_g5v0d10v5"))
+def test_five_volt_interpolation_matches_operating_point(tmp_path, typical, device):
+    table = gmid.Table(device, "tt")
+    length, vgs, vds, vsb = 1.0, 1.225, 2.7, 0.25
+    found = operating_point(tmp_path, typical, device, length, vgs, vds, vsb)
+    for quantity, name in (("id", "id"), ("gm", "gm"), ("gds", "gds")):
+        interpolated = table.lookup(quantity, length, vgs, vds, vsb) * gmid.WIDTH_UM
+        print(f"{device} {quantity}: table {interpolated:.4e}, ngspice {found[name]:.4e}")
+        assert interpolated == pytest.approx(found[name], rel=0.03)
+
+
+# Sweep one 5 V table into a folder that holds other tables: their entries stay in the manifest
+def test_partial_build_keeps_other_tables(tmp_path, typical):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    (folder / "manifest.toml").write_text((gmid.FOLDER / "manifest.toml").read_text())
+    gmid.build(("pfet_g5v0d10v5",), [typical], folder, tmp_path / "work", workers=1, lengths=(1.0,))
+    entries = tomllib.loads((folder / "manifest.toml").read_text())["table"]
+    assert "pfet_01v8_tt.npz" in entries and "nfet_g5v0d10v5_ff_hot.npz" in entries
+    assert entries["pfet_g5v0d10v5_tt.npz"]["sha256"] != tomllib.loads((gmid.FOLDER / "manifest.toml").read_text())["table"]["pfet_g5v0d10v5_tt.npz"]["sha256"]
+    table = gmid.Table("pfet_g5v0d10v5", "tt", folder)
+    assert table.axes[2][-1] == 3.6 and table.axes[0].tolist() == [1.0]
 
 
 # Weak inversion: gm/ID from the table's own slope of ID, and against 1/(n UT)

@@ -98,6 +98,15 @@ FB is a port of its own so that the stability bench can break the loop for Tian'
 
 Each table holds id, gm, gmb, gds, cgg, cgs, cgd, cdd, vth and vdsat as magnitudes, for a device 4 um wide, per um of width. For the pfet every voltage is taken from the source, so all axes are positive.
 
+The 3.3 V variant's 5 V devices, nfet_g5v0d10v5 and pfet_g5v0d10v5, have tables of their own at the same five corners, which share their names, processes and temperatures with the variant's. `sneldo tables --devices nfet_g5v0d10v5 pfet_g5v0d10v5` sweeps them on a grid of their own and keeps the other devices' entries in the manifest. The 70 runs took 5.5 s with six at a time.
+
+| Axis | Values for the 5 V devices |
+|---|---|
+| L | 0.5, 0.6, 0.8, 1, 2, 4, 8 um |
+| VGS | 0 V to 3.6 V in 50 mV steps |
+| VDS | 0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8, 2.4, 3.0, 3.6 V |
+| VSB | 0, 0.5, 1.0, 1.5 V |
+
 `sneldo.gmid.Table(device, corner).lookup(quantity, L, VGS, VDS, VSB)` interpolates in VGS, VDS and VSB (scipy's pchip, in the logarithm for currents, conductances and capacitances). `vgs_for` and `at_gm_id` answer the inverse questions: the VGS for a gm/ID or a current density, and the current density, gm/gds and fT there. A query outside the table, a length that is not one of the table's ten, an unreachable gm/ID, and a table that is missing or differs from its manifest each raise an error. Lengths between the table's are refused because the model's bins make L too coarse to interpolate: in a development run, an earlier lookup that interpolated with pchip over log L across the ten lengths missed an ngspice operating point of pfet_01v8 at 1.5 um by 3.9 % in id and 8.2 % in gds.
 
 At L = 1 um, VDS = 0.6 V and gm/ID = 15, nfet_01v8 needs 1.52 uA/um with an fT of 704 MHz at tt, and 1.00 uA/um with 487 MHz at ss_hot.
