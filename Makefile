@@ -11,14 +11,22 @@ all: netlist layout size size-tree report
 
 # Generate the schematics and the bench parameters
 CELLS = ldo_core ldo_bias ldo
+VARIANT_NETLISTS = $(CELLS:%=cells/ldo_3v3/%.spice) cells/ldo_3v3/ldo_core.sizes.spice
 
-netlist: $(CELLS:%=cells/%.spice) cells/ldo_core.sizes.spice cells/bias_tree.spice
+netlist: $(CELLS:%=cells/%.spice) cells/ldo_core.sizes.spice cells/bias_tree.spice $(VARIANT_NETLISTS)
 
 cells/%.spice: $(DESIGN) generators/ldo_core.py sneldo/design.py
 	$(HDL21_PYTHON) generators/ldo_core.py --cell $* $(DESIGN) $@
 
 cells/ldo_core.sizes.spice: $(DESIGN) sneldo/views.py sneldo/design.py
 	$(PYTHON) -m sneldo.cli bench-params $(DESIGN) $@
+
+# Generate the 3.3 V variant's schematics under the same cell names, in a folder of their own
+cells/ldo_3v3/%.spice: designs/ldo_3v3.toml generators/ldo_core.py sneldo/design.py
+	$(HDL21_PYTHON) generators/ldo_core.py --cell $* designs/ldo_3v3.toml $@
+
+cells/ldo_3v3/ldo_core.sizes.spice: designs/ldo_3v3.toml sneldo/views.py sneldo/design.py
+	$(PYTHON) -m sneldo.cli bench-params designs/ldo_3v3.toml $@
 
 cells/bias_tree.spice: designs/bias_tree.toml generators/bias_tree.py sneldo/tree.py sneldo/design.py
 	$(HDL21_PYTHON) generators/bias_tree.py designs/bias_tree.toml $@

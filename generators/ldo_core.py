@@ -76,7 +76,8 @@ PORTS = {"ldo_core": ("VIN", "VSS", "VREF", "FB", "VOUT", "IBIAS"), "ldo_bias": 
          "ldo": ("VIN", "VSS", "VREF", "FB", "VOUT")}
 CELLS = tuple(PORTS)
 KIT_MOS = {"nfet_01v8": kit.NMOS_1p8V_STD, "pfet_01v8": kit.PMOS_1p8V_STD, "nfet_01v8_lvt": kit.NMOS_1p8V_LOW,
-           "pfet_01v8_lvt": kit.PMOS_1p8V_LOW}
+           "pfet_01v8_lvt": kit.PMOS_1p8V_LOW, "nfet_g5v0d10v5": kit.NMOS_5p5V_D10_STD,
+           "pfet_g5v0d10v5": kit.PMOS_5p5V_D10_STD}
 KIT_RESISTOR = {"res_high_po_0p35": kit.PP_PREC_0p35}
 
 

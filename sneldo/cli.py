@@ -4,6 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import flavours
 from . import tree as tree_design
 from . import tree_sizer
 from . import antenna, gmid, mismatch, model, operating, report, sizer, spice, views
@@ -79,6 +80,13 @@ def size_tree(arguments):
     tree_sizer.size(arguments.design, arguments.out, arguments.report, arguments.limits, arguments.tables, arguments.mismatch)
 
 
+def flavour_check(arguments):
+    allowed = tuple(name.strip() for name in arguments.allow.split(",") if name.strip())
+    counts = flavours.check(arguments.netlists, allowed)
+    for path, count in counts.items():
+        print(f"flavours: {path}: {count} transistors, each {' or '.join(allowed)}")
+
+
 def tables(arguments):
     corners = spice.corners()
     if arguments.corners:
@@ -144,6 +152,11 @@ def main(argv=None):
     command.add_argument("--mismatch", default="data/mismatch/sky130A.toml")
     command.set_defaults(run=size_tree)
 
+    command = commands.add_parser("flavours", help="fail on any transistor of a netlist outside the allowed flavours")
+    command.add_argument("netlists", nargs="+")
+    command.add_argument("--allow", default=",".join(flavours.FIVE_VOLT), help="flavours, separated by commas")
+    command.set_defaults(run=flavour_check)
+
     command = commands.add_parser("antenna", help="run Magic's antenna check on each cell's GDS")
     command.add_argument("cells", nargs="+")
     command.add_argument("--gds", default="build/gds/{cell}.gds")
@@ -169,7 +182,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments) or 0
     except (DesignError, spice.SpiceError, gmid.GmidError, model.ModelError, report.ReportError, sizer.SizingError,
-            antenna.AntennaError, mismatch.MismatchError, tree_sizer.TreeSizingError) as error:
+            antenna.AntennaError, mismatch.MismatchError, tree_sizer.TreeSizingError, flavours.FlavourError) as error:
         print(f"sneldo: {error}", file=sys.stderr)
         return 2
 

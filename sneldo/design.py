@@ -20,10 +20,20 @@ CAPACITOR_ROLES = ("CC1", "CC2", "CM", "CO1")
 OPTIONAL_CAPACITORS = ("CM",)
 RESISTOR_ROLES = ("RB", "RQ", "RT")
 
-# Flavours the generator and layout know
-NMOS_FLAVOURS = ("nfet_01v8",)
-PMOS_FLAVOURS = ("pfet_01v8",)
+# Flavours the generator and layout know: the 1.8 V devices, and the 5 V devices of the 3.3 V variant, which has
+# no low-threshold flavour and no channel under 0.5 um
+NMOS_FLAVOURS = ("nfet_01v8", "nfet_g5v0d10v5")
+PMOS_FLAVOURS = ("pfet_01v8", "pfet_g5v0d10v5")
 LOW_VT = {"nmos": "nfet_01v8_lvt", "pmos": "pfet_01v8_lvt"}
+FIVE_VOLT = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
+FIVE_VOLT_L = 0.5
+
+# Reference and supply range of the 1.4 V design, which a design file may set for a variant
+VREF_V = 1.4
+VIN_LOW_V = 1.65
+VIN_HIGH_V = 1.95
+VREF_BOUNDS = (0.5, 5.0)
+VIN_BOUNDS = (1.0, 5.5)
 RESISTOR_TYPES = {"res_high_po_0p35": 0.35}
 
 # Kit bounds for one finger or unit, in micrometres
@@ -94,6 +104,9 @@ class Design:
     transistors: dict = field(default_factory=dict)
     capacitors: dict = field(default_factory=dict)
     resistors: dict = field(default_factory=dict)
+    vref: float = VREF_V
+    vin_low: float = VIN_LOW_V
+    vin_high: float = VIN_HIGH_V
 
 
 def _number(table, key, where, bounds, integer=False, default=None):
@@ -137,7 +150,7 @@ def load(path):
 
     # Read the header
     head = data["design"]
-    _unknown(head, ("cell", "nmos", "pmos", "ibias_ua"), f"{path} [design]")
+    _unknown(head, ("cell", "nmos", "pmos", "ibias_ua", "vref", "vin_low", "vin_high"), f"{path} [design]")
     cell = head.get("cell")
     if not isinstance(cell, str) or not cell.isidentifier():
         raise DesignError(f"{path} [design]: cell must be a name")
@@ -146,7 +159,14 @@ def load(path):
         raise DesignError(f"{path} [design]: nmos = {nmos!r} is not one of {', '.join(NMOS_FLAVOURS)}")
     if pmos not in PMOS_FLAVOURS:
         raise DesignError(f"{path} [design]: pmos = {pmos!r} is not one of {', '.join(PMOS_FLAVOURS)}")
+    if (nmos in FIVE_VOLT) != (pmos in FIVE_VOLT):
+        raise DesignError(f"{path} [design]: nmos = {nmos!r} and pmos = {pmos!r} mix 1.8 V and 5 V devices")
     ibias = _number(head, "ibias_ua", f"{path} [design]", IBIAS_UA)
+    vref = _number(head, "vref", f"{path} [design]", VREF_BOUNDS, default=VREF_V)
+    vin_low = _number(head, "vin_low", f"{path} [design]", VIN_BOUNDS, default=VIN_LOW_V)
+    vin_high = _number(head, "vin_high", f"{path} [design]", VIN_BOUNDS, default=VIN_HIGH_V)
+    if not vref < vin_low < vin_high:
+        raise DesignError(f"{path} [design]: vref {vref} V, vin_low {vin_low} V and vin_high {vin_high} V must rise in that order")
 
     # Read the transistors, each optional group whole or not at all
     transistors = {}
@@ -176,12 +196,15 @@ def load(path):
         _unknown(table, ("w", "l", "fingers", "model"), where)
         kind, model = ("nmos", nmos) if role in NMOS_ROLES else ("pmos", pmos)
 
-        # Take the low-threshold flavour where the file names it
+        # Take the low-threshold flavour where the file names it, which the 5 V devices lack
+        if "model" in table and model in FIVE_VOLT:
+            raise DesignError(f"{where}: model = {table['model']!r} is a 1.8 V device in a design of {model}")
         if "model" in table:
             if table["model"] != LOW_VT[kind]:
                 raise DesignError(f"{where}: model = {table['model']!r} is not {LOW_VT[kind]!r}, the one flavour this {kind.upper()} may name")
             model = table["model"]
-        transistors[role] = Transistor(role, kind, model, _number(table, "w", where, MOS_W), _number(table, "l", where, MOS_L),
+        length_bounds = (FIVE_VOLT_L, MOS_L[1]) if model in FIVE_VOLT else MOS_L
+        transistors[role] = Transistor(role, kind, model, _number(table, "w", where, MOS_W), _number(table, "l", where, length_bounds),
                                        _number(table, "fingers", where, FINGERS, integer=True, default=1))
 
     # Read the capacitors
@@ -214,4 +237,4 @@ def load(path):
         resistors[role] = Resistor(role, table["type"], _number(table, "l", where, RESISTOR_L),
                                    _number(table, "segments", where, SEGMENTS, integer=True))
 
-    return Design(path, cell, nmos, pmos, ibias, transistors, capacitors, resistors)
+    return Design(path, cell, nmos, pmos, ibias, transistors, capacitors, resistors, vref, vin_low, vin_high)

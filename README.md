@@ -429,7 +429,7 @@ One output's sigma over that draw is 1.030 %, against the sizer's 1.062 % (`test
 
 | Open item | Why |
 |---|---|
-| the 3.3 V variant | the next release's second part |
+| the 3.3 V variant | the next release's second part, started: see below |
 | antenna rules (tool) | signoff's DRC leaves them out for analog cells; `make antenna` stands in (Antenna rules) |
 | Iq over mismatch at ss_lowrc_hot | 8 of 30 samples above 20 uA (Mismatch); the row that draws Iq over mismatch runs at ff_hot, where it holds |
 | the tree sizer's systematic error at tt and 1.0 V | -0.0008 % predicted against -0.0036 % on the bench, a strict xfail in `tests/test_tree_predictions.py` (Bias-distribution tree, Results) |
@@ -438,7 +438,20 @@ Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clo
 
 Not built from issue 19, each with its reason above: a gate bound on the pass gate and a fast path to it (cases F5 and F9), and so the probe bench at the pass gate with its own 45-degree row, which has no loop of its own to measure; the row undershoot_mismatch in CI, whose 20 load steps with the grid at tt would take about 10 more minutes of the 2-core hour (Mismatch). The sizer's Iq estimate and its gain-margin guard no longer fit the resized bias (three listed misses in tests/test_sizer.py, Sizing).
 
-## Repository
+### The 3.3 V variant so far
+
+`designs/ldo_3v3.toml` is a first cut of `ldo_3v3`, not yet sized. It is the 1.4 V design in nfet_g5v0d10v5 and pfet_g5v0d10v5, with vref 1.8 V and the supply range 3.0 V to 3.6 V, with every channel under 0.5 um taken to 0.5 um. `make netlist` writes its schematics to `cells/ldo_3v3/` under the 1.4 V design's cell names, so that the same benches probe the same inner nets. `sneldo flavours` fails on any transistor of a netlist outside the 5 V flavours, and `tests/test_flavours.py` runs it on the three netlists. What the variant has so far:
+
+| Part | State |
+|---|---|
+| design file: flavour, vref, vin_low, vin_high | read by `sneldo/design.py`, which refuses a 1.8 V device, a channel under 0.5 um or mixed flavours in a 5 V design |
+| benches | read vref, vin_low and vin_high as deck parameters, with the 1.4 V design's values as defaults. The 37 figures of the 1.4 V top cell at tt are unchanged (extracted, against the CI run at 174c627) |
+| gm/ID tables | both 5 V devices at the five corners (gm/ID tables) |
+| generator | writes the 5 V devices |
+| the regulation, stability and psrr benches' replicas | still nfet_01v8, probed by that model's name: not yet following the flavour |
+| sizer, layout, signoff/ldo_3v3.toml, its faults, crossings | not built |
+
+
 
 | Path | Contents |
 |---|---|
@@ -447,7 +460,7 @@ Not built from issue 19, each with its reason above: a gate bound on the pass ga
 | designs/ | design files: `ldo.toml`, the default, and `ldo_sized.toml`, written by `make size`; `bias_tree.toml` and `bias_tree_sized.toml`, written by `make size-tree` |
 | data/gmid/ | generated gm/ID tables and their manifest |
 | data/mismatch/ | the generated mismatch model of nfet_01v8 and pfet_01v8 |
-| cells/ | generated schematic netlists |
+| cells/ | generated schematic netlists; `cells/ldo_3v3/` those of the 3.3 V variant |
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice benches for the sign-off |
 | signoff/ | the sign-off configurations `ldo.toml` and `bias_tree.toml`, the study configurations `crossings.toml` and `mismatch.toml` that include it, the locked limits copies and the pending list |
