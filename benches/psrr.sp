@@ -12,17 +12,17 @@ Xdut VIN 0 VREF VOUT VOUT ldo
 Iload VOUT 0 dc {iload}
 Cload VOUT 0 {cload}
 
-* Replicas of M11, M8 and M8C at their terminal voltages, for VDSAT
+* Replicas of M11, M8 and M8C at their terminal voltages, for VDSAT, in the flavour that the sizes file draws
 Egate replica_gate 0 xdut.diode2 0 1
 Edrain replica_drain 0 xdut.vo2 0 1
-Xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8 w={m11_w} l={m11_l}
+Xreplica replica_drain replica_gate 0 0 replica_m11
 Egate8 replica8_gate 0 xdut.mirror 0 1
 Edrain8 replica8_drain 0 xdut.vo1_low 0 1
-Xreplica8 replica8_drain replica8_gate 0 0 sky130_fd_pr__nfet_01v8 w={m8_w} l={m8_l}
+Xreplica8 replica8_drain replica8_gate 0 0 replica_m8
 Egate8c replica8c_gate 0 xdut.vbn 0 1
 Edrain8c replica8c_drain 0 xdut.vo1 0 1
 Esource8c replica8c_source 0 xdut.vo1_low 0 1
-Xreplica8c replica8c_drain replica8c_gate replica8c_source 0 sky130_fd_pr__nfet_01v8 w={m8c_w} l={m8c_l}
+Xreplica8c replica8c_drain replica8c_gate replica8c_source 0 replica_m8c
 
 .control
 set noaskquit
@@ -32,11 +32,11 @@ set regulates = 1
 op
 let error_mv = (v(vout) - v(vref)) * 1000
 let vo2_v = v(xdut.vo2)
-let vdsat_m11_v = @m.xreplica.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_m11_v = $vdsat_m11
 let vds_m8_v = v(xdut.vo1_low)
-let vdsat_m8_v = @m.xreplica8.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_m8_v = $vdsat_m8
 let vds_m8c_v = v(xdut.vo1) - v(xdut.vo1_low)
-let vdsat_m8c_v = @m.xreplica8c.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_m8c_v = $vdsat_m8c
 print error_mv vo2_v vdsat_m11_v vds_m8_v vdsat_m8_v vds_m8c_v vdsat_m8c_v
 if abs(error_mv) > 20
   echo "psrr: no rejection claimed, VOUT is off VREF by more than 20 mV"

@@ -2,8 +2,9 @@
 
 from .design import CAPACITOR_ROLES, NMOS_ROLES, PMOS_ROLES
 
-# Devices whose saturation the benches check
+# Devices whose saturation the benches check, and the benches' instances of their replicas
 REPLICAS = ("M11", "M8", "M8C")
+REPLICA_INSTANCES = ("xreplica", "xreplica8", "xreplica8c")
 
 
 def tcl(design, source):
@@ -37,6 +38,16 @@ def sizes(design, source):
     for role in REPLICAS:
         device = design.transistors[role]
         lines.append(f".param {role.lower()}_w={device.w} {role.lower()}_l={device.l}")
+
+    # Draw each replica in its device's flavour, and give the benches its VDSAT probe, which names the flavour
+    probes = []
+    for role, instance in zip(REPLICAS, REPLICA_INSTANCES):
+        device = design.transistors[role]
+        name = role.lower()
+        lines += [f".subckt replica_{name} d g s b", f"Xdevice d g s b sky130_fd_pr__{device.model} w={device.w} l={device.l}",
+                  ".ends"]
+        probes.append(f"set vdsat_{name} = @m.{instance}.xdevice.msky130_fd_pr__{device.model}[vdsat]")
+    lines += [".control", *probes, ".endc"]
     lines.append(f".param ibias={design.ibias_ua}u")
 
     # Size MB0, the diode that a bias tree's output feeds

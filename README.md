@@ -448,8 +448,10 @@ Not built from issue 19, each with its reason above: a gate bound on the pass ga
 | benches | read vref, vin_low and vin_high as deck parameters, with the 1.4 V design's values as defaults. The 37 figures of the 1.4 V top cell at tt are unchanged (extracted, against the CI run at 174c627) |
 | gm/ID tables | both 5 V devices at the five corners (gm/ID tables) |
 | generator | writes the 5 V devices |
-| the regulation, stability and psrr benches' replicas | still nfet_01v8, probed by that model's name: not yet following the flavour |
-| sizer, layout, signoff/ldo_3v3.toml, its faults, crossings | not built |
+| the regulation, stability and psrr benches' replicas of M11, M8 and M8C | drawn by the sizes file in each device's flavour, which also gives the benches their VDSAT probes. The same 37 figures are again unchanged |
+| signoff/ldo_3v3.toml | lists the cells in `cells/ldo_3v3/` and the six benches, for `signoff sim` while designing; CI does not run it yet |
+| first cut at tt, schematic | regulates 1.8 V; Iq 33.4 uA against the row's 20 uA; load regulation 0.0008 mV/mA, line regulation 0.17 mV/V (`signoff sim signoff/ldo_3v3.toml quiescent regulation --schematic --corner tt`) |
+| sizer, layout, the faults, crossings, a design that meets the rows | not built |
 
 
 
