@@ -9,16 +9,16 @@ source [file join $layout_dir primitives.tcl]
 # Share the kit cells that both hold: the kit names a generated cell by a
 # hash of its parameters, so equal names are equal drawings.
 set cell ldo
-puts "ldo layout: drawing $cell from build/gds/ldo_core.gds and build/gds/ldo_bias.gds"
+puts "ldo layout: drawing $cell from $layout_gds/ldo_core.gds and $layout_gds/ldo_bias.gds"
 foreach part {ldo_core ldo_bias} {
-    foreach file [list build/gds/$part.gds build/layout/$part.places.tcl] {
+    foreach file [list $layout_gds/$part.gds $layout_places/$part.places.tcl] {
         if {![file exists $file]} {error "ldo layout: $file is missing; draw $part first"}
     }
-    source build/layout/$part.places.tcl
+    source $layout_places/$part.places.tcl
 }
 gds noduplicates true
-gds read build/gds/ldo_core.gds
-gds read build/gds/ldo_bias.gds
+gds read $layout_gds/ldo_core.gds
+gds read $layout_gds/ldo_bias.gds
 
 # Open the cell, refusing a stale copy on disk
 cell_open $cell

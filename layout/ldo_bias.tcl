@@ -6,10 +6,9 @@ foreach part {primitives devices channels rows} {
     source [file join $layout_dir $part.tcl]
 }
 
-# Read the sizes
-source build/layout/ldo_core.tcl
+# Read the sizes and their flavour
 set cell ldo_bias
-puts "ldo_bias layout: drawing $cell from build/layout/ldo_core.tcl"
+sizes_read $cell
 
 # Connect each transistor as the schematic's generator does: drain gate source
 array set terminal {

@@ -6,10 +6,9 @@ foreach part {primitives devices channels rows pass_device capacitors} {
     source [file join $layout_dir $part.tcl]
 }
 
-# Read the sizes
-source build/layout/ldo_core.tcl
+# Read the sizes and their flavour
+sizes_read ldo_core
 set cell $design(cell)
-puts "ldo_core layout: drawing $cell from build/layout/ldo_core.tcl"
 
 # Connect each transistor as the schematic's generator does: drain gate source
 array set terminal {

@@ -15,23 +15,25 @@ proc pass_frame {params left center_y} {
     set half_columns [expr {$fingers * $pitch / 2.0}]
 
     # Lay out from the left: P+ ring, N-well edge, N+ ring, link, fingers
+    set overlap [flavour_rule well_overlap]
+    set gap [flavour_rule well_to_p_ring]
     set p_ring_left $left
-    set well_left [expr {$p_ring_left + $ring_width + 0.4}]
-    set n_ring_left [expr {$well_left + 0.18}]
+    set well_left [expr {$p_ring_left + $ring_width + $gap}]
+    set n_ring_left [expr {$well_left + $overlap}]
     set link_x [expr {$n_ring_left + $ring_width + 0.7}]
     set first_column [expr {$link_x + 0.6}]
     set center_x [expr {$first_column + $half_columns}]
     set last_column [expr {$center_x + $half_columns}]
     set n_ring_right [expr {$last_column + 0.145 + 0.8 + $ring_width}]
-    set well_right [expr {$n_ring_right + 0.18}]
-    set p_ring_right [expr {$well_right + 0.4 + $ring_width}]
+    set well_right [expr {$n_ring_right + $overlap}]
+    set p_ring_right [expr {$well_right + $gap + $ring_width}]
 
     # Stack the rows above and below the centre line
     set bar_inner [expr {$half_w + 0.205}]
     set bar_outer [expr {$half_w + 0.585}]
     set n_ring_reach [expr {$half_w + 0.95 + $ring_width}]
-    set well_reach [expr {$n_ring_reach + 0.18}]
-    set p_ring_reach [expr {$well_reach + 0.4 + $ring_width}]
+    set well_reach [expr {$n_ring_reach + $overlap}]
+    set p_ring_reach [expr {$well_reach + $gap + $ring_width}]
     set bus_inner [expr {$half_w + 0.95}]
     set bus_outer [expr {$bus_inner + $bus_width}]
     set y $center_y

@@ -2,6 +2,72 @@
 #
 # Lengths are in micrometres and snap to Magic's 5 nm internal grid.
 
+# Choose the sizes file and the GDS folder, by default the 1.4 V design's
+#
+# LAYOUT_SIZES names the sizes file and LAYOUT_GDS the GDS folder; each
+# cell's places go beside the sizes file.
+set layout_sizes build/layout/ldo_core.tcl
+set layout_gds build/gds
+foreach {variable name} {layout_sizes LAYOUT_SIZES layout_gds LAYOUT_GDS} {
+    if {[info exists env($name)] && $env($name) ne ""} {
+        set $variable $env($name)
+    }
+}
+set layout_places [file dirname $layout_sizes]
+
+# Set the drawing rules of each device flavour
+#
+# The 5 V devices (g5v0d10v5) take thick-oxide taps, which Magic writes
+# under HVI: their N-well reaches 0.33 um past an N+ tap (diff/tap.19), and
+# a P+ ring keeps 0.76 um from an N+ tap in a well (diff/tap.20).
+#
+# Cover each 5 V ring with HVI, 0.185 um past its outer edge as Magic grows
+# it around thick-oxide diffusion. Magic's own HVI has notches where
+# neighbouring devices differ in width, under the 0.7 um that hvi.2a
+# allows; a rectangle over the whole ring has none.
+array set flavour_rules {
+    1v8 {p_tap psubdiff p_contact psubdiffcont n_tap nsubdiff n_contact nsubdiffcont
+        well_overlap 0.18 well_to_p_ring 0.4 hvi_overlap {}}
+    5v0 {p_tap mvpsubdiff p_contact mvpsubdiffcont n_tap mvnsubdiff n_contact mvnsubdiffcont
+        well_overlap 0.33 well_to_p_ring 0.45 hvi_overlap 0.185}
+}
+set flavour 1v8
+set hvi_hints {}
+
+# Look up a drawing rule of the flavour in use
+proc flavour_rule {name} {
+    global flavour flavour_rules
+    return [dict get $flavour_rules($flavour) $name]
+}
+
+# Read the sizes, and take the flavour that all their transistors share
+proc sizes_read {cell} {
+    global layout_sizes flavour
+    if {![file exists $layout_sizes]} {
+        error "$cell layout: the sizes file $layout_sizes is missing"
+    }
+    uplevel #0 [list source $layout_sizes]
+    upvar #0 transistor transistor
+    set found [dict create]
+    foreach name [lsort [array names transistor]] {
+        set model [dict get $transistor($name) model]
+        if {[string match *_g5v0d10v5 $model]} {
+            dict lappend found 5v0 $name
+        } elseif {[string match *_01v8* $model]} {
+            dict lappend found 1v8 $name
+        } else {
+            error "$cell layout: $name is a $model, for which there are no drawing rules"
+        }
+    }
+    if {[dict size $found] > 1} {
+        error "$cell layout: the sizes mix 1.8 V devices ([dict get $found 1v8]) with 5 V ones ([dict get $found 5v0])"
+    }
+    if {[dict size $found] == 1} {
+        set flavour [lindex [dict keys $found] 0]
+    }
+    puts "$cell layout: drawing $cell from $layout_sizes in the $flavour flavour"
+}
+
 # Snap a length to the grid
 proc snap_grid {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -74,20 +140,22 @@ proc horizontal_wire {level y x0 x1 width} {
 # Draw a contacted tap ring on li and metal1
 #
 # The rectangle is the ring's outer edge; kind is "p" for a P+ substrate
-# ring or "n" for an N+ well ring (the caller paints the N-well).
+# ring or "n" for an N+ well ring (the caller paints the N-well). The
+# flavour chooses standard or thick-oxide taps.
 # Keep the contact strips of adjacent sides apart at the corners (mcon.2).
 set ring_width 0.41
 proc tap_ring {kind x0 y0 x1 y1} {
     global ring_width
-    if {$kind eq "p"} {
-        set diffusion psubdiff
-        set contact psubdiffcont
-    } else {
-        set diffusion nsubdiff
-        set contact nsubdiffcont
-    }
+    set diffusion [flavour_rule ${kind}_tap]
+    set contact [flavour_rule ${kind}_contact]
     set width $ring_width
     set half [expr {$width / 2.0}]
+
+    # Cover a thick-oxide ring with HVI
+    set hvi [flavour_rule hvi_overlap]
+    if {$hvi ne ""} {
+        hvi_hint [expr {$x0 - $hvi}] [expr {$y0 - $hvi}] [expr {$x1 + $hvi}] [expr {$y1 + $hvi}]
+    }
 
     # Paint the diffusion sides
     rect $diffusion $x0 $y0 $x1 [expr {$y0 + $width}]
@@ -122,6 +190,12 @@ proc tap_ring {kind x0 y0 x1 y1} {
             rect $cut [expr {$right - 0.085}] $start [expr {$right + 0.085}] $end
         }
     }
+}
+
+# Note a rectangle of HVI, corners in any order, for cell_write
+proc hvi_hint {x0 y0 x1 y1} {
+    global hvi_hints
+    lappend hvi_hints [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
 }
 
 # Note a place for the cells above, corners in any order
@@ -164,11 +238,23 @@ proc cell_open {cell} {
 
 # Report the cell's size, then write its places and its GDS
 #
-# The places go to build/layout/CELL.places.tcl as the array CELL_place:
-# its ports and labelled nets (layer and corners), and whatever else the
-# script noted.
+# The places go to CELL.places.tcl beside the sizes file, as the array
+# CELL_place: its ports and labelled nets (layer and corners), and whatever
+# else the script noted.
 proc cell_write {cell script} {
-    global place
+    global place layout_places layout_gds hvi_hints
+
+    # Give Magic the HVI rectangles as mask hints, in its internal units
+    if {[llength $hvi_hints] > 0} {
+        set values {}
+        foreach hint $hvi_hints {
+            box values {*}[lmap value $hint {um $value}]
+            lappend values {*}[box values]
+        }
+        property MASKHINTS_HVI $values
+        puts "$cell layout: [llength $hvi_hints] HVI rectangles"
+    }
+
     select top cell
     lassign [box values] x0 y0 x1 y1
     set width [expr {($x1 - $x0) * 0.005}]
@@ -176,13 +262,13 @@ proc cell_write {cell script} {
     puts [format "%s layout: %s is %.2f x %.2f um = %.0f um2" $cell $cell $width $height [expr {$width * $height}]]
 
     # Write the places, then the GDS
-    file mkdir build/layout build/gds
-    set file [open build/layout/$cell.places.tcl w]
-    puts $file "# $cell places: generated by $script with build/gds/$cell.gds; do not edit"
+    file mkdir $layout_places $layout_gds
+    set file [open $layout_places/$cell.places.tcl w]
+    puts $file "# $cell places: generated by $script with $layout_gds/$cell.gds; do not edit"
     foreach key [lsort [array names place]] {
         puts $file [list set ${cell}_place($key) $place($key)]
     }
     close $file
-    gds write build/gds/$cell.gds
-    puts "$cell layout: wrote build/gds/$cell.gds and build/layout/$cell.places.tcl"
+    gds write $layout_gds/$cell.gds
+    puts "$cell layout: wrote $layout_gds/$cell.gds and $layout_places/$cell.places.tcl"
 }

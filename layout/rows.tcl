@@ -87,7 +87,7 @@ proc rows_place {nmos_row pmos_row y0} {
 # row's tops, the PMOS row's bottoms. Drains and sources go to the middle
 # channel, the rail (VSS or VIN) straight to the ring's line on metal1;
 # gates go to the outer channel. The NMOS row sits in a P+ ring, the PMOS
-# row in an N-well with an N+ ring.
+# row in an N-well with an N+ ring, both rings of the flavour's taps.
 proc row_draw {kind row places right ring_bottom edge ring_top} {
     global terminal transistor ring_width
 
@@ -132,7 +132,8 @@ proc row_draw {kind row places right ring_bottom edge ring_top} {
     # Ring the row
     tap_ring $tap 0 $ring_bottom $right $ring_top
     if {$kind eq "p"} {
-        rect nwell -0.18 [expr {$ring_bottom - 0.18}] [expr {$right + 0.18}] [expr {$ring_top + 0.18}]
+        set overlap [flavour_rule well_overlap]
+        rect nwell -$overlap [expr {$ring_bottom - $overlap}] [expr {$right + $overlap}] [expr {$ring_top + $overlap}]
     }
 }
 

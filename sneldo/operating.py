@@ -142,7 +142,8 @@ def from_tables(design, corner_name, vdd, iload, cload, folder=gmid.FOLDER):
     The tables hold no junction capacitance, so the drains carry only their intrinsic one. Node voltages are estimates: the fold nodes 0.3 V below VIN, the mirror drains at 0.18 V, Vo1 a VSG
     of M9 below VIN and Vo2 from the pass device's VSG at its current.
     """
-    nfet, pfet = gmid.Table("nfet_01v8", corner_name, folder), gmid.Table("pfet_01v8", corner_name, folder)
+    nfet, pfet = gmid.Table(design.nmos, corner_name, folder), gmid.Table(design.pmos, corner_name, folder)
+    vref, vds_top = design.vref, float(nfet.axes[2][-1])
     t = design.transistors
     ibias = design.ibias_ua * 1e-6
     current = iload if isinstance(iload, float) else number(iload)
@@ -155,7 +156,7 @@ def from_tables(design, corner_name, vdd, iload, cload, folder=gmid.FOLDER):
     second = reference * mirror_ratio(design, "M12", "MBP")
     diode = second / mirror_ratio(design, "M11", "M10")
     bleeder_ohm = design.resistors["RB"].segments * design.resistors["RB"].l / design.resistors["RB"].width * BLEEDER_OHM_PER_SQUARE
-    pass_current = current + VREF / bleeder_ohm
+    pass_current = current + vref / bleeder_ohm
     if branch <= 0:
         raise ModelError("the first stage's tail takes more than its folding sources give")
 
@@ -167,7 +168,7 @@ def from_tables(design, corner_name, vdd, iload, cload, folder=gmid.FOLDER):
     tail_v = 0.7
     for _ in range(4):
         d["M1"], vgs1 = _bias(nfet, t["M1"], tail / 2, vdd - fold_drop - tail_v, tail_v)
-        tail_v = VREF - vgs1
+        tail_v = vref - vgs1
     d["M2"] = d["M1"]
     d["M3"], _ = _bias(pfet, t["M3"], fold, fold_drop, 0.0)
     d["M4"] = d["M3"]
@@ -178,9 +179,9 @@ def from_tables(design, corner_name, vdd, iload, cload, folder=gmid.FOLDER):
     d["M5"], _ = _bias(pfet, t["M5"], branch, max(vdd - fold_drop - vgs7, 0.05), fold_drop)
     d["M6"], _ = _bias(pfet, t["M6"], branch, max(vdd - fold_drop - vo1, 0.05), fold_drop)
     d["M10"], vgs10 = _bias(nfet, t["M10"], diode, 0.6, 0.0)
-    d["MP"], vsgp = _bias(pfet, t["MP"], pass_current, vdd - VREF, 0.0)
+    d["MP"], vsgp = _bias(pfet, t["MP"], pass_current, vdd - vref, 0.0)
     vo2 = vdd - vsgp
-    d["M11"], _ = _bias(nfet, t["M11"], second, min(max(vo2, 0.05), 1.8), 0.0)
-    d["M12"], _ = _bias(pfet, t["M12"], second, min(max(vdd - vo2, 0.05), 1.8), 0.0)
-    d["M9"], _ = _bias(pfet, t["M9"], diode, min(max(vdd - vgs10, 0.05), 1.8), 0.0)
-    return parameters(d, VREF, design, current, cload), circuit(d, VREF, design, current, cload)
+    d["M11"], _ = _bias(nfet, t["M11"], second, min(max(vo2, 0.05), vds_top), 0.0)
+    d["M12"], _ = _bias(pfet, t["M12"], second, min(max(vdd - vo2, 0.05), vds_top), 0.0)
+    d["M9"], _ = _bias(pfet, t["M9"], diode, min(max(vdd - vgs10, 0.05), vds_top), 0.0)
+    return parameters(d, vref, design, current, cload), circuit(d, vref, design, current, cload)

@@ -111,7 +111,8 @@ def reference_spread(design, corners, folder, cell=reference.CELL):
     if "MQ1" not in design.transistors:
         spread = spreads(corners, resistor_factors(design, corners, folder))
         return spread, {corner.name: 0.0 for corner in corners}
-    found = reference.currents(corners, folder, cell)
+    load = design.transistors["MB0"]
+    found = reference.currents(corners, folder, cell, f"sky130_fd_pr__{load.model} w={load.w} l={load.l}")
     return ({name: ibias / design.ibias_ua for name, (ibias, _) in found.items()},
             {name: draw for name, (_, draw) in found.items()})
 
@@ -126,7 +127,7 @@ def quiescent(mirrored, fixed_by_corner, spread_by_corner):
 
 def iq_corners(limits_path=spice.LIMITS, configuration_path=spice.CONFIGURATION, crossings_path=CROSSINGS):
     """The signed-off corners, then those the crossing study adds, each name once."""
-    found = spice.signed_corners(limits_path, configuration_path) + spice.corners(crossings_path)
+    found = spice.signed_corners(limits_path, configuration_path) + (spice.corners(crossings_path) if crossings_path else [])
     names = [corner.name for corner in found]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
@@ -134,19 +135,19 @@ def iq_corners(limits_path=spice.LIMITS, configuration_path=spice.CONFIGURATION,
     return found
 
 
-def estimate_iq(design, corners, folder):
+def estimate_iq(design, corners, folder, cell=reference.CELL):
     """({corner: Iq estimate}, {corner: spread}): the mirrored currents scaled by the reference, plus the bleeder and its draw."""
     resistance = resistor_factors(design, corners, folder)
-    spread, draw = reference_spread(design, corners, folder)
-    fixed = {name: VREF / (design.resistors["RB"].segments * ohm) * 1e6 + draw[name] for name, ohm in resistance.items()}
+    spread, draw = reference_spread(design, corners, folder, cell)
+    fixed = {name: design.vref / (design.resistors["RB"].segments * ohm) * 1e6 + draw[name] for name, ohm in resistance.items()}
     return quiescent(mirrored_ua(design), fixed, spread), spread
 
 
-def schematic_iq_ua(corner, folder, cells=("cells/ldo.spice",), includes=("cells/ldo_core.sizes.spice",)):
+def schematic_iq_ua(corner, folder, cells=("cells/ldo.spice",), includes=("cells/ldo_core.sizes.spice",), vref=VREF):
     """The current the top cell's schematic draws from VIN at no load, from one operating point."""
     lines = [f"* ldo supply current at {corner.name}", spice.header(corner)]
     lines += [f".include {Path(path).resolve()}" for path in tuple(includes) + tuple(cells)]
-    lines += ["Vin VIN 0 {vdd}", "Vref VREF 0 1.4", "Xdut VIN 0 VREF VOUT VOUT ldo", ".control", "set noaskquit", "op",
+    lines += ["Vin VIN 0 {vdd}", f"Vref VREF 0 {vref}", "Xdut VIN 0 VREF VOUT VOUT ldo", ".control", "set noaskquit", "op",
               "let supply_ua = -i(vin) * 1e6", "print supply_ua", ".endc", ".end"]
     return spice.value(spice.run("\n".join(lines) + "\n", folder), "supply_ua")
 
@@ -293,18 +294,34 @@ def write_design(source, units, out, note):
     load(out)
 
 
-def size(design_path, out, report_path, work="build/size", tables=gmid.FOLDER, limits_path=spice.LIMITS,
-         progress=print, configuration_path=spice.CONFIGURATION, crossings_path=CROSSINGS):
+def views(design_path):
+    """The cells folder, limits, configuration and crossings of a design: the 1.4 V design's at designs/ldo.toml, and
+    for a variant designs/NAME.toml those of cells/NAME/ and signoff/NAME, which has no crossing study yet."""
+    stem = Path(design_path).stem
+    if stem in ("ldo", "ldo_sized"):
+        return Path("cells"), spice.LIMITS, spice.CONFIGURATION, CROSSINGS
+    stem = stem.removesuffix("_sized")
+    return Path("cells", stem), Path(f"signoff/{stem}.limits.toml"), Path(f"signoff/{stem}.toml"), None
+
+
+def size(design_path, out, report_path, work="build/size", tables=gmid.FOLDER, limits_path=None,
+         progress=print, configuration_path=None, crossings_path=None):
     """Choose Cc1, Cc2, Cm and Co1 over every grid point, 100 pF and corner; write the design and a report."""
     design = load(design_path)
+    cells, default_limits, default_configuration, default_crossings = views(design_path)
+    limits_path = limits_path or default_limits
+    configuration_path = configuration_path or default_configuration
+    crossings_path = crossings_path or default_crossings
     limits = read_limits(limits_path)
     corners = spice.corners(limits_path)
     started = time.perf_counter()
 
     # Check the quiescent current with the reference's current and draw at each corner and crossing
-    estimate, spread = estimate_iq(design, iq_corners(limits_path, configuration_path, crossings_path), work)
+    estimate, spread = estimate_iq(design, iq_corners(limits_path, configuration_path, crossings_path), work,
+                                   cells / "ldo_bias.spice")
     typical = next(corner for corner in corners if corner.name == "tt")
-    iq, factor = calibrated(estimate, schematic_iq_ua(typical, Path(work) / "supply_tt"))
+    iq, factor = calibrated(estimate, schematic_iq_ua(typical, Path(work) / "supply_tt", (cells / "ldo.spice",),
+                                                      (cells / "ldo_core.sizes.spice",), design.vref))
     progress(f"size: Iq estimate scaled by {factor:.3f} to the schematic's {iq['tt']:.2f} uA at tt, "
              f"{len(iq)} corners and crossings")
     check_quiescent(iq, limits)

@@ -451,7 +451,9 @@ Not built from issue 19, each with its reason above: a gate bound on the pass ga
 | the regulation, stability and psrr benches' replicas of M11, M8 and M8C | drawn by the sizes file in each device's flavour, which also gives the benches their VDSAT probes. The same 37 figures are again unchanged |
 | signoff/ldo_3v3.toml | lists the cells in `cells/ldo_3v3/` and the six benches, for `signoff sim` while designing; CI does not run it yet |
 | first cut at tt, schematic | regulates 1.8 V; Iq 33.4 uA against the row's 20 uA; load regulation 0.0008 mV/mA, line regulation 0.17 mV/V (`signoff sim signoff/ldo_3v3.toml quiescent regulation --schematic --corner tt`) |
-| sizer, layout, the faults, crossings, a design that meets the rows | not built |
+| `sneldo size designs/ldo_3v3.toml` | reads the variant's cells, limits and configuration, VREF and the 5 V tables. On the first cut it stops on the quiescent current, 52.2 uA at ff_cold with the reference's spread (`tests/test_variant_sizing.py`); `make size` gives the 1.4 V design's sizing unchanged |
+| the reference in 5 V devices | draws unequal branches at tt, MQ1 0.23 uA against MQ2 0.093 uA, and gives the core 1.78 uA against the 1.4 V design's 0.69 uA: the next step of the variant's design |
+| layout, the faults, crossings, a design that meets the rows | not built |
 
 
 
