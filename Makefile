@@ -48,7 +48,7 @@ designs/bias_tree_sized.toml: designs/bias_tree.toml signoff/bias_tree.limits.to
 	$(PYTHON) -m sneldo.cli size-tree designs/bias_tree.toml --out $@ --report doc/tree_sizing_report.txt
 
 # Draw the layouts in Magic, the top cell from the other two
-layout: $(CELLS:%=build/gds/%.gds) build/gds/bias_tree.gds
+layout: $(CELLS:%=build/gds/%.gds) build/gds/bias_tree.gds $(CELLS:%=build/gds/ldo_3v3/%.gds)
 
 build/layout/ldo_core.tcl: $(DESIGN) sneldo/views.py sneldo/design.py
 	$(PYTHON) -m sneldo.cli layout-params $(DESIGN) $@
@@ -65,6 +65,23 @@ build/gds/ldo.gds: build/gds/ldo_core.gds build/gds/ldo_bias.gds layout/ldo.tcl 
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo.tcl < /dev/null
 	test -s $@
 
+# Draw the 3.3 V variant with the same scripts, from its own sizes into folders of its own
+VARIANT_LAYOUT = env LAYOUT_SIZES=build/layout/ldo_3v3/ldo_core.tcl LAYOUT_GDS=build/gds/ldo_3v3
+
+build/layout/ldo_3v3/ldo_core.tcl: designs/ldo_3v3.toml sneldo/views.py sneldo/design.py
+	$(PYTHON) -m sneldo.cli layout-params designs/ldo_3v3.toml $@
+
+build/gds/ldo_3v3/ldo_core.gds build/gds/ldo_3v3/ldo_bias.gds: build/gds/ldo_3v3/%.gds: build/layout/ldo_3v3/ldo_core.tcl $(wildcard layout/*.tcl)
+	mkdir -p build/gds/ldo_3v3
+	rm -f $@
+	$(VARIANT_LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	test -s $@
+
+build/gds/ldo_3v3/ldo.gds: build/gds/ldo_3v3/ldo_core.gds build/gds/ldo_3v3/ldo_bias.gds layout/ldo.tcl layout/primitives.tcl
+	rm -f $@
+	$(VARIANT_LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo.tcl < /dev/null
+	test -s $@
+
 build/layout/bias_tree.tcl: designs/bias_tree.toml sneldo/tree.py sneldo/design.py
 	$(PYTHON) -m sneldo.cli tree-layout-params designs/bias_tree.toml $@
 
@@ -77,6 +94,7 @@ build/gds/bias_tree.gds: build/layout/bias_tree.tcl layout/bias_tree.tcl layout/
 # Check each cell's antenna rules with Magic, on the GDS that signoff signs off
 antenna: layout
 	$(PYTHON) -m sneldo.cli antenna $(CELLS) bias_tree
+	$(PYTHON) -m sneldo.cli antenna --gds 'build/gds/ldo_3v3/{cell}.gds' --work build/antenna_3v3 $(CELLS)
 
 # Extract the layout, let signoff run the stability bench, and report the model beside it
 extract: layout cells/ldo_core.sizes.spice

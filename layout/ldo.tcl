@@ -20,6 +20,18 @@ gds noduplicates true
 gds read $layout_gds/ldo_core.gds
 gds read $layout_gds/ldo_bias.gds
 
+# Give the 5 V cells back their HVI rectangles
+#
+# Magic reads HVI only to find thick-oxide devices, and would write it anew
+# from their diffusion, with its notches.
+foreach part {ldo_core ldo_bias} {
+    if {[info exists ${part}_place(hvi)]} {
+        load $part
+        hvi_mark [set ${part}_place(hvi)]
+        puts "ldo layout: HVI over [llength [set ${part}_place(hvi)]] rings of $part"
+    }
+}
+
 # Open the cell, refusing a stale copy on disk
 cell_open $cell
 

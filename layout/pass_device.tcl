@@ -67,6 +67,16 @@ proc pass_device {params frame} {
         nf $fingers m 1 guard 0 topc 1 botc 1
     puts "ldo_core layout: MP has $fingers fingers at a pitch of $pitch um"
 
+    # Check that the kit centred the fingers where the straps expect them
+    select cell MP
+    lassign [box values] drawn_x0 drawn_y0 drawn_x1 drawn_y1
+    select clear
+    set drawn_x [expr {($drawn_x0 + $drawn_x1) * 0.0025}]
+    set drawn_y [expr {($drawn_y0 + $drawn_y1) * 0.0025}]
+    if {abs($drawn_x - $center_x) > 0.006 || abs($drawn_y - $center_y) > 0.006} {
+        error "pass_device: MP is centred at $drawn_x, $drawn_y, not at $center_x, $center_y"
+    }
+
     # Paint the device's own N-well
     rect nwell {*}[dict get $frame well]
 

@@ -21,17 +21,17 @@ set layout_places [file dirname $layout_sizes]
 # under HVI: their N-well reaches 0.33 um past an N+ tap (diff/tap.19), and
 # a P+ ring keeps 0.76 um from an N+ tap in a well (diff/tap.20).
 #
-# Cover each 5 V ring with HVI, 0.185 um past its outer edge as Magic grows
-# it around thick-oxide diffusion. Magic's own HVI has notches where
-# neighbouring devices differ in width, under the 0.7 um that hvi.2a
-# allows; a rectangle over the whole ring has none.
+# Cover each 5 V ring and all inside it with one HVI rectangle: Magic's own
+# HVI has notches under the 0.7 um of hvi.2a where neighbouring devices
+# differ in width. Magic grows its HVI 0.185 um around the ring and widens
+# the band to 0.84 um, so the rectangle reaches 0.215 um past the ring.
 array set flavour_rules {
-    1v8 {p_tap psubdiff p_contact psubdiffcont n_tap nsubdiff n_contact nsubdiffcont
+    01v8 {p_tap psubdiff p_contact psubdiffcont n_tap nsubdiff n_contact nsubdiffcont
         well_overlap 0.18 well_to_p_ring 0.4 hvi_overlap {}}
-    5v0 {p_tap mvpsubdiff p_contact mvpsubdiffcont n_tap mvnsubdiff n_contact mvnsubdiffcont
-        well_overlap 0.33 well_to_p_ring 0.45 hvi_overlap 0.185}
+    g5v0d10v5 {p_tap mvpsubdiff p_contact mvpsubdiffcont n_tap mvnsubdiff n_contact mvnsubdiffcont
+        well_overlap 0.33 well_to_p_ring 0.45 hvi_overlap 0.215}
 }
-set flavour 1v8
+set flavour 01v8
 set hvi_hints {}
 
 # Look up a drawing rule of the flavour in use
@@ -48,24 +48,27 @@ proc sizes_read {cell} {
     }
     uplevel #0 [list source $layout_sizes]
     upvar #0 transistor transistor
+    if {![array exists transistor]} {
+        error "$cell layout: the sizes file $layout_sizes holds no transistor"
+    }
     set found [dict create]
     foreach name [lsort [array names transistor]] {
         set model [dict get $transistor($name) model]
         if {[string match *_g5v0d10v5 $model]} {
-            dict lappend found 5v0 $name
+            dict lappend found g5v0d10v5 $name
         } elseif {[string match *_01v8* $model]} {
-            dict lappend found 1v8 $name
+            dict lappend found 01v8 $name
         } else {
             error "$cell layout: $name is a $model, for which there are no drawing rules"
         }
     }
     if {[dict size $found] > 1} {
-        error "$cell layout: the sizes mix 1.8 V devices ([dict get $found 1v8]) with 5 V ones ([dict get $found 5v0])"
+        error "$cell layout: the sizes mix 1.8 V devices ([dict get $found 01v8]) with 5 V ones ([dict get $found g5v0d10v5])"
     }
     if {[dict size $found] == 1} {
         set flavour [lindex [dict keys $found] 0]
     }
-    puts "$cell layout: drawing $cell from $layout_sizes in the $flavour flavour"
+    puts "$cell layout: sizes from $layout_sizes, devices of the $flavour flavour"
 }
 
 # Snap a length to the grid
@@ -198,6 +201,18 @@ proc hvi_hint {x0 y0 x1 y1} {
     lappend hvi_hints [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
 }
 
+# Give the edit cell its HVI rectangles as Magic's mask hints
+#
+# Give them in um: Magic reads bare numbers as lambda, here twice its
+# internal unit.
+proc hvi_mark {rectangles} {
+    set values {}
+    foreach rectangle $rectangles {
+        lappend values {*}[lmap value $rectangle {um $value}]
+    }
+    property MASKHINTS_HVI $values
+}
+
 # Note a place for the cells above, corners in any order
 #
 # Places are kept in the global array place and written by cell_write.
@@ -239,20 +254,19 @@ proc cell_open {cell} {
 # Report the cell's size, then write its places and its GDS
 #
 # The places go to CELL.places.tcl beside the sizes file, as the array
-# CELL_place: its ports and labelled nets (layer and corners), and whatever
-# else the script noted.
+# CELL_place: its ports and labelled nets (layer and corners), its HVI
+# rectangles, and whatever else the script noted.
 proc cell_write {cell script} {
     global place layout_places layout_gds hvi_hints
 
-    # Give Magic the HVI rectangles as mask hints, in its internal units
+    # Mark the HVI rectangles, and note them for the cells above
     if {[llength $hvi_hints] > 0} {
-        set values {}
+        hvi_mark $hvi_hints
+        set place(hvi) {}
         foreach hint $hvi_hints {
-            box values {*}[lmap value $hint {um $value}]
-            lappend values {*}[box values]
+            lappend place(hvi) [lmap value $hint {format %.3f [snap_grid $value]}]
         }
-        property MASKHINTS_HVI $values
-        puts "$cell layout: [llength $hvi_hints] HVI rectangles"
+        puts "$cell layout: HVI over [llength $hvi_hints] rings"
     }
 
     select top cell

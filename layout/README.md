@@ -3,10 +3,11 @@
 `make layout` runs Magic on four scripts, each of which writes one GDS file
 in `build/gds/`. `ldo_core.tcl` and `ldo_bias.tcl` read the sizes in
 `build/layout/ldo_core.tcl` (written from `designs/ldo.toml` by
-`sneldo layout-params`); `ldo.tcl` reads the two GDS files they write. Every
-device is drawn by the kit's generators (`magic::gencell`); the topology
-follows `generators/ldo_core.py` and is listed at the top of each cell's
-script. `bias_tree.tcl` reads both the sizes and the topology from
+`sneldo layout-params`); `ldo.tcl` reads the two GDS files they write. The
+same three scripts draw the 3.3 V variant into `build/gds/ldo_3v3/` (see
+The 3.3 V variant). Every device is drawn by the kit's generators
+(`magic::gencell`); the topology follows `generators/ldo_core.py` and is
+listed at the top of each cell's script. `bias_tree.tcl` reads both the sizes and the topology from
 `build/layout/bias_tree.tcl` (written from `designs/bias_tree.toml` by
 `sneldo tree-layout-params`).
 
@@ -19,7 +20,7 @@ script. `bias_tree.tcl` reads both the sizes and the topology from
 
 | File | Draws |
 |---|---|
-| `primitives.tcl` | rectangles, via stacks, tap rings, labels, the places file, GDS |
+| `primitives.tcl` | the sizes file and its flavour's rules, rectangles, via stacks, tap rings, HVI, labels, the places file, GDS |
 | `devices.tcl` | MOS placement and pins, resistor chains (the bleeder RB, the reference's RQ and RT) |
 | `rows.tcl` | rows of devices: placing them along x with trunks in the gaps, collecting their pins, drawing them in their rings |
 | `channels.tcl` | metal3 routing channels and the trunks between them |
@@ -91,6 +92,47 @@ vbn), as the benches probe them (`xdut.vo1`), with no labels in the top cell.
 To check: `signoff run signoff/ldo.toml --only drc,lvs,pex`, or
 `signoff extract signoff/ldo.toml CELL` for a quick LVS of one cell.
 
+## The 3.3 V variant
+
+The variant `designs/ldo_3v3.toml` has the cells, topology and floor plan
+of the 1.4 V design, with every transistor an nfet_g5v0d10v5 or
+pfet_g5v0d10v5. Two environment variables point the scripts at its files;
+each cell's places go beside the sizes file.
+
+| Variable | Default | The variant's |
+|---|---|---|
+| `LAYOUT_SIZES` | `build/layout/ldo_core.tcl` | `build/layout/ldo_3v3/ldo_core.tcl` |
+| `LAYOUT_GDS` | `build/gds` | `build/gds/ldo_3v3` |
+
+To draw it by hand, write its sizes, then run the three scripts in order:
+
+    sneldo layout-params designs/ldo_3v3.toml build/layout/ldo_3v3/ldo_core.tcl
+    export LAYOUT_SIZES=build/layout/ldo_3v3/ldo_core.tcl LAYOUT_GDS=build/gds/ldo_3v3
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ldo_core.tcl < /dev/null
+
+and likewise `ldo_bias.tcl`, then `ldo.tcl`.
+
+The scripts take the flavour from the sizes, and stop on a mix of 1.8 V and
+5 V transistors. The kit's generators draw each device in its flavour; the
+flavour sets the rings and wells around them.
+
+| Rule | 1.8 V | 5 V |
+|---|---|---|
+| Tap rings | standard taps | thick-oxide taps (mvpsubdiff, mvnsubdiff) |
+| N-well past an N+ ring | 0.18 um | 0.33 um (diff/tap.19) |
+| MP's P+ ring to its N-well | 0.4 um | 0.45 um, so 0.78 um to the N+ ring (diff/tap.20) |
+| HVI | none | one rectangle over each ring, 0.215 um past its edge |
+
+Magic writes HVNTM around the 5 V NMOS by itself. Its own HVI follows each
+device's diffusion, and leaves notches under the 0.7 um of hvi.2a where
+neighbours differ in width, so each ring and all inside it get one HVI
+rectangle instead. The rectangles are Magic's mask hints (MASKHINTS_HVI),
+noted in the places file as `hvi`; `ldo.tcl` gives them back to the cells it
+reads, since Magic reads HVI from GDS only to find the thick-oxide devices.
+
+To check: `signoff run signoff/ldo_3v3.toml --only drc,lvs`, and
+`sneldo antenna --gds 'build/gds/ldo_3v3/{cell}.gds' --work build/antenna_3v3 ldo_core ldo_bias ldo`.
+
 ## bias_tree
 
 The tree's rows are built from the devices and sizes in
@@ -161,7 +203,7 @@ A channel is a horizontal band of metal3 tracks, one net to a track. Wires reach
 
 ### Pass device
 
-MP is one row of fingers from the kit's pfet generator. Drains (even columns) strap down on metal2 to the VOUT bus, sources strap up to the VIN bus; each bus is tripled on metal3 and metal4, some 0.02 ohm a square, since every milliohm along them costs 10 uV of dropout at 10 mA. Below 0.26 um the kit alternates the gate contacts between the top and the bottom of the fingers: a metal1 bar joins each row of contacts, and a link on the left joins the bars and takes vo2. Around the fingers lie an N+ tap ring tied to VIN (pass_well_tap), the device's own N-well, and a P+ ring tied to VSS.
+MP is one row of fingers from the kit's generator for its model, which must centre them where the straps expect, or the script stops. Drains (even columns) strap down on metal2 to the VOUT bus, sources strap up to the VIN bus; each bus is tripled on metal3 and metal4, some 0.02 ohm a square, since every milliohm along them costs 10 uV of dropout at 10 mA. Below 0.26 um the kit alternates the gate contacts between the top and the bottom of the fingers, and from 0.26 um it contacts each finger at both ends: a metal1 bar joins each row of contacts, and a link on the left joins the bars and takes vo2. Around the fingers lie an N+ tap ring tied to VIN (pass_well_tap), the device's own N-well, and a P+ ring tied to VSS.
 
 ### Capacitors
 
