@@ -29,9 +29,10 @@ def test_variant_operating_point_from_five_volt_tables():
     assert parameters.gmp > 0 and parameters.gmp != plain.gmp
 
 
-# The first cut draws too much: the sizer stops on the quiescent current with the variant's cells and writes nothing
-def test_first_cut_refused_on_quiescent_current(tmp_path):
+# The first cut meets the quiescent current with the variant's cells, but no capacitor set holds its loop: the sizer
+# names the binding constraint and writes nothing
+def test_first_cut_refused(tmp_path):
     out, report = tmp_path / "ldo_3v3_sized.toml", tmp_path / "report.txt"
-    with pytest.raises(sizer.SizingError, match=r"quiescent current \d+\.\d uA at \w+ exceeds 20 uA"):
-        sizer.size(VARIANT, out, report, tmp_path / "work", progress=print)
+    with pytest.raises(sizer.SizingError, match=r"no capacitor set meets the constraints; the binding one is"):
+        sizer.size(VARIANT, out, report, tmp_path / "work", progress=lambda text: None)
     assert not out.exists() and not report.exists()

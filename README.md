@@ -440,7 +440,7 @@ Not built from issue 19, each with its reason above: a gate bound on the pass ga
 
 ### The 3.3 V variant so far
 
-`designs/ldo_3v3.toml` is a first cut of `ldo_3v3`, not yet sized. It is the 1.4 V design in nfet_g5v0d10v5 and pfet_g5v0d10v5, with vref 1.8 V and the supply range 3.0 V to 3.6 V, with every channel under 0.5 um taken to 0.5 um. `make netlist` writes its schematics to `cells/ldo_3v3/` under the 1.4 V design's cell names, so that the same benches probe the same inner nets. `sneldo flavours` fails on any transistor of a netlist outside the 5 V flavours, and `tests/test_flavours.py` runs it on the three netlists. What the variant has so far:
+`designs/ldo_3v3.toml` is a first cut of `ldo_3v3`, not yet sized. It is the 1.4 V design in nfet_g5v0d10v5 and pfet_g5v0d10v5, with vref 1.8 V and the supply range 3.0 V to 3.6 V, with every channel under 0.5 um taken to 0.5 um. Its reference feeds the core three branches, not six, through resistor segments 77.5 um and 71.5 um long, and its start-up pair is 20 um long. `make netlist` writes its schematics to `cells/ldo_3v3/` under the 1.4 V design's cell names, so that the same benches probe the same inner nets. `sneldo flavours` fails on any transistor of a netlist outside the 5 V flavours, and `tests/test_flavours.py` runs it on the three netlists. What the variant has so far:
 
 | Part | State |
 |---|---|
@@ -450,10 +450,11 @@ Not built from issue 19, each with its reason above: a gate bound on the pass ga
 | generator | writes the 5 V devices |
 | the regulation, stability and psrr benches' replicas of M11, M8 and M8C | drawn by the sizes file in each device's flavour, which also gives the benches their VDSAT probes. The same 37 figures are again unchanged |
 | signoff/ldo_3v3.toml | lists the cells in `cells/ldo_3v3/` and the six benches, for `signoff sim` while designing; CI does not run it yet |
-| first cut at tt, schematic | regulates 1.8 V; Iq 33.4 uA against the row's 20 uA; load regulation 0.0008 mV/mA, line regulation 0.17 mV/V (`signoff sim signoff/ldo_3v3.toml quiescent regulation --schematic --corner tt`) |
-| `sneldo size designs/ldo_3v3.toml` | reads the variant's cells, limits and configuration, VREF and the 5 V tables. On the first cut it stops on the quiescent current, 52.2 uA at ff_cold with the reference's spread (`tests/test_variant_sizing.py`); `make size` gives the 1.4 V design's sizing unchanged |
-| the reference in 5 V devices | draws unequal branches at tt, MQ1 0.23 uA against MQ2 0.093 uA, and gives the core 1.78 uA against the 1.4 V design's 0.69 uA: the next step of the variant's design |
-| layout, the faults, crossings, a design that meets the rows | not built |
+| layout | `make layout` draws the three cells with the same scripts into `build/gds/ldo_3v3/` (`layout/README.md`). DRC and LVS pass (`signoff run signoff/ldo_3v3.toml --only drc,lvs`), and Magic's antenna check finds no violation. The top cell takes 32,633 um2. The resistor chains fail LVS when a chain has more segments than the 1.4 V design's (20 for RQ, 100 for RT), so the variant lengthens its segments instead |
+| first cut, schematic, five corners | met: Iq 10.5 uA to 17.7 uA (ff_cold), load regulation up to 0.0014 mV/mA, line regulation up to 0.86 mV/V, output error up to 0.94 mV, start-up up to 44 us. Missed: 32 of 40 stability points refused (the no-load and 100 uA points among them), every load step refused, release overshoot 239 mV and more, start-up overshoot 468 mV to 1221 mV, PSRR at 10 kHz 9.4 dB (`signoff sim signoff/ldo_3v3.toml` on all six benches, `--schematic`, at the commit that made this table) |
+| `sneldo size designs/ldo_3v3.toml` | reads the variant's cells, limits and configuration, VREF and the 5 V tables. On the first cut no capacitor set holds the loop, a pole with Q above 4 binding 276 of 360 sets (`tests/test_variant_sizing.py`). `make size` gives the 1.4 V design's sizing unchanged |
+| the start-up in 5 V devices | at 3.3 V the 8 um pull-up pair drew 0.95 uA and held MS1 partly on, so that the reference's branches differed, 0.23 uA against 0.093 uA at tt. At 20 um it draws 0.23 uA to 0.69 uA, still part of every corner's Iq |
+| the faults in the variant, its crossings, a design that meets the rows, CI | not built; CI does not run signoff/ldo_3v3.toml yet |
 
 
 
