@@ -43,17 +43,19 @@ The reference has a second stable state with no current. The start-up leaves it:
 
 `.ci/run` passes with an empty HOME and must end within the hour on 2 cores as well as on 8, since the next release adds two more configurations. signoff uses every core it is given, so the 2-core time binds (finding R20).
 
-A clean clone at commit 0c8cc1e, with an empty HOME, pinned to 2 cores (`taskset -c 0,1`) on this machine, while `make crossings` ran on the other six cores for its first 9 minutes:
+Two clean clones at commit 174c627, each with an empty HOME, on this machine. The 8-core run shared its first 2 minutes with an earlier run of the same commit that was being stopped.
 
-| Part | pinned to 2 cores |
-|---|---|
-| installs | 0.9 min |
-| build, sizing, antenna check, pytest, DRC, LVS and extraction | 3.3 min |
-| signoff spec, 7 corners | 15.0 min |
-| signoff faults, 5 | 13.3 min |
-| whole run | 32.5 min |
+| Part | pinned to 2 cores | 8 cores |
+|---|---|---|
+| installs | 0.7 min | 0.9 min |
+| build, both sizings, antenna check, pytest, DRC, LVS and extraction | 4.8 min | 4.9 min |
+| ldo: signoff spec, 7 corners | 15.2 min | 3.9 min |
+| ldo: signoff faults, 5 | 13.8 min | 7.9 min |
+| bias_tree: signoff spec, 5 corners and 30 samples | 4.1 min | 1.3 min |
+| bias_tree: signoff fault, 1 | 0.3 min | 0.3 min |
+| whole run | 38.9 min | 19.2 min |
 
-The table holds no 8-core run of this design, since the 2-core time binds. The spec grew from 7.5 minutes (at a26c195, 6 corners) with the load step bench's 2 ns time step, its re-step grid of 13 runs at 100 pF, the kicks' second run at 2 ns, and the crossing ff_highrc_hot. signoff's part on 2 cores is now 28 minutes, over the 15 that the architecture budgets a design for three configurations in the hour: the next two designs have 27 minutes left between them, and the undershoot's mismatch draw runs outside CI for that reason (Mismatch).
+signoff's part for ldo on 2 cores is 29 minutes, over the 15 that the architecture budgets a design for three configurations in the hour. bias_tree takes 4.4 minutes of its 5. That leaves the 3.3 V variant about 21 minutes of the 2-core hour. The undershoot's mismatch draw runs outside CI for that reason (Mismatch).
 
 ## Required tools
 
@@ -192,7 +194,7 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
 | no_cascodes (bias_tree) | both mirrors' cascodes and their bias removed from `designs/bias_tree.toml` | spec:line_sensitivity |
 
-Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 56 binding points (each refused, 0 dB), half_pass_w failed the phase margin at 4 points (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at six corners (1000 us printed, limit 100 us) and brought it up after 137 us at the seventh, and no_guard_ring failed DRC. no_booster, the sink removed, made the steps after a release dip 179 mV to 508 mV at five corners and left two unsettled 6 us after the step (refused, 1000 mV printed) (finding R14); only ff_cold held, at 123 mV. The faults take 13.3 minutes of a 32.5-minute CI run on 2 cores (Continuous integration).
+Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 56 binding points (each refused, 0 dB), half_pass_w failed the phase margin at 4 points (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at six corners (1000 us printed, limit 100 us) and brought it up after 137 us at the seventh, and no_guard_ring failed DRC. no_booster, the sink removed, made the steps after a release dip 179 mV to 508 mV at five corners and left two unsettled 6 us after the step (refused, 1000 mV printed) (finding R14); only ff_cold held, at 123 mV. The faults of ldo take 13.8 minutes of a 38.9-minute CI run on 2 cores at 174c627 (Continuous integration).
 
 ## Results
 
@@ -451,7 +453,7 @@ Not built from issue 19, each with its reason above: a gate bound on the pass ga
 | the regulation, stability and psrr benches' replicas of M11, M8 and M8C | drawn by the sizes file in each device's flavour, which also gives the benches their VDSAT probes. The same 37 figures are again unchanged |
 | signoff/ldo_3v3.toml | lists the cells in `cells/ldo_3v3/` and the six benches, for `signoff sim` while designing; CI does not run it yet |
 | layout | `make layout` draws the three cells with the same scripts into `build/gds/ldo_3v3/` (`layout/README.md`). DRC and LVS pass (`signoff run signoff/ldo_3v3.toml --only drc,lvs`), and Magic's antenna check finds no violation. The top cell takes 32,633 um2. The resistor chains fail LVS when a chain has more segments than the 1.4 V design's (20 for RQ, 100 for RT), so the variant lengthens its segments instead |
-| first cut, schematic, five corners | met: Iq 10.5 uA to 17.7 uA (ff_cold), load regulation up to 0.0014 mV/mA, line regulation up to 0.86 mV/V, output error up to 0.94 mV, start-up up to 44 us. Missed: 32 of 40 stability points refused (the no-load and 100 uA points among them), every load step refused, release overshoot 239 mV and more, start-up overshoot 468 mV to 1221 mV, PSRR at 10 kHz 9.4 dB (`signoff sim signoff/ldo_3v3.toml` on all six benches, `--schematic`, at the commit that made this table) |
+| first cut, schematic, five corners | met: Iq 10.5 uA to 17.7 uA (ff_cold), load regulation up to 0.0014 mV/mA, line regulation up to 0.86 mV/V, output error up to 0.94 mV, start-up up to 44 us. Missed: 32 of 40 stability points refused (the no-load and 100 uA points among them), every load step refused, release overshoot 239 mV and more, start-up overshoot 468 mV to 1221 mV, PSRR at 10 kHz 9.4 dB (`signoff sim signoff/ldo_3v3.toml` on all six benches, `--schematic`, at 0d60eeb) |
 | `sneldo size designs/ldo_3v3.toml` | reads the variant's cells, limits and configuration, VREF and the 5 V tables. On the first cut no capacitor set holds the loop, a pole with Q above 4 binding 276 of 360 sets (`tests/test_variant_sizing.py`). `make size` gives the 1.4 V design's sizing unchanged |
 | the start-up in 5 V devices | at 3.3 V the 8 um pull-up pair drew 0.95 uA and held MS1 partly on, so that the reference's branches differed, 0.23 uA against 0.093 uA at tt. At 20 um it draws 0.23 uA to 0.69 uA, still part of every corner's Iq |
 | the faults in the variant, its crossings, a design that meets the rows, CI | not built; CI does not run signoff/ldo_3v3.toml yet |
