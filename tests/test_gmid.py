@@ -31,28 +31,18 @@ def operating_point(tmp_path, corner, device, length, vgs, vds, vsb, width=gmid.
     return {name: spice.value(found, f"op_{name}") for name in ("id", "gm", "gmbs", "gds")}
 
 
-# A point between grid points in VGS, VDS and VSB, at a table length, against a second simulation
-@pytest.mark.parametrize("device", gmid.DEVICES)
-def test_interpolation_matches_operating_point(tmp_path, typical, device):
+# A point between grid points in VGS, VDS and VSB, at a table length, against a second simulation; the 3.3 V
+# variant's 5 V devices on their own grid
+@pytest.mark.parametrize("device, length, vgs, vds, vsb, tolerance", [
+    ("nfet_01v8", 0.5, 0.6125, 0.5, 0.15, 0.02), ("pfet_01v8", 0.5, 0.6125, 0.5, 0.15, 0.02),
+    ("nfet_g5v0d10v5", 1.0, 1.225, 2.7, 0.25, 0.03), ("pfet_g5v0d10v5", 1.0, 1.225, 2.7, 0.25, 0.03)])
+def test_interpolation_matches_operating_point(tmp_path, typical, device, length, vgs, vds, vsb, tolerance):
     table = gmid.Table(device, "tt")
-    length, vgs, vds, vsb = 0.5, 0.6125, 0.5, 0.15
     found = operating_point(tmp_path, typical, device, length, vgs, vds, vsb)
     for quantity, name in (("id", "id"), ("gm", "gm"), ("gds", "gds")):
         interpolated = table.lookup(quantity, length, vgs, vds, vsb) * gmid.WIDTH_UM
         print(f"{device} {quantity}: table {interpolated:.4e}, ngspice {found[name]:.4e}")
-        assert interpolated == pytest.approx(found[name], rel=0.02)
-
-
-# The 3.3 V variant's 5 V devices at a point between grid points of their own grid, against a second simulation
-@pytest.mark.parametrize("device", ("nfet_g5v0d10v5", "pfet_g5v0d10v5"))
-def test_five_volt_interpolation_matches_operating_point(tmp_path, typical, device):
-    table = gmid.Table(device, "tt")
-    length, vgs, vds, vsb = 1.0, 1.225, 2.7, 0.25
-    found = operating_point(tmp_path, typical, device, length, vgs, vds, vsb)
-    for quantity, name in (("id", "id"), ("gm", "gm"), ("gds", "gds")):
-        interpolated = table.lookup(quantity, length, vgs, vds, vsb) * gmid.WIDTH_UM
-        print(f"{device} {quantity}: table {interpolated:.4e}, ngspice {found[name]:.4e}")
-        assert interpolated == pytest.approx(found[name], rel=0.03)
+        assert interpolated == pytest.approx(found[name], rel=tolerance)
 
 
 # Sweep one 5 V table into a folder that holds other tables: their entries stay in the manifest
