@@ -94,6 +94,8 @@ print ratio_error_pct overhead_ua
 let span = vin_high_v - vin_low_v
 let step = span / 3
 dc vhold 0.3 1.0 0.05 vin $&vin_low_v $&vin_high_v $&step
+
+* Take the span again, since the sweep's new plot no longer holds the first
 let span = vin_high_v - vin_low_v
 let worst_line = 0
 foreach output 0 1 2 3 4 5 6 7

@@ -759,13 +759,8 @@ proc row_pins_draw {row band} {
 # of the ring's sides, whose own contacts they would meet (mcon.2).
 proc strap_draw {kind y right} {
     global ring_width strap_width
-    if {$kind eq "p"} {
-        set diffusion psubdiff
-        set contact psubdiffcont
-    } else {
-        set diffusion nsubdiff
-        set contact nsubdiffcont
-    }
+    set diffusion [flavour_rule ${kind}_tap]
+    set contact [flavour_rule ${kind}_contact]
     set half [expr {$ring_width / 2.0}]
     set left_line $half
     set right_line [expr {$right - $half}]

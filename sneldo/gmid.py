@@ -64,8 +64,11 @@ def kit_has(device):
     return bool(pattern.search(models.read_text(errors="replace")))
 
 
-def deck(device, corner, length, vgs=VGS_V, vds=VDS_V, vsb=VSB_V, folder="."):
-    """An ngspice deck that sweeps VGS at each VDS and VSB and writes one file per sweep."""
+def deck(device, corner, length, vgs=None, vds=None, vsb=None, folder="."):
+    """An ngspice deck that sweeps VGS at each VDS and VSB, the device's own grid where none is given, and writes one
+    file per sweep."""
+    sweep = grid(device)
+    vgs, vds, vsb = vgs or sweep.vgs, vds or sweep.vds, vsb or sweep.vsb
     sign = -1 if device.startswith("pfet") else 1
     model = f"msky130_fd_pr__{device}"
     saves = " ".join(f"@m.x1.{model}[{name}]" for name in QUANTITIES.values())
@@ -97,8 +100,10 @@ def read_sweep(path, points):
     return {name: data[:, 2 * index + 1] for index, name in enumerate(QUANTITIES)}
 
 
-def simulate(device, corner, length, folder, vgs=VGS_V, vds=VDS_V, vsb=VSB_V, timeout=900):
+def simulate(device, corner, length, folder, vgs=None, vds=None, vsb=None, timeout=900):
     """Run one length's sweeps in its own folder with one thread; return {quantity: array[vgs, vds, vsb]}."""
+    sweep = grid(device)
+    vgs, vds, vsb = vgs or sweep.vgs, vds or sweep.vds, vsb or sweep.vsb
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
@@ -166,9 +171,7 @@ def build(devices=DEVICES, corners=None, folder=FOLDER, work="build/gmid", worke
 
     def one(job):
         device, corner, length = job
-        sweep = grid(device)
-        block = simulate(device, corner, length, Path(work) / device / corner.name / f"l{length}", sweep.vgs, sweep.vds,
-                         sweep.vsb)
+        block = simulate(device, corner, length, Path(work) / device / corner.name / f"l{length}")
         done.append(job)
         print(f"  [{len(done):3d}/{len(jobs)}] {device} {corner.name:8s} L {length} um", flush=True)
         return block

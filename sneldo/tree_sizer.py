@@ -3,11 +3,11 @@
 import itertools
 import math
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import gmid, mismatch, spice
-from .design import DesignError, Transistor
+from .design import DesignError
 from .tree import GROUPS, NMOS_LONG_W, load
 
 LIMITS = Path("signoff/bias_tree.limits.toml")

@@ -1,7 +1,5 @@
 """Transistor flavours of the 3.3 V variant's netlists"""
 
-import shutil
-
 import pytest
 
 from conftest import ROOT

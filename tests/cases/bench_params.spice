@@ -1,5 +1,5 @@
 * Bench parameters for the macro-model cases
-.param m11_w=6 m11_l=0.35 m8_w=4 m8_l=8 m8c_w=4 m8c_l=1 ibias=0.5u
+.param ibias=0.5u
 
 * Replicas of M11, M8 and M8C, and their VDSAT probes, as the sizes file writes them
 .subckt replica_m11 d g s b
