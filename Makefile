@@ -120,7 +120,7 @@ report-schematic: netlist
 
 # Run every bench at every corner and crossing on the extracted top cell, outside CI, and type out the tables:
 # each row's worst figure, and the load step's dip at every delay of its re-step grid
-BENCHES = stability quiescent regulation psrr load_step startup
+BENCHES = stability quiescent regulation psrr load_step startup sink_loop
 
 crossings: extract
 	signoff sim signoff/crossings.toml $(BENCHES) --out build/crossings > build/crossings.txt 2>&1 || \

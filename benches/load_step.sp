@@ -166,4 +166,23 @@ if $claim = 0
 end
 print load_step_refused undershoot_restep_mv restep_jump_mv overshoot_grid_mv
 print undershoot_mv overshoot_mv settle_us
+
+* Release from 10 mA in 1 us at 10 pF, once, in the run at 100 pF, with no row
+*
+* Print the ringing, peak to peak, from 2 us to 4 us after the release's edge begins, and how far VOUT falls below
+* VREF after it, since the sink's own loop rings there if it is not compensated
+if abs(cap_now - 100p) < 1p
+  alter cload 10p
+  alter @iload[pwl] = [ 0 10m 0.5u 10m 1.5u 0 6.5u 0 ]
+  tran 1n 6.5u 0 2n
+  meas tran ring_high max v(vout) from=2.5u to=4.5u
+  meas tran ring_low min v(vout) from=2.5u to=4.5u
+  meas tran release_low min v(vout) from=0.5u to=6.5u
+  let release_10p_ring_mv = (ring_high - ring_low) * 1000
+  let release_10p_below_mv = (v(vref)[0] - release_low) * 1000
+  if release_10p_below_mv < 0
+    let release_10p_below_mv = 0
+  end
+  print release_10p_ring_mv release_10p_below_mv
+end
 .endc

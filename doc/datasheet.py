@@ -19,6 +19,13 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALES = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 CONDITIONS = {"iload": "Load current (A)", "cload": "Load capacitance (F)"}
 SENSES = {"min": "at least", "max": "at most"}
+RELEASE_FIGURES = ["release_10p_ring_mv", "release_10p_below_mv"]
+RELEASE_HEADER = ["Corner", "Ringing 2 us to 4 us after the release (mV, peak to peak)", "Fall below VREF (mV)"]
+RELEASE_TEXT = (
+    "In its run at 100 pF at each corner, the load step bench also releases 10 mA to 0 in 1 us with 10 pF of load and "
+    "prints two figures that no row covers, the ringing of VOUT from 2 us to 4 us after the release and how far VOUT "
+    "falls below VREF after it (0 where it stays above VREF)."
+)
 PORTS = [["VIN", "supply", "Input supply"], ["VSS", "ground", "Ground"],
          ["VREF", "input", "Reference from the SoC, which VOUT follows"],
          ["FB", "input", "Feedback. Tie it to VOUT at the load. It stays a port so that the stability bench can break "
@@ -154,6 +161,24 @@ def read_report(path):
     return report
 
 
+def read_release(folder, corners):
+    """Both release figures at each corner, from the load step logs of the runs at 100 pF"""
+    release = {}
+    for corner in corners:
+        path = folder / f"{corner['name']}_cload_100p" / "run.log"
+        log = read(path, str)
+
+        # Take each figure's one line, wherever the log prints it
+        release[corner["name"]] = []
+        for figure in RELEASE_FIGURES:
+            found = re.findall(rf"^\s*{figure}\s*=(.*)$", log, re.MULTILINE | re.IGNORECASE)
+            need(found, f"{path} lacks {figure}")
+            need(len(found) == 1, f"{path} prints {figure} {len(found)} times")
+            release[corner["name"]].append(number(found[0].strip(), f"{path}, {figure}"))
+    print(f"read {folder}: release at 10 pF at {len(release)} corners")
+    return release
+
+
 def commit(folder):
     """Commit of the checkout that holds the run, or unknown"""
     git = ["git", "-C", str(folder)]
@@ -194,6 +219,8 @@ def datasheet(options):
     table = read_table(options.run / "spec" / "table.md", rows)
     values = read_values(options.run / "spec" / "values.csv", rows)
     report = read_report(options.run / "report.json")
+    if options.release:
+        release = read_release(options.run / "spec" / "load_step", corners)
 
     # Check that the area is the top cell's
     areas = [row for row in rows if row["figure"] in ("$top.area_um2", f"{TOP}.area_um2")]
@@ -250,6 +277,11 @@ def datasheet(options):
             records.append([row["name"], row.get("unit", ""), *cells])
     text += markdown(["Row", "Unit", *names], records)
 
+    # Release at 10 pF, which no row covers
+    if options.release:
+        records = [[name, *(f"{value:.3g}" for value in release[name])] for name in names]
+        text += ["", "## Release at 10 pF", "", RELEASE_TEXT, ""] + markdown(RELEASE_HEADER, records)
+
     # Area
     text += ["", "## Area", ""]
     if area["worst"]:
@@ -274,6 +306,8 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=Path("signoff/ldo.limits.toml"), help="the specification")
     parser.add_argument("--config", type=Path, action="append", default=[],
                         help="a configuration whose own rows and corners join the specification's (repeatable)")
+    parser.add_argument("--release", action="store_true",
+                        help="add the load step bench's release at 10 pF at each corner, from its logs at 100 pF")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.md"), help="the datasheet to write")
     options = parser.parse_args(argv)
     try:

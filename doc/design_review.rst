@@ -11,8 +11,10 @@ while the first block was simulated, the seventh the cases of the sizing
 tool, the eighth the attempts on the top cell's load step, the ninth the
 findings of the review of the transient path, the crossings and the next
 release, the tenth the attempts that held Iq at the crossings, the
-eleventh the first attempts on the transient path, and the last the
-attempts at a 2 ns time step that built it.
+eleventh the first attempts on the transient path, the twelfth the
+attempts at a 2 ns time step that built it, the thirteenth the findings of
+the review of the device sizer, the variant's plan and the budgets, and the
+last the attempts that compensated the sink's own loop.
 
 Findings of the first review
 ----------------------------
@@ -918,3 +920,153 @@ at ff_hot and no load.
        Iq at ss_lowrc_hot 19.55 uA, 0.15 uA more. On the extracted cell at
        commit 0c8cc1e 192 mV at ss_lowrc_hot, 237 mV at ff_hot and under
        100 mV elsewhere, Iq 19.52 uA there. Kept.
+
+Findings of the review of the device sizer, the variant's plan and the budgets
+------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The kit puts all of nfet_g5v0d10v5's mismatch in voff, and at the
+       variant's currents the device is in weak inversion, so the copied
+       4/4 um input pair has a sigma of about 46 mV against the 20 mV
+       output-error row, and MKA and MKB would turn the sink on at rest.
+       The mismatch model covers only the 1.8 V devices.
+     - high
+     - ``sneldo mismatch`` fits both 5 V devices first, and every matched
+       group of the variant is sized from that fit.
+     - Open. The fit and the variant's sizing are not built yet, and
+       signoff/pending holds the variant (brief:next:ldo_3v3).
+   * - R22
+     - The fewest pass fingers that carry 10 mA at 3.0 V swing the gate
+       1.93 V between full load and the bleeder's current, and only M12
+       pulls it up after a release, far past the variant's 150 mV
+       overshoot row.
+     - high
+     - The device sizer chooses the pass width and M12 together against
+       the Iq budget, with the release overshoot among its schematic
+       checks.
+     - Open. The device sizer is not built yet, and signoff/pending holds
+       the variant (brief:next:ldo_3v3).
+   * - R23
+     - At ss_lowrc_hot Iq is 19.52 uA with a sigma of 0.59 uA over
+       mismatch, so mean + 3 sigma lies past 20 uA even at half the spread.
+     - high
+     - Lower the nominal draw there to 19.1 uA or less, narrow every
+       matched group that sets it, and draw the Iq mismatch row where Iq
+       is highest.
+     - Open. The README lists the miss under Mismatch and Open items, and
+       quiescent_current_mismatch still draws at ff_hot. The sink's
+       compensation (cases G1 to G7) left the nominal Iq at ss_lowrc_hot
+       at 19.52 uA.
+   * - R24
+     - At ldo's 2-core rates the variant's spec, three faults and layout
+       checks take about 20 of the 21 minutes left, and one crossing more
+       in CI breaks the hour.
+     - medium
+     - The variant is budgeted at 15 minutes on 2 cores, and a margin
+       fault may name a project row that holds the same figure.
+     - The closing note of each change that adds CI work gives
+       ``bash .ci/run`` on 8 cores and pinned to 2. The sink loop's rows
+       add 28 short runs at CI's seven corners, and its fault names the
+       project row sink_phase_margin.
+   * - R25
+     - The sink closes a loop of its own while VOUT is above its threshold,
+       which no bench measured. With 20 uA pushed into VOUT at 10 pF (tt)
+       the loop crossed over at 8.6 MHz with a margin of -32 degrees, and
+       after a release at 10 pF VOUT rang by 161 mV to 288 mV.
+     - high
+     - Compensate the sink's loop for every capacitor from 10 pF to 1 nF,
+       with a bench, rows and a fault of the project's own.
+     - ``benches/sink_loop.sp`` with the rows sink_phase_margin and
+       sink_gain_margin at 20 uA and 100 uA, 10 pF and 1 nF, at every CI
+       corner, and the study rows at 100 pF and 470 pF in
+       ``make crossings``; the fault no_sink_compensation; the load step
+       bench's release at 10 pF; tests/test_sink_loop.py. Cases G1 to G7.
+
+Cases of the sink's own loop
+----------------------------
+
+Each attempt but G2 and G7's build ran ``benches/sink_loop.sp`` on a copy
+of the top cell's schematic at CI's seven corners and the five crossings of
+the study, at 10 pF, with ideal capacitors to VSS standing in for the
+wiring of the sink's inner nodes (9 fF on sink_gate, 10 fF on sink_sense,
+4 fF on sink_degen). On G2's extracted cell the sink's margin read
+59.7 degrees at worst, and on its schematic with these capacitors
+58.4 degrees. The threshold draws force VOUT above VREF on the schematic
+in 40 mismatch samples at ff_hot and take the threshold where MKS carries
+1 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 48
+
+   * - #
+     - Case
+     - Outcome
+   * - G1
+     - The landed sink: MKP 2/4 um, MKN and MKQ 4/4 um, MKD 0.42/2 um, MKS
+       20/0.15 um, nothing on VOUT but the pass device and the load.
+     - Unstable at 10 pF (R25). With this mirror about 200 pF more on VOUT
+       gave 61 degrees at 100 uA and 10 pF. At ss_cold the sink could not
+       hold 100 uA pushed, and VOUT rose about 590 mV above VREF, where
+       the probe read the main loop.
+   * - G2
+     - MKP 1/1 um, MKN and MKQ 2/1 um, MKD 0.42/0.5 um over RK (four
+       segments, about 240 kOhm), MKS 7/0.15 um, and a MIM capacitor COUT
+       of 30 units (about 45 pF) from VOUT to VSS, stacked above the
+       array. Built, extracted and signed off.
+     - Every binding row met. The sink's rows at worst 59.7 degrees
+       (ff_hot, 100 uA, 10 pF) and 12.96 dB (ss_cold, 100 uA, 10 pF), the
+       undershoot 136.5 mV (ff_highrc_hot), Iq 19.48 uA (ss_lowrc_hot),
+       the top cell 72,692 um2. The stretch row settling_1n missed at
+       30.8 us (ff_highrc_hot). The short mirror spread the threshold to
+       36.5 mV on average with a sigma of 13.6 mV and 7.8 mV at least, so
+       that mean - 3 sigma lies below VREF and a sample's sink would
+       conduct at rest (case F14). Rejected.
+   * - G3
+     - G2 with MKP 1/2 um, MKN and MKQ 2/2 um.
+     - Threshold 27 mV, sigma 7.8 mV. Margins at 20 uA and 100 uA, 51 and
+       35 degrees with COUT, 73 and 61 degrees (13.8 dB) with 80 pF more,
+       77.5 and 68 degrees with 130 pF more.
+   * - G4
+     - G2 with MKP 2/3 um, MKN and MKQ 4/3 um.
+     - Threshold 29.9 mV, sigma 5.9 mV, 16.7 mV at least. With COUT alone
+       38.6 and 23.9 degrees (ff_hot and ff_cold) and 6.2 dB
+       (ss_lowrc_cold), with 80 pF more 66 and 53 degrees, with 130 pF
+       more 72.5 and 62 degrees (15.8 dB). Another 80 pF of MIM would take
+       about 40,000 um2.
+   * - G5
+     - G2 with the threshold moved instead: MKB 12.6 um wide, or 4.5 um,
+       or MKQ at 2.2/2.4 um.
+     - MKB at 12.6 um raised the threshold to 65 mV (sigma 10 mV) and kept
+       the margins, but the re-step grid then dipped 143 mV on the
+       schematic. MKB at 4.5 um lowered it by about 10 mV, and settling_1n
+       read 23 us. MKQ at 2.2/2.4 um cut the margin at 100 uA. Rejected.
+   * - G6
+     - MKR's current taken off before the mirror, by a PMOS on vbp into
+       sink_sense, so that the mirror copies only the excess.
+     - A low-threshold PMOS leaked at the hot corners and turned the sink
+       on at rest, a standard one lacked headroom at 1.65 V, and its share
+       of the tail spread from 0.555 to 0.67 over the corners. Abandoned.
+   * - G7
+     - G4 with COUT replaced by the MOS capacitor MC, nfet_01v8 of 80
+       fingers at 20/10 um with its gate on VOUT (about 124 pF, 7.73 fF/um2
+       at tt), drawn above the array. Then built and extracted.
+     - On the schematic 54.3 and 66.5 degrees (ff_cold at 100 uA, fs_cold
+       at 20 uA) and 12.9 dB, the main loop 49.9 degrees at ff_hot, 470 pF
+       and no load, the undershoot 128.3 mV (ff_hot). At 110 fingers 62.1
+       and 72.3 degrees, but the main loop fell to 48.3 degrees and the
+       undershoot rose to 134.1 mV, so 80 fingers are kept. Threshold
+       29.8 mV, sigma 5.3 mV, 18.3 mV at least. Extracted, every binding
+       row met (README, Results), the top cell 63,507 um2. The stretch
+       rows phase_margin_1n (37.2 degrees) and settling_1n (26.6 us,
+       ff_highrc_hot) miss.
+

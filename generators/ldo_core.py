@@ -44,8 +44,9 @@ TRANSISTORS = {
     "MKN": ("sink_reference", "sink_reference", "VIN", "VIN"),
     "MKQ": ("sink_gate", "sink_sense", "VIN", "VIN"),
     "MKR": ("sink_gate", "IBIAS", "VSS", "VSS"),
-    "MKD": ("sink_gate", "sink_gate", "VSS", "VSS"),
+    "MKD": ("sink_gate", "sink_gate", "sink_degen", "VSS"),
     "MKS": ("VOUT", "sink_gate", "VSS", "VSS"),
+    "MC": ("VSS", "VOUT", "VSS", "VSS"),
 }
 
 # Connections of the current reference and its start-up: drain, gate, source, bulk
@@ -116,9 +117,10 @@ def build(design, cell="ldo_core"):
                 instance = kit.MIM_M3(kit.Sky130MimParams(w=device.w, l=device.l))(p=net(top), n=net(bottom))
                 module.add(instance, name=f"{role}_{unit}")
 
-    # Chain the bleeder from VOUT and the reference's resistor from MQ2's source to VSS, and RT from VIN to MT2's source
+    # Chain the bleeder from VOUT and RK from MKD's source to VSS, the reference's resistor from MQ2's source to VSS,
+    # and RT from VIN to MT2's source
     reference = {"RQ": ("reference_source", "VSS", "reference_chain"), "RT": ("VIN", "ctat_source", "ctat_chain")}
-    bleeder = {"RB": ("VOUT", "VSS", "bleed")}
+    bleeder = {"RB": ("VOUT", "VSS", "bleed"), "RK": ("sink_degen", "VSS", "sink_chain")}
     chains = {"ldo_core": bleeder, "ldo_bias": reference, "ldo": bleeder | reference}[cell]
     for role, (start, end, prefix) in chains.items():
         resistor = design.resistors.get(role)

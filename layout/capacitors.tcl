@@ -161,3 +161,83 @@ proc capacitor_tap_draw {unit bottom top_x bottom_x y} {
     via_stack $bottom_x [expr {$plate_bottom - 0.5}] 3 4 0
     vertical_wire 4 $bottom_x $y [expr {$plate_bottom - 0.5}] 0.4
 }
+
+# Plan the MOS capacitor's rows above the MIM array, fingers spread evenly
+#
+# Each row is one kit device of up to the fingers that fit in width, gates
+# at the bottom, in a P+ ring shared with the rows beside it.
+proc mos_capacitor_plan {params width} {
+    global ring_width row_inset
+    set pitch [expr {[dict get $params l] + 0.29}]
+    set fingers [dict get $params fingers]
+    set fit [expr {int(($width - 2 * ($ring_width + $row_inset) - 0.29) / $pitch)}]
+    if {$fit < 1} {
+        error "mos_capacitor_plan: no finger of [dict get $params l] um fits in $width um"
+    }
+    set rows [expr {($fingers + $fit - 1) / $fit}]
+    set per_row [expr {($fingers + $rows - 1) / $rows}]
+    set counts {}
+    for {set left $fingers} {$left > 0} {incr left -$per_row} {
+        lappend counts [expr {min($per_row, $left)}]
+    }
+    set right [snap_grid [expr {2 * ($ring_width + $row_inset) + $per_row * $pitch + 0.29}]]
+    set row_height [expr {2 * $ring_width + 1.2 + [dict get $params w] + 0.6}]
+    return [dict create counts $counts right $right row_height $row_height]
+}
+
+# Draw the MOS capacitor's rows from y = bottom, gates to VOUT, sources, drains and rings to VSS
+#
+# Each row's gates join on a metal2 bar, and the bars on a metal2 riser at
+# vout_x that turns down on metal4 to VOUT's track in channel name. The
+# rings' right side takes VSS on metal3 to vss_x, and down on metal4 to VSS's track.
+proc mos_capacitor_draw {params plan bottom vout_x vss_x name} {
+    global ring_width row_inset
+    set right [dict get $plan right]
+    set row_height [dict get $plan row_height]
+    set w [dict get $params w]
+    set ring_bottom $bottom
+    set bars {}
+    set index 0
+    foreach count [dict get $plan counts] {
+        set row_params [dict replace $params fingers $count]
+        set edge [expr {$ring_bottom + $ring_width + 1.2 + $w}]
+        set ring_top [expr {$edge + 0.6 + $ring_width}]
+        set ring_line [expr {$ring_top - $ring_width / 2.0}]
+        set gate_x [snap_grid [expr {$ring_width + $row_inset + [mos_width $row_params] / 2.0}]]
+        set pins [mos_pins MC_$index $row_params $gate_x [expr {$edge - $w / 2.0}] bottom 0]
+        mos_place $pins
+
+        # Tie sources and drains up to the ring
+        foreach x [concat [dict get $pins drains] [dict get $pins sources]] {
+            rect metal1 [expr {$x - 0.115}] [expr {$edge - 0.1}] [expr {$x + 0.115}] $ring_line
+        }
+
+        # Join the gates on metal2
+        set y [expr {[dict get $pins contact_y] - 0.45}]
+        foreach x [dict get $pins gates] {
+            rect metal1 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [dict get $pins contact_y]
+            via_stack $x $y 1 2
+        }
+        horizontal_wire 2 $y [expr {[lindex [dict get $pins gates] 0] - 0.2}] [expr {$vout_x + 0.2}] 0.4
+        lappend bars $y
+
+        tap_ring p 0 $ring_bottom $right $ring_top
+        set ring_bottom [expr {$ring_top - $ring_width}]
+        incr index
+    }
+
+    # Take the gates' riser down to VOUT
+    set low [lindex $bars 0]
+    vertical_wire 2 $vout_x $low [lindex $bars end] 0.4
+    via_stack $vout_x $low 2 4
+    channel_from_above $name VOUT $vout_x $low
+
+    # Take the rings down to VSS
+    set y [expr {$bottom + $row_height / 2.0}]
+    set ring_right [expr {$right - $ring_width / 2.0}]
+    via_stack $ring_right $y 1 3
+    horizontal_wire 3 $y [expr {$ring_right - 0.2}] [expr {$vss_x + 0.2}] 0.4
+    via_stack $vss_x $y 3 4
+    channel_from_above $name VSS $vss_x $y
+    return [expr {$ring_bottom + $ring_width}]
+}

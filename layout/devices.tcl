@@ -227,3 +227,18 @@ proc bleeder_draw {role instance params left top {last ring}} {
         start [list [expr {$center_x - $contact_middle}] [lindex $rows 0]] \
         end [list $end_x $end_y]]
 }
+
+# Join a chain under the rows: its start up into the bottom channel as net, its ring to the NMOS ring
+#
+# The ring ties on metal1 at both ends, across the bottom channel, the right
+# end kept 0.3 um inside right.
+proc chain_join {chain net right nmos_ring_bottom} {
+    lassign [dict get $chain start] x y
+    via_stack $x $y 1 2
+    channel_from_below bottom $net $x $y
+    lassign [dict get $chain ring_top] ring_x0 ring_x1 ring_y
+    set ring_x1 [expr {min($ring_x1, $right - 0.3)}]
+    foreach x [list $ring_x0 $ring_x1] {
+        rect metal1 [expr {$x - 0.3}] $ring_y [expr {$x + 0.3}] [expr {$nmos_ring_bottom + 0.2}]
+    }
+}

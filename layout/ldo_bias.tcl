@@ -110,16 +110,8 @@ foreach name {bottom middle top} {channel_draw $name}
 dict for {net x} $nmos_trunks {trunk $net $x {bottom middle}}
 dict for {net x} $pmos_trunks {trunk $net $x {middle top}}
 
-# Take the chain's start, reference_source, up into the bottom channel
-via_stack $chain_x $chain_y 1 2
-channel_from_below bottom reference_source $chain_x $chain_y
-
-# Tie the chain's ring to the NMOS ring on metal1 at both ends
-lassign [dict get $chain ring_top] ring_x0 ring_x1 ring_y
-set ring_x1 [expr {min($ring_x1, $right - 0.3)}]
-foreach x [list $ring_x0 $ring_x1] {
-    rect metal1 [expr {$x - 0.3}] $ring_y [expr {$x + 0.3}] [expr {$nmos_ring_bottom + 0.2}]
-}
+# Take the chain's start, reference_source, up into the bottom channel, and tie its ring to the NMOS ring
+chain_join $chain reference_source $right $nmos_ring_bottom
 puts "ldo_bias layout: resistor chain joined"
 
 # Join RT: its end up into the bottom channel, its ring to RQ's, its start to VIN

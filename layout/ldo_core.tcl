@@ -41,7 +41,7 @@ array set terminal {
     MKN {sink_reference sink_reference VIN}
     MKQ {sink_gate sink_sense VIN}
     MKR {sink_gate IBIAS VSS}
-    MKD {sink_gate sink_gate VSS}
+    MKD {sink_gate sink_gate sink_degen}
     MKS {VOUT sink_gate VSS}
 }
 
@@ -60,7 +60,7 @@ array set plates {
 #
 # Keep the sink on VOUT (MKT to MKS) at the right, MKS next to the pass
 # device; the sink is absent when the design file has none.
-set nmos_row {MB0 IBIAS MB1 {} MB2 {} MBN vbn M0 {} M1 {} M2 {} M7C {} M7 mirror M8 {} M8C {} M10 diode2 M11 {} MKT {} MKA {} MKB {} MKR {} MKD sink_gate MKS {}}
+set nmos_row {MB0 IBIAS MB1 {} MB2 {} MBN vbn M0 {} M1 {} M2 {} M7C {} M7 mirror M8 {} M8C {} M10 diode2 M11 {} MKT {} MKA {} MKB {} MKR sink_degen MKD sink_gate MKS {}}
 set pmos_row {MBP vbp MBC vbc MBF {} M3 fold1 M5 {} M4 fold2 M6 vo1 M9 {} M12 vo2 MKP sink_sense MKN sink_reference MKQ VOUT}
 
 # Drop the devices that the design file leaves out, with their trunks
@@ -82,6 +82,7 @@ array set trunk_route {
     sink_sense {middle top}
     sink_reference {middle top}
     sink_gate {bottom middle}
+    sink_degen {bottom middle}
     VOUT {middle capacitor}
 }
 
@@ -99,7 +100,7 @@ lassign [dict get $pass_x p_ring] - - pass_right
 set vss_riser [expr {$pass_right + 1.0}]
 set vout_riser [expr {$pass_right + 2.2}]
 set units [capacitor_units $capacitor_order]
-lassign [capacitor_grid $units 0] units
+lassign [capacitor_grid $units 0] units array_width array_height
 puts [format "ldo_core layout: rows end at %.2f um; %d capacitor units" $main_right [llength $units]]
 
 # Collect the NMOS pins below and the PMOS pins above
@@ -144,11 +145,22 @@ foreach role $capacitor_order {
 channel_reach capacitor VOUT $vout_riser
 channel_reach capacitor VSS $vss_riser
 
+# Plan the MOS capacitor on VOUT above the array, and its two lanes down on the right
+set mos_capacitor [info exists transistor(MC)]
+if {$mos_capacitor} {
+    set mos_plan [mos_capacitor_plan $transistor(MC) $array_width]
+    set vout_lane [snap_grid [expr {max($array_width, [dict get $mos_plan right]) + 1.5}]]
+    set vss_lane [snap_grid [expr {$vout_lane + 1.5}]]
+    channel_reach capacitor VOUT $vout_lane
+    channel_reach capacitor VSS $vss_lane
+}
+
 # Plan the channels
 channels_plan ldo_core {bottom middle top capacitor}
 
-# Lay out y, bottom to top
-lassign [rows_place $nmos_row $pmos_row 0] nmos_ring_bottom nmos_top nmos_ring_top pmos_ring_bottom pmos_bottom pmos_ring_top
+# Lay out y, bottom to top, over RK where the sink has one
+set sink_chain [info exists resistor(RK)]
+lassign [rows_place $nmos_row $pmos_row [expr {$sink_chain ? 0.5 : 0}]] nmos_ring_bottom nmos_top nmos_ring_top pmos_ring_bottom pmos_bottom pmos_ring_top
 channel_place capacitor [expr {[channel_top top] + 0.9}]
 set array_bottom [expr {[channel_top capacitor] + 1.4}]
 
@@ -166,6 +178,21 @@ puts "ldo_core layout: PMOS row drawn"
 foreach name {bottom middle top capacitor} {channel_draw $name}
 dict for {net x} $trunk_x {
     trunk $net $x $trunk_route($net)
+}
+
+# Draw RK under the bottom channel, its start under sink_degen's trunk, its top at y = 0
+#
+# Its start rises into the bottom channel, and its ring ties to the NMOS
+# ring on metal1 at both ends, across the bottom channel.
+if {$sink_chain} {
+    set degen_x [dict get $trunk_x sink_degen]
+    set chain [bleeder_draw RK RK $resistor(RK) [expr {$degen_x - 1.91}] 0]
+    lassign [dict get $chain start] chain_x chain_y
+    if {abs($chain_x - $degen_x) > 0.006} {
+        error "ldo_core layout: RK's start lies at $chain_x um, not under sink_degen's trunk at $degen_x um"
+    }
+    chain_join $chain sink_degen $main_right $nmos_ring_bottom
+    puts "ldo_core layout: RK drawn"
 }
 
 # Draw the pass device level with vo2's track
@@ -233,6 +260,12 @@ foreach tap $taps {
     channel_from_above capacitor [dict get $unit bottom] $bottom_x [expr {[channel_top capacitor] + 0.1}]
 }
 puts "ldo_core layout: capacitors drawn"
+
+# Draw the MOS capacitor above the array
+if {$mos_capacitor} {
+    mos_capacitor_draw $transistor(MC) $mos_plan [expr {$array_bottom + $array_height + 2.0}] $vout_lane $vss_lane capacitor
+    puts "ldo_core layout: MOS capacitor drawn"
+}
 
 # Label the ports in the schematic's order, and the nets that benches probe
 set index 1

@@ -7,18 +7,19 @@ from pathlib import Path
 
 # Roles of the ldo_core and ldo_bias topologies, by device kind
 NMOS_ROLES = ("MB0", "MB1", "MB2", "MBN", "M0", "M1", "M2", "M7", "M8", "M7C", "M8C", "M10", "M11",
-              "MKT", "MKA", "MKB", "MKR", "MKD", "MKS", "MQ1", "MQ2", "MS1", "MS2", "MT0")
+              "MKT", "MKA", "MKB", "MKR", "MKD", "MKS", "MC", "MQ1", "MQ2", "MS1", "MS2", "MT0")
 PMOS_ROLES = ("MBP", "MBC", "MBF", "M3", "M4", "M5", "M6", "M9", "M12", "MP", "MKP", "MKN", "MKQ",
               "MQ3", "MQ4", "MQ5", "MS3", "MS4", "MT1", "MT2")
 
 # Groups present whole or not at all: the sink on VOUT, the current reference, its start-up and its CTAT branch
-SINK_ROLES = ("MKT", "MKA", "MKB", "MKP", "MKN", "MKQ", "MKR", "MKD", "MKS")
+SINK_ROLES = ("MKT", "MKA", "MKB", "MKP", "MKN", "MKQ", "MKR", "MKD", "MKS", "RK")
 REFERENCE_ROLES = ("MQ1", "MQ2", "MQ3", "MQ4", "MQ5", "RQ")
 STARTUP_ROLES = ("MS1", "MS2", "MS3", "MS4")
 CTAT_ROLES = ("MT0", "MT1", "MT2", "RT")
 CAPACITOR_ROLES = ("CC1", "CC2", "CM", "CO1")
 OPTIONAL_CAPACITORS = ("CM",)
-RESISTOR_ROLES = ("RB", "RQ", "RT")
+OPTIONAL_TRANSISTORS = ("MC",)
+RESISTOR_ROLES = ("RB", "RQ", "RT", "RK")
 
 # Flavours the generator and layout know: the 1.8 V devices, and the 5 V devices of the 3.3 V variant, which has
 # no low-threshold flavour and no channel under 0.5 um
@@ -189,7 +190,7 @@ def load(path):
     for role in NMOS_ROLES + PMOS_ROLES:
         where = f"{path} [transistor.{role}]"
         table = data["transistor"].get(role)
-        if table is None and role in absent:
+        if table is None and (role in absent or role in OPTIONAL_TRANSISTORS):
             continue
         if not isinstance(table, dict):
             raise DesignError(f"{where}: missing")

@@ -299,7 +299,7 @@ class Circuit:
     c_vo2: float
     gmp: float
     g_vout: float       # the pass device's gds and the bleeder
-    c_vout: float       # the pass device's drain and the load capacitor
+    c_vout: float       # the pass device's drain, the MOS capacitor MC and the load capacitor
     cc1: float          # between vo2 and fold1
     cc2: float          # between vout and fold2
     cm: float           # between vout and vo1

@@ -15,6 +15,15 @@ VREF = 1.4
 # Sheet resistance of the bleeder's poly with its contacts, for the tables' estimate only
 BLEEDER_OHM_PER_SQUARE = 349.0
 
+# Gate capacitance of nfet_01v8 in inversion, the MOS capacitor MC's, at tt with 1.4 V on the gate (7.46 to 8.03 fF/um2 from ss to ff)
+MOS_CAPACITOR_F_PER_UM2 = 7.73e-3 * 1e-12
+
+
+def mos_capacitor(design):
+    """MC's capacitance on VOUT, or zero where the design has none."""
+    device = design.transistors.get("MC")
+    return device.total_w * device.l * MOS_CAPACITOR_F_PER_UM2 if device else 0.0
+
 
 def _model_name(role):
     return f"msky130_fd_pr__{'pfet' if DEVICES[role] == 'p' else 'nfet'}_01v8"
@@ -88,7 +97,7 @@ def parameters(devices, vout, design, iload, cload):
     return Parameters(
         gm1=(d["M1"]["gm"] + d["M2"]["gm"]) / 2, ro1=ro1, co1=co1,
         gm2=d["M9"]["gm"] * d["M11"]["gm"] / d["M10"]["gm"], ro2=1 / (conductance("M11") + conductance("M12")), co2=co2,
-        gmp=d["MP"]["gm"], rol=1 / (conductance("MP") + bleeder), col=drain("MP"),
+        gmp=d["MP"]["gm"], rol=1 / (conductance("MP") + bleeder), col=drain("MP") + mos_capacitor(design),
         gf1=source("M5"), gf2=source("M6"),
         b1=source("M5") / (source("M5") + conductance("M3") + conductance("M1")),
         b2=source("M6") / (source("M6") + conductance("M4") + conductance("M2")),
@@ -115,7 +124,7 @@ def circuit(devices, vout, design, iload, cload):
         c_diode2=d["M10"]["cgg"] + d["M11"]["cgg"] + drain("M9") + drain("M10"),
         gm11=d["M11"]["gm"], g_vo2=d["M11"]["gds"] + d["M12"]["gds"],
         c_vo2=d["MP"]["cgg"] - d["MP"]["cgd"] + drain("M11") + drain("M12"),
-        gmp=d["MP"]["gm"], g_vout=d["MP"]["gds"] + bleeder, c_vout=drain("MP") + number(cload),
+        gmp=d["MP"]["gm"], g_vout=d["MP"]["gds"] + bleeder, c_vout=drain("MP") + mos_capacitor(design) + number(cload),
         cc1=capacitor("CC1"), cc2=capacitor("CC2"), cm=capacitor("CM"), cgdp=d["MP"]["cgd"]).check()
 
 

@@ -5,6 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,3 +41,13 @@ def copy_run(tmp_path, source, reverse=False):
         header, *lines = (run / "spec" / "values.csv").read_text().splitlines()
         (run / "spec" / "values.csv").write_text("\n".join([header, *reversed(lines)]) + "\n")
     return run
+
+
+def loop_margins(frequency, loop):
+    """Crossover, phase margin and gain margin of a loop gain sampled over rising frequency."""
+    magnitude = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    crossing = np.argmax(magnitude < 0)
+    below = np.flatnonzero(phase < -180)
+    gain_margin = -magnitude[below[0]] if below.size else -magnitude[-1]
+    return frequency[crossing], 180 + phase[crossing], gain_margin

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import CASES, loop_margins
 
 TWO_POLE = CASES / "two_pole_loop.spice"
 INNER = CASES / "inner_oscillator.spice"
@@ -19,12 +19,7 @@ def hand_margins(cload, rin, gm1=1e-3, r1=100e3, c1=1e-9, gm2=1e-3, r2=10e3, c2=
     s = 2j * np.pi * frequency
     output = 1 / (1 / ro + 1 / rin + s * (cin + cload))
     loop = gm1 * r1 / (1 + s * r1 * c1) * gm2 * r2 / (1 + s * r2 * c2) * gm3 * output
-    magnitude = 20 * np.log10(np.abs(loop))
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    crossing = np.argmax(magnitude < 0)
-    below = np.flatnonzero(phase < -180)
-    gain_margin = -magnitude[below[0]] if below.size else -magnitude[-1]
-    return frequency[crossing], 180 + phase[crossing], gain_margin
+    return loop_margins(frequency, loop)
 
 
 # Probe against the hand calculation, with loading on both sides

@@ -13,6 +13,9 @@ SCRIPT = ROOT / "doc" / "datasheet.py"
 SMALL = CASES / "datasheet_small"
 SMALL_LIMITS = SMALL / "ldo.limits.toml"
 
+# Made-up load step logs at 100 pF, kept as text since the checkout ignores logs
+RELEASE = CASES / "datasheet_release"
+
 # Real runs as signoff wrote them, sized on ldo_core with the verdict FAIL and hand without report.json
 FIXTURES = ROOT / "tests" / "fixtures" / "datasheet"
 LIMITS = FIXTURES / "ldo.limits.toml"
@@ -20,10 +23,10 @@ LIMITS = FIXTURES / "ldo.limits.toml"
 SPEC_COLUMNS = ["measures", "limit", "worst", "unit", "where", "status"]
 
 
-def run_script(tmp_path, run, limits):
-    """Run the script on a run folder; return its result and output path"""
+def run_script(tmp_path, run, limits, *options):
+    """Run the script on a run folder with further options; return its result and output path"""
     out = tmp_path / "datasheet.md"
-    command = [sys.executable, str(SCRIPT), "--run", str(run), "--limits", str(limits), "--out", str(out)]
+    command = [sys.executable, str(SCRIPT), "--run", str(run), "--limits", str(limits), "--out", str(out), *options]
     done = subprocess.run(command, capture_output=True, text=True)
     print(done.stdout + done.stderr)
     return done, out
@@ -50,6 +53,21 @@ def small_run(tmp_path, reverse=False):
     return copy_run(tmp_path, SMALL, reverse)
 
 
+def release_log(run, corner, source):
+    """Place a made-up log as a corner's load step log at 100 pF"""
+    folder = run / "spec" / "load_step" / f"{corner}_cload_100p"
+    folder.mkdir(parents=True)
+    shutil.copy(RELEASE / f"{source}_cload_100p.txt", folder / "run.log")
+
+
+def release_run(tmp_path):
+    """The small case with a load step log at 100 pF at each corner"""
+    run = small_run(tmp_path)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        release_log(run, corner, corner)
+    return run
+
+
 def table_lines(text, heading):
     """Cells of each line of the Markdown table under a heading"""
     lines = text.split(f"\n{heading}\n", 1)[1].split("\n#", 1)[0].splitlines()
@@ -74,16 +92,16 @@ def corner_table(text):
     return {cells[0]: dict(zip(header[2:], cells[2:])) for cells in records}
 
 
-def passing(tmp_path, run, limits=LIMITS):
+def passing(tmp_path, run, limits=LIMITS, *options):
     """The datasheet of a run that the script accepts"""
-    done, out = run_script(tmp_path, run, limits)
+    done, out = run_script(tmp_path, run, limits, *options)
     assert done.returncode == 0, done.stderr
     return out.read_text()
 
 
-def refused(tmp_path, run, says, limits=LIMITS):
+def refused(tmp_path, run, says, limits=LIMITS, *options):
     """Check that the script fails with a message and writes nothing"""
-    done, out = run_script(tmp_path, run, limits)
+    done, out = run_script(tmp_path, run, limits, *options)
     assert done.returncode != 0
     assert says in done.stderr
     assert not out.exists()
@@ -313,3 +331,54 @@ def test_configuration_rows_and_corners(tmp_path):
     assert corner_table(text)["quiescent_current"]["ss_lowrc_hot"] == "19.4"
     out.unlink()
     refused(tmp_path, run, "over mismatch samples' is not in the limits", run / "ldo.limits.toml")
+
+
+# Release at 10 pF: each corner's two figures in their columns, and no section without the option
+def test_release(tmp_path):
+    run = release_run(tmp_path)
+    done, out = run_script(tmp_path, run, SMALL_LIMITS, "--release")
+    assert done.returncode == 0, done.stderr
+    assert f"read {run}/spec/load_step: release at 10 pF at 3 corners" in done.stdout.splitlines()
+    text = out.read_text()
+    header, records = table_lines(text, "## Release at 10 pF")
+    print(records)
+    assert header == ["Corner", "Ringing 2 us to 4 us after the release (mV, peak to peak)", "Fall below VREF (mV)"]
+    assert records == [["tt", "18.4", "0.038"], ["ss_cold", "24.1", "1.25"], ["ff_hot", "12.8", "0"]]
+    assert text.index("## Worst figure at each corner") < text.index("## Release at 10 pF") < text.index("## Area")
+    assert "Release at 10 pF" not in passing(tmp_path, run, SMALL_LIMITS)
+
+
+# A configuration's corner needs its own log
+def test_release_configuration_corner(tmp_path):
+    run = release_run(tmp_path)
+    config = tmp_path / "project.toml"
+    config.write_text('[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.65\ntemp = 85\n')
+    options = ["--config", str(config), "--release"]
+    refused(tmp_path, run, "ss_hot_cload_100p/run.log is missing", SMALL_LIMITS, *options)
+    release_log(run, "ss_hot", "ss_cold")
+    records = table_lines(passing(tmp_path, run, SMALL_LIMITS, *options), "## Release at 10 pF")[1]
+    print(records)
+    assert records[-1] == ["ss_hot", "24.1", "1.25"]
+
+
+# Each missing log or garbled figure fails and writes nothing: the corner's log, the text to replace (None to
+# remove the log) and the new text
+@pytest.mark.parametrize("name, corner, old, new, says", [
+    ("missing log", "ss_cold", None, None, "ss_cold_cload_100p/run.log is missing"),
+    ("figure left out", "ff_hot", "release_10p_below_mv = 0.0000000000e+00\n", "",
+     "ff_hot_cload_100p/run.log lacks release_10p_below_mv"),
+    ("figure twice", "tt", "release_10p_ring_mv = 1.8436000000e+01\n",
+     "release_10p_ring_mv = 1.8436000000e+01\nrelease_10p_ring_mv = 1.8436000000e+01\n",
+     "tt_cload_100p/run.log prints release_10p_ring_mv 2 times"),
+    ("garbled value", "ss_cold", "2.4107000000e+01", "2.41O7000000e+01", "'2.41O7000000e+01' is not a number"),
+    ("value nan", "tt", "3.8000000000e-02", "nan", "'nan' is not a number"),
+])
+def test_release_refusals(tmp_path, name, corner, old, new, says):
+    print(name)
+    run = release_run(tmp_path)
+    log = run / "spec" / "load_step" / f"{corner}_cload_100p" / "run.log"
+    if old is None:
+        log.unlink()
+    else:
+        edit(log, old, new)
+    refused(tmp_path, run, says, SMALL_LIMITS, "--release")

@@ -85,14 +85,16 @@ def without(tmp_path, sections, text=None):
     return path, text
 
 
-# The sink on VOUT is present whole or not at all
+# The sink on VOUT, RK included, is present whole or not at all
 def test_sink_whole_or_absent(tmp_path):
-    path, _ = without(tmp_path, r"transistor\.MK\w")
+    path, _ = without(tmp_path, r"transistor\.MK\w|resistor\.RK")
     design = load(path)
     print(f"transistors without the sink: {len(design.transistors)}")
-    assert not any(role.startswith("MK") for role in design.transistors)
+    assert not any(role.startswith("MK") for role in design.transistors) and "RK" not in design.resistors
     with pytest.raises(DesignError, match="sink is incomplete, MKS missing"):
-        load(edited(tmp_path, "[transistor.MKS]\nw = 20.0\nl = 0.15\n", ""))
+        load(edited(tmp_path, "[transistor.MKS]\nw = 7.0\nl = 0.15\n", ""))
+    with pytest.raises(DesignError, match="sink is incomplete, RK missing"):
+        load(without(tmp_path, r"resistor\.RK")[0])
 
 
 # The current reference and its start-up are present whole or not at all, the start-up only with the reference

@@ -32,7 +32,7 @@ def test_one_thin_transistor_fails(tmp_path, flavour):
 
 # The 1.4 V design's netlist fails as a whole
 def test_thin_design_fails():
-    with pytest.raises(flavours.FlavourError, match="32 of 32"):
+    with pytest.raises(flavours.FlavourError, match="33 of 33"):
         flavours.check([ROOT / "cells" / "ldo_core.spice"])
 
 

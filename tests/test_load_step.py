@@ -62,3 +62,17 @@ def test_step_output_bound(bench, vos, claimed):
     found = step(bench, vos=vos)
     assert (found["undershoot_mv"][0] < REFUSED) == claimed
     assert (found["settle_us"][0] < REFUSED) == claimed
+
+
+# Release at 10 pF: a 1 MHz ring of 5 mV amplitude in the window, and one that starts after it
+@pytest.mark.parametrize("start, ring_mv", [("0", 10.0), ("4.6u", 0.0)])
+def test_release_ringing_window(bench, start, ring_mv):
+    found = step(bench, tau="0.1u", osc="5m", osc_start=start)
+    print(f"ring from {start}: release_10p_ring_mv {found['release_10p_ring_mv'][0]:.3f}")
+    assert found["release_10p_ring_mv"][0] == pytest.approx(ring_mv, abs=0.3)
+
+
+# Release at 10 pF: VOUT lies 10 mV below VREF plus the 100 mV drop at 10 mA before the release
+def test_release_fall_below_vref(bench):
+    found = step(bench, tau="0.1u", vos="-10m")
+    assert found["release_10p_below_mv"][0] == pytest.approx(110.0, abs=0.5)

@@ -153,3 +153,34 @@ def test_garbled_operating_point_fails():
 def test_failed_operating_point_fails(tmp_path, typical):
     with pytest.raises(spice.SpiceError):
         operating.run_op(typical, "1m", tmp_path / "broken", [CASES / "supply_draw.spice"], [CASES / "bench_params.spice"])
+
+
+# MC's capacitance in the model against the kit's gate capacitance of one finger at tt and 1.4 V
+MOS_CAPACITOR = """
+Vgate gate 0 1.4
+Xfinger 0 gate 0 0 sky130_fd_pr__nfet_01v8 w={w} l={l}
+.control
+set noaskquit
+op
+let finger_cgg = @m.xfinger.msky130_fd_pr__nfet_01v8[cgg]
+print finger_cgg
+.endc
+"""
+
+
+def test_mos_capacitor_against_kit(tmp_path, typical):
+    design = load(ROOT / "designs" / "ldo.toml")
+    device = design.transistors["MC"]
+    bench = tmp_path / "mos_capacitor.sp"
+    bench.write_text(MOS_CAPACITOR)
+    found = spice.run(spice.deck(bench, [], typical, [("w", device.w), ("l", device.l)]), tmp_path / "run")
+    simulated = spice.value(found, "finger_cgg") * device.fingers
+    print(f"MC in the model {operating.mos_capacitor(design) * 1e12:.2f} pF, from the kit {simulated * 1e12:.2f} pF")
+    assert operating.mos_capacitor(design) == pytest.approx(simulated, rel=0.02)
+
+
+# A design without MC adds nothing on VOUT
+def test_no_mos_capacitor_adds_nothing():
+    design = load(ROOT / "designs" / "ldo.toml")
+    del design.transistors["MC"]
+    assert operating.mos_capacitor(design) == 0.0

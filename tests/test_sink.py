@@ -32,12 +32,14 @@ print sink_ua diode_ua tail_ua pull_ua
 .endc
 """
 
-# MKD alone as a diode at a given current, and MKS alone at its gate voltage, for the mirror's second simulation
+# MKD alone as a diode at a given current over RK's segments, and MKS alone at its gate voltage, for the mirror's
+# second simulation
 MIRROR = """
 Vdrain drain 0 1.5
 Idiode gate 0 {-current}
-Xmkd gate gate 0 0 sky130_fd_pr__nfet_01v8 w={diode_w} l={diode_l}
+Xmkd gate gate chain0 0 sky130_fd_pr__nfet_01v8 w={diode_w} l={diode_l}
 Xmks drain gate 0 0 sky130_fd_pr__nfet_01v8 w={sink_w} l={sink_l}
+{chain}
 .control
 set noaskquit
 op
@@ -79,15 +81,21 @@ def test_sink_current_by_hand(tmp_path, typical):
     print(f"MKD by hand {hand_diode:.3f} uA, simulated {above['diode_ua'][0]:.3f} uA")
     assert 0.5 < above["diode_ua"][0] / hand_diode < 2
 
-    # Second simulation: MKS copies the hand's MKD current as the two kit devices alone do
+    # Second simulation: MKS copies the cell's MKD current as the two kit devices and RK alone do
+    #
+    # Feed the cell's current, not the hand's: RK makes the copy grow faster than the current, so the hand's
+    # error of up to a factor of 2 would double in the copy.
     bench = tmp_path / "mirror.sp"
-    bench.write_text(MIRROR)
+    chain = design.resistors["RK"]
+    segments = [f"Xrk{index} chain{index} {'0' if index == chain.segments - 1 else f'chain{index + 1}'} 0 "
+                f"sky130_fd_pr__{chain.type} l={chain.l}" for index in range(chain.segments)]
+    bench.write_text(MIRROR.replace("{chain}", "\n".join(segments)))
     t = design.transistors
-    params = [("current", f"{hand_diode * 1e-6:.6g}"), ("diode_w", t["MKD"].w), ("diode_l", t["MKD"].l),
+    params = [("current", f"{above['diode_ua'][0] * 1e-6:.6g}"), ("diode_w", t["MKD"].w), ("diode_l", t["MKD"].l),
               ("sink_w", t["MKS"].w), ("sink_l", t["MKS"].l)]
     copied = spice.value(spice.run(spice.deck(bench, [], typical, params), tmp_path / "mirror"), "copied_ua")
     print(f"MKS from the lone mirror {copied:.1f} uA, simulated in the cell {above['sink_ua'][0]:.1f} uA")
-    assert 0.5 < above["sink_ua"][0] / copied < 2
+    assert 0.8 < above["sink_ua"][0] / copied < 1.25
 
 
 # Unequal distances above VREF in both orders: the sink's current rises with VOUT - VREF

@@ -2,11 +2,15 @@
 
 Sneldo sizes output-capacitorless LDO regulators that use indirect-direct nested Miller compensation (Limpisawas and Wattanapanitch, "A Low-Power Wide-Load-Range Output-Capacitorless Low-Dropout Voltage Regulator With Indirect-Direct Nested Miller Compensation", Sections III to V), and proves the method on a SKY130 regulator that is laid out in Magic and signed off.
 
-The regulator is the top cell `ldo`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds two cells. `ldo_core` holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, a poly bleeder and a sink on VOUT. `ldo_bias`, a self-biased current reference with a start-up circuit, feeds the core's bias current into the core's port IBIAS, which is an inner net of `ldo`. The second block, `bias_tree`, takes one reference current and delivers eight copies, so that eight regulators share one reference (Bias-distribution tree).
+The regulator is the top cell `ldo`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds two cells. `ldo_core` holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, a poly bleeder, a sink on VOUT and the MOS capacitor MC on VOUT. `ldo_bias`, a self-biased current reference with a start-up circuit, feeds the core's bias current into the core's port IBIAS, which is an inner net of `ldo`. The second block, `bias_tree`, takes one reference current and delivers eight copies, so that eight regulators share one reference (Bias-distribution tree).
 
 The mirror's cascodes M7C and M8C hold the drains of M7 and M8 at the same voltage, 0.15 V to 0.24 V over the corners, however far Vo1 swings with VIN. Without them, Vo1's swing through M8's output conductance became an input offset of 5.3 mV/V. Their gate bias vbn comes from a long diode MBN fed with 0.25 uA by MBF.
 
-The sink on VOUT (MKT to MKS) is the transient path. It keeps a load that returns soon after a release from finding the loop wound up, by pulling VOUT back to VREF after the release's overshoot. The low-threshold pair MKA and MKB compares FB with VREF on a tail MKT of one IBIAS; MKB is 1.5 times MKA, so MKA takes half the tail about 15 mV above VREF. MKQ copies MKA's current twice over against MKR's one IBIAS, and the excess feeds the diode MKD, which the sink MKS, 20/0.15 um, copies onto VOUT. At rest MKR holds MKS off, so the sink draws 7 pA at tt and nothing that Iq shows; 50 mV above VREF it sinks 49 uA and 100 mV above 143 uA (`tests/test_sink.py`, with a hand calculation of MKD's current and a second simulation of the mirror alone). It acts on VOUT alone, so it adds no path to the pass gate and no loop beside the main one while it is off, which it is at every small-signal point. It keeps no state beyond its own nodes' time constants: a comparator that fires in bursts, the release clamp that it replaces, made each dip depend on which part of a burst the returning load met (Design review table, cases C5, E1 to E10 and F1 to F12). Neither a gate bound nor a fast path to the pass gate is fitted: a gate bound beside the sink changed no dip by 1 mV (case F9), and the step from rest is caught by the second stage's current, M12 at 13.5 times MBP's branch (case F5). No first-stage boost is fitted either: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (cases B1 to B5).
+The sink on VOUT (MKT to MKS) is the transient path. It keeps a load that returns soon after a release from finding the loop wound up, by pulling VOUT back to VREF after the release's overshoot. The low-threshold pair MKA and MKB compares FB with VREF on a tail MKT of one IBIAS; MKB is 1.5 times MKA. MKQ copies MKA's current twice over against MKR's one IBIAS, and the excess feeds the diode MKD, which the sink MKS, 7/0.15 um, copies onto VOUT. MKD's source sits on RK (four segments, about 240 kOhm), so the copy grows faster than MKD's current and the sink still takes 100 uA at ss_cold. At rest MKR holds MKS off, so the sink draws 2.5 pA at tt and nothing that Iq shows; 50 mV above VREF it sinks 31 uA and 100 mV above 178 uA (`tests/test_sink.py`, with a hand calculation of MKD's current and a second simulation of MKD, RK and MKS alone). The sink turns on where MKS carries 1 uA, 29.8 mV above VREF on average, with a sigma of 5.3 mV and at least 18.3 mV over 40 mismatch samples at ff_hot (schematic, case G7 of the design review table), well clear of the output's offset. It acts on VOUT alone and adds no path to the pass gate. It keeps no state beyond its own nodes' time constants: a comparator that fires in bursts, the release clamp that it replaces, made each dip depend on which part of a burst the returning load met (Design review table, cases C5, E1 to E10 and F1 to F12). Neither a gate bound nor a fast path to the pass gate is fitted: a gate bound beside the sink changed no dip by 1 mV (case F9), and the step from rest is caught by the second stage's current, M12 at 13.5 times MBP's branch (case F5). No first-stage boost is fitted either: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (cases B1 to B5).
+
+### The sink's own loop
+
+While the sink conducts it closes a loop of its own, from VOUT through FB, the pair, the mirror MKP and MKQ, and MKD to MKS, back onto VOUT; the pass device is then off and the main loop open. VOUT's capacitance sets that loop's dominant pole: the sink's current into it integrates, since the bleeder and the sink's output conductance are small beside it. The crossover therefore lies at the loop's transconductance over 2 pi times VOUT's capacitance, and falls as the load's capacitance grows. The two other poles, at sink_sense (MKP's diode) and sink_gate (MKD's diode over RK), stay where they are, so the margin grows from 10 pF to 1 nF, and 10 pF, where the crossover is highest, binds. There the MOS capacitor MC, 80 fingers of nfet_01v8 at 20/10 um with its gate on VOUT and about 124 pF, holds the crossover below those poles. MKP and MKQ at 3 um are short enough to keep sink_sense's pole high and long enough to hold the threshold's spread near that of the 4 um mirror they replace (cases G1 to G7). A thin-oxide capacitor needs a quarter of the area of MIM for the same capacitance, and MC adds about 124 pF to every load that the main loop sees.
 
 The reference is a beta multiplier with a CTAT branch. MQ2 is four copies of MQ1 over the res_high_po_0p35 chain RQ (twelve segments, 567 kOhm at tt), so each branch carries n UT ln 4 / RQ, and MQ5, six copies of MQ4, feeds the core six times a branch, so that the branches themselves draw little (Design review table, case D10). That part alone follows T / R over the corners, as finding R4 of the design review warned, and gave the core only 0.36 uA at ss_cold, too little for the release clamp that the sink replaced (Design review table, cases C4 and C5). The CTAT branch adds a current that falls with temperature and rises at the slow corner. MT0 biases the low-threshold PMOS MT1 with 1.5 branches, MT2 follows MT1's gate so that MT1's source-gate voltage lies across RT (65 segments, 3.1 MOhm at tt), and MT2 carries that current into IBIAS. Both are pfet_01v8_lvt, because two pfet_01v8 need more than 1.65 V at ss_cold.
 
@@ -123,7 +127,7 @@ The parameters come from an ngspice operating point of the schematic at each loa
 
 The tables and an operating point of the top cell agree at 1 mA, 470 pF and tt within a factor of 2 in every parameter (`test_tables_against_operating_point` in tests/test_model.py), ro1 at 0.72 times the operating point's. With M3 and M4 at 9 um, before case F12, the tables' fixed node estimates put ro1 at 0.38 times and the test stood as a listed miss.
 
-In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 84 (the five corners and the crossings ss_lowrc_hot and ff_highrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.90 to 1.14 times the probe's, its phase margin within -3.5 to +2.6 degrees and its gain margin within -0.5 to +4.9 dB. The node equations (3) to (5) alone read 6.0 to 13.9 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file; in that run the model took 0.125 s for all 84 points and 2.6 s more for their operating points, against 110.1 s for signoff's probe runs on six cores.
+In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 84 (the five corners and the crossings ss_lowrc_hot and ff_highrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.90 to 1.14 times the probe's, its phase margin within -3.7 to +2.6 degrees and its gain margin within -1.4 to +5.3 dB. The node equations (3) to (5) alone read 5.8 to 13.9 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file; in that run the model took 0.137 s for all 84 points and 2.0 s more for their operating points, against 154.0 s for signoff's probe runs on 8 cores.
 
 ## Sizing
 
@@ -140,9 +144,9 @@ A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF a
 | Iq, every mirrored current scaled by the spread | within the specification |
 | area, from the landed core's and the change of plate area | within the specification |
 
-The guards covered what the model read above the probe after extraction until case F12 of the design review. Since then the model reads the phase margin at most 2.6 degrees above the probe from operating points (`doc/probe_report.txt`) and 1.7 degrees from the tables, within the guard, and the gain margin up to 4.9 dB from operating points, but up to 6.3 dB from the tables at 1 mA, past the guard of 5 dB. `test_guards_cover_probe_report` checks this point by point and stands as a listed miss. The sizer's choice is therefore not guarded in its gain margin; the signed-off default meets the row by probe (Results). Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
+The guards covered what the model read above the probe after extraction until case F12 of the design review. Since then the model reads the phase margin at most 2.6 degrees above the probe from operating points (`doc/probe_report.txt`) and 1.7 degrees from the tables, within the guard, but the gain margin up to 5.3 dB above it from operating points and up to 6.7 dB from the tables at ff_hot, past the guard of 5 dB. `test_guards_cover_probe_report` checks this point by point and stands as a listed miss. The sizer's choice is therefore not guarded in its gain margin; the signed-off default meets the row by probe (Results). Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
 
-`doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 7, Cm 2 and Co1 1 unit (the default has Cm 3, which the model cannot weigh since it has no large-signal step), a worst crossover in the model of 66.8 kHz, and 7,671 um2 of plate against 8,413 um2.
+`doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 9, Cm 2 and Co1 1 unit (the default has Cc2 7 and Cm 3; the model cannot weigh Cm since it has no large-signal step), a worst crossover in the model of 56.0 kHz, and 9,156 um2 of plate against 8,413 um2. The model counts MC on VOUT at 7.73 fF/um2, its gate capacitance at tt and 1.4 V, which slows the output and moved the choice from Cc2 7 to 9.
 
 In a `signoff run signoff/ldo.toml --only drc,lvs,pex,spec` of a copy of the project at commit 21a0a29, before the Iq mend and the crossing corner, built from `designs/ldo_sized.toml`, the sized top cell passed DRC, LVS and PEX, crossed over 6 % to 11 % faster at every corner and met every binding row:
 
@@ -165,15 +169,20 @@ That comparison predates the transient path and is kept as it was run. `designs/
 | `benches/stability.sp` | pm_deg, gm_db, fc_hz, loop_gain_db, and the kicks' ring_ratio_worst and fast_ring_worst | phase_margin, gain_margin, and the 1 nF stretch rows |
 | `benches/regulation.sp` | load_reg_mv_per_ma, line_reg_mv_per_v, vout_error_mv | load_regulation, line_regulation, output_error, output_error_mismatch |
 | `benches/psrr.sp` | psrr_10k_db at 10 pF, and without a row the same at 470 pF, the attenuation at 1 kHz and 100 kHz, the least attenuation from 10 Hz to 10 MHz with its frequency, and at no load VOUT's move on a step of VIN from 1.65 V to 1.95 V in 1 us and back, line_step_up_mv and line_step_down_mv | psrr_10k (stretch) |
-| `benches/load_step.sp` | undershoot_mv, overshoot_mv, settle_us at cload, and without a row undershoot_rest_mv, undershoot_restep_mv, restep_jump_mv, overshoot_grid_mv and each re-step's dip | undershoot, settling, settling_1n (stretch) |
+| `benches/load_step.sp` | undershoot_mv, overshoot_mv, settle_us at cload, and without a row undershoot_rest_mv, undershoot_restep_mv, restep_jump_mv, overshoot_grid_mv, each re-step's dip, and in the run at 100 pF the release at 10 pF, release_10p_ring_mv and release_10p_below_mv | undershoot, settling, settling_1n (stretch) |
 | `benches/quiescent.sp` | iq_ua, the current drawn from VIN at no load, the reference counted | quiescent_current |
 | `benches/startup.sp` | t_up_us, and without a row startup_overshoot_mv, t_up_1ms_us and the DC sweep's dc_vout_error_mv | startup_time |
+| `benches/sink_loop.sp` | sink_pm_deg, sink_gm_db, sink_fc_hz and sink_loop_gain_db with a current pushed into VOUT, the kick's sink_ring_ratio and sink_fast_ratio, and the currents of the sink, the pass device and the bleeder | sink_phase_margin, sink_gain_margin |
 
 Each bench claims a figure only where the regulator regulates. At every point it reads, VOUT lies within 20 mV of VREF, and M11, M8 and M8C are above their VDSAT, read from replicas of each device at its terminal voltages. The quiescent bench checks VOUT alone. Where a check fails, the bench echoes the reason, prints a refusal flag (`load_reg_refused`, `line_reg_refused`, `psrr_refused`, `iq_refused`) and a figure that fails its row: 0 for a margin, 1000 for a figure with a maximum, and -1000 dB for the supply rejection.
 
 The stability bench also kicks the load by 10 uA and checks that VOUT settles, its ringing over cycles 4 to 6 of fc below a tenth of its first swing over cycles 0 to 2, at a time step of a twentieth of a cycle (50 ns at most). A loop with 45 degrees of margin has decayed far below that within 2 cycles, and an oscillating point costs 6 cycles of fc (finding R20). The kick also runs at the loads between grid points nearest the point (10 uA, 30 uA, 300 uA, 3 mA) and at 100 pF beside 470 pF, so a band of oscillation between grid points fails the nearest grid point. Once one kick is refused, the bench skips the point's other kicks. Each kick that settles is run again for 3 us with a time step of 2 ns, so that ringing at 15 MHz to 25 MHz is seen (finding R18): over 200 ns from 2.8 us after the kick, VOUT less the line through that window's ends must stay under a tenth of the first swing. Six cycles of fc at 2 ns took about 50 s a point on the extracted cell, 29 minutes of the stability bench on 2 cores, so only this window runs at 2 ns. The bench prints `ring_ratio_worst` and `fast_ring_worst`. tests/test_benches.py checks both on macro models: a tank whose growth leaves a ring of 0.0998 and 0.1045 of the first swing, and a 20 MHz ring that stops before cycle 4 at 0.099 and 0.105 of it. Where the phase never reaches -180 degrees, the gain margin is the attenuation at the top of the sweep, and the bench says so.
 
 The load step bench steps the load from 0 to 10 mA in 1 us at 5 us and back at 45 us. At 100 pF, the row's capacitor, it then steps up again after a release at each of 13 delays from 50 ns to 20 us, about 1.65 times apart. Each re-step is a run of its own from the operating point at 10 mA: the load falls in 1 us, waits the delay, returns in 1 us, and the run goes on 6 us more. Runs from an operating point are independent by construction and take 13 x 8.5 us plus the delays, 161 us in all, against 377 us for one chained transient whose 15 us holds at 10 mA made the steps independent. A re-step that has not settled within 14 mV of the VOUT at 10 mA by its run's end is refused, since its dip may lie later. The undershoot is the largest dip below the settled VOUT at rest over all 14 steps; the bench prints each delay's dip, VOUT - VREF just before the step and the release's overshoot, and the largest difference between neighbouring delays' dips (restep_jump_mv). Every transient runs with a time step of 2 ns: at 20 ns the dips came out up to 43 mV off, either way (case F1). The settling time runs from the start of each edge of the first run until VOUT stays within 14 mV of the mean of its last 5 us, and is the slower edge's. Where VOUT leaves that band in the last 5 us of either edge, the bench prints 1000. The overshoot is the rise above the settled VOUT at 10 mA after the first run's release. tests/test_load_step.py checks the bench on a first-order macro model against a hand calculation, and tests/test_restep.py the grid on a macro model with a known dip at one delay, with two unequal dips in both orders, against a hand calculation of the pre-step offset, with a step that has not settled and with a measure that fails.
+
+The sink loop bench pushes ipush (20 uA or 100 uA) from VSS into VOUT, so that the pass device turns off and the sink holds VOUT above its threshold, and breaks the loop at FB with the stability bench's probe. It claims a margin only where the sink carries at least half the pushed current and the pass device no more than the bleeder's current, read from replicas of one MKS finger, one MP finger and the bleeder at their terminal voltages; otherwise it prints `sink_refused` and 0. It kicks the pushed current by a tenth and refuses a ring over cycles 4 to 6 above a tenth of the first swing, and runs the 2 ns window for fast ringing, as the stability bench does. The rows hold it at 10 pF and 1 nF in CI, and `make crossings` adds 100 pF and 470 pF (rows sink_phase_margin_mid and sink_gain_margin_mid of `signoff/crossings.toml`). `tests/test_sink_loop.py` checks the bench on a two-pole macro model at 45.5 and 44.5 degrees of hand margin, the two refusals just either side of their bounds, a push too small to turn the sink on, and the crossover against the kick's ringing on the cell with MC cut to 8 fingers, where the ringing lies 16 % above sink_fc_hz at 20 uA.
+
+The load step bench's run at 100 pF also releases the load from 10 mA in 1 us at 10 pF, once, and prints the ringing from 2 us to 4 us after the release, peak to peak, and the most that VOUT falls below VREF (release_10p_ring_mv and release_10p_below_mv). These have no row.
 
 The start-up bench ramps VIN from 0 to the corner's supply in 10 us with 470 pF and no load, VREF following VIN up to 1.4 V, and times from the start of the ramp until VOUT stays within 28 mV (2 % of 1.4 V) of VREF to the end of a 300 us run. It repeats this with a 1 ms ramp. First it sweeps VIN from 0 at DC: ngspice starts each point from the last, so a reference that can rest in its zero-current state stays there, and where VOUT then ends more than 28 mV from VREF the bench prints `dc_refused` and a start-up time of 1000 us. A run that never comes up prints 1000 us as well.
 
@@ -189,12 +198,13 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 |---|---|---|
 | no_cm | Cm removed from the design file | spec:gain_margin |
 | half_pass_w | the pass device halved to 36 fingers | spec:phase_margin |
-| no_booster | the whole transient path, the sink on VOUT MKT to MKS, removed from the design file | spec:undershoot |
+| no_booster | the whole transient path, the sink on VOUT MKT to MKS and RK, removed from the design file | spec:undershoot |
+| no_sink_compensation | the MOS capacitor MC, the sink loop's dominant pole, removed from the design file | spec:sink_phase_margin |
 | no_startup | the start-up MS1 to MS4 removed from the design file | spec:startup_time |
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
 | no_cascodes (bias_tree) | both mirrors' cascodes and their bias removed from `designs/bias_tree.toml` | spec:line_sensitivity |
 
-Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 56 binding points (each refused, 0 dB), half_pass_w failed the phase margin at 4 points (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at six corners (1000 us printed, limit 100 us) and brought it up after 137 us at the seventh, and no_guard_ring failed DRC. no_booster, the sink removed, made the steps after a release dip 179 mV to 508 mV at five corners and left two unsettled 6 us after the step (refused, 1000 mV printed) (finding R14); only ff_cold held, at 123 mV. The faults of ldo take 13.8 minutes of a 38.9-minute CI run on 2 cores at 174c627 (Continuous integration).
+Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 56 binding points (each refused, 0 dB), half_pass_w failed the phase margin at 4 points (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at four corners (1000 us printed, limit 100 us) and brought it up only after 131 us to 259 us at the other three, and no_guard_ring failed DRC. no_booster, the sink removed, made the steps after a release dip 178 mV to 648 mV at five corners and left two unsettled 6 us after the step (refused, 1000 mV printed) (finding R14). no_sink_compensation, MC removed, failed the sink's phase margin at all 14 points at 10 pF, each refused because the kick's ringing grew (0 degrees printed), while every point at 1 nF held (finding R25). The run's times are under Continuous integration.
 
 ## Results
 
