@@ -511,16 +511,17 @@ Findings of the review of the transient path, the crossings and the next release
      - A class-AB sink on VOUT beyond a threshold past the largest offset
        over mismatch; the bench prints the pre-step VOUT - VREF at each
        delay.
-     - The sink MKT to MKS (cases F2 to F14): off at rest (7 pA at tt),
-       49 uA 50 mV above VREF and 143 uA 100 mV above, against a hand
-       calculation and a second simulation in tests/test_sink.py. The load
-       step bench prints the pre-step VOUT - VREF and the release's
-       overshoot beside each of its 13 re-steps in CI, with tests on a macro
-       model in tests/test_restep.py; the grid holds at every corner and
-       crossing (README, Steps after a release). Over mismatch the sink's
-       threshold lies at 27.7 mV above VREF with a sigma of 4.6 mV and at
-       least 17.1 mV in 40 samples at ff_hot, and the output error reaches
-       2.7 mV over 20 samples at tt (case F14).
+     - The sink MKT to MKS (cases F2 to F14, compensated in G1 to G8):
+       off at rest (2.5 pA at tt), 31 uA 50 mV above VREF and 178 uA
+       100 mV above, against a hand calculation and a second simulation in
+       tests/test_sink.py. The load step bench prints the pre-step VOUT -
+       VREF and the release's overshoot beside each of its 13 re-steps in
+       CI, with tests on a macro model in tests/test_restep.py; the grid
+       holds at every corner and crossing (README, Steps after a release).
+       Over mismatch the sink's threshold lies at 29.8 mV above VREF with a
+       sigma of 5.3 mV and at least 18.3 mV in 40 samples at ff_hot
+       (case G7), and the output error reaches 4.4 mV over 20 samples at
+       tt (README, Results).
    * - R18
      - A fast path from VOUT to the pass gate closes a local loop that the
        probe at FB leaves closed, stable only for a small gain.
@@ -964,7 +965,7 @@ Findings of the review of the device sizer, the variant's plan and the budgets
        is highest.
      - Open. The README lists the miss under Mismatch and Open items, and
        quiescent_current_mismatch still draws at ff_hot. The sink's
-       compensation (cases G1 to G7) left the nominal Iq at ss_lowrc_hot
+       compensation (cases G1 to G8) left the nominal Iq at ss_lowrc_hot
        at 19.52 uA.
    * - R24
      - At ldo's 2-core rates the variant's spec, three faults and layout
@@ -989,7 +990,7 @@ Findings of the review of the device sizer, the variant's plan and the budgets
        sink_gain_margin at 20 uA and 100 uA, 10 pF and 1 nF, at every CI
        corner, and the study rows at 100 pF and 470 pF in
        ``make crossings``; the fault no_sink_compensation; the load step
-       bench's release at 10 pF; tests/test_sink_loop.py. Cases G1 to G7.
+       bench's release at 10 pF; tests/test_sink_loop.py. Cases G1 to G8.
 
 Cases of the sink's own loop
 ----------------------------
@@ -1069,4 +1070,13 @@ in 40 mismatch samples at ff_hot and take the threshold where MKS carries
        row met (README, Results), the top cell 63,507 um2. The stretch
        rows phase_margin_1n (37.2 degrees) and settling_1n (26.6 us,
        ff_highrc_hot) miss.
-
+   * - G8
+     - G7's MC redrawn as fewer, larger fingers of the same area, since
+       each finger is a device of every extracted run: 16 fingers of
+       50/20 um, then 32 fingers of 25/20 um.
+     - With the 80 fingers lumped into one device, a stability point at
+       tt ran in 12.3 s against 18.4 s and the load step at 100 pF in
+       87 s against 135 s. At 50 um wide the fingers broke the latch-up
+       rule LU.2 (diffusion more than 15 um from a tap) at 14 places. At
+       25/20 um DRC and LVS pass, and the figures are those of README,
+       Results. Kept.

@@ -32,10 +32,11 @@ GROW_OVER = "0.342u"
 
 # MC's fingers in the cell whose ringing is measured, about 12 pF
 #
-# Keep the margin low, so that the kick rings for several cycles. At 16 to 32
-# fingers it crosses VREF's level only two to four times, the first half cycle
-# shaped by the kick itself, and reads 26 % to 39 % above the bench's crossover.
-RINGING_FINGERS = 8
+# Keep the margin low, so that the kick rings for several cycles. With 25 pF
+# to 50 pF of MC it crosses VREF's level only two to four times, the first
+# half cycle shaped by the kick itself, and reads 26 % to 39 % above the
+# bench's crossover.
+RINGING_FINGERS = 3
 
 
 def sink_loop(bench, folder="run", **params):

@@ -10,7 +10,7 @@ The sink on VOUT (MKT to MKS) is the transient path. It keeps a load that return
 
 ### The sink's own loop
 
-While the sink conducts it closes a loop of its own, from VOUT through FB, the pair, the mirror MKP and MKQ, and MKD to MKS, back onto VOUT; the pass device is then off and the main loop open. VOUT's capacitance sets that loop's dominant pole: the sink's current into it integrates, since the bleeder and the sink's output conductance are small beside it. The crossover therefore lies at the loop's transconductance over 2 pi times VOUT's capacitance, and falls as the load's capacitance grows. The two other poles, at sink_sense (MKP's diode) and sink_gate (MKD's diode over RK), stay where they are, so the margin grows from 10 pF to 1 nF, and 10 pF, where the crossover is highest, binds. There the MOS capacitor MC, 80 fingers of nfet_01v8 at 20/10 um with its gate on VOUT and about 124 pF, holds the crossover below those poles. MKP and MKQ at 3 um are short enough to keep sink_sense's pole high and long enough to hold the threshold's spread near that of the 4 um mirror they replace (cases G1 to G7). A thin-oxide capacitor needs a quarter of the area of MIM for the same capacitance, and MC adds about 124 pF to every load that the main loop sees.
+While the sink conducts it closes a loop of its own, from VOUT through FB, the pair, the mirror MKP and MKQ, and MKD to MKS, back onto VOUT; the pass device is then off and the main loop open. VOUT's capacitance sets that loop's dominant pole: the sink's current into it integrates, since the bleeder and the sink's output conductance are small beside it. The crossover therefore lies at the loop's transconductance over 2 pi times VOUT's capacitance, and falls as the load's capacitance grows. The two other poles, at sink_sense (MKP's diode) and sink_gate (MKD's diode over RK), stay where they are, so the margin grows from 10 pF to 1 nF, and 10 pF, where the crossover is highest, binds. There the MOS capacitor MC, 32 fingers of nfet_01v8 at 25/20 um with its gate on VOUT and about 124 pF, holds the crossover below those poles. MKP and MKQ at 3 um are short enough to keep sink_sense's pole high and long enough to hold the threshold's spread near that of the 4 um mirror they replace (cases G1 to G8). A thin-oxide capacitor needs a quarter of the area of MIM for the same capacitance, and MC adds about 124 pF to every load that the main loop sees.
 
 The reference is a beta multiplier with a CTAT branch. MQ2 is four copies of MQ1 over the res_high_po_0p35 chain RQ (twelve segments, 567 kOhm at tt), so each branch carries n UT ln 4 / RQ, and MQ5, six copies of MQ4, feeds the core six times a branch, so that the branches themselves draw little (Design review table, case D10). That part alone follows T / R over the corners, as finding R4 of the design review warned, and gave the core only 0.36 uA at ss_cold, too little for the release clamp that the sink replaced (Design review table, cases C4 and C5). The CTAT branch adds a current that falls with temperature and rises at the slow corner. MT0 biases the low-threshold PMOS MT1 with 1.5 branches, MT2 follows MT1's gate so that MT1's source-gate voltage lies across RT (65 segments, 3.1 MOhm at tt), and MT2 carries that current into IBIAS. Both are pfet_01v8_lvt, because two pfet_01v8 need more than 1.65 V at ss_cold.
 
@@ -180,7 +180,7 @@ The stability bench also kicks the load by 10 uA and checks that VOUT settles, i
 
 The load step bench steps the load from 0 to 10 mA in 1 us at 5 us and back at 45 us. At 100 pF, the row's capacitor, it then steps up again after a release at each of 13 delays from 50 ns to 20 us, about 1.65 times apart. Each re-step is a run of its own from the operating point at 10 mA: the load falls in 1 us, waits the delay, returns in 1 us, and the run goes on 6 us more. Runs from an operating point are independent by construction and take 13 x 8.5 us plus the delays, 161 us in all, against 377 us for one chained transient whose 15 us holds at 10 mA made the steps independent. A re-step that has not settled within 14 mV of the VOUT at 10 mA by its run's end is refused, since its dip may lie later. The undershoot is the largest dip below the settled VOUT at rest over all 14 steps; the bench prints each delay's dip, VOUT - VREF just before the step and the release's overshoot, and the largest difference between neighbouring delays' dips (restep_jump_mv). Every transient runs with a time step of 2 ns: at 20 ns the dips came out up to 43 mV off, either way (case F1). The settling time runs from the start of each edge of the first run until VOUT stays within 14 mV of the mean of its last 5 us, and is the slower edge's. Where VOUT leaves that band in the last 5 us of either edge, the bench prints 1000. The overshoot is the rise above the settled VOUT at 10 mA after the first run's release. tests/test_load_step.py checks the bench on a first-order macro model against a hand calculation, and tests/test_restep.py the grid on a macro model with a known dip at one delay, with two unequal dips in both orders, against a hand calculation of the pre-step offset, with a step that has not settled and with a measure that fails.
 
-The sink loop bench pushes ipush (20 uA or 100 uA) from VSS into VOUT, so that the pass device turns off and the sink holds VOUT above its threshold, and breaks the loop at FB with the stability bench's probe. It claims a margin only where the sink carries at least half the pushed current and the pass device no more than the bleeder's current, read from replicas of one MKS finger, one MP finger and the bleeder at their terminal voltages; otherwise it prints `sink_refused` and 0. It kicks the pushed current by a tenth and refuses a ring over cycles 4 to 6 above a tenth of the first swing, and runs the 2 ns window for fast ringing, as the stability bench does. The rows hold it at 10 pF and 1 nF in CI, and `make crossings` adds 100 pF and 470 pF (rows sink_phase_margin_mid and sink_gain_margin_mid of `signoff/crossings.toml`). `tests/test_sink_loop.py` checks the bench on a two-pole macro model at 45.5 and 44.5 degrees of hand margin, the two refusals just either side of their bounds, a push too small to turn the sink on, and the crossover against the kick's ringing on the cell with MC cut to 8 fingers, where the ringing lies 16 % above sink_fc_hz at 20 uA.
+The sink loop bench pushes ipush (20 uA or 100 uA) from VSS into VOUT, so that the pass device turns off and the sink holds VOUT above its threshold, and breaks the loop at FB with the stability bench's probe. It claims a margin only where the sink carries at least half the pushed current and the pass device no more than the bleeder's current, read from replicas of one MKS finger, one MP finger and the bleeder at their terminal voltages; otherwise it prints `sink_refused` and 0. It kicks the pushed current by a tenth and refuses a ring over cycles 4 to 6 above a tenth of the first swing, and runs the 2 ns window for fast ringing, as the stability bench does. The rows hold it at 10 pF and 1 nF in CI, and `make crossings` adds 100 pF and 470 pF (rows sink_phase_margin_mid and sink_gain_margin_mid of `signoff/crossings.toml`). `tests/test_sink_loop.py` checks the bench on a two-pole macro model at 45.5 and 44.5 degrees of hand margin, the two refusals just either side of their bounds, a push too small to turn the sink on, and the crossover against the kick's ringing on the cell with MC cut to 3 fingers (about 12 pF), where the ringing lies 16 % above sink_fc_hz at 20 uA.
 
 The load step bench's run at 100 pF also releases the load from 10 mA in 1 us at 10 pF, once, and prints the ringing from 2 us to 4 us after the release, peak to peak, and the most that VOUT falls below VREF (release_10p_ring_mv and release_10p_below_mv). These have no row.
 
@@ -208,62 +208,90 @@ Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm
 
 ## Results
 
-`doc/datasheet.md` holds the figures of the sign-off run that it names, the run of `bash .ci/run` on a clean clone, on the extracted top cell `ldo` (capacitance only), fed by its own reference. A clean build leaves `git status` empty, since no committed file holds a time. Margins are the least over the binding grid of 0, 0.1, 1 and 10 mA at 10 pF and 470 pF.
+`doc/datasheet.md` holds the figures of the sign-off run that it names, the run of `bash .ci/run` on a clean clone, on the extracted top cell `ldo` (capacitance only), fed by its own reference. `.venv/bin/python doc/datasheet.py --run build/signoff/ldo --config signoff/ldo.toml --release` writes it: `--config` adds the project's own rows, the sink's among them, and `--release` the load step's release at 10 pF at each corner. A clean build leaves `git status` empty, since no committed file holds a time. Margins are the least over the binding grid of 0, 0.1, 1 and 10 mA at 10 pF and 470 pF.
 
 | Corner | Least phase margin | Least gain margin | Iq | Line regulation | Load regulation | Output error | Start-up | PSRR at 10 kHz, least |
 |---|---|---|---|---|---|---|---|---|
-| tt | 67.1 deg | 16.4 dB | 14.6 uA | 0.22 mV/V | 0.0003 mV/mA | 0.06 mV | 15.1 us | 17.4 dB |
-| ss_hot | 68.7 deg | 16.2 dB | 13.8 uA | 0.19 mV/V | 0.0003 mV/mA | 0.04 mV | 12.0 us | 14.4 dB |
-| ss_cold | 73.2 deg | 17.6 dB | 12.5 uA | 0.32 mV/V | 0.0004 mV/mA | 0.04 mV | 17.7 us | 16.0 dB |
-| ff_cold | 69.3 deg | 16.8 dB | 15.5 uA | 0.29 mV/V | 0.0002 mV/mA | 0.07 mV | 15.1 us | 20.0 dB |
-| ff_hot | 55.4 deg | 12.2 dB | 16.8 uA | 0.22 mV/V | 0.0004 mV/mA | 0.13 mV | 16.7 us | 18.8 dB |
-| ss_lowrc_hot | 63.6 deg | 16.2 dB | 19.5 uA | 0.19 mV/V | 0.0002 mV/mA | 0.09 mV | 15.0 us | 19.7 dB |
-| ff_highrc_hot | 65.9 deg | 13.4 dB | 12.0 uA | 0.20 mV/V | 0.0004 mV/mA | 0.08 mV | 14.0 us | 13.6 dB |
+| tt | 61.9 deg | 15.9 dB | 14.6 uA | 0.22 mV/V | 0.0003 mV/mA | 0.06 mV | 15.5 us | 17.4 dB |
+| ss_hot | 63.7 deg | 15.7 dB | 13.8 uA | 0.19 mV/V | 0.0003 mV/mA | 0.04 mV | 12.1 us | 14.4 dB |
+| ss_cold | 68.8 deg | 17.0 dB | 12.5 uA | 0.32 mV/V | 0.0004 mV/mA | 0.04 mV | 18.3 us | 16.0 dB |
+| ff_cold | 64.4 deg | 16.5 dB | 15.5 uA | 0.29 mV/V | 0.0002 mV/mA | 0.07 mV | 16.1 us | 20.0 dB |
+| ff_hot | 50.1 deg | 12.4 dB | 16.8 uA | 0.22 mV/V | 0.0004 mV/mA | 0.13 mV | 17.1 us | 18.8 dB |
+| ss_lowrc_hot | 58.3 deg | 15.8 dB | 19.5 uA | 0.19 mV/V | 0.0002 mV/mA | 0.09 mV | 15.3 us | 19.7 dB |
+| ff_highrc_hot | 60.6 deg | 13.3 dB | 12.0 uA | 0.20 mV/V | 0.0004 mV/mA | 0.08 mV | 14.9 us | 13.6 dB |
 
-The figures above are those of the run of `make crossings` at commit 0c8cc1e, whose corners include CI's seven; `doc/datasheet.md` gives the same from the CI run that it names. The least margins lie at ff_hot, no load and 470 pF, where the reference's larger current raises the first stage's gm and so the no-load crossover, and the fold current of M3 and M4, cut from 9 um to 7 um to pay for the transient path, holds them (case F11). Iq is highest at the crossing ss_lowrc_hot, where the low resistors raise the bleeder and the reference (Corner crossings). Over 20 mismatch samples at tt the output error reaches 4.5 mV, and over 30 at ff_hot Iq reaches 17.5 uA. At 1 nF, a stretch row, the least are 39.3 deg (ff_hot, no load), below the row's 45 deg, and 13.0 dB. The cell `ldo` takes 32,734 um2, of which `ldo_core` takes 20,932 um2 and `ldo_bias` 11,298 um2.
+The figures above are those of the run of `make crossings` at commit c0111fc, whose corners include CI's seven; `doc/datasheet.md` gives the same from the CI run that it names. The least margins lie at ff_hot, no load and 470 pF, where the reference's larger current raises the first stage's gm and so the no-load crossover. MC's 124 pF on VOUT took them from 55.4 to 50.1 degrees there (case G7), and the fold current of M3 and M4, cut from 9 um to 7 um to pay for the transient path, holds them (case F11). Iq is highest at the crossing ss_lowrc_hot, where the low resistors raise the bleeder and the reference (Corner crossings). Over 20 mismatch samples at tt the output error reaches 4.4 mV, and over 30 at ff_hot Iq reaches 17.9 uA. At 1 nF, a stretch row, the least are 37.2 deg (ff_hot, no load), below the row's 45 deg, and 13.1 dB. The cell `ldo` takes 63,507 um2, of which `ldo_core` takes 41,008 um2 and `ldo_bias` 11,298 um2; MC's five rows above the MIM array take about 20,000 um2 of the core.
 
-On the 10 us ramp VOUT rises above 1.4 V by up to 237 mV (ff_hot) and 192 mV (ss_lowrc_hot) before it settles, 55 mV at tt and under 100 mV at every other corner and crossing. A load powered from VOUT sees that peak; the sink cannot lower it, since it takes its tail from IBIAS, which the reference only feeds once it runs (case F15). With a 1 ms ramp VOUT is within the band after 558 us to 873 us.
+On the 10 us ramp VOUT rises above 1.4 V by up to 236 mV (ff_hot) and 191 mV (ss_lowrc_hot) before it settles, 57 mV at tt and under 115 mV at every other corner and crossing. A load powered from VOUT sees that peak; the sink cannot lower it, since it takes its tail from IBIAS, which the reference only feeds once it runs (case F15). With a 1 ms ramp VOUT is within the band after 558 us to 874 us.
+
+### The sink's own loop
+
+Margins of the sink's loop on the extracted top cell from the same run, at 20 uA and 100 uA pushed into VOUT. The last two columns are the least over both currents at 100 pF and 470 pF, rows of the study only.
+
+| Corner | sink PM 10 pF, 20 uA and 100 uA | sink GM 10 pF | sink PM 1 nF | sink GM 1 nF | sink PM 100 pF and 470 pF | sink GM 100 pF and 470 pF |
+|---|---|---|---|---|---|---|
+| tt | 68.5 and 59.6 deg | 18.4 and 16.0 dB | 87.8 and 86.9 deg | 36.7 and 34.1 dB | 71.1 deg | 20.3 dB |
+| ss_hot | 67.6 and 54.8 deg | 17.9 and 13.7 dB | 87.7 and 86.0 deg | 36.2 and 31.9 dB | 67.7 deg | 18.0 dB |
+| ss_cold | 69.6 and 63.1 deg | 17.7 and 12.4 dB | 88.0 and 88.1 deg | 36.0 and 30.5 dB | 74.1 deg | 16.7 dB |
+| ff_cold | 70.2 and 52.8 deg | 19.1 and 13.9 dB | 88.0 and 85.6 deg | 37.3 and 32.0 dB | 66.0 deg | 18.2 dB |
+| ff_hot | 66.1 and 55.1 deg | 17.4 and 14.4 dB | 87.5 and 86.2 deg | 35.7 and 32.6 dB | 67.8 deg | 18.7 dB |
+| ss_lowrc_hot | 68.7 and 56.2 deg | 18.5 and 14.8 dB | 87.8 and 86.1 deg | 36.8 and 33.0 dB | 68.6 deg | 19.2 dB |
+| ff_highrc_hot | 66.0 and 57.2 deg | 17.4 and 15.1 dB | 87.6 and 86.8 deg | 35.6 and 33.2 dB | 69.5 deg | 19.4 dB |
+| ss_lowrc_cold | 72.3 and 70.5 deg | 18.7 and 14.0 dB | 88.3 and 89.3 deg | 37.0 and 32.1 dB | 78.9 deg | 18.3 dB |
+| ff_highrc_cold | 69.0 and 54.0 deg | 18.7 and 14.3 dB | 87.9 and 86.0 deg | 36.9 and 32.3 dB | 67.0 deg | 18.6 dB |
+| ff_lowrc_hot_low | 66.9 and 56.7 deg | 17.6 and 14.8 dB | 87.6 and 86.5 deg | 35.9 and 33.0 dB | 69.1 deg | 19.2 dB |
+| sf_hot | 71.4 and 68.4 deg | 18.3 and 13.4 dB | 88.3 and 89.2 deg | 36.6 and 31.6 dB | 77.7 deg | 17.8 dB |
+| fs_cold | 66.5 and 57.9 deg | 17.6 and 15.6 dB | 87.5 and 86.6 deg | 35.9 and 33.7 dB | 69.8 deg | 19.9 dB |
+
+The rows hold at every corner and crossing, with the least margins at 10 pF and 100 uA, 52.8 degrees at ff_cold and 12.4 dB at ss_cold. At 100 uA the sink's transconductance, and with it the crossover, is highest; at 1 nF the crossover lies far below sink_sense and sink_gate, and the margin approaches 90 degrees. Released from 10 mA at 10 pF, VOUT rings by 15 mV to 24 mV peak to peak from 2 us to 4 us after the release (Load steps), against 161 mV to 288 mV before the sink's loop was compensated (finding R25).
 
 ### Load steps
 
-Figures on the extracted top cell from the run of `make crossings` at commit 0c8cc1e (Corner crossings), at 100 pF for the undershoot. The VIN step runs at no load and 10 pF.
+Figures on the extracted top cell from the run of `make crossings` at commit c0111fc (Corner crossings), at 100 pF for the undershoot. The VIN step runs at no load and 10 pF. The release at 10 pF comes from the load step bench's run at 100 pF and has no row; it falls nowhere more than 0.1 mV below VREF.
 
-| Corner | Undershoot from rest | After a release, worst of 13 delays | Overshoot on the release | Settling at 100 pF and 470 pF | Settling at 1 nF | VIN step up, VOUT moves | VIN step down |
-|---|---|---|---|---|---|---|---|
-| tt | 104 mV | 104 mV | 111 mV | 5.4 us | 6.6 us | 237 mV | 282 mV |
-| ss_hot | 127 mV | 127 mV | 154 mV | 7.4 us | 8.8 us | 236 mV | 290 mV |
-| ss_cold | 85 mV | 87 mV | 130 mV | 4.9 us | 16.2 us | 255 mV | 291 mV |
-| ff_cold | 77 mV | 77 mV | 82 mV | 3.7 us | 11.1 us | 236 mV | 271 mV |
-| ff_hot | 132 mV | 132 mV | 104 mV | 5.9 us | 17.5 us | 216 mV | 280 mV |
-| ss_lowrc_hot | 115 mV | 115 mV | 98 mV | 4.6 us | 5.7 us | 236 mV | 258 mV |
-| ff_highrc_hot | 146 mV | 146 mV | 159 mV | 8.9 us | 11.2 us | 251 mV | 317 mV |
+| Corner | Undershoot from rest | After a release, worst of 13 delays | Overshoot on the release | Settling at 100 pF and 470 pF | Settling at 1 nF | VIN step up, VOUT moves | VIN step down | Release at 10 pF, ringing 2 us to 4 us after | Release at 10 pF, below VREF |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 93 mV | 93 mV | 96 mV | 5.6 us | 18.0 us | 237 mV | 194 mV | 18 mV | 0.0 mV |
+| ss_hot | 110 mV | 110 mV | 126 mV | 7.6 us | 21.2 us | 242 mV | 208 mV | 17 mV | 0.0 mV |
+| ss_cold | 73 mV | 73 mV | 97 mV | 5.5 us | 18.4 us | 254 mV | 198 mV | 17 mV | 0.0 mV |
+| ff_cold | 67 mV | 67 mV | 72 mV | 4.1 us | 15.4 us | 234 mV | 176 mV | 22 mV | 0.0 mV |
+| ff_hot | 116 mV | 139 mV | 97 mV | 6.1 us | 20.6 us | 218 mV | 171 mV | 18 mV | 0.0 mV |
+| ss_lowrc_hot | 106 mV | 106 mV | 89 mV | 4.8 us | 15.9 us | 213 mV | 172 mV | 24 mV | 0.0 mV |
+| ff_highrc_hot | 128 mV | 132 mV | 137 mV | 9.1 us | 26.6 us | 252 mV | 201 mV | 15 mV | 0.0 mV |
+| ss_lowrc_cold | 66 mV | 66 mV | 74 mV | 3.9 us | 14.9 us | 230 mV | 164 mV | 22 mV | 0.0 mV |
+| ff_highrc_cold | 80 mV | 80 mV | 93 mV | 5.8 us | 19.6 us | 264 mV | 217 mV | 16 mV | 0.0 mV |
+| ff_lowrc_hot_low | 108 mV | 118 mV | 104 mV | 6.0 us | 19.6 us | 218 mV | 171 mV | 20 mV | 0.0 mV |
+| sf_hot | 104 mV | 104 mV | 121 mV | 6.3 us | 20.7 us | 227 mV | 187 mV | 18 mV | 0.0 mV |
+| fs_cold | 77 mV | 77 mV | 84 mV | 4.8 us | 17.0 us | 250 mV | 202 mV | 20 mV | 0.0 mV |
 
-The undershoot row holds at every corner and crossing, with 4 mV to spare at ff_highrc_hot, 18 mV at ff_hot and 23 mV at ss_hot. Every step after a release dips no deeper than the step from rest, but by 2 mV at ss_cold, so the margin is that of the step from rest, which the second stage's current sets (case F5). The overshoot has no row in `ldo`. The 3.3 V variant's overshoot row limits it to 150 mV, which this design would miss at ss_hot (154 mV) and ff_highrc_hot (159 mV). A step of VIN by 0.3 V in 1 us moves VOUT by 216 mV to 317 mV at no load with 10 pF, as before the transient path, since the loop's bandwidth at no load sets it, and the sink acts only above VREF; it has no row either.
+The undershoot row holds at every corner and crossing, with 11 mV to spare at ff_hot, 18 mV at ff_highrc_hot and 32 mV at ff_lowrc_hot_low. At those three the worst dip comes 4.4 us or 7.3 us after a release, up to 23 mV deeper than the step from rest, where VOUT has come down below the sink's threshold while the loop is still partly wound up (Steps after a release). The overshoot has no row in `ldo`. The 3.3 V variant's overshoot row limits it to 150 mV, which this design meets at every corner and crossing, with 137 mV at ff_highrc_hot. A step of VIN by 0.3 V in 1 us moves VOUT by 213 mV to 264 mV at no load with 10 pF, since the loop's bandwidth at no load sets it, and the sink acts only above VREF; it has no row either. The settling at 1 nF, a stretch row, misses at four of the twelve, 26.6 us at ff_highrc_hot. There, after the release, VOUT takes about 15 us to come down from 100 mV to VREF, while the first stage stays wound up, and then falls on to 18 mV below VREF before the loop takes hold again, about 27 us after the release (a copy of the run's deck with VOUT written out). The stretch row held with the landed sink, 17.5 us at worst (Open items).
 
 ### Steps after a release
 
-`doc/restep.py` types out the load step bench's dip at each delay from the run of `make crossings`. Dips in mV at 100 pF on the extracted top cell, typed out from the same run as the crossing study below, at commit 0c8cc1e:
+`doc/restep.py` types out the load step bench's dip at each delay from the run of `make crossings`. Dips in mV at 100 pF on the extracted top cell, typed out from the same run as the crossing study below, at commit c0111fc:
 
 | Corner | from rest | 50n | 82n | 135n | 220n | 360n | 600n | 1u | 1.6u | 2.7u | 4.4u | 7.3u | 12u | 20u | neighbours apart | overshoot | VOUT - VREF before the steps |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 104 | 46 | 42 | 37 | 38 | 41 | 44 | 51 | 66 | 87 | 97 | 102 | 104 | 104 | 21 | 111 | 0 to 97 |
-| ss_hot | 127 | 65 | 66 | 51 | 42 | 44 | 47 | 51 | 61 | 83 | 109 | 121 | 126 | 127 | 26 | 154 | 0 to 148 |
-| ss_cold | 85 | 77 | 87 | 87 | 67 | 35 | 47 | 47 | 54 | 68 | 77 | 82 | 84 | 85 | 31 | 130 | -0 to 130 |
-| ff_cold | 77 | 33 | 28 | 29 | 31 | 34 | 38 | 49 | 61 | 70 | 74 | 76 | 77 | 77 | 12 | 82 | 0 to 64 |
-| ff_hot | 132 | 35 | 37 | 39 | 42 | 46 | 51 | 58 | 78 | 117 | 131 | 132 | 132 | 132 | 39 | 104 | 0 to 81 |
-| ss_lowrc_hot | 115 | 31 | 33 | 34 | 39 | 42 | 49 | 64 | 84 | 106 | 111 | 114 | 115 | 115 | 22 | 98 | 0 to 76 |
-| ss_lowrc_cold | 73 | 47 | 48 | 41 | 37 | 38 | 41 | 52 | 60 | 67 | 71 | 72 | 73 | 73 | 11 | 93 | -0 to 89 |
-| ff_highrc_hot | 146 | 68 | 71 | 62 | 43 | 45 | 44 | 50 | 63 | 86 | 117 | 140 | 144 | 146 | 31 | 159 | 0 to 150 |
-| ff_highrc_cold | 91 | 61 | 64 | 58 | 41 | 41 | 39 | 46 | 57 | 73 | 83 | 89 | 91 | 91 | 17 | 114 | 0 to 107 |
-| ff_lowrc_hot_low | 123 | 40 | 42 | 44 | 46 | 49 | 53 | 58 | 72 | 104 | 119 | 122 | 123 | 123 | 32 | 111 | 0 to 89 |
-| sf_hot | 120 | 76 | 81 | 71 | 45 | 47 | 50 | 55 | 70 | 93 | 111 | 118 | 120 | 120 | 25 | 147 | 0 to 145 |
-| fs_cold | 85 | 53 | 52 | 41 | 32 | 37 | 41 | 51 | 65 | 76 | 80 | 83 | 84 | 85 | 14 | 101 | 0 to 91 |
+| tt | 93 | 36 | 37 | 38 | 40 | 42 | 46 | 51 | 62 | 80 | 91 | 92 | 93 | 93 | 18 | 96 | 0 to 92 |
+| ss_hot | 110 | 38 | 39 | 41 | 43 | 45 | 48 | 52 | 59 | 75 | 97 | 108 | 110 | 110 | 22 | 126 | 0 to 122 |
+| ss_cold | 73 | 34 | 37 | 34 | 33 | 35 | 37 | 41 | 46 | 59 | 69 | 72 | 73 | 73 | 13 | 97 | -0 to 96 |
+| ff_cold | 67 | 27 | 29 | 32 | 35 | 38 | 42 | 47 | 57 | 66 | 66 | 67 | 67 | 67 | 9 | 72 | 0 to 67 |
+| ff_hot | 116 | 38 | 41 | 44 | 47 | 50 | 55 | 60 | 78 | 116 | 139 | 114 | 116 | 116 | 38 | 97 | -0 to 92 |
+| ss_lowrc_hot | 106 | 34 | 37 | 40 | 43 | 48 | 54 | 66 | 82 | 103 | 105 | 106 | 106 | 106 | 20 | 89 | 0 to 83 |
+| ss_lowrc_cold | 66 | 27 | 31 | 34 | 36 | 38 | 42 | 48 | 56 | 64 | 65 | 66 | 66 | 66 | 8 | 74 | -0 to 72 |
+| ff_highrc_hot | 128 | 46 | 50 | 50 | 42 | 43 | 46 | 50 | 62 | 83 | 111 | 132 | 128 | 128 | 28 | 137 | 0 to 134 |
+| ff_highrc_cold | 80 | 34 | 36 | 36 | 32 | 33 | 36 | 41 | 51 | 65 | 75 | 78 | 79 | 80 | 14 | 93 | 0 to 87 |
+| ff_lowrc_hot_low | 108 | 43 | 44 | 45 | 47 | 49 | 52 | 58 | 70 | 100 | 118 | 108 | 108 | 108 | 29 | 104 | 0 to 98 |
+| sf_hot | 104 | 41 | 44 | 44 | 46 | 48 | 51 | 57 | 64 | 83 | 101 | 103 | 104 | 104 | 19 | 121 | 0 to 121 |
+| fs_cold | 77 | 31 | 32 | 32 | 33 | 35 | 38 | 48 | 59 | 72 | 74 | 76 | 77 | 77 | 13 | 84 | 0 to 80 |
 
-The dips rise smoothly with the delay toward the step from rest, and neighbouring delays differ by at most 39 mV (ff_hot, 1.6 us to 2.7 us), where VOUT comes down from the sink's threshold. Before a step VOUT lies between VREF and 150 mV above it, never below: the sink pulls the release's overshoot down to about 20 mV above VREF within a few microseconds, the bleeder the rest, and the loop never winds up far, so a returning load meets a pass gate near where it rests. On the extracted cell with the release clamp, at commit 86a0206 and a 20 ns time step, the same grid dipped up to 370 mV, with VOUT 313 mV below VREF to 228 mV above it before the steps (Design review table, cases E1 to E10 and F1).
+The dips rise with the delay toward the step from rest, and neighbouring delays differ by at most 38 mV (ff_hot, 2.7 us to 4.4 us). Before a step VOUT lies between VREF and 134 mV above it, never more than 0.5 mV below: the sink pulls the release's overshoot down to its threshold within a few microseconds, the bleeder the rest. At ff_hot, ff_highrc_hot and ff_lowrc_hot_low the dips pass the step from rest by up to 23 mV, 4.4 us or 7.3 us after a release, where VOUT has come down to about 20 mV above VREF while the first stage is still partly wound up. A copy of the bench with 20 delays from 2.7 us to 11 us, run outside CI on the same extracted cell, found the hump smooth and the grid's samples within 0.5 mV of its top: 139.5 mV at 4.2 us at ff_hot, 133.4 mV at 7.0 us at ff_highrc_hot and 118.4 mV at 3.9 us at ff_lowrc_hot_low. Without MC and with the landed sink, the same grid at commit 0c8cc1e dipped no deeper after a release than from rest but by 2 mV. On the extracted cell with the release clamp, at commit 86a0206 and a 20 ns time step, the same grid dipped up to 370 mV, with VOUT 313 mV below VREF to 228 mV above it before the steps (Design review table, cases E1 to E10 and F1).
 
 ### Mismatch
 
 CI draws 20 mismatch samples of the output error at tt and 30 of Iq at ff_hot (rows output_error_mismatch and quiescent_current_mismatch). The load step's grid takes about a minute a sample on the extracted cell, so the issue's row undershoot_mismatch (20 samples at tt) would add about 10 minutes to the 2-core CI, which must hold three designs in the hour (finding R20). `make mismatch` draws it outside CI instead, with `signoff/mismatch.toml`, 30 samples at tt and ff_hot and 30 of Iq at ss_hot. The run with seed 17 at commit 0e24089, and a draw of Iq at ss_lowrc_hot with the same seed (`signoff sim signoff/ldo.toml quiescent --corner ss_lowrc_hot --samples 30 --seed 17`):
+
+These draws predate the sink's compensation (cases G1 to G8) and have not been repeated on the present design, whose sink turns on 29.8 mV above VREF on average with a sigma of 5.3 mV (case G7).
 
 | Draw, 30 samples | Least | Greatest | Limit |
 |---|---|---|---|
@@ -280,13 +308,13 @@ Iq misses over mismatch at the crossing ss_lowrc_hot: 8 of the 30 samples draw m
 
 ### Supply rejection
 
-The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 49 kHz to 104 kHz at 10 pF. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified. Figures from the run that made `doc/datasheet.md` (commit 0c8cc1e, seven corners):
+The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 49 kHz to 104 kHz at 10 pF. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified. Figures from the run of `make crossings` at commit c0111fc, at CI's seven corners:
 
 | Load at 10 pF | 1 kHz | 10 kHz | 100 kHz | Least, 10 Hz to 10 MHz |
 |---|---|---|---|---|
-| every load and corner | 33.4 dB to 39.9 dB | 13.6 dB to 20.0 dB | 1.0 dB to 3.2 dB | -6.7 dB (ff_cold, no load, 4.7 MHz) |
+| every load and corner | 33.4 dB to 39.9 dB | 13.6 dB to 20.0 dB | -0.3 dB to 3.2 dB | -9.3 dB (ff_highrc_hot, 1 mA, 10 MHz, the top of the sweep) |
 
-With 470 pF the least attenuation is -9.1 dB (ff_cold, 1 mA, 8.4 MHz), and at no load it falls to -1.9 dB to -2.7 dB near 100 kHz to 170 kHz, where the output pole sits. Feed the regulator from a switching converter only with filtering that removes its ripple above a few kHz.
+With 470 pF the least attenuation is -8.8 dB (ff_cold, 1 mA, 7.5 MHz), and at no load it falls to -1.9 dB to -2.6 dB near 89 kHz to 178 kHz, where the output pole sits. Feed the regulator from a switching converter only with filtering that removes its ripple above a few kHz.
 
 ### Wire resistance
 
@@ -313,25 +341,29 @@ The five corners pair slow transistors with high resistors and capacitors, and f
 
 Each cell is the worst of the row's figures at that crossing. Whole run is signoff's verdict on the row over all twelve corners and crossings, and Worst at is where its worst figure lies.
 
-Typed out by doc/crossings.py from the run of make crossings at commit 0c8cc1eb9478082060e9256cc511cca9bae7451c, 2026-12-25.
+Typed out by doc/crossings.py from the run of make crossings at commit c0111fc.
 
 | Row | Limit | Unit | ss_lowrc_hot | ff_highrc_hot | ss_lowrc_cold | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold | Whole run | Worst at |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| quiescent_current | at most 20 | uA | 19.521 | 12.003 | 17.121 | 11.379 | 16.405 | 15.711 | 13.08 | met | ss_lowrc_hot |
-| phase_margin | at least 45 | deg | 63.634 | 65.871 | 69.548 | 73.002 | 61.31 | 65.01 | 72.184 | met | ff_hot cload=470p iload=0 |
-| gain_margin | at least 10 | dB | 16.242 | 13.385 | 17.09 | 17.048 | 13.477 | 16.051 | 17.156 | met | ff_hot cload=470p iload=0 |
-| load_regulation | at most 0.2 | mV/mA | 0.00023354 | 0.00042016 | 0.00033125 | 0.00025426 | 0.00041834 | 0.00043319 | 0.00021697 | met | sf_hot |
+| quiescent_current | at most 20 | uA | 19.523 | 12.003 | 17.122 | 11.38 | 16.404 | 15.713 | 13.081 | met | ss_lowrc_hot |
+| phase_margin | at least 45 | deg | 58.325 | 60.554 | 64.703 | 68.527 | 55.873 | 59.715 | 67.603 | met | ff_hot cload=470p iload=0 |
+| gain_margin | at least 10 | dB | 15.797 | 13.268 | 16.723 | 16.488 | 13.37 | 15.628 | 16.571 | met | ff_hot cload=470p iload=0 |
+| load_regulation | at most 0.2 | mV/mA | 0.00023354 | 0.00042016 | 0.00033125 | 0.00025426 | 0.00041834 | 0.0004332 | 0.00021697 | met | sf_hot |
 | line_regulation | at most 5 | mV/V | 0.18562 | 0.20015 | 0.29561 | 0.2859 | 0.21923 | 0.24897 | 0.25139 | met | ss_cold |
-| undershoot | at most 150 | mV | 114.71 | 145.83 | 72.676 | 91.359 | 123.45 | 119.82 | 84.612 | met | ff_highrc_hot cload=100p |
-| settling | at most 20 | us | 4.613 | 8.939 | 3.441 | 5.533 | 5.785 | 6.037 | 4.463 | met | ff_highrc_hot cload=470p |
+| undershoot | at most 150 | mV | 105.97 | 132.46 | 66.333 | 79.709 | 117.56 | 104.23 | 76.876 | met | ff_hot cload=100p |
+| settling | at most 20 | us | 4.809 | 9.139 | 3.867 | 5.795 | 6.043 | 6.275 | 4.815 | met | ff_highrc_hot cload=470p |
 | output_error | at most 20 | mV | 0.087798 | 0.076794 | 0.046133 | 0.0821 | 0.067089 | 0.054372 | 0.067361 | met | ff_hot |
-| startup_time | at most 100 | us | 15.037 | 13.954 | 14.532 | 20.34 | 12.139 | 12.231 | 17.693 | met | ff_highrc_cold |
-| phase_margin_1n | at least 45 | deg | 46.548 | 48.481 | 52.988 | 56.959 | 44.271 | 47.799 | 55.928 | MISSED (stretch) | ff_hot cload=1n iload=0 |
-| gain_margin_1n | at least 10 | dB | 15.237 | 13.25 | 16.259 | 15.576 | 13.432 | 15 | 15.682 | met (stretch) | ff_hot cload=1n iload=0 |
-| psrr_10k | at least 40 | dB | 19.75 | 13.591 | 20.273 | 15.68 | 17.876 | 16.45 | 17.657 | MISSED (stretch) | ff_highrc_hot iload=10m |
-| settling_1n | at most 20 | us | 5.719 | 11.167 | 13.615 | 6.799 | 16.205 | 16.455 | 5.877 | met (stretch) | ff_hot cload=1n |
+| startup_time | at most 100 | us | 15.339 | 14.914 | 14.987 | 21.998 | 12.743 | 12.175 | 17.834 | met | ff_highrc_cold |
+| phase_margin_1n | at least 45 | deg | 44.053 | 45.895 | 50.302 | 54.172 | 41.86 | 45.242 | 53.167 | MISSED (stretch) | ff_hot cload=1n iload=0 |
+| gain_margin_1n | at least 10 | dB | 15.125 | 13.258 | 16.084 | 15.391 | 13.456 | 14.882 | 15.494 | met (stretch) | ff_hot cload=1n iload=0 |
+| psrr_10k | at least 40 | dB | 19.749 | 13.591 | 20.272 | 15.68 | 17.876 | 16.449 | 17.657 | MISSED (stretch) | ff_highrc_hot iload=10m |
+| settling_1n | at most 20 | us | 15.893 | 26.593 | 14.873 | 19.591 | 19.561 | 20.699 | 16.999 | MISSED (stretch) | ff_highrc_hot cload=1n |
+| sink_phase_margin | at least 45 | deg | 56.162 | 57.236 | 70.457 | 53.985 | 56.74 | 68.359 | 57.925 | met | ff_cold cload=10p ipush=100u |
+| sink_gain_margin | at least 10 | dB | 14.813 | 15.105 | 13.97 | 14.343 | 14.843 | 13.443 | 15.573 | met | ss_cold cload=10p ipush=100u |
+| sink_phase_margin_mid | at least 45 | deg | 68.563 | 69.506 | 78.931 | 66.976 | 69.063 | 77.67 | 69.839 | met | ff_cold cload=100p ipush=100u |
+| sink_gain_margin_mid | at least 10 | dB | 19.158 | 19.398 | 18.285 | 18.595 | 19.159 | 17.771 | 19.858 | met | ss_cold cload=100p ipush=100u |
 
-Every binding row holds at every corner and crossing, the undershoot with the least margin, 4 mV at ff_highrc_hot. Of the stretch rows, the 1 nF phase margin (44.3 deg at ff_lowrc_hot_low, 39.3 deg at ff_hot) and the supply rejection miss at crossings as at the corners; the 1 nF settling now holds everywhere.
+Every binding row holds at every corner and crossing, the undershoot with the least margin, 11 mV at ff_hot, and the sink's rows, which the study also holds at 100 pF and 470 pF, with 7.8 degrees and 2.4 dB at ff_cold and ss_cold. Of the stretch rows, the 1 nF phase margin (41.9 deg at ff_lowrc_hot_low, 37.2 deg at ff_hot), the supply rejection and now the 1 nF settling (26.6 us at ff_highrc_hot, Load steps) miss.
 
 ### Quiescent current
 
@@ -351,7 +383,7 @@ Iq in uA at every corner and crossing, from the run of `make crossings` above:
 
 | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_lowrc_hot | ff_highrc_hot | ss_lowrc_cold | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 14.557 | 13.793 | 12.521 | 15.494 | 16.755 | 19.521 | 12.003 | 17.121 | 11.379 | 16.405 | 15.711 | 13.08 |
+| 14.558 | 13.794 | 12.523 | 15.494 | 16.755 | 19.523 | 12.003 | 17.122 | 11.38 | 16.404 | 15.713 | 13.081 |
 
 ## Antenna rules
 
@@ -444,6 +476,7 @@ One output's sigma over that draw is 1.030 %, against the sizer's 1.062 % (`test
 | the 3.3 V variant | the next release's second part, started: see below |
 | antenna rules (tool) | signoff's DRC leaves them out for analog cells; `make antenna` stands in (Antenna rules) |
 | Iq over mismatch at ss_lowrc_hot | 8 of 30 samples above 20 uA (Mismatch); the row that draws Iq over mismatch runs at ff_hot, where it holds |
+| settling at 1 nF (stretch) | 26.6 us at ff_highrc_hot, missed at four of twelve corners and crossings since MC and the present sink; it held with the landed sink (Load steps) |
 | the tree sizer's systematic error at tt and 1.0 V | -0.0008 % predicted against -0.0036 % on the bench, a strict xfail in `tests/test_tree_predictions.py` (Bias-distribution tree, Results) |
 
 Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clone ends in SIGNOFF PASS. The pending list still holds the 3.3 V variant, which no check of that run covers, so no release is cut while it holds it. The Iq draw at ss_lowrc_hot is not on the pending list, which holds the specification's rows and the brief's parts: no row of either draws Iq over mismatch there.
