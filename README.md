@@ -127,7 +127,7 @@ The parameters come from an ngspice operating point of the schematic at each loa
 
 The tables and an operating point of the top cell agree at 1 mA, 470 pF and tt within a factor of 2 in every parameter (`test_tables_against_operating_point` in tests/test_model.py), ro1 at 0.72 times the operating point's. With M3 and M4 at 9 um, before case F12, the tables' fixed node estimates put ro1 at 0.38 times and the test stood as a listed miss.
 
-In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 84 (the five corners and the crossings ss_lowrc_hot and ff_highrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.90 to 1.14 times the probe's, its phase margin within -3.7 to +2.6 degrees and its gain margin within -1.4 to +5.3 dB. The node equations (3) to (5) alone read 5.8 to 13.9 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file; in that run the model took 0.137 s for all 84 points and 2.0 s more for their operating points, against 154.0 s for signoff's probe runs on 8 cores.
+In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 84 (the five corners and the crossings ss_lowrc_hot and ff_highrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.90 to 1.14 times the probe's, its phase margin within -3.7 to +2.6 degrees and its gain margin within -1.4 to +5.3 dB. The node equations (3) to (5) alone read 5.8 to 13.9 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file; in that run the model took 0.159 s for all 84 points and 2.6 s more for their operating points, against 170.1 s for signoff's probe runs on 6 cores, which other runs shared.
 
 ## Sizing
 
@@ -212,7 +212,7 @@ Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm
 
 | Corner | Least phase margin | Least gain margin | Iq | Line regulation | Load regulation | Output error | Start-up | PSRR at 10 kHz, least |
 |---|---|---|---|---|---|---|---|---|
-| tt | 61.9 deg | 15.9 dB | 14.6 uA | 0.22 mV/V | 0.0003 mV/mA | 0.06 mV | 15.5 us | 17.4 dB |
+| tt | 62.0 deg | 15.9 dB | 14.6 uA | 0.22 mV/V | 0.0003 mV/mA | 0.06 mV | 15.5 us | 17.4 dB |
 | ss_hot | 63.7 deg | 15.7 dB | 13.8 uA | 0.19 mV/V | 0.0003 mV/mA | 0.04 mV | 12.1 us | 14.4 dB |
 | ss_cold | 68.8 deg | 17.0 dB | 12.5 uA | 0.32 mV/V | 0.0004 mV/mA | 0.04 mV | 18.3 us | 16.0 dB |
 | ff_cold | 64.4 deg | 16.5 dB | 15.5 uA | 0.29 mV/V | 0.0002 mV/mA | 0.07 mV | 16.1 us | 20.0 dB |
@@ -220,9 +220,9 @@ Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm
 | ss_lowrc_hot | 58.3 deg | 15.8 dB | 19.5 uA | 0.19 mV/V | 0.0002 mV/mA | 0.09 mV | 15.3 us | 19.7 dB |
 | ff_highrc_hot | 60.6 deg | 13.3 dB | 12.0 uA | 0.20 mV/V | 0.0004 mV/mA | 0.08 mV | 14.9 us | 13.6 dB |
 
-The figures above are those of the run of `make crossings` at commit c0111fc, whose corners include CI's seven; `doc/datasheet.md` gives the same from the CI run that it names. The least margins lie at ff_hot, no load and 470 pF, where the reference's larger current raises the first stage's gm and so the no-load crossover. MC's 124 pF on VOUT took them from 55.4 to 50.1 degrees there (case G7), and the fold current of M3 and M4, cut from 9 um to 7 um to pay for the transient path, holds them (case F11). Iq is highest at the crossing ss_lowrc_hot, where the low resistors raise the bleeder and the reference (Corner crossings). Over 20 mismatch samples at tt the output error reaches 4.4 mV, and over 30 at ff_hot Iq reaches 17.9 uA. At 1 nF, a stretch row, the least are 37.2 deg (ff_hot, no load), below the row's 45 deg, and 13.1 dB. The cell `ldo` takes 63,507 um2, of which `ldo_core` takes 41,008 um2 and `ldo_bias` 11,298 um2; MC's five rows above the MIM array take about 20,000 um2 of the core.
+The figures above are those of the run of `make crossings` at commit 26fa004, whose corners include CI's seven; `doc/datasheet.md` gives the same from the CI run that it names. The least margins lie at ff_hot, no load and 470 pF, where the reference's larger current raises the first stage's gm and so the no-load crossover. MC's 124 pF on VOUT took them from 55.4 to 50.1 degrees there (case G7), and the fold current of M3 and M4, cut from 9 um to 7 um to pay for the transient path, holds them (case F11). Iq is highest at the crossing ss_lowrc_hot, where the low resistors raise the bleeder and the reference (Corner crossings). Over 20 mismatch samples at tt the output error reaches 5.1 mV, and over 30 at ff_hot Iq reaches 17.6 uA. At 1 nF, a stretch row, the least are 37.2 deg (ff_hot, no load), below the row's 45 deg, and 13.1 dB. The cell `ldo` takes 62,870 um2, of which `ldo_core` takes 40,596 um2 and `ldo_bias` 11,298 um2; MC's four rows above the MIM array take about 18,000 um2 of the core.
 
-On the 10 us ramp VOUT rises above 1.4 V by up to 236 mV (ff_hot) and 191 mV (ss_lowrc_hot) before it settles, 57 mV at tt and under 115 mV at every other corner and crossing. A load powered from VOUT sees that peak; the sink cannot lower it, since it takes its tail from IBIAS, which the reference only feeds once it runs (case F15). With a 1 ms ramp VOUT is within the band after 558 us to 874 us.
+On the 10 us ramp VOUT rises above 1.4 V by up to 236 mV (ff_hot) and 191 mV (ss_lowrc_hot) before it settles, 57 mV at tt and under 113 mV at every other corner and crossing. A load powered from VOUT sees that peak; the sink cannot lower it, since it takes its tail from IBIAS, which the reference only feeds once it runs (case F15). With a 1 ms ramp VOUT is within the band after 558 us to 874 us.
 
 ### The sink's own loop
 
@@ -230,49 +230,49 @@ Margins of the sink's loop on the extracted top cell from the same run, at 20 uA
 
 | Corner | sink PM 10 pF, 20 uA and 100 uA | sink GM 10 pF | sink PM 1 nF | sink GM 1 nF | sink PM 100 pF and 470 pF | sink GM 100 pF and 470 pF |
 |---|---|---|---|---|---|---|
-| tt | 68.5 and 59.6 deg | 18.4 and 16.0 dB | 87.8 and 86.9 deg | 36.7 and 34.1 dB | 71.1 deg | 20.3 dB |
-| ss_hot | 67.6 and 54.8 deg | 17.9 and 13.7 dB | 87.7 and 86.0 deg | 36.2 and 31.9 dB | 67.7 deg | 18.0 dB |
-| ss_cold | 69.6 and 63.1 deg | 17.7 and 12.4 dB | 88.0 and 88.1 deg | 36.0 and 30.5 dB | 74.1 deg | 16.7 dB |
-| ff_cold | 70.2 and 52.8 deg | 19.1 and 13.9 dB | 88.0 and 85.6 deg | 37.3 and 32.0 dB | 66.0 deg | 18.2 dB |
-| ff_hot | 66.1 and 55.1 deg | 17.4 and 14.4 dB | 87.5 and 86.2 deg | 35.7 and 32.6 dB | 67.8 deg | 18.7 dB |
-| ss_lowrc_hot | 68.7 and 56.2 deg | 18.5 and 14.8 dB | 87.8 and 86.1 deg | 36.8 and 33.0 dB | 68.6 deg | 19.2 dB |
-| ff_highrc_hot | 66.0 and 57.2 deg | 17.4 and 15.1 dB | 87.6 and 86.8 deg | 35.6 and 33.2 dB | 69.5 deg | 19.4 dB |
-| ss_lowrc_cold | 72.3 and 70.5 deg | 18.7 and 14.0 dB | 88.3 and 89.3 deg | 37.0 and 32.1 dB | 78.9 deg | 18.3 dB |
-| ff_highrc_cold | 69.0 and 54.0 deg | 18.7 and 14.3 dB | 87.9 and 86.0 deg | 36.9 and 32.3 dB | 67.0 deg | 18.6 dB |
-| ff_lowrc_hot_low | 66.9 and 56.7 deg | 17.6 and 14.8 dB | 87.6 and 86.5 deg | 35.9 and 33.0 dB | 69.1 deg | 19.2 dB |
-| sf_hot | 71.4 and 68.4 deg | 18.3 and 13.4 dB | 88.3 and 89.2 deg | 36.6 and 31.6 dB | 77.7 deg | 17.8 dB |
-| fs_cold | 66.5 and 57.9 deg | 17.6 and 15.6 dB | 87.5 and 86.6 deg | 35.9 and 33.7 dB | 69.8 deg | 19.9 dB |
+| tt | 68.4 and 59.5 deg | 18.4 and 16.0 dB | 87.8 and 86.9 deg | 36.7 and 34.1 dB | 71.1 deg | 20.3 dB |
+| ss_hot | 67.5 and 54.7 deg | 17.8 and 13.7 dB | 87.7 and 86.0 deg | 36.2 and 31.9 dB | 67.7 deg | 18.0 dB |
+| ss_cold | 69.5 and 63.0 deg | 17.7 and 12.4 dB | 88.0 and 88.1 deg | 36.0 and 30.5 dB | 74.1 deg | 16.7 dB |
+| ff_cold | 70.2 and 52.7 deg | 19.1 and 13.9 dB | 88.0 and 85.6 deg | 37.3 and 32.0 dB | 65.9 deg | 18.2 dB |
+| ff_hot | 66.1 and 55.0 deg | 17.4 and 14.4 dB | 87.5 and 86.2 deg | 35.7 and 32.6 dB | 67.8 deg | 18.7 dB |
+| ss_lowrc_hot | 68.7 and 56.1 deg | 18.5 and 14.8 dB | 87.8 and 86.1 deg | 36.8 and 33.0 dB | 68.5 deg | 19.1 dB |
+| ff_highrc_hot | 65.9 and 57.1 deg | 17.3 and 15.1 dB | 87.6 and 86.8 deg | 35.6 and 33.2 dB | 69.5 deg | 19.4 dB |
+| ss_lowrc_cold | 72.2 and 70.4 deg | 18.7 and 13.9 dB | 88.3 and 89.3 deg | 37.0 and 32.1 dB | 78.9 deg | 18.3 dB |
+| ff_highrc_cold | 69.0 and 53.9 deg | 18.7 and 14.3 dB | 87.9 and 86.0 deg | 36.9 and 32.3 dB | 66.9 deg | 18.6 dB |
+| ff_lowrc_hot_low | 66.8 and 56.6 deg | 17.6 and 14.8 dB | 87.6 and 86.5 deg | 35.9 and 33.0 dB | 69.0 deg | 19.1 dB |
+| sf_hot | 71.4 and 68.3 deg | 18.3 and 13.4 dB | 88.3 and 89.2 deg | 36.6 and 31.6 dB | 77.6 deg | 17.8 dB |
+| fs_cold | 66.4 and 57.8 deg | 17.6 and 15.5 dB | 87.5 and 86.6 deg | 35.8 and 33.6 dB | 69.8 deg | 19.8 dB |
 
-The rows hold at every corner and crossing, with the least margins at 10 pF and 100 uA, 52.8 degrees at ff_cold and 12.4 dB at ss_cold. At 100 uA the sink's transconductance, and with it the crossover, is highest; at 1 nF the crossover lies far below sink_sense and sink_gate, and the margin approaches 90 degrees. Released from 10 mA at 10 pF, VOUT rings by 15 mV to 24 mV peak to peak from 2 us to 4 us after the release (Load steps), against 161 mV to 288 mV before the sink's loop was compensated (finding R25).
+The rows hold at every corner and crossing, with the least margins at 10 pF and 100 uA, 52.7 degrees at ff_cold and 12.4 dB at ss_cold. At 100 uA the sink's transconductance, and with it the crossover, is highest; at 1 nF the crossover lies far below sink_sense and sink_gate, and the margin approaches 90 degrees. Released from 10 mA at 10 pF, VOUT rings by 15 mV to 24 mV peak to peak from 2 us to 4 us after the release (Load steps), against 161 mV to 288 mV before the sink's loop was compensated (finding R25).
 
 ### Load steps
 
-Figures on the extracted top cell from the run of `make crossings` at commit c0111fc (Corner crossings), at 100 pF for the undershoot. The VIN step runs at no load and 10 pF. The release at 10 pF comes from the load step bench's run at 100 pF and has no row; it falls nowhere more than 0.1 mV below VREF.
+Figures on the extracted top cell from the run of `make crossings` at commit 26fa004 (Corner crossings), at 100 pF for the undershoot. The VIN step runs at no load and 10 pF. The release at 10 pF comes from the load step bench's run at 100 pF and has no row; it falls nowhere more than 0.1 mV below VREF.
 
 | Corner | Undershoot from rest | After a release, worst of 13 delays | Overshoot on the release | Settling at 100 pF and 470 pF | Settling at 1 nF | VIN step up, VOUT moves | VIN step down | Release at 10 pF, ringing 2 us to 4 us after | Release at 10 pF, below VREF |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 93 mV | 93 mV | 96 mV | 5.6 us | 18.0 us | 237 mV | 194 mV | 18 mV | 0.0 mV |
-| ss_hot | 110 mV | 110 mV | 126 mV | 7.6 us | 21.2 us | 242 mV | 208 mV | 17 mV | 0.0 mV |
+| tt | 93 mV | 93 mV | 96 mV | 5.6 us | 17.9 us | 237 mV | 194 mV | 18 mV | 0.0 mV |
+| ss_hot | 110 mV | 110 mV | 126 mV | 7.6 us | 21.1 us | 241 mV | 209 mV | 17 mV | 0.0 mV |
 | ss_cold | 73 mV | 73 mV | 97 mV | 5.5 us | 18.4 us | 254 mV | 198 mV | 17 mV | 0.0 mV |
-| ff_cold | 67 mV | 67 mV | 72 mV | 4.1 us | 15.4 us | 234 mV | 176 mV | 22 mV | 0.0 mV |
+| ff_cold | 67 mV | 67 mV | 72 mV | 4.1 us | 15.4 us | 234 mV | 177 mV | 21 mV | 0.0 mV |
 | ff_hot | 116 mV | 139 mV | 97 mV | 6.1 us | 20.6 us | 218 mV | 171 mV | 18 mV | 0.0 mV |
 | ss_lowrc_hot | 106 mV | 106 mV | 89 mV | 4.8 us | 15.9 us | 213 mV | 172 mV | 24 mV | 0.0 mV |
 | ff_highrc_hot | 128 mV | 132 mV | 137 mV | 9.1 us | 26.6 us | 252 mV | 201 mV | 15 mV | 0.0 mV |
 | ss_lowrc_cold | 66 mV | 66 mV | 74 mV | 3.9 us | 14.9 us | 230 mV | 164 mV | 22 mV | 0.0 mV |
 | ff_highrc_cold | 80 mV | 80 mV | 93 mV | 5.8 us | 19.6 us | 264 mV | 217 mV | 16 mV | 0.0 mV |
 | ff_lowrc_hot_low | 108 mV | 118 mV | 104 mV | 6.0 us | 19.6 us | 218 mV | 171 mV | 20 mV | 0.0 mV |
-| sf_hot | 104 mV | 104 mV | 121 mV | 6.3 us | 20.7 us | 227 mV | 187 mV | 18 mV | 0.0 mV |
-| fs_cold | 77 mV | 77 mV | 84 mV | 4.8 us | 17.0 us | 250 mV | 202 mV | 20 mV | 0.0 mV |
+| sf_hot | 104 mV | 104 mV | 121 mV | 6.3 us | 20.7 us | 227 mV | 188 mV | 18 mV | 0.0 mV |
+| fs_cold | 77 mV | 77 mV | 84 mV | 4.8 us | 17.0 us | 250 mV | 203 mV | 20 mV | 0.0 mV |
 
-The undershoot row holds at every corner and crossing, with 11 mV to spare at ff_hot, 18 mV at ff_highrc_hot and 32 mV at ff_lowrc_hot_low. At those three the worst dip comes 4.4 us or 7.3 us after a release, up to 23 mV deeper than the step from rest, where VOUT has come down below the sink's threshold while the loop is still partly wound up (Steps after a release). The overshoot has no row in `ldo`. The 3.3 V variant's overshoot row limits it to 150 mV, which this design meets at every corner and crossing, with 137 mV at ff_highrc_hot. A step of VIN by 0.3 V in 1 us moves VOUT by 213 mV to 264 mV at no load with 10 pF, since the loop's bandwidth at no load sets it, and the sink acts only above VREF; it has no row either. The settling at 1 nF, a stretch row, misses at four of the twelve, 26.6 us at ff_highrc_hot. There, after the release, VOUT takes about 15 us to come down from 100 mV to VREF, while the first stage stays wound up, and then falls on to 18 mV below VREF before the loop takes hold again, about 27 us after the release (a copy of the run's deck with VOUT written out). The stretch row held with the landed sink, 17.5 us at worst (Open items).
+The undershoot row holds at every corner and crossing, with 11 mV to spare at ff_hot, 18 mV at ff_highrc_hot and 32 mV at ff_lowrc_hot_low. At those three the worst dip comes 4.4 us or 7.3 us after a release, up to 23 mV deeper than the step from rest, where VOUT has come down below the sink's threshold while the loop is still partly wound up (Steps after a release). The overshoot has no row in `ldo`. The 3.3 V variant's overshoot row limits it to 150 mV, which this design meets at every corner and crossing, with 137 mV at ff_highrc_hot. A step of VIN by 0.3 V in 1 us moves VOUT by 213 mV to 264 mV at no load with 10 pF, since the loop's bandwidth at no load sets it, and the sink acts only above VREF; it has no row either. The settling at 1 nF, a stretch row, misses at four of the twelve, 26.6 us at ff_highrc_hot. There, after the release, VOUT takes about 15 us to come down from 100 mV to VREF, while the first stage stays wound up, and then falls on to 18 mV below VREF before the loop takes hold again, about 27 us after the release (a copy of the deck of that run at commit c0111fc, whose MC had 80 fingers of the same area, with VOUT written out). The stretch row held with the landed sink, 17.5 us at worst (Open items).
 
 ### Steps after a release
 
-`doc/restep.py` types out the load step bench's dip at each delay from the run of `make crossings`. Dips in mV at 100 pF on the extracted top cell, typed out from the same run as the crossing study below, at commit c0111fc:
+`doc/restep.py` types out the load step bench's dip at each delay from the run of `make crossings`. Dips in mV at 100 pF on the extracted top cell, typed out from the same run as the crossing study below, at commit 26fa004:
 
 | Corner | from rest | 50n | 82n | 135n | 220n | 360n | 600n | 1u | 1.6u | 2.7u | 4.4u | 7.3u | 12u | 20u | neighbours apart | overshoot | VOUT - VREF before the steps |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 93 | 36 | 37 | 38 | 40 | 42 | 46 | 51 | 62 | 80 | 91 | 92 | 93 | 93 | 18 | 96 | 0 to 92 |
+| tt | 93 | 36 | 37 | 38 | 40 | 42 | 46 | 51 | 62 | 80 | 91 | 92 | 92 | 93 | 18 | 96 | 0 to 92 |
 | ss_hot | 110 | 38 | 39 | 41 | 43 | 45 | 48 | 52 | 59 | 75 | 97 | 108 | 110 | 110 | 22 | 126 | 0 to 122 |
 | ss_cold | 73 | 34 | 37 | 34 | 33 | 35 | 37 | 41 | 46 | 59 | 69 | 72 | 73 | 73 | 13 | 97 | -0 to 96 |
 | ff_cold | 67 | 27 | 29 | 32 | 35 | 38 | 42 | 47 | 57 | 66 | 66 | 67 | 67 | 67 | 9 | 72 | 0 to 67 |
@@ -285,7 +285,7 @@ The undershoot row holds at every corner and crossing, with 11 mV to spare at ff
 | sf_hot | 104 | 41 | 44 | 44 | 46 | 48 | 51 | 57 | 64 | 83 | 101 | 103 | 104 | 104 | 19 | 121 | 0 to 121 |
 | fs_cold | 77 | 31 | 32 | 32 | 33 | 35 | 38 | 48 | 59 | 72 | 74 | 76 | 77 | 77 | 13 | 84 | 0 to 80 |
 
-The dips rise with the delay toward the step from rest, and neighbouring delays differ by at most 38 mV (ff_hot, 2.7 us to 4.4 us). Before a step VOUT lies between VREF and 134 mV above it, never more than 0.5 mV below: the sink pulls the release's overshoot down to its threshold within a few microseconds, the bleeder the rest. At ff_hot, ff_highrc_hot and ff_lowrc_hot_low the dips pass the step from rest by up to 23 mV, 4.4 us or 7.3 us after a release, where VOUT has come down to about 20 mV above VREF while the first stage is still partly wound up. A copy of the bench with 20 delays from 2.7 us to 11 us, run outside CI on the same extracted cell, found the hump smooth and the grid's samples within 0.5 mV of its top: 139.5 mV at 4.2 us at ff_hot, 133.4 mV at 7.0 us at ff_highrc_hot and 118.4 mV at 3.9 us at ff_lowrc_hot_low. Without MC and with the landed sink, the same grid at commit 0c8cc1e dipped no deeper after a release than from rest but by 2 mV. On the extracted cell with the release clamp, at commit 86a0206 and a 20 ns time step, the same grid dipped up to 370 mV, with VOUT 313 mV below VREF to 228 mV above it before the steps (Design review table, cases E1 to E10 and F1).
+The dips rise with the delay toward the step from rest, and neighbouring delays differ by at most 38 mV (ff_hot, 2.7 us to 4.4 us). Before a step VOUT lies between VREF and 134 mV above it, never more than 0.5 mV below: the sink pulls the release's overshoot down to its threshold within a few microseconds, the bleeder the rest. At ff_hot, ff_highrc_hot and ff_lowrc_hot_low the dips pass the step from rest by up to 23 mV, 4.4 us or 7.3 us after a release, where VOUT has come down to about 20 mV above VREF while the first stage is still partly wound up. A copy of the bench with 20 delays from 2.7 us to 11 us, run outside CI on the extracted cell of the same commit, found the hump smooth and the grid's samples within 1.1 mV of its top: 139.5 mV at 4.2 us at ff_hot, 133.4 mV at 7.0 us at ff_highrc_hot and 118.4 mV at 3.9 us at ff_lowrc_hot_low. Without MC and with the landed sink, the same grid at commit 0c8cc1e dipped no deeper after a release than from rest but by 2 mV. On the extracted cell with the release clamp, at commit 86a0206 and a 20 ns time step, the same grid dipped up to 370 mV, with VOUT 313 mV below VREF to 228 mV above it before the steps (Design review table, cases E1 to E10 and F1).
 
 ### Mismatch
 
@@ -308,7 +308,7 @@ Iq misses over mismatch at the crossing ss_lowrc_hot: 8 of the 30 samples draw m
 
 ### Supply rejection
 
-The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 49 kHz to 104 kHz at 10 pF. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified. Figures from the run of `make crossings` at commit c0111fc, at CI's seven corners:
+The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 49 kHz to 104 kHz at 10 pF. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified. Figures from the run of `make crossings` at commit 26fa004, at CI's seven corners:
 
 | Load at 10 pF | 1 kHz | 10 kHz | 100 kHz | Least, 10 Hz to 10 MHz |
 |---|---|---|---|---|
@@ -341,29 +341,29 @@ The five corners pair slow transistors with high resistors and capacitors, and f
 
 Each cell is the worst of the row's figures at that crossing. Whole run is signoff's verdict on the row over all twelve corners and crossings, and Worst at is where its worst figure lies.
 
-Typed out by doc/crossings.py from the run of make crossings at commit c0111fc.
+Typed out by doc/crossings.py from the run of make crossings at commit 26fa004.
 
 | Row | Limit | Unit | ss_lowrc_hot | ff_highrc_hot | ss_lowrc_cold | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold | Whole run | Worst at |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | quiescent_current | at most 20 | uA | 19.523 | 12.003 | 17.122 | 11.38 | 16.404 | 15.713 | 13.081 | met | ss_lowrc_hot |
-| phase_margin | at least 45 | deg | 58.325 | 60.554 | 64.703 | 68.527 | 55.873 | 59.715 | 67.603 | met | ff_hot cload=470p iload=0 |
-| gain_margin | at least 10 | dB | 15.797 | 13.268 | 16.723 | 16.488 | 13.37 | 15.628 | 16.571 | met | ff_hot cload=470p iload=0 |
+| phase_margin | at least 45 | deg | 58.343 | 60.573 | 64.72 | 68.544 | 55.892 | 59.733 | 67.619 | met | ff_hot cload=470p iload=0 |
+| gain_margin | at least 10 | dB | 15.798 | 13.268 | 16.724 | 16.489 | 13.37 | 15.629 | 16.573 | met | ff_hot cload=470p iload=0 |
 | load_regulation | at most 0.2 | mV/mA | 0.00023354 | 0.00042016 | 0.00033125 | 0.00025426 | 0.00041834 | 0.0004332 | 0.00021697 | met | sf_hot |
 | line_regulation | at most 5 | mV/V | 0.18562 | 0.20015 | 0.29561 | 0.2859 | 0.21923 | 0.24897 | 0.25139 | met | ss_cold |
-| undershoot | at most 150 | mV | 105.97 | 132.46 | 66.333 | 79.709 | 117.56 | 104.23 | 76.876 | met | ff_hot cload=100p |
-| settling | at most 20 | us | 4.809 | 9.139 | 3.867 | 5.795 | 6.043 | 6.275 | 4.815 | met | ff_highrc_hot cload=470p |
+| undershoot | at most 150 | mV | 105.82 | 132.38 | 66.295 | 79.736 | 117.54 | 104.24 | 76.793 | met | ff_hot cload=100p |
+| settling | at most 20 | us | 4.807 | 9.137 | 3.867 | 5.793 | 6.041 | 6.273 | 4.815 | met | ff_highrc_hot cload=470p |
 | output_error | at most 20 | mV | 0.087798 | 0.076794 | 0.046133 | 0.0821 | 0.067089 | 0.054372 | 0.067361 | met | ff_hot |
-| startup_time | at most 100 | us | 15.339 | 14.914 | 14.987 | 21.998 | 12.743 | 12.175 | 17.834 | met | ff_highrc_cold |
-| phase_margin_1n | at least 45 | deg | 44.053 | 45.895 | 50.302 | 54.172 | 41.86 | 45.242 | 53.167 | MISSED (stretch) | ff_hot cload=1n iload=0 |
-| gain_margin_1n | at least 10 | dB | 15.125 | 13.258 | 16.084 | 15.391 | 13.456 | 14.882 | 15.494 | met (stretch) | ff_hot cload=1n iload=0 |
+| startup_time | at most 100 | us | 15.339 | 14.913 | 14.986 | 21.967 | 12.742 | 12.176 | 17.834 | met | ff_highrc_cold |
+| phase_margin_1n | at least 45 | deg | 44.062 | 45.904 | 50.312 | 54.182 | 41.868 | 45.251 | 53.176 | MISSED (stretch) | ff_hot cload=1n iload=0 |
+| gain_margin_1n | at least 10 | dB | 15.125 | 13.258 | 16.084 | 15.391 | 13.456 | 14.882 | 15.495 | met (stretch) | ff_hot cload=1n iload=0 |
 | psrr_10k | at least 40 | dB | 19.749 | 13.591 | 20.272 | 15.68 | 17.876 | 16.449 | 17.657 | MISSED (stretch) | ff_highrc_hot iload=10m |
-| settling_1n | at most 20 | us | 15.893 | 26.593 | 14.873 | 19.591 | 19.561 | 20.699 | 16.999 | MISSED (stretch) | ff_highrc_hot cload=1n |
-| sink_phase_margin | at least 45 | deg | 56.162 | 57.236 | 70.457 | 53.985 | 56.74 | 68.359 | 57.925 | met | ff_cold cload=10p ipush=100u |
-| sink_gain_margin | at least 10 | dB | 14.813 | 15.105 | 13.97 | 14.343 | 14.843 | 13.443 | 15.573 | met | ss_cold cload=10p ipush=100u |
-| sink_phase_margin_mid | at least 45 | deg | 68.563 | 69.506 | 78.931 | 66.976 | 69.063 | 77.67 | 69.839 | met | ff_cold cload=100p ipush=100u |
-| sink_gain_margin_mid | at least 10 | dB | 19.158 | 19.398 | 18.285 | 18.595 | 19.159 | 17.771 | 19.858 | met | ss_cold cload=100p ipush=100u |
+| settling_1n | at most 20 | us | 15.887 | 26.583 | 14.867 | 19.581 | 19.551 | 20.689 | 16.991 | MISSED (stretch) | ff_highrc_hot cload=1n |
+| sink_phase_margin | at least 45 | deg | 56.07 | 57.138 | 70.388 | 53.886 | 56.642 | 68.279 | 57.834 | met | ff_cold cload=10p ipush=100u |
+| sink_gain_margin | at least 10 | dB | 14.787 | 15.077 | 13.943 | 14.316 | 14.815 | 13.414 | 15.547 | met | ss_cold cload=10p ipush=100u |
+| sink_phase_margin_mid | at least 45 | deg | 68.523 | 69.462 | 78.904 | 66.929 | 69.02 | 77.641 | 69.799 | met | ff_cold cload=100p ipush=100u |
+| sink_gain_margin_mid | at least 10 | dB | 19.142 | 19.381 | 18.268 | 18.579 | 19.142 | 17.753 | 19.842 | met | ss_cold cload=100p ipush=100u |
 
-Every binding row holds at every corner and crossing, the undershoot with the least margin, 11 mV at ff_hot, and the sink's rows, which the study also holds at 100 pF and 470 pF, with 7.8 degrees and 2.4 dB at ff_cold and ss_cold. Of the stretch rows, the 1 nF phase margin (41.9 deg at ff_lowrc_hot_low, 37.2 deg at ff_hot), the supply rejection and now the 1 nF settling (26.6 us at ff_highrc_hot, Load steps) miss.
+Every binding row holds at every corner and crossing, the undershoot with the least margin, 11 mV at ff_hot, and the sink's rows, which the study also holds at 100 pF and 470 pF, with 7.7 degrees and 2.4 dB at ff_cold and ss_cold. Of the stretch rows, the 1 nF phase margin (41.9 deg at ff_lowrc_hot_low, 37.2 deg at ff_hot), the supply rejection and now the 1 nF settling (26.6 us at ff_highrc_hot, Load steps) miss.
 
 ### Quiescent current
 
