@@ -47,19 +47,18 @@ The reference has a second stable state with no current. The start-up leaves it:
 
 `.ci/run` passes with an empty HOME and must end within the hour on 2 cores as well as on 8, since the next release adds two more configurations. signoff uses every core it is given, so the 2-core time binds (finding R20).
 
-Two clean clones at commit 174c627, each with an empty HOME, on this machine. The 8-core run shared its first 2 minutes with an earlier run of the same commit that was being stopped.
+A clean clone at commit 58d6f75 with an empty HOME, pinned to 2 cores on this machine, beside the figures at 174c627 before the sink's loop was compensated:
 
-| Part | pinned to 2 cores | 8 cores |
+| Part | 2 cores, 58d6f75 | 2 cores, 174c627 |
 |---|---|---|
-| installs | 0.7 min | 0.9 min |
-| build, both sizings, antenna check, pytest, DRC, LVS and extraction | 4.8 min | 4.9 min |
-| ldo: signoff spec, 7 corners | 15.2 min | 3.9 min |
-| ldo: signoff faults, 5 | 13.8 min | 7.9 min |
-| bias_tree: signoff spec, 5 corners and 30 samples | 4.1 min | 1.3 min |
-| bias_tree: signoff fault, 1 | 0.3 min | 0.3 min |
-| whole run | 38.9 min | 19.2 min |
+| installs | 0.7 min | 0.7 min |
+| build, both sizings, antenna check, pytest, DRC, LVS and extraction | 7.2 min | 4.8 min |
+| ldo: signoff spec, 7 corners | 22.7 min | 15.2 min |
+| ldo: signoff faults | 19.4 min, 6 faults | 13.8 min, 5 faults |
+| bias_tree: signoff spec and fault | 5.6 min | 4.4 min |
+| whole run | 55.6 min | 38.9 min |
 
-signoff's part for ldo on 2 cores is 29 minutes, over the 15 that the architecture budgets a design for three configurations in the hour. bias_tree takes 4.4 minutes of its 5. That leaves the 3.3 V variant about 21 minutes of the 2-core hour. The undershoot's mismatch draw runs outside CI for that reason (Mismatch).
+The run ends within the hour on 2 cores, but signoff's part for ldo now takes 42 minutes, against the 29 that left the 3.3 V variant its 15 (Open items). MC's 32 fingers are 32 devices of every extracted run, about a sixth of each run's time by the timing of case G8, and the sink's rows add 28 runs, about a minute in all on 2 cores. The undershoot's mismatch draw runs outside CI (Mismatch).
 
 ## Required tools
 
@@ -204,7 +203,7 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
 | no_cascodes (bias_tree) | both mirrors' cascodes and their bias removed from `designs/bias_tree.toml` | spec:line_sensitivity |
 
-Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 56 binding points (each refused, 0 dB), half_pass_w failed the phase margin at 4 points (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at four corners (1000 us printed, limit 100 us) and brought it up only after 131 us to 259 us at the other three, and no_guard_ring failed DRC. no_booster, the sink removed, made the steps after a release dip 178 mV to 648 mV at five corners and left two unsettled 6 us after the step (refused, 1000 mV printed) (finding R14). no_sink_compensation, MC removed, failed the sink's phase margin at all 14 points at 10 pF, each refused because the kick's ringing grew (0 degrees printed), while every point at 1 nF held (finding R25). The run's times are under Continuous integration.
+Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 56 binding points (each refused, 0 dB), half_pass_w failed the phase margin at 4 points (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at four corners (1000 us printed, limit 100 us) and brought it up only after 131 us to 259 us at the other three, and no_guard_ring failed DRC. no_booster, the sink removed, made the steps after a release dip 178 mV to 647 mV at five corners and left two unsettled 6 us after the step (refused, 1000 mV printed) (finding R14). no_sink_compensation, MC removed, failed the sink's phase margin at all 14 points at 10 pF, each refused because the kick's ringing grew (0 degrees printed), while every point at 1 nF held (finding R25). The run's times are under Continuous integration.
 
 ## Results
 
@@ -476,6 +475,7 @@ One output's sigma over that draw is 1.030 %, against the sizer's 1.062 % (`test
 | the 3.3 V variant | the next release's second part, started: see below |
 | antenna rules (tool) | signoff's DRC leaves them out for analog cells; `make antenna` stands in (Antenna rules) |
 | Iq over mismatch at ss_lowrc_hot | 8 of 30 samples above 20 uA (Mismatch); the row that draws Iq over mismatch runs at ff_hot, where it holds |
+| CI time on 2 cores | 55.6 minutes, signoff's part for ldo 42 of them, which leaves the 3.3 V variant under 10 minutes of the hour against its budget of 15; the benches must become cheaper without losing a point, a figure or accuracy before the variant joins CI (Continuous integration) |
 | settling at 1 nF (stretch) | 26.6 us at ff_highrc_hot, missed at four of twelve corners and crossings since MC and the present sink; it held with the landed sink (Load steps) |
 | the tree sizer's systematic error at tt and 1.0 V | -0.0008 % predicted against -0.0036 % on the bench, a strict xfail in `tests/test_tree_predictions.py` (Bias-distribution tree, Results) |
 
