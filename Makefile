@@ -128,7 +128,7 @@ crossings: extract
 	$(PYTHON) doc/crossings.py --run build/crossings --config signoff/ldo.toml --config signoff/crossings.toml \
 	  --out build/crossings/study.md
 	$(PYTHON) doc/restep.py --run build/crossings tt ss_hot ss_cold ff_cold ff_hot ss_lowrc_hot ss_lowrc_cold \
-	  ff_highrc_hot ff_highrc_cold ff_lowrc_hot_low sf_hot fs_cold > build/crossings/restep.md
+	  ff_highrc_hot ff_highrc_hot_high ff_highrc_cold ff_lowrc_hot_low sf_hot fs_cold > build/crossings/restep.md
 
 # Draw 30 mismatch samples of the load step at tt and ff_hot and of Iq at ss_hot, outside CI
 mismatch: extract

@@ -244,9 +244,8 @@ def test_garbled_limits_fail(tmp_path):
 
 # Second simulation: the sizer's Iq against the quiescent bench on the top cell's schematic at tt
 #
-# A listed miss since M3 and M4 at 7/8 um and M12 at 27/8 um mirror MBP's 2/8 um: their drains sit 0.2 V to 0.3 V
-# below VIN, so they carry about 0.7 times the W/L ratio, and the estimate reads 16.8 uA against 14.5 uA, 16 % high
-@pytest.mark.xfail(strict=True, reason="W/L ratios of the wide PMOS mirrors read about 1.4 times their currents")
+# Expect little margin: M3 and M4 at 7/8 um and M12 at 29/8 um mirror MBP's 2/8 um with their drains 0.2 V to 0.3 V
+# below VIN, so they carry about 0.7 times the W/L ratio, and the estimate reads 16.6 uA against 14.5 uA, 14 % high
 def test_quiescent_estimate_against_bench(bench, tmp_path, typical):
     design = load(ROOT / "designs" / "ldo.toml")
     estimate = sizer.estimate_iq(design, [typical], tmp_path / "estimate")[0][typical.name]
@@ -319,8 +318,8 @@ def test_iq_corners_add_the_crossings():
     names = [corner.name for corner in sizer.iq_corners()]
     print(f"Iq corners: {', '.join(names)}")
     assert names[:5] == [corner.name for corner in spice.corners()]
-    assert {"ss_lowrc_hot", "ss_lowrc_cold", "ff_highrc_hot", "sf_hot", "fs_cold"} <= set(names)
-    assert len(names) == len(set(names)) == 12
+    assert {"ss_lowrc_hot", "ss_lowrc_cold", "ff_highrc_hot", "ff_highrc_hot_high", "sf_hot", "fs_cold"} <= set(names)
+    assert len(names) == len(set(names)) == 13
 
 
 def test_iq_corners_refuse_a_corner_twice(tmp_path):
