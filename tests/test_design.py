@@ -25,7 +25,7 @@ def test_default_design_loads():
     design = load(DESIGN)
     print(f"loaded {design.cell}: {len(design.transistors)} transistors, {len(design.capacitors)} capacitors")
     assert design.cell == "ldo_core"
-    assert design.transistors["MP"].total_w == pytest.approx(330.0)
+    assert design.transistors["MP"].total_w == pytest.approx(300.0)
     assert design.capacitors["CC2"].farads == pytest.approx(10.51e-12, rel=0.01)
     assert design.capacitors["CM"].farads == pytest.approx(6.0e-12, rel=0.01)
 
@@ -35,9 +35,9 @@ def test_default_design_loads():
     ("[transistor.M1]\nw = 4.0", "[transistor.M1]\nw = 0.42", "[transistor.M1]\nw = 0.41"),
     ("[transistor.M1]\nw = 4.0", "[transistor.M1]\nw = 100.0", "[transistor.M1]\nw = 100.01"),
     ("[transistor.MP]\nw = 5.0\nl = 0.15", "[transistor.MP]\nw = 5.0\nl = 0.15", "[transistor.MP]\nw = 5.0\nl = 0.149"),
-    ("[transistor.M12]\nw = 14.5\nl = 8.0", "[transistor.M12]\nw = 14.5\nl = 100.0", "[transistor.M12]\nw = 14.5\nl = 100.1"),
-    ("fingers = 66", "fingers = 1", "fingers = 0"),
-    ("fingers = 66", "fingers = 1000", "fingers = 1001"),
+    ("[transistor.M12]\nw = 13.5\nl = 8.0", "[transistor.M12]\nw = 13.5\nl = 100.0", "[transistor.M12]\nw = 13.5\nl = 100.1"),
+    ("fingers = 60", "fingers = 1", "fingers = 0"),
+    ("fingers = 60", "fingers = 1000", "fingers = 1001"),
     ("[capacitor.CC1]\nw = 27.25", "[capacitor.CC1]\nw = 30.0", "[capacitor.CC1]\nw = 30.01"),
     ("[capacitor.CC1]\nw = 27.25", "[capacitor.CC1]\nw = 2.0", "[capacitor.CC1]\nw = 1.99"),
     ("units = 7", "units = 100", "units = 101"),
@@ -55,7 +55,7 @@ def test_bounds(tmp_path, old, inside, outside):
 
 def test_whole_numbers_and_types(tmp_path):
     with pytest.raises(DesignError, match="whole number"):
-        load(edited(tmp_path, "fingers = 66", "fingers = 66.5"))
+        load(edited(tmp_path, "fingers = 60", "fingers = 60.5"))
     with pytest.raises(DesignError, match="not a number"):
         load(edited(tmp_path, "units = 7", 'units = "7"'))
     with pytest.raises(DesignError, match="not a number"):
@@ -72,7 +72,7 @@ def test_missing_and_unknown_entries(tmp_path):
     with pytest.raises(DesignError, match="unknown key M77"):
         load(edited(tmp_path, "[transistor.M7]", "[transistor.M77]"))
     with pytest.raises(DesignError, match="unknown key"):
-        load(edited(tmp_path, "fingers = 66", "fingers = 66\nmultiplier = 2"))
+        load(edited(tmp_path, "fingers = 60", "fingers = 60\nmultiplier = 2"))
     with pytest.raises(DesignError, match=r"CC1\]: missing"):
         load(edited(tmp_path, "[capacitor.CC1]\nw = 27.25\nl = 27.25\nunits = 1\n", ""))
 
@@ -166,7 +166,7 @@ def test_garbled_file(tmp_path):
 
 def test_bad_design_writes_nothing(tmp_path):
     from sneldo import cli
-    bad = edited(tmp_path, "fingers = 66", "fingers = 0")
+    bad = edited(tmp_path, "fingers = 60", "fingers = 0")
     output = tmp_path / "out" / "ldo_core.tcl"
     assert cli.main(["layout-params", str(bad), str(output)]) == 2
     assert not output.exists()

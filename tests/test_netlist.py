@@ -107,7 +107,7 @@ def test_generator_refuses_bad_design(tmp_path):
     if not HDL21_PYTHON.exists():
         pytest.fail(f"{HDL21_PYTHON} is missing")
     bad = tmp_path / "bad.toml"
-    bad.write_text((ROOT / "designs" / "ldo.toml").read_text().replace("fingers = 66", "fingers = -1"))
+    bad.write_text((ROOT / "designs" / "ldo.toml").read_text().replace("fingers = 60", "fingers = -1"))
     output = tmp_path / "out.spice"
     done = subprocess.run([str(HDL21_PYTHON), str(GENERATOR), str(bad), str(output)], cwd=ROOT, capture_output=True, text=True)
     print(done.stderr.strip())
