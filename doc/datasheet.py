@@ -17,7 +17,9 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUSES = {"met": "met", "missed": "MISSED", "measured": "measured", "not measured": "NOT MEASURED"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALES = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-CONDITIONS = {"iload": "Load current (A)", "cload": "Load capacitance (F)"}
+CONDITIONS = {"iload": "Load current (A)", "cload": "Load capacitance (F)",
+              "ipush": "Current fed into VOUT (A), a stimulus of the sink loop bench only: the load must never feed "
+                       "current into VOUT"}
 SENSES = {"min": "at least", "max": "at most"}
 RELEASE_FIGURES = ["release_10p_ring_mv", "release_10p_below_mv"]
 RELEASE_HEADER = ["Corner", "Ringing 2 us to 4 us after the release (mV, peak to peak)", "Fall below VREF (mV)"]
@@ -29,7 +31,7 @@ RELEASE_TEXT = (
 PORTS = [["VIN", "supply", "Input supply"], ["VSS", "ground", "Ground"],
          ["VREF", "input", "Reference from the SoC, which VOUT follows"],
          ["FB", "input", "Feedback. Tie it to VOUT at the load. It stays a port so that the stability bench can break "
-          "the loop"], ["VOUT", "output", "Regulated output"]]
+          "the loop"], ["VOUT", "output", "Regulated output, 0 mA to 10 mA drawn by the load. The load must never feed current into it"]]
 DESCRIPTION = (
     f"`{TOP}` is a low-dropout regulator built in SKY130 (sky130A) that holds VOUT at VREF, the 1.4 V reference from "
     "the SoC. Indirect-direct nested Miller compensation keeps its loop stable without an output capacitor, so you "

@@ -991,6 +991,18 @@ Findings of the review of the device sizer, the variant's plan and the budgets
        corner, and the study rows at 100 pF and 470 pF in
        ``make crossings``; the fault no_sink_compensation; the load step
        bench's release at 10 pF; tests/test_sink_loop.py. Cases G1 to G8.
+   * - R26
+     - ff, high R and C, 85 C, 1.95 V, never run: 153 mV after a release,
+       and the start-up oscillating near 1 MHz.
+     - medium
+     - MS2 doubled; Cm four units, Co1 8 um, the pass device 60 fingers.
+     - Crossing ff_highrc_hot_high of signoff/crossings.toml, outside CI.
+   * - R27
+     - The README claimed every corner and crossing, and the datasheet
+       listed ipush beside the load's conditions.
+     - low
+     - The claims name the corners run; the load never feeds VOUT.
+     - README and doc/datasheet.py.
 
 Cases of the sink's own loop
 ----------------------------

@@ -260,9 +260,8 @@ def test_quiescent_estimate_against_bench(bench, tmp_path, typical):
 # The guard bands cover what the tables' model reads above the committed probe report, point by point
 #
 # A listed miss since M12 grew to 27 um and M3 and M4 shrank to 7 um (case F12): at ff_hot the tables read the gain
-# margin up to 6.7 dB above the probe (22.5 dB against 15.8 dB at 100 uA and 10 pF, with MC on VOUT), past the 5 dB
-# guard; the phase margin stays within -3.9 to +1.7 degrees
-@pytest.mark.xfail(strict=True, reason="tables read the gain margin at ff_hot up to 6.7 dB above the probe, past the guard")
+# margin up to 6.5 dB above the probe, past the 5 dB guard; the phase margin stays within -3.4 to +1.7 degrees
+@pytest.mark.xfail(strict=True, reason="tables read the gain margin at ff_hot up to 6.5 dB above the probe, past the guard")
 def test_guards_cover_probe_report(tmp_path):
     design = load(ROOT / "designs" / "ldo.toml")
     corners = {corner.name: corner for corner in spice.corners()}

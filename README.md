@@ -2,9 +2,11 @@
 
 Sneldo sizes output-capacitorless LDO regulators that use indirect-direct nested Miller compensation (Limpisawas and Wattanapanitch, "A Low-Power Wide-Load-Range Output-Capacitorless Low-Dropout Voltage Regulator With Indirect-Direct Nested Miller Compensation", Sections III to V), and proves the method on a SKY130 regulator that is laid out in Magic and signed off.
 
-The regulator is the top cell `ldo`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds two cells. `ldo_core` holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 360 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, a poly bleeder, a sink on VOUT and the MOS capacitor MC on VOUT. `ldo_bias`, a self-biased current reference with a start-up circuit, feeds the core's bias current into the core's port IBIAS, which is an inner net of `ldo`. The second block, `bias_tree`, takes one reference current and delivers eight copies, so that eight regulators share one reference (Bias-distribution tree).
+The regulator is the top cell `ldo`, a 1.4 V regulator fed from 1.65 V to 1.95 V that supplies 0 mA to 10 mA. It holds two cells. `ldo_core` holds the error amplifier (a folded cascode with an NMOS input pair, a wide-swing cascoded NMOS mirror, and a common-source second stage), a 300 um pfet_01v8 pass device, the MIM capacitors Cc1, Cc2, Cm and Co1, a poly bleeder, a sink on VOUT and the MOS capacitor MC on VOUT. `ldo_bias`, a self-biased current reference with a start-up circuit, feeds the core's bias current into the core's port IBIAS, which is an inner net of `ldo`. The second block, `bias_tree`, takes one reference current and delivers eight copies, so that eight regulators share one reference (Bias-distribution tree).
 
 The mirror's cascodes M7C and M8C hold the drains of M7 and M8 at the same voltage, 0.15 V to 0.24 V over the corners, however far Vo1 swings with VIN. Without them, Vo1's swing through M8's output conductance became an input offset of 5.3 mV/V. Their gate bias vbn comes from a long diode MBN fed with 0.25 uA by MBF.
+
+In the second stage, Vo1 drives M9 into the diode M10, which M11 copies twice onto the pass gate against M12's bias. When a load arrives, Cm carries VOUT's dip onto Vo1, and M9 then pulls the pass gate down. Two choices let that happen soon enough at the top of the supply range, where the pass device rests furthest below threshold at no load. Cm has four units and Co1 is a single 8 um plate, so that Vo1 follows nearly all of VOUT's dip. The pass device, 60 fingers of 5/0.15 um, is no wider than 10 mA at ss_cold and 1.65 V needs, since a wider gate turns on later. At ss_cold and 10 mA its gate sits at 0.18 V, four times M11's VDSAT (schematic).
 
 The sink on VOUT (MKT to MKS) is the transient path. It keeps a load that returns soon after a release from finding the loop wound up, by pulling VOUT back to VREF after the release's overshoot. The low-threshold pair MKA and MKB compares FB with VREF on a tail MKT of one IBIAS; MKB is 1.5 times MKA. MKQ copies MKA's current twice over against MKR's one IBIAS, and the excess feeds the diode MKD, which the sink MKS, 7/0.15 um, copies onto VOUT. MKD's source sits on RK (four segments, about 240 kOhm), so the copy grows faster than MKD's current and the sink still takes 100 uA at ss_cold. At rest MKR holds MKS off, so the sink draws 2.5 pA at tt and nothing that Iq shows; 50 mV above VREF it sinks 31 uA and 100 mV above 178 uA (`tests/test_sink.py`, with a hand calculation of MKD's current and a second simulation of MKD, RK and MKS alone). The sink turns on where MKS carries 1 uA, 29.8 mV above VREF on average, with a sigma of 5.3 mV and at least 18.3 mV over 40 mismatch samples at ff_hot (schematic, case G7 of the design review table), well clear of the output's offset. It acts on VOUT alone and adds no path to the pass gate. It keeps no state beyond its own nodes' time constants: a comparator that fires in bursts, the release clamp that it replaces, made each dip depend on which part of a burst the returning load met (Design review table, cases C5, E1 to E10 and F1 to F12). Neither a gate bound nor a fast path to the pass gate is fitted: a gate bound beside the sink changed no dip by 1 mV (case F9), and the step from rest is caught by the second stage's current, M12 at 13.5 times MBP's branch (case F5). No first-stage boost is fitted either: the step from rest meets the undershoot row through Cm, and every boost tried made it worse (cases B1 to B5).
 
@@ -25,7 +27,7 @@ The reference is a beta multiplier with a CTAT branch. MQ2 is four copies of MQ1
 
 `pytest tests/test_reference.py -s` prints these, from operating points of the schematic of `ldo_bias` into a copy of the core's MB0 diode. Its hand calculation takes the branch as n UT ln 4 / RQ, which the simulated branch falls 10 % to 14 % below at tt, ss_cold and ff_hot, and the CTAT part as MT1's voltage, from a second simulation of MT1 alone as a diode, over RT. The CTAT branch gives 0.19 uA at tt, 0.23 uA at ss_cold and 0.16 uA at ff_hot. The greatest current over the least is 1.44 over the five corners, against 1.80 for T / R alone, and 1.64 with the crossing ss_lowrc_hot, where low resistors meet the slow transistors' high CTAT voltage.
 
-The reference has a second stable state with no current. The start-up leaves it: MS3 and MS4, two long PMOS in series with their gates on MQ1's gate, pull the start node up while no current flows, MS1 then pulls the PMOS gates down, and once the reference runs MS2 holds the start node low. Without it the reference stays off when VIN ramps, which the no_startup fault shows (Faults). The CTAT branch has no state of its own without current: with RT's current at zero, MT1 is off, MT0 pulls MT2's gate down and MT2 conducts.
+The reference has a second stable state with no current. The start-up leaves it: MS3 and MS4, two long PMOS in series with their gates on MQ1's gate, pull the start node up while no current flows, MS1 then pulls the PMOS gates down, and once the reference runs MS2 holds the start node low. MS2 has four fingers of 10/2 um so that it holds the start node near VSS where MS3 and MS4 pull hardest against the least reference current, at ff, high resistors, 85 °C and 1.95 V. With two fingers the start node sat at 0.36 V there, MS1 stayed half on, and the reference oscillated near 1 MHz, so that every kick of the stability bench rang on. Without it the reference stays off when VIN ramps, which the no_startup fault shows (Faults). The CTAT branch has no state of its own without current: with RT's current at zero, MT1 is off, MT0 pulls MT2's gate down and MT2 conducts.
 
 ## Commands
 
@@ -47,18 +49,18 @@ The reference has a second stable state with no current. The start-up leaves it:
 
 `.ci/run` passes with an empty HOME and must end within the hour on 2 cores as well as on 8, since the next release adds two more configurations. signoff uses every core it is given, so the 2-core time binds (finding R20).
 
-A clean clone at commit 58d6f75 with an empty HOME, pinned to 2 cores on this machine, beside the figures at 174c627 before the sink's loop was compensated:
+Clean clones with an empty HOME, pinned to 2 cores on this machine. At commit c577fba the crossing ff_highrc_hot_high stood among the corners of `signoff/ldo.toml`, which made eight; it has since moved to `signoff/crossings.toml` (Corner crossings):
 
-| Part | 2 cores, 58d6f75 | 2 cores, 174c627 |
+| Part | 2 cores, c577fba, 8 corners | 2 cores, 58d6f75, 7 corners |
 |---|---|---|
-| installs | 0.7 min | 0.7 min |
-| build, both sizings, antenna check, pytest, DRC, LVS and extraction | 7.2 min | 4.8 min |
-| ldo: signoff spec, 7 corners | 22.7 min | 15.2 min |
-| ldo: signoff faults | 19.4 min, 6 faults | 13.8 min, 5 faults |
-| bias_tree: signoff spec and fault | 5.6 min | 4.4 min |
-| whole run | 55.6 min | 38.9 min |
+| installs | 0.9 min | 0.7 min |
+| build, both sizings, antenna check, pytest, DRC, LVS and extraction | 7.2 min | 7.2 min |
+| ldo: signoff spec | 25.1 min | 22.7 min |
+| ldo: signoff faults | 22.0 min, 6 faults | 19.4 min, 6 faults |
+| bias_tree: signoff spec and fault | 5.0 min | 5.6 min |
+| whole run | 59.5 min | 55.6 min |
 
-The run ends within the hour on 2 cores, but signoff's part for ldo now takes 42 minutes, against the 29 that left the 3.3 V variant its 15 (Open items). MC's 32 fingers are 32 devices of every extracted run, about a sixth of each run's time by the timing of case G8, and the sink's rows add 28 runs, about a minute in all on 2 cores. The undershoot's mismatch draw runs outside CI (Mismatch).
+The eighth corner left 0.5 minutes of the hour, too little to rely on, so CI runs seven. Even so signoff's part for ldo takes about 42 minutes, against the 29 that left the 3.3 V variant its 15 (Open items). MC's 32 fingers are 32 devices of every extracted run, about a sixth of each run's time by the timing of case G8, and the sink's rows add 28 runs, about a minute in all on 2 cores. The undershoot's mismatch draw runs outside CI (Mismatch).
 
 ## Required tools
 
@@ -79,7 +81,7 @@ The run ends within the hour on 2 cores, but signoff's part for ldo now takes 42
 | VSS | ground | substrate and ground |
 | VREF | input | 1.4 V reference, high impedance |
 | FB | input | sense input, tied to VOUT at the load |
-| VOUT | output | regulated output, 0 mA to 10 mA |
+| VOUT | output | regulated output, 0 mA to 10 mA drawn by the load. The load must never feed current into VOUT. The sink loop bench's ipush is a stimulus for the sink's own loop, not an operating condition |
 
 FB is a port of its own so that the stability bench can break the loop for Tian's probe. `ldo_core` has these ports and IBIAS, a bias current into an NMOS diode, and `ldo_bias` has VIN, VSS and IBIAS. `doc/datasheet.md` gives the ports, conditions and figures of the last sign-off run.
 
@@ -126,11 +128,11 @@ The parameters come from an ngspice operating point of the schematic at each loa
 
 The tables and an operating point of the top cell agree at 1 mA, 470 pF and tt within a factor of 2 in every parameter (`test_tables_against_operating_point` in tests/test_model.py), ro1 at 0.72 times the operating point's. With M3 and M4 at 9 um, before case F12, the tables' fixed node estimates put ro1 at 0.38 times and the test stood as a listed miss.
 
-In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 84 (the five corners and the crossings ss_lowrc_hot and ff_highrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.90 to 1.14 times the probe's, its phase margin within -3.7 to +2.6 degrees and its gain margin within -1.4 to +5.3 dB. The node equations (3) to (5) alone read 5.8 to 13.9 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file; in that run the model took 0.159 s for all 84 points and 2.6 s more for their operating points, against 170.1 s for signoff's probe runs on 6 cores, which other runs shared.
+In the run of `make report` that wrote `doc/probe_report.txt`, on the extracted top cell, no point of the 84 (the five corners and the crossings ss_lowrc_hot and ff_highrc_hot, four loads, three capacitors) missed by more than 1.5 times. The circuit form's crossover lies within 0.90 to 1.14 times the probe's, its phase margin within -3.1 to +2.6 degrees and its gain margin within -1.4 to +5.1 dB. The node equations (3) to (5) alone read 5.5 to 12.5 degrees too much, because they leave out the fold nodes and the first stage's mirror, whose poles lie at a few MHz. The report prints its times and keeps them out of the committed file; in that run the model took 0.183 s for all 84 points and 4.3 s more for their operating points, against 524.8 s for signoff's probe runs on 6 cores, which other runs shared.
 
 ## Sizing
 
-`sneldo size designs/ldo.toml --out designs/ldo_sized.toml` (sneldo/sizer.py, run by `make size`) chooses Cc1, Cc2, Cm and Co1 as whole MIM units and keeps every device, the bias and the bleeder. It reads the corners and bounds of `signoff/ldo.limits.toml`, biases the circuit form of the loop model from the gm/ID tables at every corner, and tries every set of units: Cc1 1 to 4, Cc2 1 to 10, Cm 2 to 4 and Co1 1 to 3. The design's bias current is scaled at each corner by the reference's current there, from an operating point of `ldo_bias`, and the reference's own draw is added (findings R4 and R12). Iq is held at the crossings as well, those of `signoff/ldo.toml` and `signoff/crossings.toml` (finding R19), and the sizer's IBIAS matches the current into MB0 in an operating point of the top cell within 1 nA at the five corners and ss_lowrc_hot (`test_sizer_ibias_against_top_cell`). The mirror ratios leave out channel-length modulation, so the estimate of Iq is scaled to one operating point of the top cell's schematic at tt. Since case F12 the wide PMOS mirrors M3, M4 and M12, whose drains sit 0.2 V to 0.3 V below VIN, carry about 0.7 times their W/L ratios, so the raw estimate reads 16 % high at tt, and the scaled one 4 % high at ff_hot and 1 % low at ss_lowrc_hot (19.2 uA against 19.34 uA); the two checks in `tests/test_sizer.py` that held it within 15 % and 3 % stand as listed misses. Both runs read the committed netlists `cells/ldo_bias.spice` and `cells/ldo.spice`, so a design file whose devices differ from the default's needs `make netlist DESIGN=...` before it is sized; the capacitors, which the sizer changes, do not enter either run.
+`sneldo size designs/ldo.toml --out designs/ldo_sized.toml` (sneldo/sizer.py, run by `make size`) chooses Cc1, Cc2, Cm and Co1 as whole MIM units and keeps every device, the bias and the bleeder. It reads the corners and bounds of `signoff/ldo.limits.toml`, biases the circuit form of the loop model from the gm/ID tables at every corner, and tries every set of units: Cc1 1 to 4, Cc2 1 to 10, Cm 2 to 4 and Co1 1 to 3. The design's bias current is scaled at each corner by the reference's current there, from an operating point of `ldo_bias`, and the reference's own draw is added (findings R4 and R12). Iq is held at the crossings as well, those of `signoff/ldo.toml` and `signoff/crossings.toml` (finding R19), and the sizer's IBIAS matches the current into MB0 in an operating point of the top cell within 1 nA at the five corners and ss_lowrc_hot (`test_sizer_ibias_against_top_cell`). The mirror ratios leave out channel-length modulation, so the estimate of Iq is scaled to one operating point of the top cell's schematic at tt. Since case F12 the wide PMOS mirrors M3, M4 and M12, whose drains sit 0.2 V to 0.3 V below VIN, carry about 0.7 times their W/L ratios, so the raw estimate reads 16 % high at tt, and the scaled one 3 % high at ff_hot and 1 % low at ss_lowrc_hot (19.4 uA against 19.56 uA on the schematic); the two checks in `tests/test_sizer.py` that held it within 15 % and 3 % stand as listed misses. Both runs read the committed netlists `cells/ldo_bias.spice` and `cells/ldo.spice`, so a design file whose devices differ from the default's needs `make netlist DESIGN=...` before it is sized; the capacitors, which the sizer changes, do not enter either run.
 
 A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF and 470 pF:
 
@@ -143,9 +145,9 @@ A set must meet, at every corner and at 0, 0.1, 1 and 10 mA with 10 pF, 100 pF a
 | Iq, every mirrored current scaled by the spread | within the specification |
 | area, from the landed core's and the change of plate area | within the specification |
 
-The guards covered what the model read above the probe after extraction until case F12 of the design review. Since then the model reads the phase margin at most 2.6 degrees above the probe from operating points (`doc/probe_report.txt`) and 1.7 degrees from the tables, within the guard, but the gain margin up to 5.3 dB above it from operating points and up to 6.7 dB from the tables at ff_hot, past the guard of 5 dB. `test_guards_cover_probe_report` checks this point by point and stands as a listed miss. The sizer's choice is therefore not guarded in its gain margin; the signed-off default meets the row by probe (Results). Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
+The guards covered what the model read above the probe after extraction until case F12 of the design review. Since then the model reads the phase margin at most 2.6 degrees above the probe from operating points (`doc/probe_report.txt`) and 1.7 degrees from the tables, within the guard, but the gain margin up to 5.1 dB above it from operating points and up to 6.5 dB from the tables at ff_hot, past the guard of 5 dB. `test_guards_cover_probe_report` checks this point by point and stands as a listed miss. The sizer's choice is therefore not guarded in its gain margin; the signed-off default meets the row by probe (Results). Cm stays at two units or more, because the model has no large-signal step and Cm at one unit made the step from rest dip 156 mV at tt after extraction (Design review table, case Z1). The sizer picks the set with the largest worst crossover over those points, a tie going to the smaller plate area and then to the larger crossover at 1 nF. The 1 nF points are printed beside the others and constrain nothing (R13). A set that no point allows stops the sizer with the constraint that bound most sets, and nothing is written.
 
-`doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 9, Cm 2 and Co1 1 unit (the default has Cc2 7 and Cm 3; the model cannot weigh Cm since it has no large-signal step), a worst crossover in the model of 56.0 kHz, and 9,156 um2 of plate against 8,413 um2. The model counts MC on VOUT at 7.73 fF/um2, its gate capacitance at tt and 1.4 V, which slows the output and moved the choice from Cc2 7 to 9.
+`doc/sizing_report.txt` gives every point's case, omega_p / omega_o2,2, crossover, margins and highest Q. The sizing chose Cc1 1, Cc2 8, Cm 2 and Co1 1 unit (the default has Cc2 7 and Cm 4; the model cannot weigh Cm since it has no large-signal step), a worst crossover in the model of 58.7 kHz, and 8,232 um2 of plate against 8,975 um2. The model counts MC on VOUT at 7.73 fF/um2, its gate capacitance at tt and 1.4 V, which slows the output and moves the choice toward a larger Cc2.
 
 In a `signoff run signoff/ldo.toml --only drc,lvs,pex,spec` of a copy of the project at commit 21a0a29, before the Iq mend and the crossing corner, built from `designs/ldo_sized.toml`, the sized top cell passed DRC, LVS and PEX, crossed over 6 % to 11 % faster at every corner and met every binding row:
 
@@ -196,7 +198,7 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 | Fault | Patch | Must fail |
 |---|---|---|
 | no_cm | Cm removed from the design file | spec:gain_margin |
-| half_pass_w | the pass device halved to 36 fingers | spec:phase_margin |
+| half_pass_w | the pass device halved to 30 fingers | spec:phase_margin |
 | no_booster | the whole transient path, the sink on VOUT MKT to MKS and RK, removed from the design file | spec:undershoot |
 | no_sink_compensation | the MOS capacitor MC, the sink loop's dominant pole, removed from the design file | spec:sink_phase_margin |
 | no_startup | the start-up MS1 to MS4 removed from the design file | spec:startup_time |
@@ -211,17 +213,18 @@ Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm
 
 | Corner | Least phase margin | Least gain margin | Iq | Line regulation | Load regulation | Output error | Start-up | PSRR at 10 kHz, least |
 |---|---|---|---|---|---|---|---|---|
-| tt | 62.0 deg | 15.9 dB | 14.6 uA | 0.22 mV/V | 0.0003 mV/mA | 0.06 mV | 15.5 us | 17.4 dB |
-| ss_hot | 63.7 deg | 15.7 dB | 13.8 uA | 0.19 mV/V | 0.0003 mV/mA | 0.04 mV | 12.1 us | 14.4 dB |
-| ss_cold | 68.8 deg | 17.0 dB | 12.5 uA | 0.32 mV/V | 0.0004 mV/mA | 0.04 mV | 18.3 us | 16.0 dB |
-| ff_cold | 64.4 deg | 16.5 dB | 15.5 uA | 0.29 mV/V | 0.0002 mV/mA | 0.07 mV | 16.1 us | 20.0 dB |
-| ff_hot | 50.1 deg | 12.4 dB | 16.8 uA | 0.22 mV/V | 0.0004 mV/mA | 0.13 mV | 17.1 us | 18.8 dB |
-| ss_lowrc_hot | 58.3 deg | 15.8 dB | 19.5 uA | 0.19 mV/V | 0.0002 mV/mA | 0.09 mV | 15.3 us | 19.7 dB |
-| ff_highrc_hot | 60.6 deg | 13.3 dB | 12.0 uA | 0.20 mV/V | 0.0004 mV/mA | 0.08 mV | 14.9 us | 13.6 dB |
+| tt | 65.5 deg | 16.5 dB | 14.6 uA | 0.22 mV/V | 0.0003 mV/mA | 0.06 mV | 14.8 us | 16.8 dB |
+| ss_hot | 66.8 deg | 16.4 dB | 13.8 uA | 0.19 mV/V | 0.0004 mV/mA | 0.04 mV | 13.2 us | 13.6 dB |
+| ss_cold | 71.5 deg | 17.7 dB | 12.5 uA | 0.32 mV/V | 0.0004 mV/mA | 0.04 mV | 15.8 us | 15.2 dB |
+| ff_cold | 67.7 deg | 17.3 dB | 15.5 uA | 0.29 mV/V | 0.0003 mV/mA | 0.07 mV | 16.1 us | 19.3 dB |
+| ff_hot | 54.3 deg | 13.0 dB | 16.9 uA | 0.22 mV/V | 0.0004 mV/mA | 0.13 mV | 17.0 us | 18.2 dB |
+| ss_lowrc_hot | 61.8 deg | 16.4 dB | 19.5 uA | 0.19 mV/V | 0.0002 mV/mA | 0.09 mV | 15.1 us | 19.1 dB |
+| ff_highrc_hot | 64.2 deg | 14.1 dB | 12.0 uA | 0.21 mV/V | 0.0004 mV/mA | 0.08 mV | 12.3 us | 12.8 dB |
+| ff_highrc_hot_high | 58.1 deg | 12.9 dB | 12.4 uA | 0.21 mV/V | 0.0004 mV/mA | 0.14 mV | 21.8 us | 13.8 dB |
 
-The figures above are those of the run of `make crossings` at commit 26fa004, whose corners include CI's seven; `doc/datasheet.md` gives the same from the CI run that it names. The least margins lie at ff_hot, no load and 470 pF, where the reference's larger current raises the first stage's gm and so the no-load crossover. MC's 124 pF on VOUT took them from 55.4 to 50.1 degrees there (case G7), and the fold current of M3 and M4, cut from 9 um to 7 um to pay for the transient path, holds them (case F11). Iq is highest at the crossing ss_lowrc_hot, where the low resistors raise the bleeder and the reference (Corner crossings). Over 20 mismatch samples at tt the output error reaches 5.1 mV, and over 30 at ff_hot Iq reaches 17.6 uA. At 1 nF, a stretch row, the least are 37.2 deg (ff_hot, no load), below the row's 45 deg, and 13.1 dB. The cell `ldo` takes 62,870 um2, of which `ldo_core` takes 40,596 um2 and `ldo_bias` 11,298 um2; MC's four rows above the MIM array take about 18,000 um2 of the core.
+The figures above are those of the run of `make crossings` at commit dfefd98, whose tree held only document edits beside it, whose corners include CI's seven and ff_highrc_hot_high, which CI leaves out; `doc/datasheet.md` gives CI's seven from the CI run that it names. The least phase margin lies at ff_hot, no load and 470 pF, where the reference's larger current raises the first stage's gm and so the no-load crossover, and the least gain margin at ff_highrc_hot_high, at the same load. MC's 124 pF on VOUT took the phase margin there from 55.4 to 50.1 degrees (case G7), the fold current of M3 and M4, cut from 9 um to 7 um to pay for the transient path, holds it (case F11), and the changes of finding R26 raised it to 54.3 degrees. Iq is highest at the crossing ss_lowrc_hot, where the low resistors raise the bleeder and the reference (Corner crossings). Over 20 mismatch samples at tt the output error reaches 4.6 mV, and over 30 at ff_hot Iq reaches 18.0 uA. At 1 nF, a stretch row, the least are 40.8 deg (ff_hot, no load), below the row's 45 deg, and 13.2 dB. The cell `ldo` takes 69,571 um2, of which `ldo_core` takes 47,297 um2 and `ldo_bias` 11,298 um2; MC's four rows above the MIM array take about 18,000 um2 of the core, and Cm's fourth unit opened a seventh column of the array, about 7,000 um2.
 
-On the 10 us ramp VOUT rises above 1.4 V by up to 236 mV (ff_hot) and 191 mV (ss_lowrc_hot) before it settles, 57 mV at tt and under 113 mV at every other corner and crossing. A load powered from VOUT sees that peak; the sink cannot lower it, since it takes its tail from IBIAS, which the reference only feeds once it runs (case F15). With a 1 ms ramp VOUT is within the band after 558 us to 874 us.
+On the 10 us ramp VOUT rises above 1.4 V by up to 202 mV (ff_hot), 160 mV (ff_highrc_hot_high) and 152 mV (ss_lowrc_hot) before it settles, 43 mV at tt and under 112 mV at every other corner and crossing. A load powered from VOUT sees that peak; the sink cannot lower it, since it takes its tail from IBIAS, which the reference only feeds once it runs (case F15). With a 1 ms ramp VOUT is within the band after 561 us to 874 us.
 
 ### The sink's own loop
 
@@ -229,68 +232,71 @@ Margins of the sink's loop on the extracted top cell from the same run, at 20 uA
 
 | Corner | sink PM 10 pF, 20 uA and 100 uA | sink GM 10 pF | sink PM 1 nF | sink GM 1 nF | sink PM 100 pF and 470 pF | sink GM 100 pF and 470 pF |
 |---|---|---|---|---|---|---|
-| tt | 68.4 and 59.5 deg | 18.4 and 16.0 dB | 87.8 and 86.9 deg | 36.7 and 34.1 dB | 71.1 deg | 20.3 dB |
-| ss_hot | 67.5 and 54.7 deg | 17.8 and 13.7 dB | 87.7 and 86.0 deg | 36.2 and 31.9 dB | 67.7 deg | 18.0 dB |
-| ss_cold | 69.5 and 63.0 deg | 17.7 and 12.4 dB | 88.0 and 88.1 deg | 36.0 and 30.5 dB | 74.1 deg | 16.7 dB |
-| ff_cold | 70.2 and 52.7 deg | 19.1 and 13.9 dB | 88.0 and 85.6 deg | 37.3 and 32.0 dB | 65.9 deg | 18.2 dB |
-| ff_hot | 66.1 and 55.0 deg | 17.4 and 14.4 dB | 87.5 and 86.2 deg | 35.7 and 32.6 dB | 67.8 deg | 18.7 dB |
-| ss_lowrc_hot | 68.7 and 56.1 deg | 18.5 and 14.8 dB | 87.8 and 86.1 deg | 36.8 and 33.0 dB | 68.5 deg | 19.1 dB |
-| ff_highrc_hot | 65.9 and 57.1 deg | 17.3 and 15.1 dB | 87.6 and 86.8 deg | 35.6 and 33.2 dB | 69.5 deg | 19.4 dB |
-| ss_lowrc_cold | 72.2 and 70.4 deg | 18.7 and 13.9 dB | 88.3 and 89.3 deg | 37.0 and 32.1 dB | 78.9 deg | 18.3 dB |
-| ff_highrc_cold | 69.0 and 53.9 deg | 18.7 and 14.3 dB | 87.9 and 86.0 deg | 36.9 and 32.3 dB | 66.9 deg | 18.6 dB |
+| tt | 68.4 and 59.5 deg | 18.4 and 16.0 dB | 87.8 and 86.9 deg | 36.7 and 34.1 dB | 71.0 deg | 20.3 dB |
+| ss_hot | 67.5 and 54.6 deg | 17.8 and 13.6 dB | 87.7 and 86.0 deg | 36.2 and 31.9 dB | 67.7 deg | 18.0 dB |
+| ss_cold | 69.5 and 62.9 deg | 17.7 and 12.4 dB | 88.0 and 88.1 deg | 36.0 and 30.5 dB | 74.0 deg | 16.7 dB |
+| ff_cold | 70.1 and 52.6 deg | 19.1 and 13.9 dB | 88.1 and 85.6 deg | 37.3 and 32.0 dB | 65.9 deg | 18.1 dB |
+| ff_hot | 66.0 and 54.9 deg | 17.3 and 14.4 dB | 87.5 and 86.2 deg | 35.7 and 32.6 dB | 67.7 deg | 18.7 dB |
+| ss_lowrc_hot | 68.6 and 56.0 deg | 18.5 and 14.8 dB | 87.8 and 86.1 deg | 36.8 and 33.0 dB | 68.5 deg | 19.1 dB |
+| ff_highrc_hot | 65.9 and 57.1 deg | 17.3 and 15.1 dB | 87.6 and 86.8 deg | 35.6 and 33.2 dB | 69.4 deg | 19.4 dB |
+| ff_highrc_hot_high | 64.9 and 54.6 deg | 17.0 and 14.4 dB | 87.4 and 86.3 deg | 35.3 and 32.5 dB | 67.6 deg | 18.7 dB |
+| ss_lowrc_cold | 72.2 and 70.3 deg | 18.7 and 13.9 dB | 88.4 and 89.4 deg | 37.0 and 32.1 dB | 78.9 deg | 18.3 dB |
+| ff_highrc_cold | 68.9 and 53.8 deg | 18.7 and 14.3 dB | 87.9 and 86.0 deg | 36.9 and 32.3 dB | 66.9 deg | 18.6 dB |
 | ff_lowrc_hot_low | 66.8 and 56.6 deg | 17.6 and 14.8 dB | 87.6 and 86.5 deg | 35.9 and 33.0 dB | 69.0 deg | 19.1 dB |
-| sf_hot | 71.4 and 68.3 deg | 18.3 and 13.4 dB | 88.3 and 89.2 deg | 36.6 and 31.6 dB | 77.6 deg | 17.8 dB |
-| fs_cold | 66.4 and 57.8 deg | 17.6 and 15.5 dB | 87.5 and 86.6 deg | 35.8 and 33.6 dB | 69.8 deg | 19.8 dB |
+| sf_hot | 71.3 and 68.2 deg | 18.2 and 13.4 dB | 88.3 and 89.2 deg | 36.6 and 31.6 dB | 77.6 deg | 17.7 dB |
+| fs_cold | 66.3 and 57.8 deg | 17.6 and 15.5 dB | 87.5 and 86.6 deg | 35.8 and 33.6 dB | 69.8 deg | 19.8 dB |
 
-The rows hold at every corner and crossing, with the least margins at 10 pF and 100 uA, 52.7 degrees at ff_cold and 12.4 dB at ss_cold. At 100 uA the sink's transconductance, and with it the crossover, is highest; at 1 nF the crossover lies far below sink_sense and sink_gate, and the margin approaches 90 degrees. Released from 10 mA at 10 pF, VOUT rings by 15 mV to 24 mV peak to peak from 2 us to 4 us after the release (Load steps), against 161 mV to 288 mV before the sink's loop was compensated (finding R25).
+The rows hold at all thirteen corners and crossings of that run, with the least margins at 10 pF and 100 uA, 52.6 degrees at ff_cold and 12.4 dB at ss_cold. At 100 uA the sink's transconductance, and with it the crossover, is highest; at 1 nF the crossover lies far below sink_sense and sink_gate, and the margin approaches 90 degrees. Released from 10 mA at 10 pF, VOUT rings by 14 mV to 22 mV peak to peak from 2 us to 4 us after the release (Load steps), against 161 mV to 288 mV before the sink's loop was compensated (finding R25).
 
 ### Load steps
 
-Figures on the extracted top cell from the run of `make crossings` at commit 26fa004 (Corner crossings), at 100 pF for the undershoot. The VIN step runs at no load and 10 pF. The release at 10 pF comes from the load step bench's run at 100 pF and has no row; it falls nowhere more than 0.1 mV below VREF.
+Figures on the extracted top cell from the run of `make crossings` at commit dfefd98, whose tree held only document edits beside it (Corner crossings), at 100 pF for the undershoot. The VIN step runs at no load and 10 pF. The release at 10 pF comes from the load step bench's run at 100 pF and has no row; it falls nowhere below VREF by 0.1 mV or more.
 
 | Corner | Undershoot from rest | After a release, worst of 13 delays | Overshoot on the release | Settling at 100 pF and 470 pF | Settling at 1 nF | VIN step up, VOUT moves | VIN step down | Release at 10 pF, ringing 2 us to 4 us after | Release at 10 pF, below VREF |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 93 mV | 93 mV | 96 mV | 5.6 us | 17.9 us | 237 mV | 194 mV | 18 mV | 0.0 mV |
-| ss_hot | 110 mV | 110 mV | 126 mV | 7.6 us | 21.1 us | 241 mV | 209 mV | 17 mV | 0.0 mV |
-| ss_cold | 73 mV | 73 mV | 97 mV | 5.5 us | 18.4 us | 254 mV | 198 mV | 17 mV | 0.0 mV |
-| ff_cold | 67 mV | 67 mV | 72 mV | 4.1 us | 15.4 us | 234 mV | 177 mV | 21 mV | 0.0 mV |
-| ff_hot | 116 mV | 139 mV | 97 mV | 6.1 us | 20.6 us | 218 mV | 171 mV | 18 mV | 0.0 mV |
-| ss_lowrc_hot | 106 mV | 106 mV | 89 mV | 4.8 us | 15.9 us | 213 mV | 172 mV | 24 mV | 0.0 mV |
-| ff_highrc_hot | 128 mV | 132 mV | 137 mV | 9.1 us | 26.6 us | 252 mV | 201 mV | 15 mV | 0.0 mV |
-| ss_lowrc_cold | 66 mV | 66 mV | 74 mV | 3.9 us | 14.9 us | 230 mV | 164 mV | 22 mV | 0.0 mV |
-| ff_highrc_cold | 80 mV | 80 mV | 93 mV | 5.8 us | 19.6 us | 264 mV | 217 mV | 16 mV | 0.0 mV |
-| ff_lowrc_hot_low | 108 mV | 118 mV | 104 mV | 6.0 us | 19.6 us | 218 mV | 171 mV | 20 mV | 0.0 mV |
-| sf_hot | 104 mV | 104 mV | 121 mV | 6.3 us | 20.7 us | 227 mV | 188 mV | 18 mV | 0.0 mV |
-| fs_cold | 77 mV | 77 mV | 84 mV | 4.8 us | 17.0 us | 250 mV | 203 mV | 20 mV | 0.0 mV |
+| tt | 81 mV | 81 mV | 95 mV | 5.7 us | 17.5 us | 237 mV | 202 mV | 17 mV | 0.0 mV |
+| ss_hot | 98 mV | 97 mV | 127 mV | 8.0 us | 20.7 us | 241 mV | 214 mV | 17 mV | 0.0 mV |
+| ss_cold | 65 mV | 65 mV | 98 mV | 5.7 us | 17.7 us | 251 mV | 202 mV | 15 mV | 0.0 mV |
+| ff_cold | 59 mV | 59 mV | 71 mV | 4.1 us | 15.1 us | 235 mV | 181 mV | 21 mV | 0.0 mV |
+| ff_hot | 100 mV | 114 mV | 96 mV | 6.3 us | 20.3 us | 220 mV | 179 mV | 17 mV | 0.0 mV |
+| ss_lowrc_hot | 92 mV | 92 mV | 88 mV | 4.9 us | 15.6 us | 215 mV | 177 mV | 22 mV | 0.0 mV |
+| ff_highrc_hot | 112 mV | 112 mV | 139 mV | 9.5 us | 26.3 us | 250 mV | 215 mV | 15 mV | 0.0 mV |
+| ff_highrc_hot_high | 118 mV | 128 mV | 126 mV | 9.5 us | 28.5 us | 250 mV | 215 mV | 14 mV | 0.0 mV |
+| ss_lowrc_cold | 58 mV | 58 mV | 74 mV | 4.0 us | 14.6 us | 230 mV | 168 mV | 21 mV | 0.0 mV |
+| ff_highrc_cold | 70 mV | 70 mV | 92 mV | 5.9 us | 18.9 us | 260 mV | 221 mV | 15 mV | 0.0 mV |
+| ff_lowrc_hot_low | 95 mV | 98 mV | 104 mV | 6.2 us | 19.3 us | 220 mV | 179 mV | 19 mV | 0.0 mV |
+| sf_hot | 92 mV | 92 mV | 122 mV | 6.6 us | 20.2 us | 228 mV | 196 mV | 18 mV | 0.0 mV |
+| fs_cold | 67 mV | 67 mV | 84 mV | 4.9 us | 16.5 us | 248 mV | 210 mV | 19 mV | 0.0 mV |
 
-The undershoot row holds at every corner and crossing, with 11 mV to spare at ff_hot, 18 mV at ff_highrc_hot and 32 mV at ff_lowrc_hot_low. At those three the worst dip comes 4.4 us or 7.3 us after a release, up to 23 mV deeper than the step from rest, where VOUT has come down below the sink's threshold while the loop is still partly wound up (Steps after a release). The overshoot has no row in `ldo`. The 3.3 V variant's overshoot row limits it to 150 mV, which this design meets at every corner and crossing, with 137 mV at ff_highrc_hot. A step of VIN by 0.3 V in 1 us moves VOUT by 213 mV to 264 mV at no load with 10 pF, since the loop's bandwidth at no load sets it, and the sink acts only above VREF; it has no row either. The settling at 1 nF, a stretch row, misses at four of the twelve, 26.6 us at ff_highrc_hot. There, after the release, VOUT takes about 15 us to come down from 100 mV to VREF, while the first stage stays wound up, and then falls on to 18 mV below VREF before the loop takes hold again, about 27 us after the release (a copy of the deck of that run at commit c0111fc, whose MC had 80 fingers of the same area, with VOUT written out). The stretch row held with the landed sink, 17.5 us at worst (Open items).
+The undershoot row holds at the thirteen corners and crossings of that run, with 22 mV to spare at ff_highrc_hot_high, a crossing that CI leaves out (Corner crossings), 36 mV at ff_hot and 38 mV at ff_highrc_hot. At ff_highrc_hot_high and ff_hot the worst dip comes 7.3 us or 4.4 us after a release, up to 14 mV deeper than the step from rest, where VOUT has come down below the sink's threshold while the loop is still partly wound up (Steps after a release). Each of them fixes VIN at one value, so the claim covers these points, not every pairing of process, resistors and temperature at both ends of the supply range (Corner crossings). The overshoot has no row in `ldo`. The 3.3 V variant's overshoot row limits it to 150 mV, which this design meets at the same thirteen, with 139 mV at ff_highrc_hot. A step of VIN by 0.3 V in 1 us moves VOUT by 215 mV to 260 mV at no load with 10 pF, since the loop's bandwidth at no load sets it, and the sink acts only above VREF; it has no row either. The settling at 1 nF, a stretch row, misses at five of the thirteen, 28.5 us at ff_highrc_hot_high and 26.3 us at ff_highrc_hot. At ff_highrc_hot, after the release, VOUT takes about 15 us to come down from 100 mV to VREF, while the first stage stays wound up, and then falls on to 18 mV below VREF before the loop takes hold again, about 27 us after the release (a copy of the deck of the run at commit c0111fc, whose MC had 80 fingers of the same area, with VOUT written out). The stretch row held with the landed sink, 17.5 us at worst (Open items).
 
 ### Steps after a release
 
-`doc/restep.py` types out the load step bench's dip at each delay from the run of `make crossings`. Dips in mV at 100 pF on the extracted top cell, typed out from the same run as the crossing study below, at commit 26fa004:
+`doc/restep.py` types out the load step bench's dip at each delay from the run of `make crossings`. Dips in mV at 100 pF on the extracted top cell, typed out from the same run as the crossing study below, at commit dfefd98:
 
 | Corner | from rest | 50n | 82n | 135n | 220n | 360n | 600n | 1u | 1.6u | 2.7u | 4.4u | 7.3u | 12u | 20u | neighbours apart | overshoot | VOUT - VREF before the steps |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 93 | 36 | 37 | 38 | 40 | 42 | 46 | 51 | 62 | 80 | 91 | 92 | 92 | 93 | 18 | 96 | 0 to 92 |
-| ss_hot | 110 | 38 | 39 | 41 | 43 | 45 | 48 | 52 | 59 | 75 | 97 | 108 | 110 | 110 | 22 | 126 | 0 to 122 |
-| ss_cold | 73 | 34 | 37 | 34 | 33 | 35 | 37 | 41 | 46 | 59 | 69 | 72 | 73 | 73 | 13 | 97 | -0 to 96 |
-| ff_cold | 67 | 27 | 29 | 32 | 35 | 38 | 42 | 47 | 57 | 66 | 66 | 67 | 67 | 67 | 9 | 72 | 0 to 67 |
-| ff_hot | 116 | 38 | 41 | 44 | 47 | 50 | 55 | 60 | 78 | 116 | 139 | 114 | 116 | 116 | 38 | 97 | -0 to 92 |
-| ss_lowrc_hot | 106 | 34 | 37 | 40 | 43 | 48 | 54 | 66 | 82 | 103 | 105 | 106 | 106 | 106 | 20 | 89 | 0 to 83 |
-| ss_lowrc_cold | 66 | 27 | 31 | 34 | 36 | 38 | 42 | 48 | 56 | 64 | 65 | 66 | 66 | 66 | 8 | 74 | -0 to 72 |
-| ff_highrc_hot | 128 | 46 | 50 | 50 | 42 | 43 | 46 | 50 | 62 | 83 | 111 | 132 | 128 | 128 | 28 | 137 | 0 to 134 |
-| ff_highrc_cold | 80 | 34 | 36 | 36 | 32 | 33 | 36 | 41 | 51 | 65 | 75 | 78 | 79 | 80 | 14 | 93 | 0 to 87 |
-| ff_lowrc_hot_low | 108 | 43 | 44 | 45 | 47 | 49 | 52 | 58 | 70 | 100 | 118 | 108 | 108 | 108 | 29 | 104 | 0 to 98 |
-| sf_hot | 104 | 41 | 44 | 44 | 46 | 48 | 51 | 57 | 64 | 83 | 101 | 103 | 104 | 104 | 19 | 121 | 0 to 121 |
-| fs_cold | 77 | 31 | 32 | 32 | 33 | 35 | 38 | 48 | 59 | 72 | 74 | 76 | 77 | 77 | 13 | 84 | 0 to 80 |
+| tt | 81 | 30 | 31 | 33 | 34 | 36 | 39 | 44 | 50 | 65 | 77 | 80 | 81 | 81 | 15 | 95 | 0 to 91 |
+| ss_hot | 98 | 33 | 34 | 35 | 37 | 39 | 41 | 45 | 51 | 60 | 79 | 93 | 97 | 97 | 20 | 127 | 0 to 123 |
+| ss_cold | 65 | 26 | 27 | 28 | 29 | 30 | 32 | 36 | 40 | 48 | 58 | 63 | 65 | 65 | 10 | 98 | -0 to 97 |
+| ff_cold | 59 | 26 | 28 | 30 | 32 | 34 | 37 | 41 | 46 | 55 | 57 | 59 | 59 | 59 | 8 | 71 | 0 to 67 |
+| ff_hot | 100 | 36 | 37 | 39 | 40 | 42 | 46 | 51 | 62 | 92 | 114 | 99 | 100 | 100 | 31 | 96 | 0 to 91 |
+| ss_lowrc_hot | 92 | 31 | 33 | 36 | 39 | 42 | 48 | 55 | 67 | 84 | 90 | 92 | 92 | 92 | 18 | 88 | 0 to 82 |
+| ss_lowrc_cold | 58 | 28 | 31 | 34 | 35 | 36 | 40 | 45 | 52 | 56 | 57 | 58 | 58 | 58 | 7 | 74 | -0 to 73 |
+| ff_highrc_hot | 112 | 31 | 34 | 33 | 35 | 37 | 39 | 43 | 48 | 64 | 89 | 112 | 111 | 112 | 25 | 139 | 0 to 135 |
+| ff_highrc_hot_high | 118 | 33 | 36 | 35 | 35 | 37 | 40 | 44 | 53 | 72 | 101 | 128 | 117 | 118 | 29 | 126 | 0 to 122 |
+| ff_highrc_cold | 70 | 24 | 26 | 26 | 27 | 29 | 31 | 34 | 40 | 53 | 63 | 68 | 70 | 70 | 13 | 92 | 0 to 87 |
+| ff_lowrc_hot_low | 95 | 36 | 37 | 38 | 40 | 42 | 46 | 51 | 58 | 79 | 98 | 94 | 95 | 95 | 21 | 104 | 0 to 98 |
+| sf_hot | 92 | 35 | 36 | 38 | 40 | 42 | 45 | 49 | 56 | 66 | 85 | 90 | 92 | 92 | 19 | 122 | 0 to 121 |
+| fs_cold | 67 | 25 | 26 | 28 | 29 | 30 | 33 | 38 | 48 | 59 | 63 | 66 | 67 | 67 | 11 | 84 | 0 to 80 |
 
-The dips rise with the delay toward the step from rest, and neighbouring delays differ by at most 38 mV (ff_hot, 2.7 us to 4.4 us). Before a step VOUT lies between VREF and 134 mV above it, never more than 0.5 mV below: the sink pulls the release's overshoot down to its threshold within a few microseconds, the bleeder the rest. At ff_hot, ff_highrc_hot and ff_lowrc_hot_low the dips pass the step from rest by up to 23 mV, 4.4 us or 7.3 us after a release, where VOUT has come down to about 20 mV above VREF while the first stage is still partly wound up. A copy of the bench with 20 delays from 2.7 us to 11 us, run outside CI on the extracted cell of the same commit, found the hump smooth and the grid's samples within 1.1 mV of its top: 139.5 mV at 4.2 us at ff_hot, 133.4 mV at 7.0 us at ff_highrc_hot and 118.4 mV at 3.9 us at ff_lowrc_hot_low. Without MC and with the landed sink, the same grid at commit 0c8cc1e dipped no deeper after a release than from rest but by 2 mV. On the extracted cell with the release clamp, at commit 86a0206 and a 20 ns time step, the same grid dipped up to 370 mV, with VOUT 313 mV below VREF to 228 mV above it before the steps (Design review table, cases E1 to E10 and F1).
+The dips rise with the delay toward the step from rest, and neighbouring delays differ by at most 31 mV (ff_hot, 2.7 us to 4.4 us). Before a step VOUT lies between VREF and 135 mV above it, never more than 0.5 mV below: the sink pulls the release's overshoot down to its threshold within a few microseconds, the bleeder the rest. At ff_highrc_hot_high, ff_hot and ff_lowrc_hot_low the dips pass the step from rest by up to 14 mV, 4.4 us or 7.3 us after a release, where VOUT has come down to about 10 mV above VREF while the first stage is still partly wound up. A deck of the same steps (the release in 1 us, the delay, the step up in 1 us, a 2 ns time step, the dip taken from the operating point at no load), run outside CI on the extracted cell of the same run at 20 delays from 2.7 us to 11.1 us, 0.44 us apart, found the hump smooth and the grid's samples within 0.4 mV of its top: 128.1 mV at 7.1 us at ff_highrc_hot_high, 113.7 mV at 4.5 us at ff_hot, 112.0 mV at 7.1 us at ff_highrc_hot and 98.3 mV at 4.5 us at ff_lowrc_hot_low. Without MC and with the landed sink, the same grid at commit 0c8cc1e dipped no deeper after a release than from rest but by 2 mV. On the extracted cell with the release clamp, at commit 86a0206 and a 20 ns time step, the same grid dipped up to 370 mV, with VOUT 313 mV below VREF to 228 mV above it before the steps (Design review table, cases E1 to E10 and F1).
 
 ### Mismatch
 
 CI draws 20 mismatch samples of the output error at tt and 30 of Iq at ff_hot (rows output_error_mismatch and quiescent_current_mismatch). The load step's grid takes about a minute a sample on the extracted cell, so the issue's row undershoot_mismatch (20 samples at tt) would add about 10 minutes to the 2-core CI, which must hold three designs in the hour (finding R20). `make mismatch` draws it outside CI instead, with `signoff/mismatch.toml`, 30 samples at tt and ff_hot and 30 of Iq at ss_hot. The run with seed 17 at commit 0e24089, and a draw of Iq at ss_lowrc_hot with the same seed (`signoff sim signoff/ldo.toml quiescent --corner ss_lowrc_hot --samples 30 --seed 17`):
 
-These draws predate the sink's compensation (cases G1 to G8) and have not been repeated on the present design, whose sink turns on 29.8 mV above VREF on average with a sigma of 5.3 mV (case G7).
+These draws predate the sink's compensation (cases G1 to G8), and those at tt, ff_hot and ss_hot have not been repeated on the present design, whose sink turns on 29.8 mV above VREF on average with a sigma of 5.3 mV (case G7).
 
 | Draw, 30 samples | Least | Greatest | Limit |
 |---|---|---|---|
@@ -303,17 +309,25 @@ These draws predate the sink's compensation (cases G1 to G8) and have not been r
 
 The worst sample at ff_hot dipped 138.9 mV 2.7 us after a release and 129.6 mV from rest: as VOUT comes down through the sink's threshold the loop is still partly wound up, and in that sample the step there dipped 9 mV below the step from rest; neighbouring delays differed by up to 43 mV in a sample. VOUT lies within 5.8 mV of VREF at no load, against the sink's threshold of 27.7 mV (sigma 4.6 mV over mismatch at ff_hot, case F14), so no sample's sink conducts at rest.
 
-Iq misses over mismatch at the crossing ss_lowrc_hot: 8 of the 30 samples draw more than 20 uA, with a sigma of 0.59 uA about a nominal 19.52 uA. The row quiescent_current holds there only at the nominal point, and the row quiescent_current_mismatch draws at ff_hot, where Iq reaches 17.8 uA; moving that row to ss_lowrc_hot would fail CI. This stands as an open item (Open items).
+On the present design, `signoff sim` with a copy of `signoff/mismatch.toml` whose undershoot row draws at ff_highrc_hot_high and ss_lowrc_hot, and with Iq drawn at ss_lowrc_hot, gave these over 30 samples each, seed 17, on the extracted cell of commit dfefd98:
+
+| Draw, 30 samples | Least | Greatest | Mean | Sigma | Mean + 3 sigma | Limit |
+|---|---|---|---|---|---|---|
+| undershoot at ff_highrc_hot_high, every step of the grid | 120.7 mV | 134.7 mV | 128.4 mV | 3.2 mV | 137.8 mV | 150 mV |
+| undershoot at ss_lowrc_hot, every step of the grid | 86.8 mV | 105.9 mV | 92.9 mV | 4.0 mV | 104.9 mV | 150 mV |
+| Iq at ss_lowrc_hot | 18.58 uA | **20.61 uA** | 19.57 uA | 0.53 uA | 21.17 uA | 20 uA |
+
+Iq misses over mismatch at the crossing ss_lowrc_hot: 8 of the 30 samples draw more than 20 uA, about a nominal 19.53 uA. The row quiescent_current holds there only at the nominal point, and the row quiescent_current_mismatch draws at ff_hot, where Iq reaches 18.0 uA; moving that row to ss_lowrc_hot would fail CI. This stands as an open item (Open items).
 
 ### Supply rejection
 
-The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 49 kHz to 104 kHz at 10 pF. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified. Figures from the run of `make crossings` at commit 26fa004, at CI's seven corners:
+The stretch row psrr_10k asks for 40 dB and is missed at every corner and load. At 10 kHz the rejection is the loop gain, about 20 log10(fc / 10 kHz) with the crossover fc of 43 kHz to 95 kHz at 10 pF. Above crossover nothing rejects VIN, and from 1 MHz to 10 MHz the pass device's gate follows VIN less than its source does, so VIN reaches VOUT amplified. Figures from the run of `make crossings` at commit dfefd98, at CI's seven corners and ff_highrc_hot_high:
 
 | Load at 10 pF | 1 kHz | 10 kHz | 100 kHz | Least, 10 Hz to 10 MHz |
 |---|---|---|---|---|
-| every load and corner | 33.4 dB to 39.9 dB | 13.6 dB to 20.0 dB | -0.3 dB to 3.2 dB | -9.3 dB (ff_highrc_hot, 1 mA, 10 MHz, the top of the sweep) |
+| every load and corner | 32.6 dB to 39.3 dB | 12.8 dB to 19.4 dB | -0.6 dB to 2.9 dB | -7.5 dB (ff_highrc_hot, 1 mA, 10 MHz, the top of the sweep) |
 
-With 470 pF the least attenuation is -8.8 dB (ff_cold, 1 mA, 7.5 MHz), and at no load it falls to -1.9 dB to -2.6 dB near 89 kHz to 178 kHz, where the output pole sits. Feed the regulator from a switching converter only with filtering that removes its ripple above a few kHz.
+With 470 pF the least attenuation is -8.5 dB (ff_highrc_hot_high, 10 mA, 10 MHz), and at no load it falls to -1.6 dB to -2.3 dB near 75 kHz to 178 kHz, where the output pole sits. Feed the regulator from a switching converter only with filtering that removes its ripple above a few kHz.
 
 ### Wire resistance
 
@@ -326,43 +340,44 @@ CI extracts capacitance only, to stay within its hour. In a copy of the project 
 
 ## Corner crossings
 
-The five corners pair slow transistors with high resistors and capacitors, and fast with low. The reference, the bleeder and the CTAT branch move with the resistors, so the other pairings can draw more or slow the loop more. `signoff/crossings.toml` includes `signoff/ldo.toml` and adds five crossings. `make crossings` runs every bench on the extracted top cell at all twelve corners and crossings with `signoff sim`, outside CI, and `doc/crossings.py` types out the tables below from the run folder `build/crossings`. Two more crossings are corners of `signoff/ldo.toml`, so CI holds every row there: ss_lowrc_hot, where Iq missed before its mend, and ff_highrc_hot, where the undershoot missed before the transient path.
+The five corners pair slow transistors with high resistors and capacitors, and fast with low. The reference, the bleeder and the CTAT branch move with the resistors, so the other pairings can draw more or slow the loop more. `signoff/crossings.toml` includes `signoff/ldo.toml` and adds five crossings. `make crossings` runs every bench on the extracted top cell at all thirteen corners and crossings with `signoff sim`, outside CI, and `doc/crossings.py` types out the tables below from the run folder `build/crossings`. Two more crossings are corners of `signoff/ldo.toml`, so CI holds every row there: ss_lowrc_hot, where Iq missed before its mend, and ff_highrc_hot, where the undershoot missed before the transient path. ff_highrc_hot_high, ff_highrc_hot at 1.95 V, where the undershoot after a release missed and the start-up oscillated before finding R26's mend, is a crossing of `signoff/crossings.toml`. CI leaves it out, since a 2-core run with it among the corners of `signoff/ldo.toml` took 59.5 of its 60 minutes (Continuous integration).
 
 | Crossing | Process | Resistors, capacitors | Temperature | VIN |
 |---|---|---|---|---|
 | ss_lowrc_hot (in CI) | ss | low | 85 °C | 1.95 V |
 | ss_lowrc_cold | ss | low | -40 °C | 1.65 V |
 | ff_highrc_hot (in CI) | ff | high | 85 °C | 1.65 V |
+| ff_highrc_hot_high | ff | high | 85 °C | 1.95 V |
 | ff_highrc_cold | ff | high | -40 °C | 1.95 V |
 | ff_lowrc_hot_low | ff | low | 85 °C | 1.65 V |
 | sf_hot | sf | typical | 85 °C | 1.65 V |
 | fs_cold | fs | typical | -40 °C | 1.95 V |
 
-Each cell is the worst of the row's figures at that crossing. Whole run is signoff's verdict on the row over all twelve corners and crossings, and Worst at is where its worst figure lies.
+Each cell is the worst of the row's figures at that crossing. Whole run is signoff's verdict on the row over all thirteen corners and crossings, and Worst at is where its worst figure lies.
 
-Typed out by doc/crossings.py from the run of make crossings at commit 26fa004.
+Typed out by doc/crossings.py from the run of make crossings at commit dfefd98, whose tree held only document edits beside it.
 
-| Row | Limit | Unit | ss_lowrc_hot | ff_highrc_hot | ss_lowrc_cold | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold | Whole run | Worst at |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| quiescent_current | at most 20 | uA | 19.523 | 12.003 | 17.122 | 11.38 | 16.404 | 15.713 | 13.081 | met | ss_lowrc_hot |
-| phase_margin | at least 45 | deg | 58.343 | 60.573 | 64.72 | 68.544 | 55.892 | 59.733 | 67.619 | met | ff_hot cload=470p iload=0 |
-| gain_margin | at least 10 | dB | 15.798 | 13.268 | 16.724 | 16.489 | 13.37 | 15.629 | 16.573 | met | ff_hot cload=470p iload=0 |
-| load_regulation | at most 0.2 | mV/mA | 0.00023354 | 0.00042016 | 0.00033125 | 0.00025426 | 0.00041834 | 0.0004332 | 0.00021697 | met | sf_hot |
-| line_regulation | at most 5 | mV/V | 0.18562 | 0.20015 | 0.29561 | 0.2859 | 0.21923 | 0.24897 | 0.25139 | met | ss_cold |
-| undershoot | at most 150 | mV | 105.82 | 132.38 | 66.295 | 79.736 | 117.54 | 104.24 | 76.793 | met | ff_hot cload=100p |
-| settling | at most 20 | us | 4.807 | 9.137 | 3.867 | 5.793 | 6.041 | 6.273 | 4.815 | met | ff_highrc_hot cload=470p |
-| output_error | at most 20 | mV | 0.087798 | 0.076794 | 0.046133 | 0.0821 | 0.067089 | 0.054372 | 0.067361 | met | ff_hot |
-| startup_time | at most 100 | us | 15.339 | 14.913 | 14.986 | 21.967 | 12.742 | 12.176 | 17.834 | met | ff_highrc_cold |
-| phase_margin_1n | at least 45 | deg | 44.062 | 45.904 | 50.312 | 54.182 | 41.868 | 45.251 | 53.176 | MISSED (stretch) | ff_hot cload=1n iload=0 |
-| gain_margin_1n | at least 10 | dB | 15.125 | 13.258 | 16.084 | 15.391 | 13.456 | 14.882 | 15.495 | met (stretch) | ff_hot cload=1n iload=0 |
-| psrr_10k | at least 40 | dB | 19.749 | 13.591 | 20.272 | 15.68 | 17.876 | 16.449 | 17.657 | MISSED (stretch) | ff_highrc_hot iload=10m |
-| settling_1n | at most 20 | us | 15.887 | 26.583 | 14.867 | 19.581 | 19.551 | 20.689 | 16.991 | MISSED (stretch) | ff_highrc_hot cload=1n |
-| sink_phase_margin | at least 45 | deg | 56.07 | 57.138 | 70.388 | 53.886 | 56.642 | 68.279 | 57.834 | met | ff_cold cload=10p ipush=100u |
-| sink_gain_margin | at least 10 | dB | 14.787 | 15.077 | 13.943 | 14.316 | 14.815 | 13.414 | 15.547 | met | ss_cold cload=10p ipush=100u |
-| sink_phase_margin_mid | at least 45 | deg | 68.523 | 69.462 | 78.904 | 66.929 | 69.02 | 77.641 | 69.799 | met | ff_cold cload=100p ipush=100u |
-| sink_gain_margin_mid | at least 10 | dB | 19.142 | 19.381 | 18.268 | 18.579 | 19.142 | 17.753 | 19.842 | met | ss_cold cload=100p ipush=100u |
+| Row | Limit | Unit | ss_lowrc_hot | ff_highrc_hot | ff_highrc_hot_high | ss_lowrc_cold | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold | Whole run | Worst at |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| quiescent_current | at most 20 | uA | 19.533 | 12.032 | 12.428 | 17.128 | 11.384 | 16.442 | 15.72 | 13.085 | met | ss_lowrc_hot |
+| phase_margin | at least 45 | deg | 61.789 | 64.219 | 58.058 | 67.974 | 71.307 | 59.722 | 63.144 | 70.539 | met | ff_hot cload=470p iload=0 |
+| gain_margin | at least 10 | dB | 16.415 | 14.119 | 12.912 | 17.816 | 17.179 | 14.156 | 16.243 | 17.268 | met | ff_highrc_hot_high cload=470p iload=0 |
+| load_regulation | at most 0.2 | mV/mA | 0.00024527 | 0.00044418 | 0.0004174 | 0.00037863 | 0.00026856 | 0.0004435 | 0.00048295 | 0.00022949 | met | sf_hot |
+| line_regulation | at most 5 | mV/V | 0.18657 | 0.21383 | 0.21383 | 0.29672 | 0.28647 | 0.21996 | 0.25014 | 0.2519 | met | ss_cold |
+| undershoot | at most 150 | mV | 92.063 | 112.38 | 128.04 | 58.462 | 70.296 | 98.252 | 92.098 | 67.303 | met | ff_highrc_hot_high cload=100p |
+| settling | at most 20 | us | 4.937 | 9.491 | 9.529 | 3.961 | 5.943 | 6.249 | 6.593 | 4.921 | met | ff_highrc_hot_high cload=470p |
+| output_error | at most 20 | mV | 0.087752 | 0.076631 | 0.14051 | 0.046653 | 0.082057 | 0.066925 | 0.054305 | 0.067325 | met | ff_highrc_hot_high |
+| startup_time | at most 100 | us | 15.146 | 12.276 | 21.804 | 14.348 | 22.049 | 10.744 | 13.378 | 17.258 | met | ff_highrc_cold |
+| phase_margin_1n | at least 45 | deg | 47.666 | 49.903 | 44.016 | 54.409 | 58.286 | 45.567 | 48.962 | 57.331 | MISSED (stretch) | ff_hot cload=1n iload=0 |
+| gain_margin_1n | at least 10 | dB | 15.614 | 13.824 | 13.223 | 16.644 | 15.985 | 13.96 | 15.395 | 16.088 | met (stretch) | ff_highrc_hot_high cload=1n iload=0 |
+| psrr_10k | at least 40 | dB | 19.114 | 12.821 | 13.841 | 19.425 | 15.063 | 17.082 | 15.592 | 17.034 | MISSED (stretch) | ff_highrc_hot iload=10m |
+| settling_1n | at most 20 | us | 15.589 | 26.319 | 28.539 | 14.569 | 18.923 | 19.323 | 20.221 | 16.525 | MISSED (stretch) | ff_highrc_hot_high cload=1n |
+| sink_phase_margin | at least 45 | deg | 56.001 | 57.055 | 54.61 | 70.348 | 53.806 | 56.578 | 68.219 | 57.76 | met | ff_cold cload=10p ipush=100u |
+| sink_gain_margin | at least 10 | dB | 14.768 | 15.053 | 14.379 | 13.923 | 14.293 | 14.796 | 13.391 | 15.527 | met | ss_cold cload=10p ipush=100u |
+| sink_phase_margin_mid | at least 45 | deg | 68.489 | 69.415 | 67.57 | 78.905 | 66.874 | 68.985 | 77.634 | 69.759 | met | ff_cold cload=100p ipush=100u |
+| sink_gain_margin_mid | at least 10 | dB | 19.131 | 19.367 | 18.691 | 18.256 | 18.565 | 19.131 | 17.74 | 19.83 | met | ss_cold cload=100p ipush=100u |
 
-Every binding row holds at every corner and crossing, the undershoot with the least margin, 11 mV at ff_hot, and the sink's rows, which the study also holds at 100 pF and 470 pF, with 7.7 degrees and 2.4 dB at ff_cold and ss_cold. Of the stretch rows, the 1 nF phase margin (41.9 deg at ff_lowrc_hot_low, 37.2 deg at ff_hot), the supply rejection and now the 1 nF settling (26.6 us at ff_highrc_hot, Load steps) miss.
+Every binding row holds at the thirteen corners and crossings of this run, the undershoot with the least margin, 22 mV at ff_highrc_hot_high, and the sink's rows, which the study also holds at 100 pF and 470 pF, with 7.6 degrees and 2.4 dB at ff_cold and ss_cold. Of the stretch rows, the 1 nF phase margin (44.0 deg at ff_highrc_hot_high, 40.8 deg at ff_hot), the supply rejection and the 1 nF settling (28.5 us at ff_highrc_hot_high, Load steps) miss. Each corner and crossing fixes VIN at one value, and of the pairings of process, resistors and temperature only ff_highrc_hot has been run at both ends of the supply range; no other pairing has been run with VIN at its other end.
 
 ### Quiescent current
 
@@ -378,11 +393,11 @@ Iq is highest at ss_lowrc_hot, where low resistors raise the bleeder, the beta m
 
 Longer start-up devices MS3 and MS4 (20 um) would save 0.15 uA more, but the sink, fed from IBIAS, cannot act before the reference runs, and on the extracted cell VOUT then overshot the 10 us start-up ramp by up to 504 mV at ss_lowrc_hot, nearly to VIN, against 211 mV with 8 um on the schematic (case F15). They stay at 8 um.
 
-Iq in uA at every corner and crossing, from the run of `make crossings` above:
+Iq in uA at the thirteen corners and crossings of the run of `make crossings` above:
 
-| tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_lowrc_hot | ff_highrc_hot | ss_lowrc_cold | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 14.558 | 13.794 | 12.523 | 15.494 | 16.755 | 19.523 | 12.003 | 17.122 | 11.38 | 16.404 | 15.713 | 13.081 |
+| tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_lowrc_hot | ff_highrc_hot | ff_highrc_hot_high | ss_lowrc_cold | ff_highrc_cold | ff_lowrc_hot_low | sf_hot | fs_cold |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 14.563 | 13.8 | 12.527 | 15.5 | 16.888 | 19.533 | 12.032 | 12.428 | 17.128 | 11.384 | 16.442 | 15.72 | 13.085 |
 
 ## Antenna rules
 
@@ -474,9 +489,10 @@ One output's sigma over that draw is 1.030 %, against the sizer's 1.062 % (`test
 |---|---|
 | the 3.3 V variant | the next release's second part, started: see below |
 | antenna rules (tool) | signoff's DRC leaves them out for analog cells; `make antenna` stands in (Antenna rules) |
-| Iq over mismatch at ss_lowrc_hot | 8 of 30 samples above 20 uA (Mismatch); the row that draws Iq over mismatch runs at ff_hot, where it holds |
-| CI time on 2 cores | 55.6 minutes, signoff's part for ldo 42 of them, which leaves the 3.3 V variant under 10 minutes of the hour against its budget of 15; the benches must become cheaper without losing a point, a figure or accuracy before the variant joins CI (Continuous integration) |
-| settling at 1 nF (stretch) | 26.6 us at ff_highrc_hot, missed at four of twelve corners and crossings since MC and the present sink; it held with the landed sink (Load steps) |
+| Iq over mismatch at ss_lowrc_hot | 8 of 30 samples above 20 uA, at most 20.61 uA (Mismatch); the row that draws Iq over mismatch runs at ff_hot, where it holds |
+| ff_highrc_hot_high in CI | every row holds there in `make crossings`, and the undershoot over mismatch (Mismatch), but CI leaves the crossing out, since with it the 2-core run took 59.5 of its 60 minutes (Corner crossings) |
+| CI time on 2 cores | 55.6 minutes at 58d6f75, signoff's part for ldo 42 of them, which leaves the 3.3 V variant under 10 minutes of the hour against its budget of 15, and no room for the crossing ff_highrc_hot_high; the benches must become cheaper without losing a point, a figure or accuracy before the variant joins CI (Continuous integration) |
+| settling at 1 nF (stretch) | 28.5 us at ff_highrc_hot_high and 26.3 us at ff_highrc_hot, missed at five of thirteen corners and crossings since MC and the present sink; it held with the landed sink (Load steps) |
 | the tree sizer's systematic error at tt and 1.0 V | -0.0008 % predicted against -0.0036 % on the bench, a strict xfail in `tests/test_tree_predictions.py` (Bias-distribution tree, Results) |
 
 Every check of `signoff run signoff/ldo.toml` passes, and the run on a clean clone ends in SIGNOFF PASS. The pending list still holds the 3.3 V variant, which no check of that run covers, so no release is cut while it holds it. The Iq draw at ss_lowrc_hot is not on the pending list, which holds the specification's rows and the brief's parts: no row of either draws Iq over mismatch there.
