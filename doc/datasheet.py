@@ -31,7 +31,8 @@ RELEASE_TEXT = (
 PORTS = [["VIN", "supply", "Input supply"], ["VSS", "ground", "Ground"],
          ["VREF", "input", "Reference from the SoC, which VOUT follows"],
          ["FB", "input", "Feedback. Tie it to VOUT at the load. It stays a port so that the stability bench can break "
-          "the loop"], ["VOUT", "output", "Regulated output, 0 mA to 10 mA drawn by the load. The load must never feed current into it"]]
+          "the loop"],
+         ["VOUT", "output", "Regulated output, 0 mA to 10 mA drawn by the load. The load must never feed current into it"]]
 DESCRIPTION = (
     f"`{TOP}` is a low-dropout regulator built in SKY130 (sky130A) that holds VOUT at VREF, the 1.4 V reference from "
     "the SoC. Indirect-direct nested Miller compensation keeps its loop stable without an output capacitor, so you "

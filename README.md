@@ -49,18 +49,18 @@ The reference has a second stable state with no current. The start-up leaves it:
 
 `.ci/run` passes with an empty HOME and must end within the hour on 2 cores as well as on 8, since the next release adds two more configurations. signoff uses every core it is given, so the 2-core time binds (finding R20).
 
-Clean clones with an empty HOME, pinned to 2 cores on this machine. At commit c577fba the crossing ff_highrc_hot_high stood among the corners of `signoff/ldo.toml`, which made eight; it has since moved to `signoff/crossings.toml` (Corner crossings):
+Clean clones with an empty HOME, pinned to 2 cores on this machine. At commit c577fba the crossing ff_highrc_hot_high stood among the corners of `signoff/ldo.toml`, which made eight; at a61d67a it had moved to `signoff/crossings.toml` (Corner crossings):
 
-| Part | 2 cores, c577fba, 8 corners | 2 cores, 58d6f75, 7 corners |
-|---|---|---|
-| installs | 0.9 min | 0.7 min |
-| build, both sizings, antenna check, pytest, DRC, LVS and extraction | 7.2 min | 7.2 min |
-| ldo: signoff spec | 25.1 min | 22.7 min |
-| ldo: signoff faults | 22.0 min, 6 faults | 19.4 min, 6 faults |
-| bias_tree: signoff spec and fault | 5.0 min | 5.6 min |
-| whole run | 59.5 min | 55.6 min |
+| Part | 2 cores, a61d67a, 7 corners | 2 cores, c577fba, 8 corners | 2 cores, 58d6f75, 7 corners |
+|---|---|---|---|
+| installs | 0.9 min | 0.9 min | 0.7 min |
+| build, both sizings, antenna check, pytest, DRC, LVS and extraction | 7.4 min | 6.7 min | 7.2 min |
+| ldo: signoff spec | 20.6 min | 25.1 min | 22.7 min |
+| ldo: signoff faults | 18.9 min, 6 faults | 22.0 min, 6 faults | 19.4 min, 6 faults |
+| bias_tree: signoff spec and fault | 5.5 min | 5.0 min | 5.6 min |
+| whole run | 53.3 min | 59.5 min | 55.6 min |
 
-The eighth corner left 0.5 minutes of the hour, too little to rely on, so CI runs seven. Even so signoff's part for ldo takes about 42 minutes, against the 29 that left the 3.3 V variant its 15 (Open items). MC's 32 fingers are 32 devices of every extracted run, about a sixth of each run's time by the timing of case G8, and the sink's rows add 28 runs, about a minute in all on 2 cores. The undershoot's mismatch draw runs outside CI (Mismatch).
+The eighth corner left 0.5 minutes of the hour, too little to rely on, so CI runs seven. Even so signoff's part for ldo takes about 40 minutes, against the 29 that left the 3.3 V variant its 15 (Open items). MC's 32 fingers are 32 devices of every extracted run, about a sixth of each run's time by the timing of case G8, and the sink's rows add 28 runs, about a minute in all on 2 cores. The undershoot's mismatch draw runs outside CI (Mismatch).
 
 ## Required tools
 
@@ -205,7 +205,7 @@ Each fault of the specification is a patch in `tests/faults/`, planted by `signo
 | no_guard_ring | the pass device's N+ tap ring deleted | drc |
 | no_cascodes (bias_tree) | both mirrors' cascodes and their bias removed from `designs/bias_tree.toml` | spec:line_sensitivity |
 
-Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 56 binding points (each refused, 0 dB), half_pass_w failed the phase margin at 4 points (0 degrees, the bench refusing the point at ss_hot and 10 mA), no_startup left VOUT down to the end of the run at four corners (1000 us printed, limit 100 us) and brought it up only after 131 us to 259 us at the other three, and no_guard_ring failed DRC. no_booster, the sink removed, made the steps after a release dip 178 mV to 647 mV at five corners and left two unsettled 6 us after the step (refused, 1000 mV printed) (finding R14). no_sink_compensation, MC removed, failed the sink's phase margin at all 14 points at 10 pF, each refused because the kick's ringing grew (0 degrees printed), while every point at 1 nF held (finding R25). The run's times are under Continuous integration.
+Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm failed the gain margin at all 56 binding points (each refused, 0 dB), half_pass_w failed the phase margin at 6 points (0 degrees, the bench refusing the points at 10 mA at ss_hot, ss_cold and ff_highrc_hot), no_startup left VOUT down to the end of the run at three corners (1000 us printed, limit 100 us) and brought it up only after 127 us to 269 us at the other four, and no_guard_ring failed DRC. no_booster, the sink removed, made the steps after a release dip 194 mV to 517 mV at four corners and left two unsettled 6 us after the step (refused, 1000 mV printed) (finding R14). no_sink_compensation, MC removed, failed the sink's phase margin at all 14 points at 10 pF, each refused because the kick's ringing grew (0 degrees printed), while every point at 1 nF held (finding R25). The run's times are under Continuous integration.
 
 ## Results
 
@@ -222,9 +222,9 @@ Every fault runs on the top cell. In the run that made `doc/datasheet.md`, no_cm
 | ff_highrc_hot | 64.2 deg | 14.1 dB | 12.0 uA | 0.21 mV/V | 0.0004 mV/mA | 0.08 mV | 12.3 us | 12.8 dB |
 | ff_highrc_hot_high | 58.1 deg | 12.9 dB | 12.4 uA | 0.21 mV/V | 0.0004 mV/mA | 0.14 mV | 21.8 us | 13.8 dB |
 
-The figures above are those of the run of `make crossings` at commit dfefd98, whose tree held only document edits beside it, whose corners include CI's seven and ff_highrc_hot_high, which CI leaves out; `doc/datasheet.md` gives CI's seven from the CI run that it names. The least phase margin lies at ff_hot, no load and 470 pF, where the reference's larger current raises the first stage's gm and so the no-load crossover, and the least gain margin at ff_highrc_hot_high, at the same load. MC's 124 pF on VOUT took the phase margin there from 55.4 to 50.1 degrees (case G7), the fold current of M3 and M4, cut from 9 um to 7 um to pay for the transient path, holds it (case F11), and the changes of finding R26 raised it to 54.3 degrees. Iq is highest at the crossing ss_lowrc_hot, where the low resistors raise the bleeder and the reference (Corner crossings). Over 20 mismatch samples at tt the output error reaches 4.6 mV, and over 30 at ff_hot Iq reaches 18.0 uA. At 1 nF, a stretch row, the least are 40.8 deg (ff_hot, no load), below the row's 45 deg, and 13.2 dB. The cell `ldo` takes 69,571 um2, of which `ldo_core` takes 47,297 um2 and `ldo_bias` 11,298 um2; MC's four rows above the MIM array take about 18,000 um2 of the core, and Cm's fourth unit opened a seventh column of the array, about 7,000 um2.
+The figures above are those of the run of `make crossings` at commit dfefd98, whose tree held only document edits beside it. Its corners include CI's seven and ff_highrc_hot_high, which CI leaves out; `doc/datasheet.md` gives CI's seven from the CI run that it names. The least phase margin lies at ff_hot, no load and 470 pF, where the reference's larger current raises the first stage's gm and so the no-load crossover, and the least gain margin at ff_highrc_hot_high, at the same load. MC's 124 pF on VOUT took the phase margin there from 55.4 to 50.1 degrees (case G7), the fold current of M3 and M4, cut from 9 um to 7 um to pay for the transient path, holds it (case F11), and the changes of finding R26 raised it to 54.3 degrees. Iq is highest at the crossing ss_lowrc_hot, where the low resistors raise the bleeder and the reference (Corner crossings). Over 20 mismatch samples at tt the output error reaches 4.6 mV, and over 30 at ff_hot Iq reaches 18.0 uA. At 1 nF, a stretch row, the least are 40.8 deg (ff_hot, no load), below the row's 45 deg, and 13.2 dB. The cell `ldo` takes 69,571 um2, of which `ldo_core` takes 47,297 um2 and `ldo_bias` 11,298 um2; MC's four rows above the MIM array take about 18,000 um2 of the core, and Cm's fourth unit, the array's thirteenth, opened a seventh column, about 7,000 um2.
 
-On the 10 us ramp VOUT rises above 1.4 V by up to 202 mV (ff_hot), 160 mV (ff_highrc_hot_high) and 152 mV (ss_lowrc_hot) before it settles, 43 mV at tt and under 112 mV at every other corner and crossing. A load powered from VOUT sees that peak; the sink cannot lower it, since it takes its tail from IBIAS, which the reference only feeds once it runs (case F15). With a 1 ms ramp VOUT is within the band after 561 us to 874 us.
+On the 10 us ramp VOUT rises above 1.4 V by up to 202 mV (ff_hot), 160 mV (ff_highrc_hot_high) and 152 mV (ss_lowrc_hot) before it settles, 43 mV at tt and under 112 mV at the other corners and crossings of that run. A load powered from VOUT sees that peak; the sink cannot lower it, since it takes its tail from IBIAS, which the reference only feeds once it runs (case F15). With a 1 ms ramp VOUT is within the band after 561 us to 874 us.
 
 ### The sink's own loop
 
@@ -491,7 +491,7 @@ One output's sigma over that draw is 1.030 %, against the sizer's 1.062 % (`test
 | antenna rules (tool) | signoff's DRC leaves them out for analog cells; `make antenna` stands in (Antenna rules) |
 | Iq over mismatch at ss_lowrc_hot | 8 of 30 samples above 20 uA, at most 20.61 uA (Mismatch); the row that draws Iq over mismatch runs at ff_hot, where it holds |
 | ff_highrc_hot_high in CI | every row holds there in `make crossings`, and the undershoot over mismatch (Mismatch), but CI leaves the crossing out, since with it the 2-core run took 59.5 of its 60 minutes (Corner crossings) |
-| CI time on 2 cores | 55.6 minutes at 58d6f75, signoff's part for ldo 42 of them, which leaves the 3.3 V variant under 10 minutes of the hour against its budget of 15, and no room for the crossing ff_highrc_hot_high; the benches must become cheaper without losing a point, a figure or accuracy before the variant joins CI (Continuous integration) |
+| CI time on 2 cores | 53.3 minutes at a61d67a, signoff's part for ldo 40 of them, which leaves the 3.3 V variant under 7 minutes of the hour against its budget of 15, and no room for the crossing ff_highrc_hot_high; the benches must become cheaper without losing a point, a figure or accuracy before the variant joins CI (Continuous integration) |
 | settling at 1 nF (stretch) | 28.5 us at ff_highrc_hot_high and 26.3 us at ff_highrc_hot, missed at five of thirteen corners and crossings since MC and the present sink; it held with the landed sink (Load steps) |
 | the tree sizer's systematic error at tt and 1.0 V | -0.0008 % predicted against -0.0036 % on the bench, a strict xfail in `tests/test_tree_predictions.py` (Bias-distribution tree, Results) |
 
