@@ -296,7 +296,7 @@ def test_calibration_scales_every_corner():
 # Second simulation: the scaled estimate at ff_hot, the corner of finding R12, against the quiescent bench there
 #
 # A listed miss for the same cause: M12 carries 1.10 times its current at tt there and MBP 1.17 times, against the
-# reference's 1.20, so the estimate scaled at tt reads 17.2 uA against 16.5 uA, 4 % high
+# reference's 1.20, so the estimate scaled at tt reads 17.4 uA against 16.9 uA, 3 % high
 @pytest.mark.xfail(strict=True, reason="the wide PMOS mirrors follow the reference's spread less than their W/L says")
 def test_calibrated_estimate_against_bench_at_ff_hot(tmp_path):
     design = load(ROOT / "designs" / "ldo.toml")
